@@ -1,0 +1,52 @@
+lepfold pd: power-down current with the clock running
+* ============================================================================
+* pd.sp   power-down current, encoder as kit-cell transistors
+* ============================================================================
+* IBIAS is counted with the supplies and references, because the 20 uA that
+* the chip's reference sends into the converter keeps flowing in power-down.
+
+.include $ROOT/cells/lepfold.spice
+.include $ROOT/build/encoder/lepfold_encoder.spice
+
+VDDA  vdda  0 {vdd}
+VDDD  vddd  0 {vddd}
+VIB   vdda  ibsrc 0
+IBIAS ibsrc ibias 20u
+VPD   pd    0 {vddd}
+VSCLK sclk  0 PULSE(0 {vddd} 2.5n 100p 100p 2.4n 5n)
+RCLK  sclk  clk 50
+
+VSINP sinp  0 0.95
+VSINN sinn  0 0.85
+RINP  sinp  inp 50
+RINN  sinn  inn 50
+VSRP  srefp 0 1.1
+VSRN  srefn 0 0.7
+RREFP srefp refp 50
+RREFN srefn refn 50
+
+XADC  vdda 0 vddd 0 inp inn refp refn ibias clk pd
++ dout0 dout1 dout2 dout3 dout4 dout5 valid lepfold
+
+.control
+set num_threads=1
+save i(vdda) i(vddd) i(vsrp) i(vsrn) i(vib)
+tran 0.1n 102.5n 0 50p
+meas tran analog avg i(vdda) from=52.5n to=102.5n
+meas tran digital avg i(vddd) from=52.5n to=102.5n
+meas tran refp avg i(vsrp) from=52.5n to=102.5n
+meas tran refn avg i(vsrn) from=52.5n to=102.5n
+meas tran bias avg i(vib) from=52.5n to=102.5n
+* VDDA's own current already holds IBIAS's 20 uA, which enters through VIB
+let vdda_ua = -(analog + bias)*1e6
+let vddd_ua = -digital*1e6
+let ref_ua = -(refp + refn)*1e6
+let ibias_ua = bias*1e6
+let total_ua = vdda_ua + vddd_ua + ref_ua + ibias_ua
+echo "vdda_ua = $&vdda_ua"
+echo "vddd_ua = $&vddd_ua"
+echo "reference_ua = $&ref_ua"
+echo "ibias_ua = $&ibias_ua"
+echo "idd_pd_ua = $&total_ua"
+.endc
+.end

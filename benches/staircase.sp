@@ -1,0 +1,57 @@
+lepfold staircase: the whole converter at 200 MS/s on a stepped input
+* ============================================================================
+* staircase.sp   whole converter, 72 stepped conversions at 200 MS/s
+* ============================================================================
+* Steps and their expected codes come from make_staircase.py, which also
+* writes staircase_stimulus.spice. PD falls before the first clock edge and
+* the steps start after twelve cycles. staircase_post.py compares the codes.
+
+.include $ROOT/cells/lepfold.spice
+.include $ROOT/benches/encoder_cosim.spice
+.include $ROOT/benches/staircase_stimulus.spice
+.model encoder_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/encoder/encoder_cosim.vvp"] delay=10p)
+
+* ----------------------------------------------------------------------------
+* Supplies, bias, clock
+* ----------------------------------------------------------------------------
+VDDA  vdda  0 {vdd}
+VDDD  vddd  0 {vddd}
+IBIAS vdda  ibias 20u
+VSPD  spd   0 PWL(0 {vddd} 2.3n {vddd} 2.4n 0)
+RPD   spd   pd 50
+VSCLK sclk  0 PULSE(0 {vddd} 2.5n 100p 100p 2.4n 5n)
+RCLK  sclk  clk 50
+
+* ----------------------------------------------------------------------------
+* Input and references
+* ----------------------------------------------------------------------------
+* The references are driven through the largest source resistance that the
+* datasheet allows for them.
+RINP  sinp  inp 50
+RINN  sinn  inn 50
+VSRP  srefp 0 1.1
+VSRN  srefn 0 0.7
+RREFP srefp refp 50
+RREFN srefn refn 50
+
+* ----------------------------------------------------------------------------
+* Converter and output loads
+* ----------------------------------------------------------------------------
+XADC  vdda 0 vddd 0 inp inn refp refn ibias clk pd
++ dout0 dout1 dout2 dout3 dout4 dout5 valid lepfold
+CD0   dout0 0 20f
+CD1   dout1 0 20f
+CD2   dout2 0 20f
+CD3   dout3 0 20f
+CD4   dout4 0 20f
+CD5   dout5 0 20f
+CVAL  valid 0 20f
+
+.control
+set num_threads=1
+save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(valid) v(inp) v(inn)
+tran 5n 442.5n 0 20p
+linearize v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(valid)
+wrdata staircase_codes.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(valid)
+.endc
+.end

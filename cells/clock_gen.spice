@@ -1,0 +1,77 @@
+* ============================================================================
+* clock_gen.spice   strobe, track pulse and encoder clock from CLK
+* ============================================================================
+
+.subckt clock_gen_inv A Y VDD VSS wn=0.5u wp=1u ng=1
+* Fingers stay at 10 um or less, the widest that the kit's models cover.
+XMP  Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={ng} as={wp*0.29u} ad={wp*0.29u} ps={2*wp+0.58u} pd={2*wp+0.58u}
+XMN  Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={ng} as={wn*0.29u} ad={wn*0.29u} ps={2*wn+0.58u} pd={2*wn+0.58u}
+.ends clock_gen_inv
+
+.subckt clock_gen CLK PD PHIL PHIT PHITB ENCCLK VDDD VSSD
+
+* ----------------------------------------------------------------------------
+* Power-down gate
+* ----------------------------------------------------------------------------
+
+XIPD    PD    RUN   VDDD VSSD clock_gen_inv wn=0.5u wp=1u
+
+* CLK sits next to the output in the stack, so in power-down it only toggles its own gate
+XMGP1   GCLKB CLK   VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; gate pull-up
+XMGP2   GCLKB RUN   VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; gate pull-up
+XMGN1   GCLKB CLK   GMID VSSD sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; gate pull-down
+XMGN2   GMID  RUN   VSSD VSSD sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; gate pull-down
+XIGC    GCLKB GCLK  VDDD VSSD clock_gen_inv wn=1u wp=2u
+
+* ----------------------------------------------------------------------------
+* Latch strobe
+* ----------------------------------------------------------------------------
+
+XIL1    GCLK  PHILB VDDD VSSD clock_gen_inv wn=3u  wp=6u
+XIL2    PHILB PHIL  VDDD VSSD clock_gen_inv wn=16u wp=32u ng=4
+CPHIL   PHIL  VSSD  20f                                                                         ; wire estimate
+
+* ----------------------------------------------------------------------------
+* Encoder clock
+* ----------------------------------------------------------------------------
+
+XIE1    GCLK  ENCB   VDDD VSSD clock_gen_inv wn=1u wp=2u
+XIE2    ENCB  ENCCLK VDDD VSSD clock_gen_inv wn=3u wp=6u
+CENC    ENCCLK VSSD  10f                                                                        ; wire estimate
+
+* ----------------------------------------------------------------------------
+* Track pulse
+* ----------------------------------------------------------------------------
+
+* start delay behind the strobe
+XIT1    GCLK  ARMB  VDDD VSSD clock_gen_inv wn=0.5u wp=1u
+XIT2    ARMB  ARM   VDDD VSSD clock_gen_inv wn=1u   wp=2u
+
+* pulse length
+* Only the rising edge of RAMP passes the resistor, so the length is set by rppd and MIM
+* values (about 10 % over corners) rather than by gate delays. The fall resets it at once.
+XMRP    RTOP  ARMB  VDDD VDDD sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u      ; ramp charge, small beside the resistor
+XRRAMP  RTOP  RAMP  VSSD rppd w=0.5u l=18.5u                                                      ; ramp resistor
+XMRN    RAMP  ARMB  VSSD VSSD sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; ramp reset
+XCRAMP  RAMP  VSSD  cap_cmim w=10u l=10u                                                     ; ramp capacitor
+XID1    RAMP  ENDB  VDDD VSSD clock_gen_inv wn=0.5u wp=1u
+XID2    ENDB  ENDD  VDDD VSSD clock_gen_inv wn=0.5u wp=1u
+XID3    ENDD  STOPB VDDD VSSD clock_gen_inv wn=1u   wp=2u
+
+* track while ARM is high and STOPB has not yet fallen
+XMTP1   TRKB  ARM   VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-up
+XMTP2   TRKB  STOPB VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-up
+XMTN1   TRKB  STOPB TMID VSSD sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-down
+XMTN2   TMID  ARM   VSSD VSSD sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-down
+
+* ----------------------------------------------------------------------------
+* Switch drivers
+* ----------------------------------------------------------------------------
+
+XIB1    TRKB  TRK   VDDD VSSD clock_gen_inv wn=1u wp=2u
+XIB2    TRK   PHITB VDDD VSSD clock_gen_inv wn=4u wp=8u
+XIB3    PHITB PHIT  VDDD VSSD clock_gen_inv wn=3u wp=6u
+CPHITB  PHITB VSSD  20f                                                                         ; wire estimate
+CPHIT   PHIT  VSSD  20f                                                                         ; wire estimate
+
+.ends clock_gen

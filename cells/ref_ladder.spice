@@ -1,0 +1,98 @@
+* ============================================================================
+* ref_ladder.spice   reference ladder, ladder current copy and add-back
+* ============================================================================
+
+.subckt ref_ladder VRP VRN T4 T8 T12 VBS VBP PDA PDB VDDA VSSA
+
+* ----------------------------------------------------------------------------
+* Ladder: 16 segments of four 186 ohm units, 11.9 kohm
+* ----------------------------------------------------------------------------
+* The ends (VRN, VRP) and taps 4, 8 and 12 feed the coarse, range and held
+* cells. The other taps are drawn but unused.
+XL1  VRN  L1   VSSA ref_segment
+XL2  L1   L2   VSSA ref_segment
+XL3  L2   L3   VSSA ref_segment
+XL4  L3   T4   VSSA ref_segment
+XL5  T4   L5   VSSA ref_segment
+XL6  L5   L6   VSSA ref_segment
+XL7  L6   L7   VSSA ref_segment
+XL8  L7   T8   VSSA ref_segment
+XL9  T8   L9   VSSA ref_segment
+XL10 L9   L10  VSSA ref_segment
+XL11 L10  L11  VSSA ref_segment
+XL12 L11  T12  VSSA ref_segment
+XL13 T12  L13  VSSA ref_segment
+XL14 L13  L14  VSSA ref_segment
+XL15 L14  L15  VSSA ref_segment
+XL16 L15  VRP  VSSA ref_segment
+* tap wires run to the coarse and range comparators
+CT0  VRN 0 40f
+CT4  T4  0 40f
+CT8  T8  0 40f
+CT12 T12 0 40f
+CT16 VRP 0 40f
+
+* ----------------------------------------------------------------------------
+* Ladder current copy
+* ----------------------------------------------------------------------------
+* A matched copy of the ladder runs from X to VRN, and the amplifier holds X
+* at VRP, so the pass unit carries exactly one ladder current. Its gate VBS
+* sets the level-shift strings in fi_core to eight ladder currents, which
+* keeps every fold threshold a fixed fraction of the reference span.
+XK1  VRN  K1   VSSA ref_segment
+XK2  K1   K2   VSSA ref_segment
+XK3  K2   K3   VSSA ref_segment
+XK4  K3   K4   VSSA ref_segment
+XK5  K4   K5   VSSA ref_segment
+XK6  K5   K6   VSSA ref_segment
+XK7  K6   K7   VSSA ref_segment
+XK8  K7   K8   VSSA ref_segment
+XK9  K8   K9   VSSA ref_segment
+XK10 K9   K10  VSSA ref_segment
+XK11 K10  K11  VSSA ref_segment
+XK12 K11  K12  VSSA ref_segment
+XK13 K12  K13  VSSA ref_segment
+XK14 K13  K14  VSSA ref_segment
+XK15 K14  K15  VSSA ref_segment
+XK16 K15  X    VSSA ref_segment
+XPASS X   VBS  VDDA ref_source
+
+* amplifier: PMOS pair, NMOS mirror, output on VBS
+XAT  AT   VBP  AS   VDDA sg13_lv_pmos w=8u l=1u as=2.7p ad=2.7p ps=17u pd=17u        ; 20 uA tail from VBP
+XATS AS   PDA  VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u  ; power-down switch
+XA1  AD   X    AT   AT   sg13_lv_pmos w=20u l=1u ng=2 as=4p ad=4p ps=25u pd=25u       ; 0.5 mV offset sigma
+XA2  VBS  VRP  AT   AT   sg13_lv_pmos w=20u l=1u ng=2 as=4p ad=4p ps=25u pd=25u
+XA3  AD   AD   VSSA VSSA sg13_lv_nmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XA4  VBS  AD   VSSA VSSA sg13_lv_nmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+* VBS is released to VDDA in power-down so no string current can flow
+XAPD VBS  PDB  VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+* VBS line runs to the strings of fi_core
+CVBS VBS  0 100f
+
+* ----------------------------------------------------------------------------
+* Add-back
+* ----------------------------------------------------------------------------
+* The signal followers each take eight ladder currents from their string.
+* VRP gets nine (it also feeds the ladder) and VRN six (it also sinks the
+* ladder and its copy), so all four followers run at the same current.
+XBP  VRP  VBS  VDDA ref_source units=9
+XBN  VRN  VBS  VDDA ref_source units=6
+.ends ref_ladder
+
+* ----------------------------------------------------------------------------
+* Ladder segment: four string units in series
+* ----------------------------------------------------------------------------
+.subckt ref_segment A B VSSA
+XR1  A    M1   VSSA rppd w=4u l=2.6u                                                ; same unit as the fi_core strings
+XR2  M1   M2   VSSA rppd w=4u l=2.6u
+XR3  M2   M3   VSSA rppd w=4u l=2.6u
+XR4  M3   B    VSSA rppd w=4u l=2.6u
+.ends ref_segment
+
+* ----------------------------------------------------------------------------
+* Current units, the same as the fi_core string source
+* ----------------------------------------------------------------------------
+.subckt ref_source OUT VBS VDDA units=1
+XR   VDDA S    VDDA rppd w={0.5u*units} l=6u                                            ; 3.2 kohm a unit, 0.1 V at 31 uA
+XM   OUT  VBS  S    VDDA sg13_lv_pmos w={8u*units} l=1u ng={units} as={2.7p*units} ad={2.7p*units} ps={17u*units} pd={17u*units} ; one ladder current a unit
+.ends ref_source

@@ -1,0 +1,54 @@
+* ============================================================================
+* sample_hold.spice   bootstrapped track-and-hold with follower
+* ============================================================================
+
+.subckt sample_hold VIN VOUT PHIT PHITB PD PDB VBN VDDA VSSA
+
+* ----------------------------------------------------------------------------
+* Bootstrap
+* ----------------------------------------------------------------------------
+
+* capacitor charge in hold
+XMCHG   CTOP  GATE  VDDA  CTOP  sg13_lv_pmos w=2u  l=0.13u as=0.6p  ad=0.6p  ps=4.6u  pd=4.6u   ; precharge to VDDA, off once GATE rises
+* The bottom plate is grounded from PHIT through a local inverter, not from PHITB, so it waits
+* for the switch gate to fall. Grounding it earlier shorts VIN through XMLIFT at the sampling edge.
+XMBOT   CBOT  PLATE VSSA  VSSA  sg13_lv_nmos w=2u  l=0.13u as=0.6p  ad=0.6p  ps=4.6u  pd=4.6u   ; bottom plate to ground in hold
+XMPLP   PLATE PHIT  VDDA  VDDA  sg13_lv_pmos w=1u  l=0.13u as=0.3p  ad=0.3p  ps=2.6u  pd=2.6u   ; plate drive
+XMPLN   PLATE PHIT  VSSA  VSSA  sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; plate drive
+XCBOOT  CTOP  CBOT  cap_cmim w=14u l=14u                                                          ; 0.3 pF, lifts the gate about 0.8 VDDA
+
+* gate transfer in track
+XMTOP   GATE  SWON  CTOP  CTOP  sg13_lv_pmos w=4u  l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; top plate onto the switch gate
+XMLIFT  CBOT  GATE  VIN   VSSA  sg13_lv_nmos w=4u  l=0.13u as=1.2p  ad=1.2p  ps=8.6u  pd=8.6u   ; bottom plate onto the input
+
+* transfer device control
+XMOFF   SWON  GATE  CTOP  CTOP  sg13_lv_pmos w=2u  l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; holds XMTOP off in hold
+XMKEEP  SWON  GATE  CBOT  VSSA  sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; keeps XMTOP on through track
+XMSTART SWON  PHIT  CBOT  VSSA  sg13_lv_nmos w=2u  l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; starts track from the grounded plate
+
+* gate discharge
+* The series device has its gate on VDDA, so neither pull-down sees the boosted gate across its oxide.
+XMPROT  GATE  VDDA  GDIS  VSSA  sg13_lv_nmos w=6u  l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u   ; oxide protection
+XMDIS   GDIS  PHITB VSSA  VSSA  sg13_lv_nmos w=6u  l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u   ; gate to ground in hold
+
+* ----------------------------------------------------------------------------
+* Sampling switch and hold capacitor
+* ----------------------------------------------------------------------------
+
+XMSW    VIN   GATE  HOLD  VSSA  sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=3p ps=13u pd=16u     ; Ron near 100 ohm at one VDDA of drive
+XCHOLD  HOLD  VSSA  cap_cmim w=16u l=16u                                                          ; 0.4 pF, kT/C noise 100 uV
+CHOLD   HOLD  VSSA  5f                                                                            ; wire estimate
+
+* ----------------------------------------------------------------------------
+* Follower
+* ----------------------------------------------------------------------------
+
+XMFD    FD    PD    VDDA  VDDA  sg13_lv_pmos w=40u l=0.13u ng=8 as=6p ad=6p ps=50u pd=50u       ; follower drain switch
+XMFOL   FD    HOLD  VOUT  VSSA  sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u     ; body on substrate, lowest output 0.11 V at slow
+* The power-down switch sits at the sink drain, not its source. A floating source rises about 0.45 V
+* in power-down and its fall at wake-up pulls the shared VBN line down through the sink's Cgs.
+XMSS    VOUT  PDB   SINKD VSSA  sg13_lv_nmos w=60u l=0.13u ng=12 as=9p ad=9p ps=72u pd=72u     ; sink drain switch
+XMSINK  SINKD VBN   VSSA  VSSA  sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u  ; 75 units of the VBN diode; the folder strings return 0.25 mA of it
+COUT    VOUT  VSSA  10f                                                                           ; wire estimate
+
+.ends sample_hold

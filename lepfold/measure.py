@@ -1,0 +1,217 @@
+# =============================================================================
+# measure.py : transfer, linearity and wake figures of lepfold
+# =============================================================================
+
+from dataclasses import dataclass
+
+import numpy as np
+
+LSB = 0.0125
+LOW_END = -0.4
+CODES = 64
+FINE_SIGNALS = 16
+TRANSITIONS = CODES - 1
+SEARCH_LSB = 8.0
+
+
+# -----------------------------------------------------------------------------
+# Input checks
+# -----------------------------------------------------------------------------
+
+def _vector(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty 1-D array, got shape {array.shape}")
+    return array
+
+
+def _finite(values, name):
+    array = _vector(values, name)
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _codes(values, name):
+    array = _finite(values, name)
+    if not np.all(array == np.round(array)):
+        raise ValueError(f"{name} holds non-integer codes")
+    return array.astype(int)
+
+
+# -----------------------------------------------------------------------------
+# Ideal transfer
+# -----------------------------------------------------------------------------
+
+def ideal_code(vdiff):
+    """Code of an ideal converter for a differential input in volts."""
+    volts = np.asarray(vdiff, dtype=float)
+    if not np.all(np.isfinite(volts)):
+        raise ValueError("vdiff holds NaN or infinite values")
+    code = np.clip(np.floor((volts - LOW_END) / LSB), 0, CODES - 1).astype(int)
+    return int(code) if code.ndim == 0 else code
+
+
+def ideal_level(n):
+    """Input level of transition n, from code n - 1 to code n."""
+    return LOW_END + n * LSB
+
+
+# -----------------------------------------------------------------------------
+# Crossings and transition levels
+# -----------------------------------------------------------------------------
+
+def crossings(x, y):
+    """Levels of x where y changes sign, and their directions (+1 rising)."""
+    x = _finite(x, "x")
+    y = _finite(y, "y")
+    if x.shape != y.shape:
+        raise ValueError(f"x and y differ in length ({x.size} and {y.size})")
+    if x.size < 2:
+        raise ValueError("a crossing needs at least two samples")
+
+    positive = y > 0
+    index = np.flatnonzero(positive[1:] != positive[:-1])
+    x0, x1 = x[index], x[index + 1]
+    y0, y1 = y[index], y[index + 1]
+
+    levels = x0 - y0 * (x1 - x0) / (y1 - y0)
+    directions = np.where(positive[index + 1], 1, -1)
+    return levels, directions
+
+
+def fine_transitions(x, signals):
+    """The 63 transition levels in volts from the 16 fine signals.
+
+    Transition n comes from signal n mod 16. It rises for an even n // 16 and
+    falls for an odd one, and must lie within 8 LSB of its ideal level, else it
+    is NaN.
+    """
+    x = _finite(x, "x")
+    signals = np.asarray(signals, dtype=float)
+    if signals.shape != (FINE_SIGNALS, x.size):
+        raise ValueError(f"signals must have shape ({FINE_SIGNALS}, {x.size}), got {signals.shape}")
+
+    found = [crossings(x, signal) for signal in signals]
+    levels = np.full(TRANSITIONS, np.nan)
+
+    for n in range(1, CODES):
+        candidates, directions = found[n % FINE_SIGNALS]
+        wanted = 1 if (n // FINE_SIGNALS) % 2 == 0 else -1
+        distance = np.abs(candidates - ideal_level(n))
+        fits = (directions == wanted) & (distance <= SEARCH_LSB * LSB)
+        if np.any(fits):
+            levels[n - 1] = candidates[fits][np.argmin(distance[fits])]
+
+    return levels
+
+
+# -----------------------------------------------------------------------------
+# Linearity
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Linearity:
+    widths: np.ndarray          # codes 1 to 62, volts
+    dnl: np.ndarray             # codes 1 to 62, LSB
+    max_abs_dnl: float
+    missing_codes: list
+
+
+def dnl(transitions, lsb=LSB):
+    """Code widths, DNL and missing codes of codes 1 to 62."""
+    levels = _vector(transitions, "transitions")
+    if levels.size != TRANSITIONS:
+        raise ValueError(f"expected {TRANSITIONS} transition levels, got {levels.size}")
+    if not lsb > 0:
+        raise ValueError("lsb must be positive")
+
+    widths = np.diff(levels)
+    dnl_lsb = widths / lsb - 1.0
+    missing = [code for code, width in enumerate(widths, start=1)
+               if not np.isfinite(width) or width <= 0]
+
+    finite = dnl_lsb[np.isfinite(dnl_lsb)]
+    max_abs = float(np.max(np.abs(finite))) if finite.size else float("nan")
+    return Linearity(widths, dnl_lsb, max_abs, missing)
+
+
+def code_error(expected, measured):
+    """Largest absolute difference between two code sequences."""
+    expected = _codes(expected, "expected")
+    measured = _codes(measured, "measured")
+    if expected.size != measured.size:
+        raise ValueError(f"expected and measured differ in length ({expected.size} and {measured.size})")
+    return int(np.max(np.abs(measured - expected)))
+
+
+# -----------------------------------------------------------------------------
+# Wake from power-down
+# -----------------------------------------------------------------------------
+
+def wake_ns(time, codes, valid, t_pd_fall, settled):
+    """Time in ns from PD falling until the codes are valid.
+
+    That is VALID rising, or later, the sample after the last code taken
+    with VALID high that lies more than 1 LSB from the settled code.
+    """
+    time = _finite(time, "time")
+    codes = _codes(codes, "codes")
+    valid = _finite(valid, "valid")
+    if not (time.size == codes.size == valid.size):
+        raise ValueError("time, codes and valid differ in length")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase")
+    if not np.all((valid == 0) | (valid == 1)):
+        raise ValueError("valid must hold 0 or 1 only")
+    if not np.isfinite(t_pd_fall):
+        raise ValueError("t_pd_fall is not a number")
+
+    after = time >= t_pd_fall
+    if not np.any(after):
+        raise ValueError("no sample after PD falls")
+    if valid[after][0] == 1:
+        raise ValueError("VALID is already high when PD falls")
+
+    high = after & (valid == 1)
+    if not np.any(high):
+        raise ValueError("VALID never rises after PD falls")
+    first = np.flatnonzero(high)[0]
+    if np.any(valid[first:] == 0):
+        raise ValueError("VALID falls again after rising")
+
+    wake_index = first
+    wrong = np.flatnonzero(np.abs(codes[first:] - settled) > 1)
+    if wrong.size:
+        wake_index = first + wrong[-1] + 1
+        if wake_index >= time.size:
+            raise ValueError("the codes never settle within 1 LSB")
+
+    return (time[wake_index] - t_pd_fall) * 1e9
+
+
+# -----------------------------------------------------------------------------
+# Settling of a bias line or tap
+# -----------------------------------------------------------------------------
+
+def settling_ns(time, trace, t_start, tolerance):
+    """Time in ns from t_start until trace stays within tolerance of its last value."""
+    time = _finite(time, "time")
+    trace = _finite(trace, "trace")
+    if time.size != trace.size:
+        raise ValueError("time and trace differ in length")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase")
+    if not tolerance > 0:
+        raise ValueError("tolerance must be positive")
+    if not time[0] <= t_start < time[-1]:
+        raise ValueError("t_start lies outside the trace")
+
+    after = time >= t_start
+    outside = np.flatnonzero(after & (np.abs(trace - trace[-1]) > tolerance))
+    if outside.size == 0:
+        return 0.0
+    # settled only at the last sample is no proof of settling
+    if outside[-1] >= time.size - 2:
+        raise ValueError("the trace never settles")
+    return (time[outside[-1] + 1] - t_start) * 1e9

@@ -1,0 +1,327 @@
+# =============================================================================
+# test_measure.py : tests of lepfold.measure
+# =============================================================================
+
+import numpy as np
+import pytest
+
+from lepfold import measure
+from lepfold.measure import code_error, crossings, dnl, fine_transitions, ideal_code, wake_ns
+
+LSB = 0.0125
+
+
+def ideal_levels():
+    return -0.4 + LSB * np.arange(1, 64)
+
+
+def fine_signals(x, offsets_lsb=None):
+    # sin(pi (n - k) / 16) is positive exactly where fine bit k is 1
+    offsets = np.zeros(16) if offsets_lsb is None else np.asarray(offsets_lsb)
+    n = (x + 0.4) / LSB
+    return np.array([np.sin(np.pi * (n - k - offsets[k]) / 16) for k in range(16)])
+
+
+# -----------------------------------------------------------------------------
+# ideal_code
+# -----------------------------------------------------------------------------
+
+def test_ideal_code_known_values():
+    assert ideal_code(-0.4 + 5.5 * LSB) == 5
+    assert ideal_code(0.001) == 32
+    assert ideal_code(-0.001) == 31
+    assert ideal_code(0.2 + 0.5 * LSB) == 48
+
+
+def test_ideal_code_clamps_at_both_ends():
+    assert list(ideal_code([-1.2, -0.41, 0.3999, 0.41, 1.2])) == [0, 0, 63, 63, 63]
+
+
+def test_ideal_code_rejects_nan():
+    with pytest.raises(ValueError):
+        ideal_code([0.0, np.nan])
+
+
+# -----------------------------------------------------------------------------
+# crossings
+# -----------------------------------------------------------------------------
+
+def test_crossings_level_and_direction():
+    x = np.linspace(0.0, 1.0, 11)
+    levels, directions = crossings(x, 2.0 * (x - 0.33))
+    assert levels == pytest.approx([0.33])
+    assert list(directions) == [1]
+
+    levels, directions = crossings(x, 0.33 - x)
+    assert levels == pytest.approx([0.33])
+    assert list(directions) == [-1]
+
+
+def test_crossings_of_a_sine():
+    x = np.linspace(0.1, 2.9, 2801)
+    levels, directions = crossings(x, np.sin(np.pi * x))
+    assert levels == pytest.approx([1.0, 2.0], abs=1e-6)
+    assert list(directions) == [-1, 1]
+
+
+@pytest.mark.parametrize("x, y", [
+    ([], []),
+    ([0.0, 1.0, 2.0], [1.0, -1.0]),
+    ([0.0, 1.0, 2.0], [1.0, np.nan, -1.0]),
+    ([[0.0, 1.0]], [[1.0, -1.0]]),
+])
+def test_crossings_rejects_garbled_input(x, y):
+    with pytest.raises(ValueError):
+        crossings(x, y)
+
+
+# -----------------------------------------------------------------------------
+# fine_transitions
+# -----------------------------------------------------------------------------
+
+def test_fine_transitions_ideal():
+    x = np.linspace(-0.5, 0.5, 4001)
+    levels = fine_transitions(x, fine_signals(x))
+    assert levels.shape == (63,)
+    assert levels == pytest.approx(ideal_levels(), abs=1e-6)
+
+
+def test_fine_transitions_follow_each_signal_offset():
+    x = np.linspace(-0.5, 0.5, 4001)
+    offsets = np.zeros(16)
+    offsets[3] = 0.3
+    offsets[12] = -0.6
+    levels = fine_transitions(x, fine_signals(x, offsets))
+
+    expected = ideal_levels()
+    expected[[2, 18, 34, 50]] += 0.3 * LSB
+    expected[[11, 27, 43, 59]] -= 0.6 * LSB
+    assert levels == pytest.approx(expected, abs=1e-6)
+
+
+def test_fine_transitions_reject_inverted_signal():
+    # With signal 5 inverted every edge has the wrong direction, and the
+    # nearest edge of the right one lies 16 LSB away.
+    x = np.linspace(-0.5, 0.5, 4001)
+    signals = fine_signals(x)
+    signals[5] = -signals[5]
+    levels = fine_transitions(x, signals)
+    assert np.all(np.isnan(levels[[4, 20, 36, 52]]))
+    assert np.count_nonzero(np.isnan(levels)) == 4
+
+
+@pytest.mark.parametrize("rows", [15, 17])
+def test_fine_transitions_reject_wrong_shape(rows):
+    x = np.linspace(-0.5, 0.5, 101)
+    with pytest.raises(ValueError):
+        fine_transitions(x, np.ones((rows, x.size)))
+
+
+def test_fine_transitions_reject_empty_sweep():
+    with pytest.raises(ValueError):
+        fine_transitions([], np.ones((16, 0)))
+
+
+# -----------------------------------------------------------------------------
+# dnl
+# -----------------------------------------------------------------------------
+
+def test_dnl_ideal():
+    result = dnl(ideal_levels())
+    assert result.widths.shape == (62,)
+    assert result.widths == pytest.approx(LSB)
+    assert result.max_abs_dnl == pytest.approx(0.0, abs=1e-9)
+    assert result.missing_codes == []
+
+
+def test_dnl_one_edge_moved_up():
+    levels = ideal_levels()
+    levels[9] += 0.3 * LSB                       # transition 10
+    result = dnl(levels)
+    assert result.dnl[8] == pytest.approx(0.3)   # code 9
+    assert result.dnl[9] == pytest.approx(-0.3)  # code 10
+    assert result.max_abs_dnl == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("first, second, worst", [(0.2, -0.5, 0.5), (-0.5, 0.2, 0.5),
+                                                  (0.6, -0.1, 0.6), (-0.1, 0.6, 0.6)])
+def test_dnl_worst_in_both_orders(first, second, worst):
+    levels = ideal_levels()
+    levels[20:] += first * LSB                   # code 20 widened by first
+    levels[40:] += second * LSB                  # code 40 widened by second
+    result = dnl(levels)
+    assert result.dnl[19] == pytest.approx(first)
+    assert result.dnl[39] == pytest.approx(second)
+    assert result.max_abs_dnl == pytest.approx(worst)
+
+
+def test_dnl_scales_with_lsb():
+    assert dnl(ideal_levels(), lsb=LSB / 2).dnl == pytest.approx(1.0)
+
+
+def test_dnl_missing_codes():
+    levels = ideal_levels()
+    levels[19] = levels[20]                      # code 20 has zero width
+    levels[30] = np.nan                          # codes 30 and 31 lose an edge
+    result = dnl(levels)
+    assert result.missing_codes == [20, 30, 31]
+
+
+@pytest.mark.parametrize("levels", [[], np.zeros(62), np.zeros(64), np.zeros((63, 1))])
+def test_dnl_rejects_wrong_length(levels):
+    with pytest.raises(ValueError):
+        dnl(levels)
+
+
+# -----------------------------------------------------------------------------
+# code_error
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("measured", [[10, 22, 27, 40], [10, 17, 30, 40], [13, 20, 28, 40]])
+def test_code_error_picks_largest(measured):
+    assert code_error([10, 20, 30, 40], measured) == 3
+
+
+@pytest.mark.parametrize("expected, measured", [
+    ([1, 2, 3], [1, 2]),
+    ([], []),
+    ([1, 2, 3], [1, np.nan, 3]),
+    ([1, 2, 3], [1, 2.5, 3]),
+])
+def test_code_error_rejects_garbled_input(expected, measured):
+    with pytest.raises(ValueError):
+        code_error(expected, measured)
+
+
+# -----------------------------------------------------------------------------
+# wake_ns
+# -----------------------------------------------------------------------------
+
+def wake_record(valid_from_ns=45.0, settled=20):
+    time = np.arange(0.0, 100e-9, 5e-9) + 1e-9
+    valid = (time > valid_from_ns * 1e-9).astype(int)
+    codes = np.full(time.size, settled)
+    return time, codes, valid
+
+
+def test_wake_at_valid_rise():
+    time, codes, valid = wake_record()
+    assert wake_ns(time, codes, valid, 10e-9, 20) == pytest.approx(36.0)
+
+
+def test_wake_accepts_one_lsb():
+    time, codes, valid = wake_record()
+    codes[10] = 21
+    codes[12] = 19
+    assert wake_ns(time, codes, valid, 10e-9, 20) == pytest.approx(36.0)
+
+
+@pytest.mark.parametrize("first, second", [(25, 22), (22, 25), (14, 26)])
+def test_wake_waits_for_last_wrong_code(first, second):
+    time, codes, valid = wake_record()
+    codes[10] = first                            # 51 ns
+    codes[12] = second                           # 61 ns
+    assert wake_ns(time, codes, valid, 10e-9, 20) == pytest.approx(56.0)
+
+
+def test_wake_ignores_codes_before_valid():
+    time, codes, valid = wake_record()
+    codes[:9] = 0
+    assert wake_ns(time, codes, valid, 10e-9, 20) == pytest.approx(36.0)
+
+
+def test_wake_rejects_missing_valid_edge():
+    time, codes, valid = wake_record()
+    with pytest.raises(ValueError):
+        wake_ns(time, codes, np.zeros_like(valid), 10e-9, 20)
+    with pytest.raises(ValueError):
+        wake_ns(time, codes, np.ones_like(valid), 10e-9, 20)
+
+
+def test_wake_rejects_codes_that_never_settle():
+    time, codes, valid = wake_record()
+    codes[-1] = 40
+    with pytest.raises(ValueError):
+        wake_ns(time, codes, valid, 10e-9, 20)
+
+
+@pytest.mark.parametrize("change", ["empty", "short", "nan", "level", "order"])
+def test_wake_rejects_garbled_input(change):
+    time, codes, valid = wake_record()
+    if change == "empty":
+        time, codes, valid = [], [], []
+    elif change == "short":
+        codes = codes[:-1]
+    elif change == "nan":
+        time = time.copy()
+        time[3] = np.nan
+    elif change == "level":
+        valid = valid * 1.2
+    elif change == "order":
+        time = time[::-1]
+    with pytest.raises(ValueError):
+        wake_ns(time, codes, valid, 10e-9, 20)
+
+
+def test_constants():
+    assert measure.LSB == pytest.approx(0.8 / 64)
+
+
+# -----------------------------------------------------------------------------
+# settling_ns
+# -----------------------------------------------------------------------------
+
+def exponential(tau, step=0.1):
+    time = np.linspace(0, 100e-9, 10001)
+    trace = 0.5 + step * np.exp(-np.clip(time - 20e-9, 0, None) / tau) * (time >= 20e-9)
+    trace[time < 20e-9] = 0.5 + step
+    return time, trace
+
+
+def test_settling_of_an_exponential():
+    # 0.1 V decaying with 5 ns to within 1 mV: 5 ns * ln(100) = 23.0 ns
+    time, trace = exponential(5e-9)
+    assert measure.settling_ns(time, trace, 20e-9, 1e-3) == pytest.approx(23.03, abs=0.05)
+
+
+def test_settling_doubles_with_tau():
+    time, fast = exponential(4e-9)
+    _, slow = exponential(8e-9)
+    ratio = measure.settling_ns(time, slow, 20e-9, 1e-3) / measure.settling_ns(time, fast, 20e-9, 1e-3)
+    assert ratio == pytest.approx(2.0, abs=0.01)
+
+
+def test_settling_of_a_falling_step_matches_a_rising_one():
+    time, rising = exponential(5e-9, step=-0.1)
+    _, falling = exponential(5e-9, step=0.1)
+    assert measure.settling_ns(time, rising, 20e-9, 1e-3) == pytest.approx(
+        measure.settling_ns(time, falling, 20e-9, 1e-3))
+
+
+def test_settling_of_a_flat_trace_is_zero():
+    time = np.linspace(0, 10e-9, 11)
+    assert measure.settling_ns(time, np.full(11, 0.3), 2e-9, 1e-3) == 0.0
+
+
+@pytest.mark.parametrize("change", ["empty", "short", "nan", "order", "start", "tolerance", "unsettled"])
+def test_settling_rejects_garbled_input(change):
+    time, trace = exponential(5e-9)
+    start, tolerance = 20e-9, 1e-3
+    if change == "empty":
+        time, trace = [], []
+    elif change == "short":
+        trace = trace[:-1]
+    elif change == "nan":
+        trace = trace.copy()
+        trace[50] = np.nan
+    elif change == "order":
+        time = time[::-1]
+    elif change == "start":
+        start = 200e-9
+    elif change == "tolerance":
+        tolerance = 0.0
+    elif change == "unsettled":
+        trace = trace.copy()
+        trace[-1] += 0.01
+    with pytest.raises(ValueError):
+        measure.settling_ns(time, trace, start, tolerance)
