@@ -3,8 +3,10 @@ lepfold staircase: the whole converter at 200 MS/s on a stepped input
 * staircase.sp   whole converter, 72 stepped conversions at 200 MS/s
 * ============================================================================
 * Steps and their expected codes come from make_staircase.py, which also
-* writes staircase_stimulus.spice. PD falls before the first clock edge and
-* the steps start after twelve cycles. staircase_post.py compares the codes.
+* writes staircase_stimulus.spice. The run starts from the operating point
+* with PD low, and a 0.9 ns PD pulse before the first clock edge resets the
+* encoder. The steps start after twelve cycles, and staircase_post.py
+* compares the codes.
 
 .include $ROOT/cells/lepfold.spice
 .include $ROOT/benches/encoder_cosim.spice
@@ -17,7 +19,7 @@ lepfold staircase: the whole converter at 200 MS/s on a stepped input
 VDDA  vdda  0 {vdd}
 VDDD  vddd  0 {vddd}
 IBIAS vdda  ibias 20u
-VSPD  spd   0 PWL(0 {vddd} 2.3n {vddd} 2.4n 0)
+VSPD  spd   0 PWL(0 0 0.5n 0 0.6n {vddd} 1.4n {vddd} 1.5n 0)
 RPD   spd   pd 50
 VSCLK sclk  0 PULSE(0 {vddd} 2.5n 100p 100p 2.4n 5n)
 RCLK  sclk  clk 50

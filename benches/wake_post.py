@@ -12,8 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from lepfold import measure  # noqa: E402
 
 PERIOD = 5e-9
-PD_FALL = 12.4e-9
-LINES = ["vbs", "vbpt", "vbns", "vcn", "vcp", "vsp", "vrp", "vrn", "t4", "t12"]
+# PD falls, and the end of each awake stretch
+WAKES = [("lo", 42.4e-9, 132.4e-9), ("hi", 172.4e-9, 262.5e-9)]
+LINES = ["vbs", "vbpt", "vbns", "vcn", "vcp", "vbn", "vsp", "vrp", "vrn", "t4", "t12"]
+TAPS = ["vrp", "vrn", "t4", "t12"]
 
 
 def load(path, columns):
@@ -28,33 +30,41 @@ def codes_on_grid(path, vdd):
     time, levels = load(path, 7)
     grid = np.arange(PERIOD, time[-1], PERIOD)
     sampled = np.array([np.interp(grid, time, levels[:, bit]) for bit in range(7)]).T > vdd / 2
-    return grid, sampled[:, :6] @ (1 << np.arange(6)), sampled[:, 6]
+    return grid, sampled[:, :6] @ (1 << np.arange(6)), sampled[:, 6].astype(float)
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
+    grid, codes, valid = codes_on_grid(folder / "wake_codes.txt", vdd)
+    time, lines = load(folder / "wake_lines.txt", len(LINES))
 
     worst = 0.0
-    for side in ("lo", "hi"):
-        grid, codes, valid = codes_on_grid(folder / f"wake_{side}.txt", vdd)
-        settled = int(codes[-1])
-        wake = measure.wake_ns(grid, codes, valid, PD_FALL, settled)
+    for side, fall, end in WAKES:
+        span = (grid > fall - PERIOD) & (grid < end)
+        settled = int(codes[span][-1])
+        wake = measure.wake_ns(grid[span], codes[span], valid[span], fall, settled)
         print(f"wake_{side}_ns = {wake:.2f}")
         print(f"settled_code_{side} = {settled}")
         worst = max(worst, wake)
 
-    time, lines = load(folder / "wake_lines.txt", len(LINES))
-    for name, trace in zip(LINES, lines.T):
-        print(f"settle_{name}_ns = {measure.settling_ns(time, trace, PD_FALL, 1e-3):.2f}")
+        # Lines ripple with the clock, so they are read at one phase of it,
+        # on the same grid as the codes.
+        at_phase = {name: np.interp(grid[span], time, trace) for name, trace in zip(LINES, lines.T)}
+        for name, trace in at_phase.items():
+            try:
+                print(f"settle_{name}_{side}_ns = {measure.settling_ns(grid[span], trace, fall, 1e-3):.2f}")
+            except ValueError as error:
+                if "never settles" not in str(error):
+                    raise
+                print(f"settle_{name}_{side}: not within 1 mV before the stretch ends")
 
-    # tap error when VALID first rises, against the taps' final values
-    grid, _, valid = codes_on_grid(folder / "wake_lo.txt", vdd)
-    rise = grid[np.argmax(valid)]
-    for name in ("vrp", "vrn", "t4", "t12"):
-        trace = lines[:, LINES.index(name)]
-        error = np.interp(rise, time, trace) - trace[-1]
-        print(f"tap_error_{name}_mv = {error * 1e3:.3f}")
+        # tap error when VALID first rises, against the taps' values at the end
+        rise = np.argmax(valid[span])
+        for name in TAPS:
+            error = at_phase[name][rise] - at_phase[name][-1]
+            print(f"tap_error_{name}_{side}_mv = {error * 1e3:.3f}")
+
     print(f"wake_ns = {worst:.2f}")
 
 

@@ -3,8 +3,10 @@
 * ============================================================================
 * Every line keeps its operating voltage in power-down. The NMOS line VBN
 * hangs on IBIAS, which the chip keeps on. Each derived line has a main
-* branch that PD opens and a keep-alive branch of 1/16 its current into a
-* diode of 1/16 its W/L, so the gate voltage stays where it was.
+* branch that PD opens, source and diode alike, and a keep-alive branch of
+* 1/16 its current into a diode of 1/16 its W/L, so the gate voltage stays
+* where it was. A main diode left on the line would take the keep-alive
+* current and drop the line.
 
 .subckt bias_gen VBN PD VBP VBPT VBNS VCN VCP PDA PDB VDDA VSSA
 
@@ -61,9 +63,9 @@ XSP  VBNS VBPT KS1  VDDA sg13_lv_pmos w=25u l=0.5u ng=3 as=5p ad=5p ps=32u pd=32
 XSPS KS1  PDA  VDDA VDDA sg13_lv_pmos w=8u l=0.13u as=2.7p ad=2.7p ps=17u pd=17u
 XSM  VBNS VBP  KS5  VDDA sg13_lv_pmos w=1.75u l=1u as=0.6p ad=0.6p ps=4.2u pd=4.2u ; 70 uA / 16 for the mirror
 XSMS KS5  PDA  VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XSD  VBNS VBNS KS2  VSSA sg13_lv_nmos w=2.5u l=0.5u as=0.9p ad=0.9p ps=5.7u pd=5.7u  ; 1/16 of the sink
-XSR  KS2  KS3  VSSA rppd w=2u l=35.2u                                                ; 16 x 310 ohm
-XSDS KS3  VDDA VSSA VSSA sg13_lv_nmos w=1.25u l=0.13u as=0.45p ad=0.45p ps=3.2u pd=3.2u ; copy of the sink's switch
+XSDS VBNS PDB  KS6  VSSA sg13_lv_nmos w=1.25u l=0.13u as=0.45p ad=0.45p ps=3.2u pd=3.2u ; copy of the sink's switch, opens the diode in power-down
+XSD  KS6  VBNS KS2  VSSA sg13_lv_nmos w=2.5u l=0.5u as=0.9p ad=0.9p ps=5.7u pd=5.7u   ; 1/16 of the sink
+XSR  KS2  VSSA VSSA rppd w=2u l=35.2u                                                ; 16 x 310 ohm
 XSKP VBNS VBPT VDDA VDDA sg13_lv_pmos w=1.6u l=0.5u as=0.6p ad=0.6p ps=4.2u pd=4.2u ; keep-alive, 1/16
 XSKD VBNS VBNS KS4  VSSA sg13_lv_nmos w=0.5u l=1.6u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XSKR KS4  VSSA VSSA rppd w=0.5u l=150u
@@ -75,7 +77,8 @@ CVBNS VBNS 0 200f
 XCP  VCN  VBP  KC1  VDDA sg13_lv_pmos w=4u l=1u as=1.4p ad=1.4p ps=8.7u pd=8.7u      ; 10 uA
 XCPS KC1  PDA  VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
 XCD  VCN  VCN  KC2  VSSA sg13_lv_nmos w=1.5u l=0.25u as=0.5p ad=0.5p ps=3.7u pd=3.7u ; cascode density at 70 uA
-XCR  KC2  VSSA VSSA rppd w=0.5u l=55u                                                ; 28 kohm, sets the node
+XCR  KC2  KC4  VSSA rppd w=0.5u l=55u                                                ; 28 kohm, sets the node
+XCDS KC4  PDB  VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u   ; opens the diode in power-down
 XCKP VCN  VBP  VDDA VDDA sg13_lv_pmos w=1u l=4u as=0.35p ad=0.35p ps=2.7u pd=2.7u
 XCKD VCN  VCN  KC3  VSSA sg13_lv_nmos w=0.5u l=1.3u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XCKR KC3  VSSA VSSA rppd w=0.5u l=880u
@@ -86,7 +89,8 @@ CVCN VCN 0 200f
 * ----------------------------------------------------------------------------
 XVN  VCP  VBN  KV1  VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 XVNS KV1  PDB  VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XVR  VDDA KV2  VDDA rppd w=0.5u l=9.6u                                               ; 5 kohm, unit's degeneration drop
+XVDS KV4  PDA  VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u   ; opens the diode in power-down
+XVR  KV4  KV2  VDDA rppd w=0.5u l=9.6u                                               ; 5 kohm, unit's degeneration drop
 XVD  VCP  VCP  KV2  VDDA sg13_lv_pmos w=1u l=0.5u as=0.35p ad=0.35p ps=2.7u pd=2.7u  ; quarter density, leaves 0.15 V on the mains
 XVKN VCP  VBN  VSSA VSSA sg13_lv_nmos w=0.5u l=4u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XVKR VDDA KV3  VDDA rppd w=0.5u l=150u

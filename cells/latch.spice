@@ -16,9 +16,9 @@ xinvn clkb CLK VSS VSS sg13_lv_nmos w=2u    l=0.13u as=0.68p ad=0.68p ps=4.68u p
 * ---------------------------------------------------------------------------
 
 * PMOS inputs because the front ends deliver about 0.3 V common mode
-xtail tail  clkb VDD  VDD sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ evaluate switch
-xinp  drp   INP  tail VDD sg13_lv_pmos w=12u l=0.3u  as=4.08p ad=4.08p ps=24.68u pd=24.68u $ input pair, WL sized for offset
-xinn  drn   INN  tail VDD sg13_lv_pmos w=12u l=0.3u  as=4.08p ad=4.08p ps=24.68u pd=24.68u $ input pair, WL sized for offset
+xtail tail  clkb VDD  VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ evaluate switch
+xinp  drp   INP  tail VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ input pair, WL sized for offset
+xinn  drn   INN  tail VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ input pair, WL sized for offset
 
 xcpp  regp  regn drp  VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ regenerating pair
 xcpn  regn  regp drn  VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ regenerating pair

@@ -25,7 +25,7 @@ XSHRN VREFN VRN  PHIT PHITB PDA PDB IBIAS VDDA VSSA sample_hold
 * ----------------------------------------------------------------------------
 * Ladder and core
 * ----------------------------------------------------------------------------
-XLAD  VRP VRN T4 T8 T12 VBS VBP PDA PDB VDDA VSSA ref_ladder
+XLAD  VRP VRN T4 T8 T12 VBS IBIAS VBP PDA PDB VDDA VSSA ref_ladder
 XCORE VSP VSN VRN VRP
 + FP0 FP1 FP2 FP3 FP4 FP5 FP6 FP7 FP8 FP9 FP10 FP11 FP12 FP13 FP14 FP15
 + FN0 FN1 FN2 FN3 FN4 FN5 FN6 FN7 FN8 FN9 FN10 FN11 FN12 FN13 FN14 FN15

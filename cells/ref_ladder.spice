@@ -2,7 +2,7 @@
 * ref_ladder.spice   reference ladder, ladder current copy and add-back
 * ============================================================================
 
-.subckt ref_ladder VRP VRN T4 T8 T12 VBS VBP PDA PDB VDDA VSSA
+.subckt ref_ladder VRP VRN T4 T8 T12 VBS VBN VBP PDA PDB VDDA VSSA
 
 * ----------------------------------------------------------------------------
 * Ladder: 16 segments of four 186 ohm units, 11.9 kohm
@@ -57,15 +57,24 @@ XK15 K14  K15  VSSA ref_segment
 XK16 K15  X    VSSA ref_segment
 XPASS X   VBS  VDDA ref_source
 
-* amplifier: PMOS pair, NMOS mirror, output on VBS
+* amplifier: PMOS pair, NMOS mirror
 XAT  AT   VBP  AS   VDDA sg13_lv_pmos w=8u l=1u as=2.7p ad=2.7p ps=17u pd=17u        ; 20 uA tail from VBP
 XATS AS   PDA  VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u  ; power-down switch
 XA1  AD   X    AT   AT   sg13_lv_pmos w=20u l=1u ng=2 as=4p ad=4p ps=25u pd=25u       ; 0.5 mV offset sigma
-XA2  VBS  VRP  AT   AT   sg13_lv_pmos w=20u l=1u ng=2 as=4p ad=4p ps=25u pd=25u
+XA2  AO   VRP  AT   AT   sg13_lv_pmos w=20u l=1u ng=2 as=4p ad=4p ps=25u pd=25u
 XA3  AD   AD   VSSA VSSA sg13_lv_nmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XA4  VBS  AD   VSSA VSSA sg13_lv_nmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-* VBS is released to VDDA in power-down so no string current can flow
-XAPD VBS  PDB  VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XA4  AO   AD   VSSA VSSA sg13_lv_nmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+
+* power-down hold of VBS
+* In power-down the amplifier is cut off the line and a diode of 1/16 of a
+* unit at 1/16 of a ladder current holds VBS near its operating voltage, so
+* the 3 pF of string and add-back gates need not slew back at wake-up.
+XTGN AO   PDB  VBS  VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u   ; amplifier to the line
+XTGP AO   PDA  VBS  VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XKR  VDDA KS   VDDA rppd w=0.5u l=96u                                                  ; 16 x 3.2 kohm
+XKD  KD   KD   KS   VDDA sg13_lv_pmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u     ; 1/16 of a unit
+XKN  KD   VBN  VSSA VSSA sg13_lv_nmos w=0.4u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u    ; about 2 uA
+XKS  KD   PDA  VBS  VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u  ; closes in power-down
 * VBS line runs to the strings of fi_core
 CVBS VBS  0 100f
 

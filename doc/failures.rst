@@ -1,0 +1,199 @@
+========================================
+lepfold design failures
+========================================
+
+Each failure met while designing is listed with its cause and its fix. A
+failure without a fix is still open and is named on the pending list where
+it costs a figure of the specification.
+
+1. Circuits
+===========
+
+1.1 Folder end crossings moved inwards
+--------------------------------------
+Cause: with each pair comparing one input side with a ladder tap, the cells
+of one folder were only 83 mV apart at the gates, and a pair's transfer is
+not flat at that distance. The neighbour of an end cell left about 15 % of a
+cell current at the crossing, which moved it by about 2.5 LSB.
+
+Fix: each pair now compares VSP with VSN raised by a resistive string (or
+VSN with VSP raised), so it sees the whole differential signal. The strings
+carry eight ladder currents copied from a matched ladder in ref_ladder, so
+the shifts stay a fixed fraction of the reference span. End crossings moved
+by 0.5 LSB at most at tt in the folders bench; the fast corner still shows
+about 1 LSB and is open.
+
+1.2 PMOS pairs were not in weak inversion
+-----------------------------------------
+Cause: a pair device of 5 um2 at L = 0.5 um and 25 uA has gm/Id of about 10
+in this kit, not the 20 that the plan assumed, so the folds were soft.
+
+Fix: W = 40 um, L = 0.13 um in four fingers (5.2 um2) gives gm/Id of 22 at
+tt, 26 at slow and 18 at fast (device_chart bench).
+
+1.3 Wide single-finger devices
+------------------------------
+Cause: a single finger wider than about 20 um comes out of the kit's models
+with a higher threshold. A 40 um PMOS in one finger needed 0.61 V against
+0.43 V in four fingers at the same current.
+
+Fix: every finger is kept at 10 um or less, clock_gen's output stage and the
+comparator shunt device included.
+
+1.4 Mirror input current set by two unrelated lines
+---------------------------------------------------
+Cause: the mirror input current is the small difference between a 320 uA
+sink and five 50 uA tail halves. With the sink biased from VBP and the tails
+from VBPT, the mirror current came out at 43 uA instead of 70 uA.
+
+Fix: the sink bias copies five tails through a replica on VBPT and adds the
+mirror current on top.
+
+1.5 Sample-and-hold sink below saturation at the low end
+--------------------------------------------------------
+Cause: the VBN mirror unit has a Vdsat of 0.17 to 0.23 V, while the lowest
+follower output at the slow corner is 0.145 V. Not fixed: the sink runs in
+the triode region there, and the replicas share the error only at the ends.
+
+1.6 Follower sink current
+-------------------------
+Cause: the level-shift strings return 0.25 mA into each follower output, so
+a 0.5 mA sink left the followers at half current.
+
+Fix: 75 units (0.75 mA) in each sample-and-hold sink, the replicas included.
+
+1.7 Bootstrap bottom plate grounded too early
+---------------------------------------------
+Cause: driving the plate from PHITB shorted VIN through the lift device at
+the sampling edge.
+
+Fix: the plate is driven from PHIT through a local inverter, and the gate
+pull-down was widened to 6 um.
+
+1.8 VBN pulled down at wake-up
+------------------------------
+Cause: with the power-down switch at the sink source, the source rose about
+0.45 V in power-down and pulled VBN through the sink's Cgs when it fell.
+
+Fix: the switch sits at the sink drain. A smaller kick remains, and the
+output needs 6 to 7 track pulses to come within 0.5 mV after power-down.
+
+1.9 Power-down leakage at the fast corner
+-----------------------------------------
+Cause: about 0.4 uA a sample-and-hold flows through the off sink switch at
+110 C. Not fixed.
+
+1.10 Latch decided the same way for small inputs
+------------------------------------------------
+Cause: a NOR hold latch loaded the StrongARM nodes unequally, depending on
+its own state, which acted as an offset with memory.
+
+Fix: a buffer inverter on each StrongARM node drives a NAND hold latch.
+
+1.11 Latch too slow at the slow corner
+--------------------------------------
+Cause: at 1.08 V and 0 C the cross-coupled pair regenerated in 1.08 ns for
+0.5 mV.
+
+Fix: a wider input pair and tail and a stronger clock inverter give 1.00 ns,
+at about 34 uA a latch.
+
+1.12 Fine comparator clips above 100 uA a side
+----------------------------------------------
+Cause: the 4 kohm transresistance output must stay below the regulated
+input node. Not fixed: the front end is linear only within about 3 LSB of
+its crossing, which is where it decides.
+
+1.13 Keep-alive branches shorted by their main diodes
+-----------------------------------------------------
+Cause: the main diodes of VBNS, VCN and VCP stayed on their lines in
+power-down, so the 1/16 keep-alive current ran into a full-size diode and
+the lines fell by 0.2 to 0.3 V. Waking then took over 80 ns.
+
+Fix: each main diode has its own switch, opened in power-down.
+
+1.14 VBS slewed back from VDDA at wake-up
+-----------------------------------------
+Cause: VBS was pulled to VDDA in power-down, and the ladder amplifier's
+10 uA took about 100 ns to bring 3 pF of string and add-back gates back.
+
+Fix: in power-down the amplifier is cut off the line and a 1/16 diode holds
+VBS within 40 mV of its operating voltage. Its switch is an NMOS, because a
+PMOS switch could not pass the 0.45 V line.
+
+1.15 Folder sinks dragged VBNS in power-down
+--------------------------------------------
+Cause: with the power-down switch at the sink source, the source floated
+up and pulled VBNS to VDDA through the sinks' Cgs.
+
+Fix: the switch sits at the sink drain.
+
+1.16 Bias lines move in power-down through the devices they feed
+----------------------------------------------------------------
+Cause: with the branches open, tail drains and folded nodes float towards
+VDDA, and their gate leakage and capacitance move VBPT by about 100 mV and
+VCN by 0.2 V against keep-alive currents of 0.6 uA. VBN, which feeds the
+sample-and-hold sinks, is kicked by 50 mV at wake-up and recovers with a
+30 ns time constant (7.8 pF of sink gates on a 20 uA diode). Not fixed:
+the wake bench prints each line's settling, and the wake row is on the
+pending list.
+
+2. Benches and tools
+====================
+
+2.1 DNL bench took 11 minutes
+-----------------------------
+Cause: fourteen bisection rounds of 10 ns each, every one with a new
+operating point, on about 1000 transistors with the default sparse solver.
+
+Fix: the KLU solver, one strobe a round and ten rounds. The bench takes
+2.8 minutes at tt.
+
+2.2 False latch offsets of up to 18 mV
+--------------------------------------
+Cause: the bisection ran with most front ends far from balance, where their
+two outputs have unequal impedance and the latch's kickback reads as an
+offset.
+
+Fix: the bench first injects currents that balance every comparator input.
+The offsets found without mismatch are now below 0.6 mV.
+
+2.3 Staircase run time
+----------------------
+Cause: with gear integration and reltol 1e-4 the whole converter advanced
+about 8 ps a step, and 442 ns would have taken 40 minutes.
+
+Fix: trapezoidal integration at the default tolerances with KLU, about
+three times faster.
+
+2.4 Offsets written by wrdata were lost
+---------------------------------------
+Cause: wrdata of a vector in the const plot wrote one line.
+
+Fix: the deck echoes each offset and the post script reads them from the
+run log.
+
+2.5 Range rule aliased beyond full scale
+----------------------------------------
+Cause: taking the range comparators as coarse levels -1 and 4 under the
+parity rule gave wrong codes between 0.7 and 0.8 V beyond either end, where
+the folders keep folding.
+
+Fix: an asserted range bit forces 0 or 63, and a fold estimate below 0 or
+above 3 is clamped to 0 or 63.
+
+2.6 d_cosim bit order
+---------------------
+Cause: the Icarus shim hands the bracket lists over most significant bit
+first, so the clock landed on range_hi and the first run read all zeros.
+
+Fix: the lists are written most significant bit first.
+
+2.7 Gate netlist from Yosys
+---------------------------
+Cause: write_spice kept Liberty pin order, gave the cells no supply pins,
+left out the .subckt line of the top and wrote alias nets as 0 V sources.
+
+Fix: the netlist is read again over stubs made from the kit's SPICE file,
+an awk step adds VDDD and VSSD, the top attribute is unset and internal
+names are hidden before writing.
