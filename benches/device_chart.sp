@@ -30,7 +30,7 @@ XSRC  gsrc gsrc vdd vdd sg13_lv_pmos w=8u l=1u as=2.7p ad=2.7p ps=17u pd=17u
 * ----------------------------------------------------------------------------
 * folder sink, 320 uA
 ISINK vdd gsink 320u
-XSINK gsink gsink 0 0 sg13_lv_nmos w=40u l=0.5u ng=4 as=8p ad=8p ps=50u pd=50u
+XSINK gsink gsink 0 0 sg13_lv_nmos w=80u l=0.5u ng=8 as=16p ad=16p ps=100u pd=100u
 * folder cascode, 70 uA
 ICASC vdd gcasc 70u
 XCASC gcasc gcasc 0 0 sg13_lv_nmos w=10u l=0.25u ng=2 as=2p ad=2p ps=12u pd=12u

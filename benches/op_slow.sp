@@ -79,24 +79,22 @@ foreach point 0 1 2 3
   alter vdin dc = const.inputs[$point]
   op
   let tail = 1
-  foreach cell xc00 xc04 xc08 xc12 xc16 xc20 xc24 xc28 xc32 xc36 xc40 xc44 xc48 xc52 xc56 xc60 xc64 xh1 xh2 xh3
-    foreach pair 1 2
-      let margin = abs(@n.xcore.$cell.xt$pair.nsg13_lv_pmos[vds]) - abs(@n.xcore.$cell.xt$pair.nsg13_lv_pmos[vdss])
-      if margin < tail
-        let tail = margin
-      end
+  foreach dev n.xcore.xc00.xt1.nsg13_lv_pmos n.xcore.xc00.xt2.nsg13_lv_pmos n.xcore.xc04.xt1.nsg13_lv_pmos n.xcore.xc04.xt2.nsg13_lv_pmos n.xcore.xc08.xt1.nsg13_lv_pmos n.xcore.xc08.xt2.nsg13_lv_pmos n.xcore.xc12.xt1.nsg13_lv_pmos n.xcore.xc12.xt2.nsg13_lv_pmos n.xcore.xc16.xt1.nsg13_lv_pmos n.xcore.xc16.xt2.nsg13_lv_pmos n.xcore.xc20.xt1.nsg13_lv_pmos n.xcore.xc20.xt2.nsg13_lv_pmos n.xcore.xc24.xt1.nsg13_lv_pmos n.xcore.xc24.xt2.nsg13_lv_pmos n.xcore.xc28.xt1.nsg13_lv_pmos n.xcore.xc28.xt2.nsg13_lv_pmos n.xcore.xc32.xt1.nsg13_lv_pmos n.xcore.xc32.xt2.nsg13_lv_pmos n.xcore.xc36.xt1.nsg13_lv_pmos n.xcore.xc36.xt2.nsg13_lv_pmos n.xcore.xc40.xt1.nsg13_lv_pmos n.xcore.xc40.xt2.nsg13_lv_pmos n.xcore.xc44.xt1.nsg13_lv_pmos n.xcore.xc44.xt2.nsg13_lv_pmos n.xcore.xc48.xt1.nsg13_lv_pmos n.xcore.xc48.xt2.nsg13_lv_pmos n.xcore.xc52.xt1.nsg13_lv_pmos n.xcore.xc52.xt2.nsg13_lv_pmos n.xcore.xc56.xt1.nsg13_lv_pmos n.xcore.xc56.xt2.nsg13_lv_pmos n.xcore.xc60.xt1.nsg13_lv_pmos n.xcore.xc60.xt2.nsg13_lv_pmos n.xcore.xc64.xt1.nsg13_lv_pmos n.xcore.xc64.xt2.nsg13_lv_pmos n.xcore.xh1.xt1.nsg13_lv_pmos n.xcore.xh1.xt2.nsg13_lv_pmos n.xcore.xh2.xt1.nsg13_lv_pmos n.xcore.xh2.xt2.nsg13_lv_pmos n.xcore.xh3.xt1.nsg13_lv_pmos n.xcore.xh3.xt2.nsg13_lv_pmos
+    let margin = abs(@{$dev}[vds]) - abs(@{$dev}[vdss])
+    if margin < tail
+      let tail = margin
     end
   end
   let sink = 1
-  foreach node xfp0 xfn0 xfp1 xfn1 xfp2 xfn2 xfp3 xfn3
-    let margin = @n.xcore.$node.xs.nsg13_lv_nmos[vds] - @n.xcore.$node.xs.nsg13_lv_nmos[vdss]
+  foreach dev n.xcore.xfp0.xs.nsg13_lv_nmos n.xcore.xfn0.xs.nsg13_lv_nmos n.xcore.xfp1.xs.nsg13_lv_nmos n.xcore.xfn1.xs.nsg13_lv_nmos n.xcore.xfp2.xs.nsg13_lv_nmos n.xcore.xfn2.xs.nsg13_lv_nmos n.xcore.xfp3.xs.nsg13_lv_nmos n.xcore.xfn3.xs.nsg13_lv_nmos
+    let margin = @{$dev}[vds] - @{$dev}[vdss]
     if margin < sink
       let sink = margin
     end
   end
   let follower = 1
-  foreach dev xsp xsn xrp xrn
-    let margin = @n.$dev.nsg13_lv_nmos[vds] - @n.$dev.nsg13_lv_nmos[vdss]
+  foreach dev n.xsp.nsg13_lv_nmos n.xsn.nsg13_lv_nmos n.xrp.nsg13_lv_nmos n.xrn.nsg13_lv_nmos
+    let margin = @{$dev}[vds] - @{$dev}[vdss]
     if margin < follower
       let follower = margin
     end

@@ -64,11 +64,11 @@ XSPS KS1  PDA  VDDA VDDA sg13_lv_pmos w=8u l=0.13u as=2.7p ad=2.7p ps=17u pd=17u
 XSM  VBNS VBP  KS5  VDDA sg13_lv_pmos w=1.75u l=1u as=0.6p ad=0.6p ps=4.2u pd=4.2u ; 70 uA / 16 for the mirror
 XSMS KS5  PDA  VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 XSDS VBNS PDB  KS6  VSSA sg13_lv_nmos w=1.25u l=0.13u as=0.45p ad=0.45p ps=3.2u pd=3.2u ; copy of the sink's switch, opens the diode in power-down
-XSD  KS6  VBNS KS2  VSSA sg13_lv_nmos w=2.5u l=0.5u as=0.9p ad=0.9p ps=5.7u pd=5.7u   ; 1/16 of the sink
-XSR  KS2  VSSA VSSA rppd w=2u l=35.2u                                                ; 16 x 310 ohm
+XSD  KS6  VBNS KS2  VSSA sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=11u pd=11u       ; 1/16 of the sink
+XSR  KS2  VSSA VSSA rppd w=2u l=17.6u                                                ; 16 x 155 ohm
 XSKP VBNS VBPT VDDA VDDA sg13_lv_pmos w=1.6u l=0.5u as=0.6p ad=0.6p ps=4.2u pd=4.2u ; keep-alive, 1/16
-XSKD VBNS VBNS KS4  VSSA sg13_lv_nmos w=0.5u l=1.6u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XSKR KS4  VSSA VSSA rppd w=0.5u l=150u
+XSKD VBNS VBNS KS4  VSSA sg13_lv_nmos w=0.5u l=0.8u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XSKR KS4  VSSA VSSA rppd w=0.5u l=75u
 CVBNS VBNS 0 200f
 
 * ----------------------------------------------------------------------------

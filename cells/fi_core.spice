@@ -58,8 +58,8 @@ CG  IN 0 30f
 * The power-down switch sits at the sink drain. At the source it would let
 * the source float up in power-down and drag VBNS through the sink's Cgs.
 XW   X    PDB  D    VSSA sg13_lv_nmos w=20u l=0.13u ng=2 as=4p ad=4p ps=25u pd=25u     ; power-down switch, 6 mV at 320 uA
-XS   D    VBNS K    VSSA sg13_lv_nmos w=40u l=0.5u ng=4 as=8p ad=8p ps=50u pd=50u       ; 320 uA sink
-XR   K    VSSA VSSA rppd w=2u l=2.2u                                                    ; 310 ohm, 0.1 V degeneration
+XS   D    VBNS K    VSSA sg13_lv_nmos w=80u l=0.5u ng=8 as=16p ad=16p ps=100u pd=100u   ; 320 uA sink, wide for Vdsat near 0.12 V at ss
+XR   K    VSSA VSSA rppd w=4u l=2.2u                                                    ; 155 ohm, 50 mV degeneration
 XC   MI   VCN  X    VSSA sg13_lv_nmos w=10u l=0.25u ng=2 as=2p ad=2p ps=12u pd=12u     ; cascode, 20 to 120 uA
 * node wire, ten pair drains along the folder
 CX   X 0 40f
