@@ -28,6 +28,10 @@ RREFN srefn refn 50
 XADC  vdda 0 vddd 0 inp inn refp refn ibias clk pd
 + dout0 dout1 dout2 dout3 dout4 dout5 valid lepfold
 
+* The hold capacitors have no DC path while their switches are open, so
+* the initial solution takes their voltages from .ic.
+.ic v(xadc.xshp.hold)=0.95 v(xadc.xshn.hold)=0.85 v(xadc.xshrp.hold)=1.1 v(xadc.xshrn.hold)=0.7
+
 .control
 set num_threads=1
 save i(vdda) i(vddd) i(vsrp) i(vsrn) i(vib)

@@ -35,6 +35,10 @@ CD4   dout4 0 20f
 CD5   dout5 0 20f
 CVAL  valid 0 20f
 
+* The hold capacitors have no DC path while their switches are open, so
+* the initial solution takes their voltages from .ic.
+.ic v(xadc.xshp.hold)=0.9 v(xadc.xshn.hold)=0.9 v(xadc.xshrp.hold)=1.1 v(xadc.xshrn.hold)=0.7
+
 .control
 set num_threads=1
 save i(vdda) i(vddd) i(vsrp) i(vsrn) v(vdda) v(vddd) v(dout0) v(valid)

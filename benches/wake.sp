@@ -3,9 +3,11 @@ lepfold wake: power-down to valid codes at both ends of the range
 * wake.sp   power-down release with a DC input near each end
 * ============================================================================
 * One converter starts awake from its operating point and is powered down
-* for 40 ns twice: it wakes first with the input at -0.35 V, then at +0.35 V,
-* the input moving during the second power-down. PD falls 100 ps before a
-* rising clock edge, the latest phase for the wake counter.
+* for 40 ns twice. It wakes first at the centre of code 4 (-0.344 V), then
+* at the centre of code 59 (+0.344 V), the input moving during the second
+* power-down. PD falls 100 ps before a rising clock edge, the latest phase
+* for the wake counter. The step is held to 20 ps, because the Icarus shim
+* of d_cosim can not go back in time when ngspice rejects a long step.
 * wake_post.py reads codes, VALID, bias lines and ladder taps.
 
 .include $ROOT/cells/lepfold.spice
@@ -26,8 +28,8 @@ RPD   spd   pd 50
 * ----------------------------------------------------------------------------
 * Input and references
 * ----------------------------------------------------------------------------
-VSINP sinp  0 PWL(0 0.725 137.5n 0.725 137.6n 1.075)
-VSINN sinn  0 PWL(0 1.075 137.5n 1.075 137.6n 0.725)
+VSINP sinp  0 PWL(0 0.728125 137.5n 0.728125 137.6n 1.071875)
+VSINN sinn  0 PWL(0 1.071875 137.5n 1.071875 137.6n 0.728125)
 RINP  sinp  inp 50
 RINN  sinn  inn 50
 VSRP  srefp 0 1.1
@@ -48,11 +50,15 @@ CD4   dout4 0 20f
 CD5   dout5 0 20f
 CVAL  valid 0 20f
 
+* The hold capacitors have no DC path while their switches are open, so
+* the initial solution takes their voltages from .ic.
+.ic v(xadc.xshp.hold)=0.728 v(xadc.xshn.hold)=1.072 v(xadc.xshrp.hold)=1.1 v(xadc.xshrn.hold)=0.7
+
 .control
 set num_threads=1
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(valid)
 + v(xadc.vbs) v(xadc.vbpt) v(xadc.vbns) v(xadc.vcn) v(xadc.vcp) v(ibias) v(xadc.vsp) v(xadc.vrp) v(xadc.vrn) v(xadc.t4) v(xadc.t12)
-tran 0.1n 262.5n
+tran 0.1n 262.5n 0 20p
 linearize
 wrdata wake_codes.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(valid)
 wrdata wake_lines.txt v(xadc.vbs) v(xadc.vbpt) v(xadc.vbns) v(xadc.vcn) v(xadc.vcp) v(ibias) v(xadc.vsp) v(xadc.vrp) v(xadc.vrn) v(xadc.t4) v(xadc.t12)

@@ -90,10 +90,10 @@ CVCN VCN 0 200f
 XVN  VCP  VBN  KV1  VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 XVNS KV1  PDB  VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 XVDS KV4  PDA  VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u   ; opens the diode in power-down
-XVR  KV4  KV2  VDDA rppd w=0.5u l=9.6u                                               ; 5 kohm, unit's degeneration drop
+XVR  KV4  KV2  VSSA rppd w=0.5u l=9.6u                                               ; 5 kohm, unit's degeneration drop
 XVD  VCP  VCP  KV2  VDDA sg13_lv_pmos w=1u l=0.5u as=0.35p ad=0.35p ps=2.7u pd=2.7u  ; quarter density, leaves 0.15 V on the mains
 XVKN VCP  VBN  VSSA VSSA sg13_lv_nmos w=0.5u l=4u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XVKR VDDA KV3  VDDA rppd w=0.5u l=150u
+XVKR VDDA KV3  VSSA rppd w=0.5u l=150u
 XVKD VCP  VCP  KV3  VDDA sg13_lv_pmos w=1u l=8u as=0.35p ad=0.35p ps=2.7u pd=2.7u
 CVCP VCP 0 200f
 

@@ -23,8 +23,8 @@ XB2  DB    GB   TAIL2 TAIL2 sg13_lv_pmos w=40u l=0.13u ng=4 as=8p ad=8p ps=50u p
 * A group is written as one device of k unit fingers. It has the mismatch of
 * k independent units (area k) at a fraction of the simulation time, and it
 * is drawn as k interdigitated units.
-.subckt fi_unit OUT G VCP VDDA units=1
-XR   VDDA S    VDDA rppd w={0.5u*units} l=5.5u                                          ; 2.9 kohm a unit, 50 mV at 17.5 uA
+.subckt fi_unit OUT G VCP VDDA VSSA units=1
+XR   VDDA S    VSSA rppd w={0.5u*units} l=5.5u                                          ; 2.9 kohm a unit, 50 mV at 17.5 uA
 XM   D    G    S    VDDA sg13_lv_pmos w={4u*units} l=0.25u ng={units} as={1.4p*units} ad={1.4p*units} ps={8.7u*units} pd={8.7u*units} ; 1 um2 a unit keeps the gate fast
 XC   OUT  VCP  D    VDDA sg13_lv_pmos w={4u*units} l=0.25u ng={units} as={1.4p*units} ad={1.4p*units} ps={8.7u*units} pd={8.7u*units} ; wide-swing cascode
 .ends fi_unit
@@ -32,20 +32,20 @@ XC   OUT  VCP  D    VDDA sg13_lv_pmos w={4u*units} l=0.25u ng={units} as={1.4p*u
 * ----------------------------------------------------------------------------
 * Interpolating mirror: input of 4 units, outputs 4 3 2 1 and 1 2 3
 * ----------------------------------------------------------------------------
-.subckt fi_mirror IN O4 O3 O2 O1 Q1 Q2 Q3 VCP VDDA
+.subckt fi_mirror IN O4 O3 O2 O1 Q1 Q2 Q3 VCP VDDA VSSA
 * input cascode closes the loop onto the common gate
-XIN  IN IN VCP VDDA fi_unit units=4
+XIN  IN IN VCP VDDA VSSA fi_unit units=4
 
 * own group
-XO4  O4 IN VCP VDDA fi_unit units=4
-XO3  O3 IN VCP VDDA fi_unit units=3
-XO2  O2 IN VCP VDDA fi_unit units=2
-XO1  O1 IN VCP VDDA fi_unit units=1
+XO4  O4 IN VCP VDDA VSSA fi_unit units=4
+XO3  O3 IN VCP VDDA VSSA fi_unit units=3
+XO2  O2 IN VCP VDDA VSSA fi_unit units=2
+XO1  O1 IN VCP VDDA VSSA fi_unit units=1
 
 * group before
-XQ1  Q1 IN VCP VDDA fi_unit units=1
-XQ2  Q2 IN VCP VDDA fi_unit units=2
-XQ3  Q3 IN VCP VDDA fi_unit units=3
+XQ1  Q1 IN VCP VDDA VSSA fi_unit units=1
+XQ2  Q2 IN VCP VDDA VSSA fi_unit units=2
+XQ3  Q3 IN VCP VDDA VSSA fi_unit units=3
 
 * gate wire, 16 units across the row
 CG  IN 0 30f
@@ -92,8 +92,8 @@ XSN5 SN4 SN5 VSSA rppd w=4u l=2.6u
 XSN6 SN5 SN6 VSSA rppd w=4u l=2.6u
 XSN7 SN6 SN7 VSSA rppd w=4u l=2.6u
 XSN8 SN7 SN8 VSSA rppd w=4u l=2.6u
-XIP  SP8 VBS VDDA fi_source units=8
-XIN  SN8 VBS VDDA fi_source units=8
+XIP  SP8 VBS VDDA VSSA fi_source units=8
+XIN  SN8 VBS VDDA VSSA fi_source units=8
 
 * folder 0: cells 0 16 32 48 64
 XC00 SP8 VSN  FXP0 FXN0 VBPT VDDA fi_quad
@@ -136,14 +136,14 @@ XFN3 FXN3 MIN3 VBNS VCN PDB VSSA fi_fold
 * interpolating mirrors
 * Folder 0 also stands for folder 4 with its sides swapped, so its second
 * group crosses over into fine outputs 13 to 15.
-XMP0 MIP0 FP0  FP1  FP2  FP3  FN13 FN14 FN15 VCP VDDA fi_mirror
-XMN0 MIN0 FN0  FN1  FN2  FN3  FP13 FP14 FP15 VCP VDDA fi_mirror
-XMP1 MIP1 FP4  FP5  FP6  FP7  FP1  FP2  FP3  VCP VDDA fi_mirror
-XMN1 MIN1 FN4  FN5  FN6  FN7  FN1  FN2  FN3  VCP VDDA fi_mirror
-XMP2 MIP2 FP8  FP9  FP10 FP11 FP5  FP6  FP7  VCP VDDA fi_mirror
-XMN2 MIN2 FN8  FN9  FN10 FN11 FN5  FN6  FN7  VCP VDDA fi_mirror
-XMP3 MIP3 FP12 FP13 FP14 FP15 FP9  FP10 FP11 VCP VDDA fi_mirror
-XMN3 MIN3 FN12 FN13 FN14 FN15 FN9  FN10 FN11 VCP VDDA fi_mirror
+XMP0 MIP0 FP0  FP1  FP2  FP3  FN13 FN14 FN15 VCP VDDA VSSA fi_mirror
+XMN0 MIN0 FN0  FN1  FN2  FN3  FP13 FP14 FP15 VCP VDDA VSSA fi_mirror
+XMP1 MIP1 FP4  FP5  FP6  FP7  FP1  FP2  FP3  VCP VDDA VSSA fi_mirror
+XMN1 MIN1 FN4  FN5  FN6  FN7  FN1  FN2  FN3  VCP VDDA VSSA fi_mirror
+XMP2 MIP2 FP8  FP9  FP10 FP11 FP5  FP6  FP7  VCP VDDA VSSA fi_mirror
+XMN2 MIN2 FN8  FN9  FN10 FN11 FN5  FN6  FN7  VCP VDDA VSSA fi_mirror
+XMP3 MIP3 FP12 FP13 FP14 FP15 FP9  FP10 FP11 VCP VDDA VSSA fi_mirror
+XMN3 MIN3 FN12 FN13 FN14 FN15 FN9  FN10 FN11 VCP VDDA VSSA fi_mirror
 
 * wire estimates
 CVSP VSP 0 60f
@@ -153,7 +153,7 @@ CVSN VSN 0 60f
 * ----------------------------------------------------------------------------
 * String source, units of one ladder current matched to ref_ladder's
 * ----------------------------------------------------------------------------
-.subckt fi_source OUT VBS VDDA units=1
-XR   VDDA S    VDDA rppd w={0.5u*units} l=6u                                            ; 3.2 kohm a unit, 0.1 V at 31 uA
+.subckt fi_source OUT VBS VDDA VSSA units=1
+XR   VDDA S    VSSA rppd w={0.5u*units} l=6u                                            ; 3.2 kohm a unit, 0.1 V at 31 uA
 XM   OUT  VBS  S    VDDA sg13_lv_pmos w={8u*units} l=1u ng={units} as={2.7p*units} ad={2.7p*units} ps={17u*units} pd={17u*units} ; one ladder current a unit
 .ends fi_source

@@ -55,7 +55,7 @@ XK13 K12  K13  VSSA ref_segment
 XK14 K13  K14  VSSA ref_segment
 XK15 K14  K15  VSSA ref_segment
 XK16 K15  X    VSSA ref_segment
-XPASS X   VBS  VDDA ref_source
+XPASS X   VBS  VDDA VSSA ref_source
 
 * amplifier: PMOS pair, NMOS mirror
 XAT  AT   VBP  AS   VDDA sg13_lv_pmos w=8u l=1u as=2.7p ad=2.7p ps=17u pd=17u        ; 20 uA tail from VBP
@@ -71,7 +71,7 @@ XA4  AO   AD   VSSA VSSA sg13_lv_nmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
 * the 3 pF of string and add-back gates need not slew back at wake-up.
 XTGN AO   PDB  VBS  VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u   ; amplifier to the line
 XTGP AO   PDA  VBS  VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XKR  VDDA KS   VDDA rppd w=0.5u l=96u                                                  ; 16 x 3.2 kohm
+XKR  VDDA KS   VSSA rppd w=0.5u l=96u                                                  ; 16 x 3.2 kohm
 XKD  KD   KD   KS   VDDA sg13_lv_pmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u     ; 1/16 of a unit
 XKN  KD   VBN  VSSA VSSA sg13_lv_nmos w=0.4u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u    ; about 2 uA
 XKS  KD   PDA  VBS  VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u  ; closes in power-down
@@ -84,8 +84,8 @@ CVBS VBS  0 100f
 * The signal followers each take eight ladder currents from their string.
 * VRP gets nine (it also feeds the ladder) and VRN six (it also sinks the
 * ladder and its copy), so all four followers run at the same current.
-XBP  VRP  VBS  VDDA ref_source units=9
-XBN  VRN  VBS  VDDA ref_source units=6
+XBP  VRP  VBS  VDDA VSSA ref_source units=9
+XBN  VRN  VBS  VDDA VSSA ref_source units=6
 .ends ref_ladder
 
 * ----------------------------------------------------------------------------
@@ -101,7 +101,7 @@ XR4  M3   B    VSSA rppd w=4u l=2.6u
 * ----------------------------------------------------------------------------
 * Current units, the same as the fi_core string source
 * ----------------------------------------------------------------------------
-.subckt ref_source OUT VBS VDDA units=1
-XR   VDDA S    VDDA rppd w={0.5u*units} l=6u                                            ; 3.2 kohm a unit, 0.1 V at 31 uA
+.subckt ref_source OUT VBS VDDA VSSA units=1
+XR   VDDA S    VSSA rppd w={0.5u*units} l=6u                                            ; 3.2 kohm a unit, 0.1 V at 31 uA
 XM   OUT  VBS  S    VDDA sg13_lv_pmos w={8u*units} l=1u ng={units} as={2.7p*units} ad={2.7p*units} ps={17u*units} pd={17u*units} ; one ladder current a unit
 .ends ref_source

@@ -16,9 +16,9 @@ The table below holds the findings of the first review (R1 to R10).
 +-----+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | #   | Failing case                               | Severity | Fix                                        | Covered by                                   |
 +=====+============================================+==========+============================================+==============================================+
-| R1  | At ss, 1.08 V, 0 C the end cells starved:  | high     | Follower body on the substrate, pairs in   | op_slow at the slow corner, here (section 2  |
-|     | the stack needed 1.13 V.                   |          | wells tied to their tails, tails sized for |   of the README). Follower sinks are still   |
-|     |                                            |          | low Vdsat.                                 |   short of saturation at the low end.        |
+| R1  | At ss, 1.08 V, 0 C the end cells starved:  | high     | Follower body on the substrate, pairs in   | op_slow at the slow corner, here (README,    |
+|     | the stack needed 1.13 V.                   |          | wells tied to their tails, tails sized for | section 1.2): tails +34 mV. Folder and       |
+|     |                                            |          | low Vdsat.                                 | follower sinks are still 19 to 49 mV short.  |
 +-----+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | R2  | Offsets budgeted in mV while the errors    | high     | Offsets budgeted as currents, mirrors and  | dnl under ten mismatch samples, here at tt.  |
 |     | are currents. DNL sigma 0.4 to 0.54 LSB.   |          | sinks degenerated, comparator DC through   |                                              |
@@ -61,8 +61,8 @@ given in the table below.
 +----+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | #  | Failing case                               | Severity | Fix or status                              | Covered by                                   |
 +====+============================================+==========+============================================+==============================================+
-| 1  | Each pair saw one side of the signal, so   | high     | Fixed in part. Each pair compares VSP with | folders bench: end crossings within 0.5 LSB  |
-|    | cells of a folder were 83 mV apart and the |          | VSN shifted by resistive strings (or the   | at tt (section 2 of the README). At 110 C    |
+| 1  | Each pair saw one side of the signal, so   | high     | Fixed in part. Each pair compares VSP with | folders bench: end crossings within 0.7 LSB  |
+|    | cells of a folder were 83 mV apart and the |          | VSN shifted by resistive strings (or the   | at tt (README, section 1.1). At 110 C        |
 |    | end crossings moved 2.5 LSB inwards.       |          | reverse), 154 mV apart at the pairs. The   | the tails of the pairs' transfer are wider;  |
 |    |                                            |          | string current is eight ladder currents,   | the fast corner is listed as open.           |
 |    |                                            |          | so the shifts track the reference span.    |                                              |
@@ -71,9 +71,9 @@ given in the table below.
 |    | offset range comparator read as the other  |          | fold estimate below 0 or above 3 is        | range bit late, here.                        |
 |    | end (63 for -0.402 V).                     |          | clamped to 0 or 63.                        |                                              |
 +----+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
-| 3  | VALID rose on a count and could flag wrong | medium   | Fixed in the measure. wake_ns runs from PD | wake bench at the latest PD phase, here at   |
-|    | codes after wake-up.                       |          | falling to VALID rising, extended past any | tt.                                          |
-|    |                                            |          | code with VALID high more than 1 LSB off.  |                                              |
+| 3  | VALID rose on a count and could flag wrong | medium   | Fixed in the measure. wake_ns runs from PD | wake bench at the latest PD phase, here. The |
+|    | codes after wake-up.                       |          | falling to VALID rising, extended past any | row is not met at tt (52.6 ns) and is on the |
+|    |                                            |          | code with VALID high more than 1 LSB off.  | pending list.                                |
 +----+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | 4  | The power-down figure left out the 20 uA   | high     | Fixed in the measure: idd_pd_ua counts     | pd bench, which now fails with IBIAS in it.  |
 |    | that flows into IBIAS.                     |          | IBIAS. Still open in the design: IBIAS is  | The row is on the pending list.              |

@@ -138,6 +138,33 @@ sample-and-hold sinks, is kicked by 50 mV at wake-up and recovers with a
 the wake bench prints each line's settling, and the wake row is on the
 pending list.
 
+1.17 Resistor bodies on VDDA
+----------------------------
+Cause: the degeneration resistors of the PMOS mirrors and sources had their
+third terminal on VDDA. An rppd body lies on the substrate, and the model
+warned that its limits were exceeded.
+
+Fix: every rppd body is on VSSA.
+
+1.18 Folder sinks at the edge of triode at ss
+---------------------------------------------
+Cause: 320 uA in a 40/0.5 um sink with 0.1 V of degeneration left about
+-77 mV of Vds - Vdsat at ss, 1.08 V, 0 C.
+
+Fix: an 80/0.5 um sink with 50 mV of degeneration, -19 to -30 mV. Not
+fully fixed: the folded node is held near 0.28 V by the cascode headroom
+above it.
+
+1.19 Bootstrapped switch stops at the slow corner
+-------------------------------------------------
+Cause: at ss, 1.08 V, 0 C the switch gate reaches 1.64 V in the first three
+track pulses and only about 0.1 V after that. The start device pulls the
+transfer device's gate towards the bottom plate while the hold-off device
+still holds it at the top plate, and the bottom plate is no longer grounded
+by then, so the transfer device never turns fully on. The held samples stop
+following the input and the staircase reads codes 31 and 32 throughout. Not
+fixed: the function row is on the pending list for the slow corner.
+
 2. Benches and tools
 ====================
 
@@ -197,3 +224,25 @@ left out the .subckt line of the top and wrote alias nets as 0 V sources.
 Fix: the netlist is read again over stubs made from the kit's SPICE file,
 an awk step adds VDDD and VSSD, the top attribute is unset and internal
 names are hidden before writing.
+
+2.8 Operating point failed at the slow corner
+---------------------------------------------
+Cause: the hold capacitors have no DC path while their switches are open,
+and with PD low at the start the operating point found no solution at ss.
+
+Fix: the benches that start the whole converter give the four hold nodes an
+initial condition (.ic) at their input levels.
+
+2.9 The Icarus shim can not go back in time
+-------------------------------------------
+Cause: ngspice rejected a long step after an event had reached Icarus, and
+the shim stopped with a time reversal error (wake bench at the slow corner).
+
+Fix: the wake bench holds the step to 20 ps, as the staircase bench does.
+
+2.10 Two d_cosim instances in one deck
+--------------------------------------
+Cause: the second Icarus instance loaded no image (0 inputs, 0 outputs), so
+a wake bench with one converter at each end could not run.
+
+Fix: one converter wakes twice, at each end in turn.

@@ -9,59 +9,107 @@ three coarse and two range comparators are strobed by StrongARM latches, and a
 SystemVerilog encoder turns the cyclic thermometer code into DOUT[5:0].
 
 ```
-VINP/VINN ─► S/H (bootstrap switch, 0.4 pF, follower) ─┬─► fi_core: level-shift strings, 4 folders,
-                                                        │   8 interpolating mirrors ─► 16 fine comparators ─┐
-VREFP/VREFN ─► S/H replicas ─► ref_ladder (11.9 kohm, ──┼─► ladder current copy (VBS) ─► fi_core strings     ├─► latches ─► encoder ─► DOUT[5:0], VALID
-                               add-back)                └─► 3 coarse + 2 range comparators ──────────────────┘
-CLK, PD ─► clock_gen (PHIL strobe, PHIT track, encoder clock)      IBIAS ─► bias_gen (lines kept alive in PD)
+VINP/VINN ──► S/H (bootstrap switch, 0.4 pF, follower) ──┬─► fi_core: level-shift strings, 4 folders,
+                                                          │   8 interpolating mirrors ──► 16 fine comparators ──┐
+VREFP/VREFN ─► S/H replicas ─► ref_ladder (11.9 kohm, ───┼─► ladder current copy (VBS) ─► fi_core strings       ├─► 21 latches ─► encoder ─► DOUT[5:0], VALID
+                               add-back)                  └─► 3 coarse + 2 range comparators ────────────────────┘
+CLK, PD ─► clock_gen (PHIL strobe, PHIT track, encoder clock)        IBIAS ─► bias_gen (lines kept alive in power-down)
 ```
 
 Each folder pair compares the whole differential signal: one side of the
 sample-and-hold output against the other side raised by a resistive string.
 The strings carry eight ladder currents copied from a matched ladder, so every
-fold threshold is a fixed fraction of the reference span.
+fold threshold is a fixed fraction of the reference span, and cells of one
+folder sit 154 mV apart at the pair gates.
 
 ## 1. Results
 
-The figures below come from the runs named in the table. "Schematic" means the
-hand-written transistor netlists with junction areas and estimated wire loads;
-no block is drawn yet.
+The table below holds the figures of the whole sign-off run named under it.
+Every figure comes from the hand-written transistor netlists ("schematic":
+junction areas and estimated wire loads, no block drawn yet), with the encoder
+as RTL in d_cosim in the staircase and wake benches and as kit-cell
+transistors in the power and power-down benches.
 
-| Figure | Limit | Value | Run | Corner | Netlist |
+| Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| code_error_max_lsb (staircase) | ≤ 1 LSB | see 1.1 | `signoff sim signoff/lepfold.toml staircase --corner tt` | tt | schematic |
-| dnl_max_lsb | ≤ 0.7 LSB | 0.27 | `signoff sim signoff/lepfold.toml dnl --corner tt --samples 0` | tt | schematic |
-| missing_codes | 0 | 0 | same run | tt | schematic |
-| phase_margin_deg (loop) | ≥ 45° | 54.4 / 55.7 / 56.5 | `signoff sim signoff/lepfold.toml loop --corner tt` (slow, fast) | tt / slow / fast | schematic |
+| function_typical, code_error_max_lsb | ≤ 1 LSB | RESULT_FT | | | RESULT_FTS |
+| function, code_error_max_lsb | ≤ 1 LSB | RESULT_F_TT | RESULT_F_SLOW | RESULT_F_FAST | RESULT_FS |
+| dnl, dnl_max_lsb | ≤ 0.7 LSB | RESULT_D_TT | RESULT_D_SLOW | RESULT_D_FAST | RESULT_DS |
+| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | RESULT_DM | | | RESULT_DMS |
+| missing_codes, also under mismatch | 0 | RESULT_MC | RESULT_MC_S | RESULT_MC_F | RESULT_MCS |
+| wake, wake_ns | ≤ 50 ns | RESULT_W_TT | RESULT_W_SLOW | RESULT_W_FAST | RESULT_WS |
+| power, power_mw | ≤ 14 mW | RESULT_P | | | RESULT_PS |
+| pd_current, idd_pd_ua | ≤ 5 µA | | | RESULT_PD | RESULT_PDS |
+| loop_stability, phase_margin_deg | ≥ 45° | RESULT_L_TT | RESULT_L_SLOW | RESULT_L_FAST | RESULT_LS |
+| encoder_bench / encoder_reset | 0 / 0 | RESULT_E | | | RESULT_ES |
+| enob, model_agreement, flow rows | | | | | not built |
 
-Figures at the other corners, under mismatch and for wake, power and
-power-down current are printed by the whole sign-off run in CI. Those not met
-yet are on the pending list (signoff/pending) with their reason.
+Run: RESULT_RUN. The rows not met are on the pending list
+(signoff/pending) with their reasons, and CI prints that list.
 
 ### 1.1 Folder crossings
 
-Fine outputs 0, 4, 8 and 12 each carry one folder. The folders bench sweeps the
-input through fi_core loaded by its fine comparators and prints each crossing
-against n = 4f + 16c. At tt (`signoff sim signoff/lepfold.toml folders --corner
-tt`) every folder crosses where it should (five crossings for folder 0, four
-for the others), the interior crossings within 0.31 LSB and the end crossings
-within 0.50 LSB.
+Fine outputs 0, 4, 8 and 12 each carry one folder alone. The folders bench
+(`signoff sim signoff/lepfold.toml folders --corner tt`) sweeps the input
+through fi_core loaded by its fine comparators and prints each crossing
+against n = 4f + 16c. Every folder crosses where it should, five times for
+folder 0 and four times for the others. The interior crossings lie within
+0.22 LSB of their ideal levels and the end crossings (n = 0, 4, 8, 12 and 52
+to 64) within 0.70 LSB, because an end cell has a neighbour on one side only
+and the pairs' transfer is not flat 154 mV from balance.
 
 ### 1.2 Operating point at the slow corner
 
 The op_slow bench (`signoff sim signoff/lepfold.toml op_slow --corner slow`)
-puts the input at -0.4, -0.35, +0.35 and +0.4 V, so that cells 0, 4, 60 and 64
-are at balance, and prints the smallest Vds - Vdsat of the quad-cell tails,
-folder sinks and follower sinks, with the gm ratio of each end cell's two
-pairs. Its results are in section 4.
+puts the input at -0.4, -0.35, +0.35 and +0.4 V, where cells 0, 4, 60 and 64
+balance, and prints the smallest Vds - Vdsat in each device group.
 
-## 2. Setup and use
+| Input | Quad-cell tails | Folder sinks | Follower sinks |
+|---|---|---|---|
+| -0.40 V | +34 mV | -30 mV | -49 mV |
+| -0.35 V | +38 mV | -19 mV | -49 mV |
+| +0.35 V | +38 mV | -19 mV | -49 mV |
+| +0.40 V | +34 mV | -30 mV | -49 mV |
 
-The project needs the tools on the `chip` machine: ngspice 45, Icarus Verilog,
-Yosys with read_slang, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the
-sign-off command that judges the project's benches against the locked limits.
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF
-OPEN means that every failing figure is on the pending list.
+The tails keep the 30 mV that design-review R1 asks for. The folder sinks and
+the sample-and-hold sinks run slightly into the triode region at ss, 1.08 V,
+0 °C; both are listed in doc/failures.rst. The two pairs of each end cell
+compare the same gates, so their gm ratio is 1.00 by construction.
+
+### 1.3 Device chart
+
+`signoff sim signoff/lepfold.toml chart --corner tt` (and slow, fast) prints
+|Vgs|, Vdsat and gm/Id of the main device sizes at their currents. The quad
+cell pair device (40/0.13 µm in four fingers, 25 µA) has gm/Id of 22.6 at tt,
+25.7 at slow and 17.9 at fast.
+
+### 1.4 Run times
+
+RESULT_TIMES
+
+## 2. Ports
+
+The ports of the top cell `lepfold` (cells/lepfold.spice) are listed below.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDDA, VSSA | supply | analog supply and ground |
+| VDDD, VSSD | supply | clock generator and encoder supply |
+| VINP, VINN | input | differential input, common mode 0.90 V, each side 0.70 to 1.10 V at full scale |
+| VREFP, VREFN | input | 1.10 V and 0.70 V, each a switched load of a bootstrapped sampler: about 12 µA average at 200 MS/s, source resistance 50 Ω at most |
+| IBIAS | input | 20 µA into an NMOS diode, kept on in power-down |
+| CLK | input | 200 MHz CMOS clock, 50 % duty, keeps running in power-down |
+| PD | input | power-down, active high, asynchronous |
+| DOUT[5:0] | output | offset binary, registered on the rising edge of CLK, two cycles after the strobe that decides it |
+| VALID | output | low in power-down, high from the eighth rising edge after PD falls |
+
+## 3. Setup and use
+
+The project needs the tools of the `chip` machine: ngspice 45, Icarus
+Verilog, Yosys with read_slang, the IHP SG13G2 kit under `PDK_ROOT`, and
+`signoff`, the sign-off command that judges the benches against the locked
+limits. Only a `signoff run` whose last line is SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that every failing row is on the pending list.
 
 The whole converter at the typical corner:
 
@@ -72,10 +120,11 @@ code's unit tests and the encoder's Icarus bench and reset test):
 
     make test
 
-`.ci/run` installs the packages, runs both, then `signoff run` on every
-configuration in signoff/ and prints the pending list.
+`.ci/run` installs the packages, runs both builds and tests, then
+`signoff run` on every configuration in signoff/, and prints the run times and
+the pending list.
 
-## 3. Files
+## 4. Files
 
 | Path | Contents |
 |---|---|
@@ -86,7 +135,3 @@ configuration in signoff/ and prints the pending list.
 | tests/ | unit tests, encoder benches, planted faults |
 | signoff/ | locked limits, the configuration and the pending list |
 | doc/ | design review and design failures |
-
-## 4. Run records
-
-Run times and the op_slow figures are filled in from the runs named here.
