@@ -184,6 +184,13 @@ XL13  lp13 ln13 phil b13 nb13 vdda 0 latch
 XL14  lp14 ln14 phil b14 nb14 vdda 0 latch
 XL15  lp15 ln15 phil b15 nb15 vdda 0 latch
 
+* The hold latches have two stable states, and an operating point with
+* mismatch can fail to pick one, so each is given a starting guess.
+.nodeset v(b0)=0 v(nb0)=1 v(b1)=0 v(nb1)=1 v(b2)=0 v(nb2)=1 v(b3)=0 v(nb3)=1 v(b4)=0
++ v(nb4)=1 v(b5)=0 v(nb5)=1 v(b6)=0 v(nb6)=1 v(b7)=0 v(nb7)=1 v(b8)=0 v(nb8)=1
++ v(b9)=0 v(nb9)=1 v(b10)=0 v(nb10)=1 v(b11)=0 v(nb11)=1 v(b12)=0 v(nb12)=1
++ v(b13)=0 v(nb13)=1 v(b14)=0 v(nb14)=1 v(b15)=0 v(nb15)=1
+
 .control
 set num_threads=1
 
