@@ -71,9 +71,9 @@ given in the table below.
 |    | offset range comparator read as the other  |          | fold estimate below 0 or above 3 is        | range bit late, here.                        |
 |    | end (63 for -0.402 V).                     |          | clamped to 0 or 63.                        |                                              |
 +----+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
-| 3  | VALID rose on a count and could flag wrong | medium   | Fixed in the measure. wake_ns runs from PD | wake bench at the latest PD phase, here. The |
-|    | codes after wake-up.                       |          | falling to VALID rising, extended past any | row is not met at tt (52.6 ns) and is on the |
-|    |                                            |          | code with VALID high more than 1 LSB off.  | pending list.                                |
+| 3  | VALID rose on a count and could flag wrong | medium   | Fixed in the measure. wake_ns runs from PD | wake bench at the latest PD phase, with the  |
+|    | codes after wake-up.                       |          | falling to VALID rising, extended past any | input at code centres near each end, here:   |
+|    |                                            |          | code with VALID high more than 1 LSB off.  | 42.6 ns at tt and slow, 37.6 ns at fast.     |
 +----+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | 4  | The power-down figure left out the 20 uA   | high     | Fixed in the measure: idd_pd_ua counts     | pd bench, which now fails with IBIAS in it.  |
 |    | that flows into IBIAS.                     |          | IBIAS. Still open in the design: IBIAS is  | The row is on the pending list.              |

@@ -135,8 +135,9 @@ VDDA, and their gate leakage and capacitance move VBPT by about 100 mV and
 VCN by 0.2 V against keep-alive currents of 0.6 uA. VBN, which feeds the
 sample-and-hold sinks, is kicked by 50 mV at wake-up and recovers with a
 30 ns time constant (7.8 pF of sink gates on a 20 uA diode). Not fixed:
-the wake bench prints each line's settling, and the wake row is on the
-pending list.
+the wake row is met (42.6 ns at tt), but the ladder taps are still 10 to
+20 mV from their final values when VALID rises, which the wake bench prints
+as tap_error.
 
 1.17 Resistor bodies on VDDA
 ----------------------------

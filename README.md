@@ -32,25 +32,27 @@ transistors in the power and power-down benches.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| function_typical, code_error_max_lsb | ≤ 1 LSB | RESULT_FT | | | RESULT_FTS |
-| function, code_error_max_lsb | ≤ 1 LSB | RESULT_F_TT | RESULT_F_SLOW | RESULT_F_FAST | RESULT_FS |
-| dnl, dnl_max_lsb | ≤ 0.7 LSB | RESULT_D_TT | RESULT_D_SLOW | RESULT_D_FAST | RESULT_DS |
-| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | RESULT_DM | | | RESULT_DMS |
-| missing_codes, also under mismatch | 0 | RESULT_MC | RESULT_MC_S | RESULT_MC_F | RESULT_MCS |
-| wake, wake_ns | ≤ 50 ns | RESULT_W_TT | RESULT_W_SLOW | RESULT_W_FAST | RESULT_WS |
-| power, power_mw | ≤ 14 mW | RESULT_P | | | RESULT_PS |
-| pd_current, idd_pd_ua | ≤ 5 µA | | | RESULT_PD | RESULT_PDS |
-| loop_stability, phase_margin_deg | ≥ 45° | RESULT_L_TT | RESULT_L_SLOW | RESULT_L_FAST | RESULT_LS |
-| encoder_bench / encoder_reset | 0 / 0 | RESULT_E | | | RESULT_ES |
+| function_typical, code_error_max_lsb | ≤ 1 LSB | 1 | | | met |
+| function, code_error_max_lsb | ≤ 1 LSB | 1 | 32 | 1 | open at slow |
+| dnl, dnl_max_lsb | ≤ 0.7 LSB | 0.27 | 0.28 | 0.46 | met |
+| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.50 to 0.81 | | | open |
+| missing_codes, also under mismatch | 0 | 0 | 0 | 0 | met |
+| wake, wake_ns | ≤ 50 ns | 42.6 | 42.6 | 37.6 | met |
+| power, power_mw | ≤ 14 mW | 12.19 | | | met |
+| pd_current, idd_pd_ua | ≤ 5 µA | | | 38.4 | open |
+| loop_stability, phase_margin_deg | ≥ 45° | 54.1 | 55.4 | 56.3 | met |
+| encoder_bench / encoder_reset | 0 / 0 | 0 / 0 | | | met |
 | enob, model_agreement, flow rows | | | | | not built |
 
-Run: RESULT_RUN. The rows not met are on the pending list
-(signoff/pending) with their reasons, and CI prints that list.
+Run: `.ci/run` on a clean clone of commit 0c03649 (its `signoff run
+signoff/lepfold.toml`, verdict SIGNOFF OPEN). The rows not met are on the
+pending list (signoff/pending) with their reasons, and CI prints that list.
 
 ### 1.1 Folder crossings
 
 Fine outputs 0, 4, 8 and 12 each carry one folder alone. The folders bench
-(`signoff sim signoff/lepfold.toml folders --corner tt`) sweeps the input
+(`signoff sim signoff/lepfold.toml folders --corner tt`, run on the same
+clone as the table above) sweeps the input
 through fi_core loaded by its fine comparators and prints each crossing
 against n = 4f + 16c. Every folder crosses where it should, five times for
 folder 0 and four times for the others. The interior crossings lie within
@@ -60,8 +62,8 @@ and the pairs' transfer is not flat 154 mV from balance.
 
 ### 1.2 Operating point at the slow corner
 
-The op_slow bench (`signoff sim signoff/lepfold.toml op_slow --corner slow`)
-puts the input at -0.4, -0.35, +0.35 and +0.4 V, where cells 0, 4, 60 and 64
+The op_slow bench (`signoff sim signoff/lepfold.toml op_slow --corner slow`,
+run on the same clone) puts the input at -0.4, -0.35, +0.35 and +0.4 V, where cells 0, 4, 60 and 64
 balance, and prints the smallest Vds - Vdsat in each device group.
 
 | Input | Quad-cell tails | Folder sinks | Follower sinks |
@@ -73,19 +75,33 @@ balance, and prints the smallest Vds - Vdsat in each device group.
 
 The tails keep the 30 mV that design-review R1 asks for. The folder sinks and
 the sample-and-hold sinks run slightly into the triode region at ss, 1.08 V,
-0 °C; both are listed in doc/failures.rst. The two pairs of each end cell
+0 °C; both are listed among the design failures (doc/failures.rst). The two pairs of each end cell
 compare the same gates, so their gm ratio is 1.00 by construction.
 
 ### 1.3 Device chart
 
-`signoff sim signoff/lepfold.toml chart --corner tt` (and slow, fast) prints
+`signoff sim signoff/lepfold.toml chart --corner tt` (and slow, fast, on the
+same clone) prints
 |Vgs|, Vdsat and gm/Id of the main device sizes at their currents. The quad
 cell pair device (40/0.13 µm in four fingers, 25 µA) has gm/Id of 22.6 at tt,
 25.7 at slow and 17.9 at fast.
 
 ### 1.4 Run times
 
-RESULT_TIMES
+Each bench run is single-threaded. The times below are those of the same
+run, taken by scripts/bench_times.py from the run folders. The whole run took
+22.8 minutes on eight cores (128 CPU-minutes), faults included.
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| dnl (each of 10 mismatch samples at tt: 129 to 151 s) | 133 s | 141 s | 105 s |
+| staircase | 1041 s | 917 s | 1059 s |
+| wake | 517 s | 468 s | 497 s |
+| power | 792 s | | |
+| pd | | | 159 s |
+| loop | 1 s | 1 s | 1 s |
+
+The staircase exceeds its 15-minute budget by about 2 minutes a corner.
 
 ## 2. Ports
 
