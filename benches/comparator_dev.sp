@@ -1,7 +1,7 @@
 * lepfold comparator development bench
-* ---------------------------------------------------------------------------
+* ============================================================================
 * comparator_dev.sp   comparator offset and decision delay
-* ---------------------------------------------------------------------------
+* ============================================================================
 
 * ---------------------------------------------------------------------------
 * Supplies, bias and clock

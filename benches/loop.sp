@@ -1,7 +1,7 @@
 * lepfold loop stability bench
-* ---------------------------------------------------------------------------
+* ============================================================================
 * loop.sp   phase margin of the fine comparator input loop
-* ---------------------------------------------------------------------------
+* ============================================================================
 
 * ---------------------------------------------------------------------------
 * Supplies and bias

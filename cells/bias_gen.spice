@@ -19,8 +19,8 @@ XI2P PDA  PDI  VDDA VDDA sg13_lv_pmos w=8u l=0.13u as=2.7p ad=2.7p ps=17u pd=17u
 XI2N PDA  PDI  VSSA VSSA sg13_lv_nmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
 XI3P PDB  PDA  VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=2 as=3p ad=3p ps=20u pd=20u
 XI3N PDB  PDA  VSSA VSSA sg13_lv_nmos w=8u l=0.13u as=2.7p ad=2.7p ps=17u pd=17u
-CPDA PDA 0 200f
-CPDB PDB 0 200f
+CPDA PDA VSSA 200f
+CPDB PDB VSSA 200f
 
 * ----------------------------------------------------------------------------
 * VBN: IBIAS into two unit diodes
@@ -28,7 +28,7 @@ CPDB PDB 0 200f
 * The IBIAS pin is this line.
 XD1  VBN  VBN  VSSA VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u    ; unit: 10 uA
 XD2  VBN  VBN  VSSA VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-CVBN VBN 0 300f
+CVBN VBN VSSA 300f
 
 * ----------------------------------------------------------------------------
 * VBP: unit PMOS diode, 10 uA
@@ -39,7 +39,7 @@ XPD  VBP  VBP  KP2  VDDA sg13_lv_pmos w=4u l=1u as=1.4p ad=1.4p ps=8.7u pd=8.7u 
 XPDS KP2  PDA  VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
 XPKN VBP  VBN  VSSA VSSA sg13_lv_nmos w=0.5u l=4u as=0.2p ad=0.2p ps=1.8u pd=1.8u    ; keep-alive, 1/16
 XPKD VBP  VBP  VDDA VDDA sg13_lv_pmos w=1u l=4u as=0.35p ad=0.35p ps=2.7u pd=2.7u    ; keep-alive diode, 1/16
-CVBP VBP 0 300f
+CVBP VBP VSSA 300f
 
 * ----------------------------------------------------------------------------
 * VBPT: quad-cell tails, 1/5 of a 50 uA tail
@@ -51,7 +51,7 @@ XTDS KT2  PDA  VDDA VDDA sg13_lv_pmos w=8u l=0.13u as=2.7p ad=2.7p ps=17u pd=17u
 XTKN VBPT VBN  VSSA VSSA sg13_lv_nmos w=0.5u l=4u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XTKD VBPT VBPT VDDA VDDA sg13_lv_pmos w=1u l=0.5u as=0.35p ad=0.35p ps=2.7u pd=2.7u
 * tail gate line runs along all 40 tails
-CVBPT VBPT 0 200f
+CVBPT VBPT VSSA 200f
 
 * ----------------------------------------------------------------------------
 * VBNS: degenerated folder sinks, 1/16 scale
@@ -69,7 +69,7 @@ XSR  KS2  VSSA VSSA rppd w=2u l=17.6u                                           
 XSKP VBNS VBPT VDDA VDDA sg13_lv_pmos w=1.6u l=0.5u as=0.6p ad=0.6p ps=4.2u pd=4.2u ; keep-alive, 1/16
 XSKD VBNS VBNS KS4  VSSA sg13_lv_nmos w=0.5u l=0.8u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XSKR KS4  VSSA VSSA rppd w=0.5u l=75u
-CVBNS VBNS 0 200f
+CVBNS VBNS VSSA 200f
 
 * ----------------------------------------------------------------------------
 * VCN: folder cascodes, node held near 0.3 V
@@ -82,7 +82,7 @@ XCDS KC4  PDB  VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=
 XCKP VCN  VBP  VDDA VDDA sg13_lv_pmos w=1u l=4u as=0.35p ad=0.35p ps=2.7u pd=2.7u
 XCKD VCN  VCN  KC3  VSSA sg13_lv_nmos w=0.5u l=1.3u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XCKR KC3  VSSA VSSA rppd w=0.5u l=880u
-CVCN VCN 0 200f
+CVCN VCN VSSA 200f
 
 * ----------------------------------------------------------------------------
 * VCP: wide-swing mirror cascodes
@@ -95,6 +95,6 @@ XVD  VCP  VCP  KV2  VDDA sg13_lv_pmos w=1u l=0.5u as=0.35p ad=0.35p ps=2.7u pd=2
 XVKN VCP  VBN  VSSA VSSA sg13_lv_nmos w=0.5u l=4u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XVKR VDDA KV3  VSSA rppd w=0.5u l=150u
 XVKD VCP  VCP  KV3  VDDA sg13_lv_pmos w=1u l=8u as=0.35p ad=0.35p ps=2.7u pd=2.7u
-CVCP VCP 0 200f
+CVCP VCP VSSA 200f
 
 .ends bias_gen

@@ -1,6 +1,6 @@
-* ---------------------------------------------------------------------------
+* ============================================================================
 * coarse_comparator.spice   resistively referenced quad preamplifier
-* ---------------------------------------------------------------------------
+* ============================================================================
 
 .subckt coarse_comparator VSP VSN VTP VTN OUTP OUTN PD PDB VBN VBP VDDA VSSA
 

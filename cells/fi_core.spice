@@ -48,7 +48,7 @@ XQ2  Q2 IN VCP VDDA VSSA fi_unit units=2
 XQ3  Q3 IN VCP VDDA VSSA fi_unit units=3
 
 * gate wire, 16 units across the row
-CG  IN 0 30f
+CG  IN VSSA 30f
 .ends fi_mirror
 
 * ----------------------------------------------------------------------------
@@ -62,7 +62,7 @@ XS   D    VBNS K    VSSA sg13_lv_nmos w=80u l=0.5u ng=8 as=16p ad=16p ps=100u pd
 XR   K    VSSA VSSA rppd w=4u l=2.2u                                                    ; 155 ohm, 50 mV degeneration
 XC   MI   VCN  X    VSSA sg13_lv_nmos w=10u l=0.25u ng=2 as=2p ad=2p ps=12u pd=12u     ; cascode, 20 to 120 uA
 * node wire, ten pair drains along the folder
-CX   X 0 40f
+CX   X VSSA 40f
 .ends fi_fold
 
 * ----------------------------------------------------------------------------
@@ -146,8 +146,8 @@ XMP3 MIP3 FP12 FP13 FP14 FP15 FP9  FP10 FP11 VCP VDDA VSSA fi_mirror
 XMN3 MIN3 FN12 FN13 FN14 FN15 FN9  FN10 FN11 VCP VDDA VSSA fi_mirror
 
 * wire estimates
-CVSP VSP 0 60f
-CVSN VSN 0 60f
+CVSP VSP VSSA 60f
+CVSN VSN VSSA 60f
 .ends fi_core
 
 * ----------------------------------------------------------------------------

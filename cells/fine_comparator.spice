@@ -1,6 +1,6 @@
-* ---------------------------------------------------------------------------
+* ============================================================================
 * fine_comparator.spice   regulated current-input front end of a fine comparator
-* ---------------------------------------------------------------------------
+* ============================================================================
 
 .subckt fine_comparator IINP IINN OUTP OUTN PD PDB VBN VBP VDDA VSSA
 

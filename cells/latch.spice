@@ -1,6 +1,6 @@
-* ---------------------------------------------------------------------------
+* ============================================================================
 * latch.spice   StrongARM comparator latch with NAND hold latch
-* ---------------------------------------------------------------------------
+* ============================================================================
 
 .subckt latch INP INN CLK OUTP OUTN VDD VSS
 

@@ -99,32 +99,32 @@ XENC  ENCCLK PD
 * ----------------------------------------------------------------------------
 * Follower outputs run along the core and the five coarse inputs, latch
 * outputs cross to the encoder.
-CVSP  VSP  0 80f
-CVSN  VSN  0 80f
-CVRP  VRP  0 40f
-CVRN  VRN  0 40f
-CPHIL PHIL 0 100f
-CPHIT PHIT 0 60f
-CPHITB PHITB 0 60f
-CB0   B0   0 20f
-CB1   B1   0 20f
-CB2   B2   0 20f
-CB3   B3   0 20f
-CB4   B4   0 20f
-CB5   B5   0 20f
-CB6   B6   0 20f
-CB7   B7   0 20f
-CB8   B8   0 20f
-CB9   B9   0 20f
-CB10  B10  0 20f
-CB11  B11  0 20f
-CB12  B12  0 20f
-CB13  B13  0 20f
-CB14  B14  0 20f
-CB15  B15  0 20f
-CC0   C0   0 20f
-CC1   C1   0 20f
-CC2   C2   0 20f
-CRL   RL   0 20f
-CRH   RH   0 20f
+CVSP  VSP  VSSA 80f
+CVSN  VSN  VSSA 80f
+CVRP  VRP  VSSA 40f
+CVRN  VRN  VSSA 40f
+CPHIL PHIL VSSD 100f
+CPHIT PHIT VSSD 60f
+CPHITB PHITB VSSD 60f
+CB0   B0   VSSA 20f
+CB1   B1   VSSA 20f
+CB2   B2   VSSA 20f
+CB3   B3   VSSA 20f
+CB4   B4   VSSA 20f
+CB5   B5   VSSA 20f
+CB6   B6   VSSA 20f
+CB7   B7   VSSA 20f
+CB8   B8   VSSA 20f
+CB9   B9   VSSA 20f
+CB10  B10  VSSA 20f
+CB11  B11  VSSA 20f
+CB12  B12  VSSA 20f
+CB13  B13  VSSA 20f
+CB14  B14  VSSA 20f
+CB15  B15  VSSA 20f
+CC0   C0   VSSA 20f
+CC1   C1   VSSA 20f
+CC2   C2   VSSA 20f
+CRL   RL   VSSA 20f
+CRH   RH   VSSA 20f
 .ends lepfold

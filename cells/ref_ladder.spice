@@ -26,11 +26,11 @@ XL14 L13  L14  VSSA ref_segment
 XL15 L14  L15  VSSA ref_segment
 XL16 L15  VRP  VSSA ref_segment
 * tap wires run to the coarse and range comparators
-CT0  VRN 0 40f
-CT4  T4  0 40f
-CT8  T8  0 40f
-CT12 T12 0 40f
-CT16 VRP 0 40f
+CT0  VRN VSSA 40f
+CT4  T4  VSSA 40f
+CT8  T8  VSSA 40f
+CT12 T12 VSSA 40f
+CT16 VRP VSSA 40f
 
 * ----------------------------------------------------------------------------
 * Ladder current copy
@@ -76,7 +76,7 @@ XKD  KD   KD   KS   VDDA sg13_lv_pmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8
 XKN  KD   VBN  VSSA VSSA sg13_lv_nmos w=0.4u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u    ; about 2 uA
 XKS  KD   PDA  VBS  VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u  ; closes in power-down
 * VBS line runs to the strings of fi_core
-CVBS VBS  0 100f
+CVBS VBS  VSSA 100f
 
 * ----------------------------------------------------------------------------
 * Add-back

@@ -247,3 +247,19 @@ Cause: the second Icarus instance loaded no image (0 inputs, 0 outputs), so
 a wake bench with one converter at each end could not run.
 
 Fix: one converter wakes twice, at each end in turn.
+
+2.11 Loop bench without its cell
+--------------------------------
+Cause: the sign-off tool adds a cell's file only when the deck uses the
+cell by name, and the loop bench used only the two private parts of
+fine_comparator, which were then unknown.
+
+Fix: the bench's side N is a whole fine_comparator, which brings the file.
+
+2.12 d_cosim image path
+-----------------------
+Cause: $ROOT is put into the deck's own text only, not into included files,
+so a model card with the image path inside an included subcircuit could not
+find the image.
+
+Fix: each deck that runs the encoder defines the model encoder_rtl itself.
