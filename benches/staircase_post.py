@@ -27,14 +27,16 @@ def read_codes(path, vdd):
     if np.any(~np.isfinite(levels)):
         raise SystemExit("staircase_post: non-finite output level")
     bits = levels > vdd / 2
+    # a bridge left undefined sits at half the supply
+    defined = np.all((levels < 0.25 * vdd) | (levels > 0.75 * vdd), axis=1)
     codes = bits[:, :6] @ (1 << np.arange(6))
-    return table[:, 0], codes, bits[:, 6]
+    return table[:, 0], codes, bits[:, 6], defined
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    time, codes, valid = read_codes(folder / "staircase_codes.txt", vdd)
+    time, codes, valid, defined = read_codes(folder / "staircase_codes.txt", vdd)
     period = make_staircase.PERIOD
 
     inside, outside = [], []
@@ -43,6 +45,8 @@ def main():
         sample = np.flatnonzero(np.isclose(time, (cycle + SAMPLE_OFFSET) * period, atol=period / 100))
         if sample.size != 1:
             raise SystemExit(f"staircase_post: no sample for step {index}")
+        if not defined[sample[0]]:
+            raise SystemExit(f"staircase_post: an output is undefined at step {index}")
         got = int(codes[sample[0]])
         if not valid[sample[0]]:
             raise SystemExit(f"staircase_post: VALID low at step {index}")
