@@ -44,7 +44,7 @@ transistors in the power and power-down benches.
 | encoder_bench / encoder_reset | 0 / 0 | 0 / 0 | | | met |
 | enob, model_agreement, flow rows | | | | | not built |
 
-Run: `.ci/run` on a clean clone of commit 0c03649 (its `signoff run
+Run: `.ci/run` on a clean clone of commit b11a482 (its `signoff run
 signoff/lepfold.toml`, verdict SIGNOFF OPEN). The rows not met are on the
 pending list (signoff/pending) with their reasons, and CI prints that list.
 
@@ -90,18 +90,18 @@ cell pair device (40/0.13 µm in four fingers, 25 µA) has gm/Id of 22.6 at tt,
 
 Each bench run is single-threaded. The times below are those of the same
 run, taken by scripts/bench_times.py from the run folders. The whole run took
-22.8 minutes on eight cores (128 CPU-minutes), faults included.
+21.8 minutes on eight cores (126 CPU-minutes), faults included.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| dnl (each of 10 mismatch samples at tt: 129 to 151 s) | 133 s | 141 s | 105 s |
-| staircase | 1041 s | 917 s | 1059 s |
-| wake | 517 s | 468 s | 497 s |
-| power | 792 s | | |
-| pd | | | 159 s |
+| dnl (each of 10 mismatch samples at tt: 124 to 161 s) | 152 s | 161 s | 126 s |
+| staircase | 997 s | 888 s | 1011 s |
+| wake | 516 s | 469 s | 512 s |
+| power | 767 s | | |
+| pd | | | 147 s |
 | loop | 1 s | 1 s | 1 s |
 
-The staircase exceeds its 15-minute budget by about 2 minutes a corner.
+The staircase exceeds its 15-minute budget by up to 2 minutes a corner.
 
 ## 2. Ports
 
