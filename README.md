@@ -51,8 +51,9 @@ pending list (signoff/pending) with their reasons, and CI prints that list.
 ### 1.1 Folder crossings
 
 Fine outputs 0, 4, 8 and 12 each carry one folder alone. The folders bench
-(`signoff sim signoff/lepfold.toml folders --corner tt`, run on the same
-clone as the table above) sweeps the input
+(`signoff sim signoff/lepfold.toml folders --corner tt`, run on a clean
+clone of 0c03649, whose circuits differ from b11a482 only in the names of
+the wire-load grounds) sweeps the input
 through fi_core loaded by its fine comparators and prints each crossing
 against n = 4f + 16c. Every folder crosses where it should, five times for
 folder 0 and four times for the others. The interior crossings lie within
@@ -63,7 +64,7 @@ and the pairs' transfer is not flat 154 mV from balance.
 ### 1.2 Operating point at the slow corner
 
 The op_slow bench (`signoff sim signoff/lepfold.toml op_slow --corner slow`,
-run on the same clone) puts the input at -0.4, -0.35, +0.35 and +0.4 V, where cells 0, 4, 60 and 64
+run on the same clone of 0c03649) puts the input at -0.4, -0.35, +0.35 and +0.4 V, where cells 0, 4, 60 and 64
 balance, and prints the smallest Vds - Vdsat in each device group.
 
 | Input | Quad-cell tails | Folder sinks | Follower sinks |
@@ -81,7 +82,7 @@ compare the same gates, so their gm ratio is 1.00 by construction.
 ### 1.3 Device chart
 
 `signoff sim signoff/lepfold.toml chart --corner tt` (and slow, fast, on the
-same clone) prints
+same clone of 0c03649) prints
 |Vgs|, Vdsat and gm/Id of the main device sizes at their currents. The quad
 cell pair device (40/0.13 µm in four fingers, 25 µA) has gm/Id of 22.6 at tt,
 25.7 at slow and 17.9 at fast.
