@@ -4,67 +4,17 @@ lepfold op_slow: headroom of tails and sinks at the ends of the range
 * ============================================================================
 * Run at the slow corner. At each input the smallest Vds - Vdsat of the
 * quad-cell tails, folder sinks and follower sinks is printed, with the gm
-* ratio of the two pairs of each end cell. The followers of the
-* sample-and-hold are stood in as in dnl.sp.
+* ratio of the two pairs of each end cell.
 
 * ----------------------------------------------------------------------------
-* Supplies, bias, strobe
+* Supplies and input
 * ----------------------------------------------------------------------------
 VDDA  vdda 0 {vdd}
 IBIAS vdda ibias 20u
 VPD   pd   0 0
 
-* ----------------------------------------------------------------------------
-* Input and references through 50 ohm
-* ----------------------------------------------------------------------------
 VDIN  din  0 0
-BINP  sinp 0 V = 0.9 + v(din)/2
-BINN  sinn 0 V = 0.9 - v(din)/2
-RINP  sinp inp 50
-RINN  sinn inn 50
-VRFP  srfp 0 1.1
-VRFN  srfn 0 0.7
-RRFP  srfp rfp 50
-RRFN  srfn rfn 50
-
-* follower stand-ins, sized as in sample_hold (the sink's switch is left out)
-XFP   vdda inp vsp 0 sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u
-XFN   vdda inn vsn 0 sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u
-XFRP  vdda rfp vrp 0 sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u
-XFRN  vdda rfn vrn 0 sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u
-XSP   vsp ibias 0 0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
-XSN   vsn ibias 0 0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
-XRP   vrp ibias 0 0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
-XRN   vrn ibias 0 0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
-
-* ----------------------------------------------------------------------------
-* Device under test
-* ----------------------------------------------------------------------------
-XBIAS ibias pd vbp vbpt vbns vcn vcp pda pdb vdda 0 bias_gen
-XLAD  vrp vrn t4 t8 t12 vbs ibias vbp pda pdb vdda 0 ref_ladder
-XCORE vsp vsn vrn vrp
-+ fp0 fp1 fp2 fp3 fp4 fp5 fp6 fp7 fp8 fp9 fp10 fp11 fp12 fp13 fp14 fp15
-+ fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9 fn10 fn11 fn12 fn13 fn14 fn15
-+ vbs vbpt vbns vcn vcp pdb vdda 0 fi_core
-
-* fine comparators
-XF0   fp0 fn0 ap0 an0 pda pdb ibias vbp vdda 0 fine_comparator
-XF1   fp1 fn1 ap1 an1 pda pdb ibias vbp vdda 0 fine_comparator
-XF2   fp2 fn2 ap2 an2 pda pdb ibias vbp vdda 0 fine_comparator
-XF3   fp3 fn3 ap3 an3 pda pdb ibias vbp vdda 0 fine_comparator
-XF4   fp4 fn4 ap4 an4 pda pdb ibias vbp vdda 0 fine_comparator
-XF5   fp5 fn5 ap5 an5 pda pdb ibias vbp vdda 0 fine_comparator
-XF6   fp6 fn6 ap6 an6 pda pdb ibias vbp vdda 0 fine_comparator
-XF7   fp7 fn7 ap7 an7 pda pdb ibias vbp vdda 0 fine_comparator
-XF8   fp8 fn8 ap8 an8 pda pdb ibias vbp vdda 0 fine_comparator
-XF9   fp9 fn9 ap9 an9 pda pdb ibias vbp vdda 0 fine_comparator
-XF10  fp10 fn10 ap10 an10 pda pdb ibias vbp vdda 0 fine_comparator
-XF11  fp11 fn11 ap11 an11 pda pdb ibias vbp vdda 0 fine_comparator
-XF12  fp12 fn12 ap12 an12 pda pdb ibias vbp vdda 0 fine_comparator
-XF13  fp13 fn13 ap13 an13 pda pdb ibias vbp vdda 0 fine_comparator
-XF14  fp14 fn14 ap14 an14 pda pdb ibias vbp vdda 0 fine_comparator
-XF15  fp15 fn15 ap15 an15 pda pdb ibias vbp vdda 0 fine_comparator
-
+.include $ROOT/benches/core_fixture.spice
 
 
 .control

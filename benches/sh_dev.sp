@@ -48,10 +48,10 @@ RREFN  VSRCRN VREFN 50
 * Signal pair and reference replicas on one VBN line
 * ----------------------------------------------------------------------------
 
-XSHP   VINP  VOUTP  PHIT PHITB PD PDB VBN VDDA 0 sample_hold
-XSHN   VINN  VOUTN  PHIT PHITB PD PDB VBN VDDA 0 sample_hold
-XSHRP  VREFP VOUTRP PHIT PHITB PD PDB VBN VDDA 0 sample_hold
-XSHRN  VREFN VOUTRN PHIT PHITB PD PDB VBN VDDA 0 sample_hold
+XSHP   VINP  VOUTP  PHIT PHITB VBN VDDA 0 sample_hold
+XSHN   VINN  VOUTN  PHIT PHITB VBN VDDA 0 sample_hold
+XSHRP  VREFP VOUTRP PHIT PHITB VBN VDDA 0 sample_hold
+XSHRN  VREFN VOUTRN PHIT PHITB VBN VDDA 0 sample_hold
 
 * folder and comparator gates, and the level-shift strings from VDDA (150 uA)
 CLOADP  VOUTP  0 0.4p

@@ -52,13 +52,12 @@ CG  IN VSSA 30f
 .ends fi_mirror
 
 * ----------------------------------------------------------------------------
-* Folded-cascode node: degenerated sink, PD switch, NMOS cascode
+* Folded-cascode node: degenerated sink, NMOS cascode
 * ----------------------------------------------------------------------------
-.subckt fi_fold X MI VBNS VCN PDB VSSA
-* The power-down switch sits at the sink drain. At the source it would let
-* the source float up in power-down and drag VBNS through the sink's Cgs.
-XW   X    PDB  D    VSSA sg13_lv_nmos w=20u l=0.13u ng=2 as=4p ad=4p ps=25u pd=25u     ; power-down switch, 6 mV at 320 uA
-XS   D    VBNS K    VSSA sg13_lv_nmos w=80u l=0.5u ng=8 as=16p ad=16p ps=100u pd=100u   ; 320 uA sink, wide for Vdsat near 0.12 V at ss
+* No power-down switch: VBNS is held at VSSA in power-down, which turns the
+* sink off.
+.subckt fi_fold X MI VBNS VCN VSSA
+XS   X    VBNS K    VSSA sg13_lv_nmos w=80u l=0.5u ng=8 as=16p ad=16p ps=100u pd=100u   ; 320 uA sink, wide for Vdsat near 0.12 V at ss
 XR   K    VSSA VSSA rppd w=4u l=2.2u                                                    ; 155 ohm, 50 mV degeneration
 XC   MI   VCN  X    VSSA sg13_lv_nmos w=10u l=0.25u ng=2 as=2p ad=2p ps=12u pd=12u     ; cascode, 20 to 120 uA
 * node wire, ten pair drains along the folder
@@ -71,7 +70,7 @@ CX   X VSSA 40f
 .subckt fi_core VSP VSN T0 T16
 + FP0 FP1 FP2 FP3 FP4 FP5 FP6 FP7 FP8 FP9 FP10 FP11 FP12 FP13 FP14 FP15
 + FN0 FN1 FN2 FN3 FN4 FN5 FN6 FN7 FN8 FN9 FN10 FN11 FN12 FN13 FN14 FN15
-+ VBS VBPT VBNS VCN VCP PDB VDDA VSSA
++ VBS VBPT VBNS VCN VCP VDDA VSSA
 
 * level-shift strings
 * Each string carries 8 ladder currents from VBS, so one 186 ohm unit drops
@@ -124,14 +123,14 @@ XC60 VSP SN7  FXN3 FXP3 VBPT VDDA fi_quad
 XH3  T0  T16  FXP3 FXN3 VBPT VDDA fi_quad
 
 * folded-cascode nodes
-XFP0 FXP0 MIP0 VBNS VCN PDB VSSA fi_fold
-XFN0 FXN0 MIN0 VBNS VCN PDB VSSA fi_fold
-XFP1 FXP1 MIP1 VBNS VCN PDB VSSA fi_fold
-XFN1 FXN1 MIN1 VBNS VCN PDB VSSA fi_fold
-XFP2 FXP2 MIP2 VBNS VCN PDB VSSA fi_fold
-XFN2 FXN2 MIN2 VBNS VCN PDB VSSA fi_fold
-XFP3 FXP3 MIP3 VBNS VCN PDB VSSA fi_fold
-XFN3 FXN3 MIN3 VBNS VCN PDB VSSA fi_fold
+XFP0 FXP0 MIP0 VBNS VCN VSSA fi_fold
+XFN0 FXN0 MIN0 VBNS VCN VSSA fi_fold
+XFP1 FXP1 MIP1 VBNS VCN VSSA fi_fold
+XFN1 FXN1 MIN1 VBNS VCN VSSA fi_fold
+XFP2 FXP2 MIP2 VBNS VCN VSSA fi_fold
+XFN2 FXN2 MIN2 VBNS VCN VSSA fi_fold
+XFP3 FXP3 MIP3 VBNS VCN VSSA fi_fold
+XFN3 FXN3 MIN3 VBNS VCN VSSA fi_fold
 
 * interpolating mirrors
 * Folder 0 also stands for folder 4 with its sides swapped, so its second

@@ -17,10 +17,10 @@ XCLK  CLK PD PHIL PHIT PHITB ENCCLK VDDD VSSD clock_gen
 * ----------------------------------------------------------------------------
 * Sample-and-hold, signal and reference replicas
 * ----------------------------------------------------------------------------
-XSHP  VINP  VSP  PHIT PHITB PDA PDB IBIAS VDDA VSSA sample_hold
-XSHN  VINN  VSN  PHIT PHITB PDA PDB IBIAS VDDA VSSA sample_hold
-XSHRP VREFP VRP  PHIT PHITB PDA PDB IBIAS VDDA VSSA sample_hold
-XSHRN VREFN VRN  PHIT PHITB PDA PDB IBIAS VDDA VSSA sample_hold
+XSHP  VINP  VSP  PHIT PHITB IBIAS VDDA VSSA sample_hold
+XSHN  VINN  VSN  PHIT PHITB IBIAS VDDA VSSA sample_hold
+XSHRP VREFP VRP  PHIT PHITB IBIAS VDDA VSSA sample_hold
+XSHRN VREFN VRN  PHIT PHITB IBIAS VDDA VSSA sample_hold
 
 * ----------------------------------------------------------------------------
 * Ladder and core
@@ -29,7 +29,7 @@ XLAD  VRP VRN T4 T8 T12 VBS IBIAS VBP PDA PDB VDDA VSSA ref_ladder
 XCORE VSP VSN VRN VRP
 + FP0 FP1 FP2 FP3 FP4 FP5 FP6 FP7 FP8 FP9 FP10 FP11 FP12 FP13 FP14 FP15
 + FN0 FN1 FN2 FN3 FN4 FN5 FN6 FN7 FN8 FN9 FN10 FN11 FN12 FN13 FN14 FN15
-+ VBS VBPT VBNS VCN VCP PDB VDDA VSSA fi_core
++ VBS VBPT VBNS VCN VCP VDDA VSSA fi_core
 
 * ----------------------------------------------------------------------------
 * Fine comparators

@@ -2,7 +2,7 @@
 * sample_hold.spice   bootstrapped track-and-hold with follower
 * ============================================================================
 
-.subckt sample_hold VIN VOUT PHIT PHITB PD PDB VBN VDDA VSSA
+.subckt sample_hold VIN VOUT PHIT PHITB VBN VDDA VSSA
 
 * ----------------------------------------------------------------------------
 * Bootstrap
@@ -43,12 +43,10 @@ CHOLD   HOLD  VSSA  5f                                                          
 * Follower
 * ----------------------------------------------------------------------------
 
-XMFD    FD    PD    VDDA  VDDA  sg13_lv_pmos w=40u l=0.13u ng=8 as=6p ad=6p ps=50u pd=50u       ; follower drain switch
-XMFOL   FD    HOLD  VOUT  VSSA  sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u     ; body on substrate, lowest output 0.11 V at slow
-* The power-down switch sits at the sink drain, not its source. A floating source rises about 0.45 V
-* in power-down and its fall at wake-up pulls the shared VBN line down through the sink's Cgs.
-XMSS    VOUT  PDB   SINKD VSSA  sg13_lv_nmos w=60u l=0.13u ng=12 as=9p ad=9p ps=72u pd=72u     ; sink drain switch
-XMSINK  SINKD VBN   VSSA  VSSA  sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u  ; 75 units of the VBN diode; the folder strings return 0.25 mA of it
+* No power-down switches: VBN is held at VSSA in power-down, which turns the
+* sink off, and the follower then carries no current.
+XMFOL   VDDA  HOLD  VOUT  VSSA  sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u     ; body on substrate, lowest output 0.11 V at slow
+XMSINK  VOUT  VBN   VSSA  VSSA  sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u  ; 75 units of the VBN diode; the folder strings return 0.25 mA of it
 COUT    VOUT  VSSA  10f                                                                           ; wire estimate
 
 .ends sample_hold
