@@ -54,7 +54,7 @@ cdw   iind 0 60f
 * Side N is a whole fine_comparator, whose own side P takes a third stand-in
 * and drives only its wire. Side P of the loop is built from the cell's two
 * parts, opened between DRIVE and GATE.
-xbias vb pd vbp vdda 0 fine_comparator_bias
+xbias vb vbp vdda 0 fine_comparator_bias
 xinp  iinp outp drivep gatep vb pd vbp vdda 0 fine_comparator_input
 xfull iind iinn spare outn pd pdb vbn vbp vdda 0 fine_comparator
 cvb   vb   0 4f

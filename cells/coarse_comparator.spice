@@ -4,16 +4,15 @@
 
 .subckt coarse_comparator VSP VSN VTP VTN OUTP OUTN PD PDB VBN VBP VDDA VSSA
 
-* VBN and PDB are not used and are kept for a uniform comparator port list.
+* PD, PDB and VBN are not used and are kept for a uniform comparator port
+* list. VBP is pulled to VDDA in power-down, which turns the tails off.
 
 * ---------------------------------------------------------------------------
 * Tails
 * ---------------------------------------------------------------------------
 
-xswa  topa  PD   VDDA VDDA sg13_lv_pmos w=4u l=0.13u      as=1.36p ad=1.36p ps=8.68u  pd=8.68u  $ power-down switch
-xtla  taila VBP  topa VDDA sg13_lv_pmos w=8u l=1u    ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 20 uA from VBP
-xswb  topb  PD   VDDA VDDA sg13_lv_pmos w=4u l=0.13u      as=1.36p ad=1.36p ps=8.68u  pd=8.68u  $ power-down switch
-xtlb  tailb VBP  topb VDDA sg13_lv_pmos w=8u l=1u    ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 20 uA from VBP
+xtla  taila VBP  VDDA VDDA sg13_lv_pmos w=8u l=1u    ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 20 uA from VBP
+xtlb  tailb VBP  VDDA VDDA sg13_lv_pmos w=8u l=1u    ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 20 uA from VBP
 
 * ---------------------------------------------------------------------------
 * Pairs

@@ -1,20 +1,41 @@
 * ============================================================================
-* fine_comparator.spice   regulated current-input front end of a fine comparator
+* fine_comparator.spice   regulated current input and preamplifier
 * ============================================================================
 
 .subckt fine_comparator IINP IINN OUTP OUTN PD PDB VBN VBP VDDA VSSA
 
 * VBN and PDB are not used and are kept for a uniform comparator port list.
 
-xbias vb PD VBP VDDA VSSA fine_comparator_bias
-xinp  IINP OUTP gatep gatep vb PD VBP VDDA VSSA fine_comparator_input
-xinn  IINN OUTN gaten gaten vb PD VBP VDDA VSSA fine_comparator_input
+xbias vb VBP VDDA VSSA fine_comparator_bias
+xinp  IINP fep gatep gatep vb PD VBP VDDA VSSA fine_comparator_input
+xinn  IINN fen gaten gaten vb PD VBP VDDA VSSA fine_comparator_input
+xpre  fep fen OUTP OUTN VBP VDDA VSSA fine_comparator_preamp
 
 cvb   vb   VSSA 4f                                   $ wire estimate, 20 um
+cfep  fep  VSSA 2f                                   $ wire estimate to preamp, 10 um
+cfen  fen  VSSA 2f                                   $ wire estimate to preamp, 10 um
 coutp OUTP VSSA 3f                                   $ wire estimate to latch, 15 um
 coutn OUTN VSSA 3f                                   $ wire estimate to latch, 15 um
 
 .ends fine_comparator
+
+* ---------------------------------------------------------------------------
+* Preamplifier
+* ---------------------------------------------------------------------------
+
+* The StrongARM's own offset is about 4.9 mV sigma, mostly its input pair,
+* and the front end gives only 33 mV per LSB, so the latch alone cost
+* 0.15 LSB a transition. A gain of about 2.5 ahead of it cuts that share.
+* Each pair device drives the opposite output, so OUTP still rises with IINP.
+.subckt fine_comparator_preamp INP INN OUTP OUTN VBP VDDA VSSA
+
+xtail tail VBP  VDDA VDDA sg13_lv_pmos w=20u l=1u ng=2 as=3.4p ad=3.4p ps=21.4u pd=21.4u $ 50 uA, five VBP units
+xpp   OUTN INP  tail tail sg13_lv_pmos w=16u l=0.5u ng=2 as=2.72p ad=2.72p ps=18.7u pd=18.7u $ WL 8 um2, 0.8 mV sigma
+xpn   OUTP INN  tail tail sg13_lv_pmos w=16u l=0.5u ng=2 as=2.72p ad=2.72p ps=18.7u pd=18.7u $ WL 8 um2, 0.8 mV sigma
+xldp  OUTP VSSA VSSA rppd w=1u l=34u                                      $ 9 kohm, 0.22 V common mode for the latch
+xldn  OUTN VSSA VSSA rppd w=1u l=34u                                      $ 9 kohm, 0.22 V common mode for the latch
+
+.ends fine_comparator_preamp
 
 * ---------------------------------------------------------------------------
 * Input bias reference
@@ -22,10 +43,9 @@ coutn OUTN VSSA 3f                                   $ wire estimate to latch, 1
 
 * VB sits one replica Vgs above 10 uA times the rppd reference, so the input
 * nodes settle near 0.46 V and track the sheet resistance of the load resistors.
-.subckt fine_comparator_bias VB PD VBP VDDA VSSA
+.subckt fine_comparator_bias VB VBP VDDA VSSA
 
-xsw   top   PD   VDDA VDDA sg13_lv_pmos w=2u  l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ power-down switch
-xsrc  VB    VBP  top  VDDA sg13_lv_pmos w=4u  l=1u    as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 uA from VBP
+xsrc  VB    VBP  VDDA VDDA sg13_lv_pmos w=4u  l=1u    as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 uA from VBP
 xrep  VB    VB   ref  VSSA sg13_lv_nmos w=4u  l=0.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ replica of the common-gate device
 xref  ref   VSSA VSSA rppd w=0.5u l=104u                                                    $ 54 kohm, sets the input level
 
@@ -39,8 +59,7 @@ xref  ref   VSSA VSSA rppd w=0.5u l=104u                                        
 * can open the regulation loop there. fine_comparator ties them together.
 .subckt fine_comparator_input IIN OUT DRIVE GATE VB PD VBP VDDA VSSA
 
-xsw   top   PD   VDDA VDDA sg13_lv_pmos w=2u  l=0.13u as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ power-down switch
-xsrc  DRIVE VBP  top  VDDA sg13_lv_pmos w=4u  l=1u    as=1.36p ad=1.36p ps=8.68u  pd=8.68u  $ 10 uA from VBP
+xsrc  DRIVE VBP  VDDA VDDA sg13_lv_pmos w=4u  l=1u    as=1.36p ad=1.36p ps=8.68u  pd=8.68u  $ 10 uA from VBP
 xcg   DRIVE VB   IIN  VSSA sg13_lv_nmos w=4u  l=0.5u  as=1.36p ad=1.36p ps=8.68u  pd=8.68u  $ common gate, senses the input
 xsh   IIN   GATE OUT  VSSA sg13_lv_nmos w=16u l=0.3u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ shunt device, carries the input
 xoff  DRIVE PD   VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the shunt off in power-down
