@@ -10,12 +10,13 @@ CONFIG := signoff/lepfold.toml
 all: build
 
 include mk/encoder.mk
+include mk/layout.mk
 
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
 
-build: encoder encoder-netlist
+build: encoder encoder-netlist layout
 
 stimulus:
 	$(PYTHON) benches/make_staircase.py > benches/staircase_stimulus.spice
