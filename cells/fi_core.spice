@@ -46,9 +46,6 @@ XO1  O1 IN VCP VDDA VSSA fi_unit units=1
 XQ1  Q1 IN VCP VDDA VSSA fi_unit units=1
 XQ2  Q2 IN VCP VDDA VSSA fi_unit units=2
 XQ3  Q3 IN VCP VDDA VSSA fi_unit units=3
-
-* gate wire, 16 units across the row
-CG  IN VSSA 30f
 .ends fi_mirror
 
 * ----------------------------------------------------------------------------
@@ -60,8 +57,6 @@ CG  IN VSSA 30f
 XS   X    VBNS K    VSSA sg13_lv_nmos w=80u l=0.5u ng=8 as=16p ad=16p ps=100u pd=100u   ; 320 uA sink, wide for Vdsat near 0.12 V at ss
 XR   K    VSSA VSSA rppd w=4u l=2.2u                                                    ; 155 ohm, 50 mV degeneration
 XC   MI   VCN  X    VSSA sg13_lv_nmos w=10u l=0.25u ng=2 as=2p ad=2p ps=12u pd=12u     ; cascode, 20 to 120 uA
-* node wire, ten pair drains along the folder
-CX   X VSSA 40f
 .ends fi_fold
 
 * ----------------------------------------------------------------------------
@@ -143,10 +138,6 @@ XMP2 MIP2 FP8  FP9  FP10 FP11 FP5  FP6  FP7  VCP VDDA VSSA fi_mirror
 XMN2 MIN2 FN8  FN9  FN10 FN11 FN5  FN6  FN7  VCP VDDA VSSA fi_mirror
 XMP3 MIP3 FP12 FP13 FP14 FP15 FP9  FP10 FP11 VCP VDDA VSSA fi_mirror
 XMN3 MIN3 FN12 FN13 FN14 FN15 FN9  FN10 FN11 VCP VDDA VSSA fi_mirror
-
-* wire estimates
-CVSP VSP VSSA 60f
-CVSN VSN VSSA 60f
 .ends fi_core
 
 * ----------------------------------------------------------------------------

@@ -33,9 +33,11 @@ SPACE = 0.3           # Metal4 and Metal5 spacing
 SPINE = 0.4           # Metal5 column width
 SPINE_WIDE = 1.6
 MARGIN = 0.45         # device column margin
-GROUP_GAP = 2.0       # between well groups
+GROUP_GAP = 4.0       # between well groups
+WELL_OVER = 1.0       # NWell beyond the group's columns
 TAP_EVERY = 12.0      # latch-up: P+ in NWell within 20 um of a tie
 CHANNEL_MARGIN = 1.0
+TAP_Y = 2.0           # tie away from the well edge
 WIDE_NETS = ("VDDA", "VSSA")
 
 PORTS = ("VSP VSN T0 T16 " + " ".join(f"FP{i}" for i in range(16)) + " "
@@ -111,11 +113,17 @@ LAYER = {name: layout.layer(number, datatype) for name, (number, datatype) in {
 }.items()}
 
 
+def snap(value, grid=0.005):
+    return round(value / grid) * grid
+
+
 def box(layer, x0, y0, x1, y1):
+    x0, y0, x1, y1 = map(snap, (x0, y0, x1, y1))
     top.shapes(LAYER[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
 
 def via(layer, x, y):
+    x, y = snap(x), snap(y)
     box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
@@ -189,9 +197,9 @@ class Device:
             self.straps = {"A": self.pads[0].center().y, "B": self.pads[1].center().y}
         else:
             self.width = 1.0
-            self.bottom = -0.3
-            self.top = 1.3
-            self.straps = {"B": 0.5}
+            self.bottom = 0.0
+            self.top = TAP_Y + 1.3
+            self.straps = {"B": TAP_Y + 0.5}
 
     def slots_needed(self, directions):
         """Risers by direction: up on even slots, down on odd."""
@@ -390,7 +398,7 @@ placed = []          # (row, device, x0, x1)
 risers = []          # (row, net, x, strap y list, up)
 row_width = []
 for index, row in enumerate(rows):
-    x = 0.0
+    x = WELL_OVER
     for group in row:
         group.x0 = x
         members, since = [], TAP_EVERY
@@ -444,7 +452,7 @@ for index in range(len(rows) + 1):
         row_top.append(y + high - low)
         for group in rows[index]:
             for device in group.members:
-                device.base = y - low
+                device.base = snap(y - low, 0.01)
         y += high - low
 
 # ----------------------------------------------------------------------------
@@ -453,7 +461,7 @@ for index in range(len(rows) + 1):
 
 
 def draw_mos(device, base):
-    ox = (device.x0 + device.x1) / 2 - device.width / 2
+    ox = snap((device.x0 + device.x1) / 2 - device.width / 2, 0.01)
     top.insert(pya.DCellInstArray(device.cell.cell_index(), pya.DTrans(ox, base)))
     wf = device.finger_w
     gate = base + device.gate_y
@@ -481,7 +489,7 @@ def draw_mos(device, base):
 
 
 def draw_res(device, base):
-    ox = (device.x0 + device.x1) / 2 - device.sizes["w"] / 2
+    ox = snap((device.x0 + device.x1) / 2 - device.sizes["w"] / 2, 0.01)
     top.insert(pya.DCellInstArray(device.cell.cell_index(), pya.DTrans(ox, base)))
     for pad, terminal in zip(device.pads, ("A", "B")):
         sy = base + device.straps[terminal]
@@ -492,9 +500,9 @@ def draw_res(device, base):
 
 
 def draw_tap(device, base):
-    ox = (device.x0 + device.x1) / 2 - 0.5
-    top.insert(pya.DCellInstArray(device.cell.cell_index(), pya.DTrans(ox, base)))
-    sy = base + 0.5
+    ox = snap((device.x0 + device.x1) / 2 - 0.5, 0.01)
+    top.insert(pya.DCellInstArray(device.cell.cell_index(), pya.DTrans(ox, base + TAP_Y)))
+    sy = base + device.straps["B"]
     via("Via1", ox + 0.5, sy)
     box("Metal2", device.x0 + 0.15, sy - 0.2, device.x1 - 0.15, sy + 0.2)
 
@@ -510,7 +518,7 @@ for index, device in placed:
 for index, row in enumerate(rows):
     for group in row:
         if group.well:
-            box("NWell", group.x0 + 0.1, row_bottom[index] + 0.05, group.x1 - 0.1, row_top[index] - 0.05)
+            box("NWell", group.x0 - WELL_OVER, row_bottom[index] + 0.05, group.x1 + WELL_OVER, row_top[index] - 0.05)
 
 # ----------------------------------------------------------------------------
 # Risers and tracks
