@@ -315,9 +315,11 @@ def mirror_rows(instance, nodes):
     return (Group(local["VSSA"], resistors), Group(vdda, gates, well=vdda), Group(vdda, cascodes, well=vdda))
 
 
+band_p, band_n = [], []
 for key, members in folders:
     tails, pairs = [], []
     vdda = members[0][1][5]
+    side_p = members[0][1][2]
     tails_devices = [dummy_mos("fi_quad", "XT1", vdda)]
     for name, (ga, gb, da, db, vbpt, vdda) in members:
         tail1, tail2 = f"{name}.TAIL1", f"{name}.TAIL2"
@@ -331,19 +333,25 @@ for key, members in folders:
     rows.append(pairs)
 
     sinks, sink_res, cascode = [], [], []
-    sides = []
     for x_net in sorted(key):
         name, (x, mi, vbns, vcn, vssa) = folds[x_net]
         sinks.append(mos("fi_fold", "XS", x, vbns, f"{name}.K"))
         cascode.append(mos("fi_fold", "XC", mi, vcn, x))
         sink_res.append(res("fi_fold", "XR", f"{name}.K", vssa))
-        sides.append(mirrors[mi])
+        (band_p if x_net == side_p else band_n).append(mirrors[mi])
     rows.append([Group(vssa, sinks + cascode), Group(vssa, sink_res)])
 
-    built = [mirror_rows(name, nodes) for name, nodes in sides]
-    rows.append([one[0] for one in built])
-    rows.append([one[1] for one in built])
-    rows.append([one[2] for one in built])
+# Mirrors in two bands that face each other across the output channel. The
+# second band runs backwards, so the crossover of folder 0 into outputs 13
+# to 15 meets the last mirror of the other side at the same end.
+built_p = [mirror_rows(name, nodes) for name, nodes in band_p]
+built_n = [mirror_rows(name, nodes) for name, nodes in band_n[::-1]]
+for part in (0, 1, 2):
+    rows.append([one[part] for one in built_p])
+OUTPUT_CHANNEL = len(rows)
+for part in (2, 1, 0):
+    rows.append([one[part] for one in built_n])
+OUTPUTS = [net for net in core_ports if re.fullmatch(r"F[PN]\d+", net)]
 
 # ----------------------------------------------------------------------------
 # Channels: channel k lies below row k, channel len(rows) above the last
@@ -359,6 +367,9 @@ for index, row in enumerate(rows):
 
 net_channels = {}
 for net, used in net_rows.items():
+    if net in OUTPUTS and used <= {OUTPUT_CHANNEL - 1, OUTPUT_CHANNEL}:
+        net_channels[net] = [OUTPUT_CHANNEL]
+        continue
     chosen, todo = [], sorted(used)
     while todo:
         first = todo[0]
@@ -537,40 +548,72 @@ for index, device, net, x, straps, up in risers:
     span = track_span.setdefault((channel, net), [x, x])
     span[0], span[1] = min(span[0], x), max(span[1], x)
 
-spine_nets = sorted(net for net, chosen in net_channels.items() if len(chosen) > 1)
-spine_x, x = {}, -2.0
-for net in spine_nets:
-    width = SPINE_WIDE if net in WIDE_NETS else SPINE
-    spine_x[net] = x - width / 2
-    x -= width + SPACE
+# equal track length for every fine output
+longest = max(track_span[(OUTPUT_CHANNEL, net)][1] - track_span[(OUTPUT_CHANNEL, net)][0] for net in OUTPUTS)
+band_right = max(row_width[OUTPUT_CHANNEL - 1], row_width[OUTPUT_CHANNEL])
+for net in OUTPUTS:
+    span = track_span[(OUTPUT_CHANNEL, net)]
+    span[0] = min(span[0], band_right - longest)
+    span[1] = span[0] + longest
 
-for (channel, net), (x0, x1) in track_span.items():
-    width = TRACK_WIDE if net in WIDE_NETS else TRACK
-    ty = track_y[(channel, net)]
-    if net in spine_x:
-        x0 = spine_x[net]
-        via("Via4", x0, ty)
-    x1 = max(x1, x0 + 1.5)
-    box("Metal4", x0 - 0.3, ty - width / 2, x1 + 0.3, ty + width / 2)
+# Metal5 columns near the middle of each net that spans channels
+spine_nets = sorted((net for net, chosen in net_channels.items() if len(chosen) > 1),
+                    key=lambda n: (n not in WIDE_NETS, -len(net_channels[n]), n))
+riser_x = {}
+for index, device, net, x, straps, up in risers:
+    riser_x.setdefault(net, []).append(x)
+columns = []
+
+
+def column_free(x, width, y0, y1):
+    for cx, cw, cy0, cy1, _ in columns:
+        if abs(cx - x) < (cw + width) / 2 + SPACE and y0 < cy1 + SPACE and cy0 < y1 + SPACE:
+            return False
+    return True
+
 
 for net in spine_nets:
     width = SPINE_WIDE if net in WIDE_NETS else SPINE
     ys = [track_y[(channel, net)] for channel in net_channels[net]]
-    box("Metal5", spine_x[net] - width / 2, min(ys) - 0.4, spine_x[net] + width / 2, max(ys) + 0.4)
+    y0, y1 = min(ys) - 0.6, max(ys) + 0.6
+    xs = sorted(riser_x[net])
+    targets = [xs[0], xs[len(xs) // 2], xs[-1]] if net in WIDE_NETS else [xs[len(xs) // 2]]
+    for target in targets:
+        for step in range(2000):
+            x = snap(target + (step + 1) // 2 * (1 if step % 2 else -1) * 0.5, 0.01)
+            if column_free(x, width, y0, y1):
+                break
+        columns.append((x, width, y0, y1, net))
+
+for (channel, net), (x0, x1) in track_span.items():
+    width = TRACK_WIDE if net in WIDE_NETS else TRACK
+    ty = track_y[(channel, net)]
+    for cx, cw, cy0, cy1, owner in columns:
+        if owner == net and cy0 < ty < cy1:
+            reach = 0.4 if net in WIDE_NETS else 0.0
+            x0, x1 = min(x0, cx - reach), max(x1, cx + reach)
+            for offset in ((-0.45, 0, 0.45) if net in WIDE_NETS else (0,)):
+                via("Via4", cx + offset, ty)
+    x1 = max(x1, x0 + 1.5)
+    box("Metal4", x0 - 0.3, ty - width / 2, x1 + 0.3, ty + width / 2)
+
+for cx, cw, cy0, cy1, net in columns:
+    box("Metal5", cx - cw / 2, cy0, cx + cw / 2, cy1)
 
 # ----------------------------------------------------------------------------
 # Port labels
 # ----------------------------------------------------------------------------
 
 for net in core_ports:
-    if net in spine_x:
-        ys = [track_y[(channel, net)] for channel in net_channels[net]]
-        x, y = spine_x[net], (min(ys) + max(ys)) / 2
+    own = [c for c in columns if c[4] == net]
+    if own:
+        cx, cw, cy0, cy1, _ = own[0]
+        x, y = cx, (cy0 + cy1) / 2
         box("Metal5.pin", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
         top.shapes(LAYER["Metal5.pin"]).insert(pya.DText(net, x, y))
     elif net in net_channels:
         channel = net_channels[net][0]
-        x, y = track_span[(channel, net)][0], track_y[(channel, net)]
+        x, y = track_span[(channel, net)][1], track_y[(channel, net)]
         box("Metal4.pin", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
         top.shapes(LAYER["Metal4.pin"]).insert(pya.DText(net, x, y))
     else:
@@ -579,4 +622,5 @@ for net in core_ports:
 os.makedirs(os.path.dirname(os.path.abspath(OUT)), exist_ok=True)
 layout.write(OUT)
 print(f"fi_core: {len(placed)} devices and taps, {len(rows)} rows, "
-      f"{top.dbbox().width():.1f} x {top.dbbox().height():.1f} um, {len(spine_nets)} spine nets")
+      f"{top.dbbox().width():.1f} x {top.dbbox().height():.1f} um, {len(columns)} Metal5 columns, "
+      f"fine output tracks {longest:.1f} um")
