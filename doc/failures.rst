@@ -263,3 +263,42 @@ so a model card with the image path inside an included subcircuit could not
 find the image.
 
 Fix: each deck that runs the encoder defines the model encoder_rtl itself.
+
+3. Layout
+=========
+
+3.1 Buried layer notches at the well ties
+-----------------------------------------
+Cause: the DRC deck grows its own nBuLay inside every NWell, 1 um in from the
+edge, and ors it with the nBuLay that the ntap1 PCell draws. Ties placed near
+a well edge left notches narrower than 1 um between the two (NBL.a, 240
+places).
+
+Fix: each well reaches 1 um beyond its group of devices and its ties sit 2 um
+above the row's foot, so the ties' nBuLay lies wholly inside the generated
+one.
+
+3.2 Vias off the drawing grid
+-----------------------------
+Cause: gate vias were spread evenly along the gate strap and devices were
+centred in their columns, which put many vias off the 5 nm grid.
+
+Fix: every drawn shape and every PCell origin is snapped to the grid.
+
+3.3 Via4 past the end of a supply track
+---------------------------------------
+Cause: the supply columns carry three Via4 side by side, and where a column
+stood at a track's end the outer via overhung the Metal4 end (V4.c1).
+
+Fix: a supply track reaches 0.4 um past each of its columns.
+
+3.4 Wire loads of the first floorplan
+-------------------------------------
+Cause: the first floorplan stacked each folder with its own mirrors and
+joined every net that spans rows through one spine left of the block. The
+crossover outputs 13 to 15 then ran the whole height, and the extracted fine
+outputs carried 100 to 190 fF against the 30 to 60 fF of the second one.
+
+Fix: the mirrors sit in two bands that face each other across one output
+channel, the second band running backwards, and each net that spans rows
+gets its Metal5 column near the middle of its own risers.
