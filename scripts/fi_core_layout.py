@@ -39,6 +39,7 @@ TAP_EVERY = 12.0      # latch-up: P+ in NWell within 20 um of a tie
 CHANNEL_MARGIN = 1.0
 TAP_Y = 2.0           # tie away from the well edge
 WIDE_NETS = ("VDDA", "VSSA")
+OUTPUT_SPACE = 1.2    # fine outputs apart, to keep their coupling small and alike
 
 PORTS = ("VSP VSN T0 T16 " + " ".join(f"FP{i}" for i in range(16)) + " "
          + " ".join(f"FN{i}" for i in range(16)) + " VBS VBPT VBNS VCN VCP VDDA VSSA").split()
@@ -447,14 +448,25 @@ for net, chosen in net_channels.items():
     for channel in chosen:
         channel_nets[channel].append(net)
 
+# Tracks fed from the row below go low in the channel, those fed from above
+# go high, so risers are short and output risers do not run side by side.
+feeds = {}
+for index, device, net, x, straps, up in risers:
+    feeds.setdefault((index + 1 if up else index, net), []).append(0.0 if up else 1.0)
+from_above = {key: sum(values) / len(values) for key, values in feeds.items()}
+
 row_bottom, row_top, track_y = [], [], {}
 y = 0.0
 for index in range(len(rows) + 1):
     y += CHANNEL_MARGIN
-    for net in sorted(channel_nets[index], key=lambda n: (n not in WIDE_NETS, n)):
+    previous = None
+    for net in sorted(channel_nets[index], key=lambda n: (from_above[(index, n)], n)):
         width = TRACK_WIDE if net in WIDE_NETS else TRACK
+        if net in OUTPUTS or previous in OUTPUTS:
+            y += OUTPUT_SPACE - SPACE
         track_y[(index, net)] = y + width / 2
         y += width + SPACE
+        previous = net
     y += CHANNEL_MARGIN
     if index < len(rows):
         low = min(d.bottom for g in rows[index] for d in g.members)
