@@ -302,3 +302,26 @@ outputs carried 100 to 190 fF against the 30 to 60 fF of the second one.
 Fix: the mirrors sit in two bands that face each other across one output
 channel, the second band running backwards, and each net that spans rows
 gets its Metal5 column near the middle of its own risers.
+
+3.5 Extracted core slows the dnl bench
+--------------------------------------
+Cause: Magic extracts every finger as a device of its own and keeps the
+shorted dummies, so the extracted core holds 1378 devices against the 399
+of the schematic after merging. The dnl bench at tt took 8.6 CPU-minutes on
+the extracted core against 2.5 on the schematic. A trial netlist with the
+parallel fingers merged and the dummies left out took 4.4 minutes, and
+removing the 202 floating resistor-body nodes as well saved nothing more.
+
+Not fixed. The trial netlist is not used, because signoff simulates Magic's
+netlist unless the project names its own extraction.
+
+3.6 Schematic fault no longer reaches the dnl bench
+---------------------------------------------------
+Cause: the planted fault interpolation_weights patches cells/fi_core.spice,
+whose context held the wire-load capacitor CG that is now removed, so the
+patch no longer applies. Even where it applies, every bench simulates the
+netlist extracted from the unchanged layout, and kind models runs no LVS, so
+the dnl bench would not move.
+
+Not fixed. The same slip, made in the layout script, is proposed for the
+fault entry of signoff/lepfold.toml.
