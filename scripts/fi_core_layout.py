@@ -4,12 +4,11 @@
 # Run as: klayout -zz -r scripts/fi_core_layout.py -rd out=build/gds/fi_core.gds
 # with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout.
 #
-# Devices are placed in rows of well groups. Every terminal lands on its own
-# Metal2 strap inside the device column and rises on Metal3 to a Metal4 track
-# in the channel above or below its row. Upward risers sit on even slots of a
-# global 0.5 um grid and downward ones on odd slots, so risers from the two
-# rows that share a channel never meet. Nets that reach more than one channel
-# are joined by Metal5 columns in a spine left of the rows.
+# Every terminal lands on a Metal2 strap in its device's column and rises on
+# Metal3 to a Metal4 track in the channel above or below its row. Upward
+# risers take even slots of a global 0.5 um grid and downward ones odd slots,
+# so the risers of two rows that share a channel never meet. A net that
+# reaches more than one channel is joined by a Metal5 column.
 
 import math
 import os
@@ -30,8 +29,8 @@ RISER = 0.26          # Metal3 riser width
 TRACK = 0.3           # Metal4 track width
 TRACK_WIDE = 1.0      # supply tracks
 SPACE = 0.3           # Metal4 and Metal5 spacing
-SPINE = 0.4           # Metal5 column width
-SPINE_WIDE = 1.6
+COLUMN = 0.4          # Metal5 column width
+COLUMN_WIDE = 1.6
 MARGIN = 0.45         # device column margin
 GROUP_GAP = 4.0       # between well groups
 WELL_OVER = 1.0       # NWell beyond the group's columns
@@ -40,9 +39,6 @@ CHANNEL_MARGIN = 1.0
 TAP_Y = 2.0           # tie away from the well edge
 WIDE_NETS = ("VDDA", "VSSA")
 OUTPUT_SPACE = 1.2    # fine outputs apart, to keep their coupling small and alike
-
-PORTS = ("VSP VSN T0 T16 " + " ".join(f"FP{i}" for i in range(16)) + " "
-         + " ".join(f"FN{i}" for i in range(16)) + " VBS VBPT VBNS VCN VCP VDDA VSSA").split()
 
 # ----------------------------------------------------------------------------
 # Netlist reading
@@ -260,7 +256,7 @@ for name, nodes, params in instances("fi_source"):
     string_row.append(Group(vdda, [mos("fi_source", "XM", out, vbs, inner, scope)], well=vdda))
 rows.append(string_row)
 
-# folders, each: tails, pairs, sinks, mirror resistors, mirror units, cascodes
+# folders: tails, pairs and sinks
 quads = instances("fi_quad")
 folds = {nodes[0]: (name, nodes) for name, nodes, params in instances("fi_fold")}
 mirrors = {nodes[0]: (name, nodes) for name, nodes, params in instances("fi_mirror")}
@@ -275,13 +271,12 @@ for name, nodes, params in quads:
         folders.append((key, [(name, nodes)]))
 
 mirror_ports, _, mirror_body = CIRCUITS["fi_mirror"]
-UNIT_ORDER = []
 
 
 def unit_order():
     """Units of the eight groups, spread about the row centre."""
     groups = [(name, int(params.get("units", 1))) for name, nodes, model, params in mirror_body]
-    left, centre = [], []
+    left = []
     halves = {name: units // 2 for name, units in groups}
     while any(halves.values()):
         for name, _ in groups:
@@ -318,7 +313,7 @@ def mirror_rows(instance, nodes):
 
 band_p, band_n = [], []
 for key, members in folders:
-    tails, pairs = [], []
+    pairs = []
     vdda = members[0][1][5]
     side_p = members[0][1][2]
     tails_devices = [dummy_mos("fi_quad", "XT1", vdda)]
@@ -569,7 +564,7 @@ for net in OUTPUTS:
     span[1] = span[0] + longest
 
 # Metal5 columns near the middle of each net that spans channels
-spine_nets = sorted((net for net, chosen in net_channels.items() if len(chosen) > 1),
+column_nets = sorted((net for net, chosen in net_channels.items() if len(chosen) > 1),
                     key=lambda n: (n not in WIDE_NETS, -len(net_channels[n]), n))
 riser_x = {}
 for index, device, net, x, straps, up in risers:
@@ -584,8 +579,8 @@ def column_free(x, width, y0, y1):
     return True
 
 
-for net in spine_nets:
-    width = SPINE_WIDE if net in WIDE_NETS else SPINE
+for net in column_nets:
+    width = COLUMN_WIDE if net in WIDE_NETS else COLUMN
     ys = [track_y[(channel, net)] for channel in net_channels[net]]
     y0, y1 = min(ys) - 0.6, max(ys) + 0.6
     xs = sorted(riser_x[net])
