@@ -308,9 +308,10 @@ gets its Metal5 column near the middle of its own risers.
 Cause: Magic extracts every finger as a device of its own and keeps the
 shorted dummies, so the extracted core holds 1378 devices against the 399
 of the schematic after merging. The dnl bench at tt took 8.6 CPU-minutes on
-the extracted core against 2.5 on the schematic. A trial netlist with the
-parallel fingers merged and the dummies left out took 4.4 minutes, and
-removing the 202 floating resistor-body nodes as well saved nothing more.
+the first floorplan's extraction and 6.9 on the current one, against 2.5 on
+the schematic. A trial netlist of the first floorplan with the parallel
+fingers merged and the dummies left out took 4.4 minutes, and removing the
+202 floating resistor-body nodes as well saved nothing more.
 
 Not fixed. The trial netlist is not used, because signoff simulates Magic's
 netlist unless the project names its own extraction.
