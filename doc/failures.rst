@@ -263,3 +263,66 @@ so a model card with the image path inside an included subcircuit could not
 find the image.
 
 Fix: each deck that runs the encoder defines the model encoder_rtl itself.
+
+3. Layout
+=========
+
+3.1 Buried layer notches at the well ties
+-----------------------------------------
+Cause: the DRC deck grows its own nBuLay inside every NWell, 1 um in from the
+edge, and ors it with the nBuLay that the ntap1 PCell draws. Ties placed near
+a well edge left notches narrower than 1 um between the two (NBL.a, 240
+places).
+
+Fix: each well reaches 1 um beyond its group of devices and its ties sit 2 um
+above the row's foot, so the ties' nBuLay lies wholly inside the generated
+one.
+
+3.2 Vias off the drawing grid
+-----------------------------
+Cause: gate vias were spread evenly along the gate strap and devices were
+centred in their columns, which put many vias off the 5 nm grid.
+
+Fix: every drawn shape and every PCell origin is snapped to the grid.
+
+3.3 Via4 past the end of a supply track
+---------------------------------------
+Cause: the supply columns carry three Via4 side by side, and where a column
+stood at a track's end the outer via overhung the Metal4 end (V4.c1).
+
+Fix: a supply track reaches 0.4 um past each of its columns.
+
+3.4 Wire loads of the first floorplan
+-------------------------------------
+Cause: the first floorplan stacked each folder with its own mirrors and
+joined every net that spans rows through one spine left of the block. The
+crossover outputs 13 to 15 then ran the whole height, and the extracted fine
+outputs carried 100 to 190 fF against the 30 to 60 fF of the second one.
+
+Fix: the mirrors sit in two bands that face each other across one output
+channel, the second band running backwards, and each net that spans rows
+gets its Metal5 column near the middle of its own risers.
+
+3.5 Extracted core slows the dnl bench
+--------------------------------------
+Cause: Magic extracts every finger as a device of its own and keeps the
+shorted dummies, so the extracted core holds 1378 devices against the 399
+of the schematic after merging. The dnl bench at tt took 8.6 CPU-minutes on
+the first floorplan's extraction and 6.9 on the current one, against 2.5 on
+the schematic. A trial netlist of the first floorplan with the parallel
+fingers merged and the dummies left out took 4.4 minutes, and removing the
+202 floating resistor-body nodes as well saved nothing more.
+
+Not fixed. The trial netlist is not used, because signoff simulates Magic's
+netlist unless the project names its own extraction.
+
+3.6 Schematic fault no longer reaches the dnl bench
+---------------------------------------------------
+Cause: the planted fault interpolation_weights patches cells/fi_core.spice,
+whose context held the wire-load capacitor CG that is now removed, so the
+patch no longer applies. Even where it applies, every bench simulates the
+netlist extracted from the unchanged layout, and kind models runs no LVS, so
+the dnl bench would not move.
+
+Not fixed. The same slip, made in the layout script, is proposed for the
+fault entry of signoff/lepfold.toml.
