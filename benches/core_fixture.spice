@@ -31,8 +31,8 @@ XRN   vrn ibias 0 0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
 * ----------------------------------------------------------------------------
 * Bias, ladder, core
 * ----------------------------------------------------------------------------
-XBIAS ibias pd vbp vbpt vbns vcn vcp pda pdb vdda 0 bias_gen
-XLAD  vrp vrn t4 t8 t12 vbs ibias vbp pda pdb vdda 0 ref_ladder
+XBIAS ibias pd vbp vbpt vbns vcn vcp vbnh bbp pda pdb vdda 0 bias_gen
+XLAD  vrp vrn t4 t8 t12 vbs vbp bbp pda pdb vdda 0 ref_ladder
 XCORE vsp vsn vrn vrp
 + fp0 fp1 fp2 fp3 fp4 fp5 fp6 fp7 fp8 fp9 fp10 fp11 fp12 fp13 fp14 fp15
 + fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9 fn10 fn11 fn12 fn13 fn14 fn15

@@ -2,16 +2,21 @@ lepfold pd: power-down current with the clock running
 * ============================================================================
 * pd.sp   power-down current, encoder as kit-cell transistors
 * ============================================================================
-* IBIAS is counted with the supplies and references, because the 20 uA that
-* the chip's reference sends into the converter keeps flowing in power-down.
+* The converter starts in its power-down steady state and CLK keeps running.
+* IBIAS comes from a PMOS mirror on the bench's own supply, which rises to
+* its compliance once the converter opens the input. Each pin's current is
+* taken through its own meter.
 
 .include $ROOT/cells/lepfold.spice
 .include $ROOT/build/encoder/lepfold_encoder.spice
 
 VDDA  vdda  0 {vdd}
 VDDD  vddd  0 {vddd}
-VIB   vdda  ibsrc 0
-IBIAS ibsrc ibias 20u
+VSUP  vsup  0 {vdd}
+IREF  ibref 0 20u
+XMR1  ibref ibref vsup vsup sg13_lv_pmos w=8u l=1u as=2.7p ad=2.7p ps=17u pd=17u
+XMR2  ibsrc ibref vsup vsup sg13_lv_pmos w=8u l=1u as=2.7p ad=2.7p ps=17u pd=17u
+VIB   ibsrc ibias 0
 VPD   pd    0 {vddd}
 VSCLK sclk  0 PULSE(0 {vddd} 2.5n 100p 100p 2.4n 5n)
 RCLK  sclk  clk 50
@@ -28,9 +33,10 @@ RREFN srefn refn 50
 XADC  vdda 0 vddd 0 inp inn refp refn ibias clk pd
 + dout0 dout1 dout2 dout3 dout4 dout5 valid lepfold
 
-* The hold capacitors have no DC path while their switches are open, so
-* the initial solution takes their voltages from .ic.
-.ic v(xadc.xshp.hold)=0.95 v(xadc.xshn.hold)=0.85 v(xadc.xshrp.hold)=1.1 v(xadc.xshrn.hold)=0.7
+* In the power-down steady state every hold node has discharged, and the
+* open switches give them no DC path, so the operating point takes them
+* from .ic.
+.ic v(xadc.xshp.hold)=0 v(xadc.xshn.hold)=0 v(xadc.xshrp.hold)=0 v(xadc.xshrn.hold)=0
 
 .control
 set num_threads=1
@@ -41,8 +47,7 @@ meas tran digital avg i(vddd) from=52.5n to=102.5n
 meas tran refp avg i(vsrp) from=52.5n to=102.5n
 meas tran refn avg i(vsrn) from=52.5n to=102.5n
 meas tran bias avg i(vib) from=52.5n to=102.5n
-* VDDA's own current already holds IBIAS's 20 uA, which enters through VIB
-let vdda_ua = -(analog + bias)*1e6
+let vdda_ua = -analog*1e6
 let vddd_ua = -digital*1e6
 let ref_ua = -(refp + refn)*1e6
 let ibias_ua = bias*1e6

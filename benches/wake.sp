@@ -1,35 +1,47 @@
-lepfold wake: power-down to valid codes at both ends of the range
+lepfold wake: power-down to valid codes from the power-down steady state
 * ============================================================================
-* wake.sp   power-down release with a DC input near each end
+* wake.sp   one wake-up case, from the operating point with PD high
 * ============================================================================
-* One converter starts awake from its operating point and is powered down
-* for 40 ns twice. It wakes first at the centre of code 4 (-0.344 V), then
-* at the centre of code 59 (+0.344 V), the input moving during the second
-* power-down. PD falls 100 ps before a rising clock edge, the latest phase
-* for the wake counter. The step is held to 20 ps, because the Icarus shim
-* of d_cosim can not go back in time when ngspice rejects a long step.
-* wake_post.py reads codes, VALID, bias lines and ladder taps.
+* wake_post.py writes one copy of this deck for each case, with the corner's
+* header and netlist, the image path and the case parameters, and runs them
+* one after another, because a second d_cosim instance in one ngspice
+* process loads no image. The step is held to 20 ps, because the Icarus shim
+* can not go back in time when ngspice rejects a long step.
 
 .include $ROOT/cells/lepfold.spice
 .include $ROOT/benches/encoder_cosim.spice
-.model encoder_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/encoder/encoder_cosim.vvp"] delay=10p)
+.model encoder_rtl d_cosim(simulation="ivlng" sim_args=["$IMAGE"] delay=10p)
+
+* ----------------------------------------------------------------------------
+* Case
+* ----------------------------------------------------------------------------
+* PD falls at fall1. A case with a second wake raises PD at rise1 and drops
+* it again at fall2, 40 ns later.
+.param vin=-0.34375 fall1=7.4n rise1=1u fall2=1.1u stop=63n
 
 * ----------------------------------------------------------------------------
 * Supplies, bias, clock, power-down
 * ----------------------------------------------------------------------------
 VDDA  vdda  0 {vdd}
 VDDD  vddd  0 {vddd}
-IBIAS vdda  ibias 20u
+
+* The bias source is a PMOS mirror with its own compliance, so the pin rises
+* towards VDDA while the converter holds its input open.
+IREF  ibref 0 20u
+XMR1  ibref ibref vdda vdda sg13_lv_pmos w=8u l=1u as=2.7p ad=2.7p ps=17u pd=17u
+XMR2  ibias ibref vdda vdda sg13_lv_pmos w=8u l=1u as=2.7p ad=2.7p ps=17u pd=17u
+CPIN  ibias 0 0.3p
+
 VSCLK sclk  0 PULSE(0 {vddd} 2.5n 100p 100p 2.4n 5n)
 RCLK  sclk  clk 50
-VSPD  spd   0 PWL(0 0 1.95n 0 2.05n {vddd} 42.35n {vddd} 42.45n 0 132.35n 0 132.45n {vddd} 172.35n {vddd} 172.45n 0)
+VSPD  spd   0 PWL(0 {vddd} {fall1-50p} {vddd} {fall1+50p} 0 {rise1-50p} 0 {rise1+50p} {vddd} {fall2-50p} {vddd} {fall2+50p} 0)
 RPD   spd   pd 50
 
 * ----------------------------------------------------------------------------
 * Input and references
 * ----------------------------------------------------------------------------
-VSINP sinp  0 PWL(0 0.728125 137.5n 0.728125 137.6n 1.071875)
-VSINN sinn  0 PWL(0 1.071875 137.5n 1.071875 137.6n 0.728125)
+VSINP sinp  0 {0.9 + vin/2}
+VSINN sinn  0 {0.9 - vin/2}
 RINP  sinp  inp 50
 RINN  sinn  inn 50
 VSRP  srefp 0 1.1
@@ -50,17 +62,20 @@ CD4   dout4 0 20f
 CD5   dout5 0 20f
 CVAL  valid 0 20f
 
-* The hold capacitors have no DC path while their switches are open, so
-* the initial solution takes their voltages from .ic.
-.ic v(xadc.xshp.hold)=0.728 v(xadc.xshn.hold)=1.072 v(xadc.xshrp.hold)=1.1 v(xadc.xshrn.hold)=0.7
+* In the power-down steady state every hold node has discharged, and the
+* open switches give them no DC path, so the operating point takes them
+* from .ic.
+.ic v(xadc.xshp.hold)=0 v(xadc.xshn.hold)=0 v(xadc.xshrp.hold)=0 v(xadc.xshrn.hold)=0
 
 .control
 set num_threads=1
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(valid)
-+ v(xadc.vbs) v(xadc.vbpt) v(xadc.vbns) v(xadc.vcn) v(xadc.vcp) v(ibias) v(xadc.vsp) v(xadc.vrp) v(xadc.vrn) v(xadc.t4) v(xadc.t12)
-tran 0.1n 262.5n 0 20p
++ v(xadc.vbs) v(xadc.vbpt) v(xadc.vbns) v(xadc.vcn) v(xadc.vcp) v(xadc.vbnh) v(xadc.vbp) v(ibias)
++ v(xadc.vsp) v(xadc.vsn) v(xadc.vrp) v(xadc.vrn) v(xadc.t4) v(xadc.t12)
+tran 0.1n 65n 0 20p
 linearize
 wrdata wake_codes.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(valid)
-wrdata wake_lines.txt v(xadc.vbs) v(xadc.vbpt) v(xadc.vbns) v(xadc.vcn) v(xadc.vcp) v(ibias) v(xadc.vsp) v(xadc.vrp) v(xadc.vrn) v(xadc.t4) v(xadc.t12)
+wrdata wake_lines.txt v(xadc.vbs) v(xadc.vbpt) v(xadc.vbns) v(xadc.vcn) v(xadc.vcp) v(xadc.vbnh) v(xadc.vbp) v(ibias)
++ v(xadc.vsp) v(xadc.vsn) v(xadc.vrp) v(xadc.vrn) v(xadc.t4) v(xadc.t12)
 .endc
 .end

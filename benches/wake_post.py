@@ -1,22 +1,77 @@
 #!/usr/bin/env python3
 # ============================================================================
-# wake_post.py   wake time, bias-line settling and tap error
+# wake_post.py   wake cases from the power-down steady state
 # ============================================================================
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 from lepfold import measure  # noqa: E402
 
 PERIOD = 5e-9
-# PD falls, and the end of each awake stretch
-WAKES = [("lo", 42.4e-9, 132.4e-9), ("hi", 172.4e-9, 262.5e-9)]
-LINES = ["vbs", "vbpt", "vbns", "vcn", "vcp", "vbn", "vsp", "vrp", "vrn", "t4", "t12"]
+AWAKE = 58e-9
+CODE_4 = -0.4 + 4.5 * measure.LSB
+CODE_59 = -0.4 + 59.5 * measure.LSB
+LINES = ["vbs", "vbpt", "vbns", "vcn", "vcp", "vbnh", "vbp", "ibias", "vsp", "vsn", "vrp", "vrn", "t4", "t12"]
 TAPS = ["vrp", "vrn", "t4", "t12"]
 
+# Rising clock edges cross half the supply at 2.55 ns + k 5 ns. PD falls
+# 150 ps before or after one. The last case wakes a second time after a
+# 40 ns power-down.
+BEFORE = 7.4e-9
+AFTER = 7.7e-9
+CASES = [
+    ("lo_before", CODE_4, [BEFORE]),
+    ("lo_after", CODE_4, [AFTER]),
+    ("hi_before", CODE_59, [BEFORE]),
+    ("hi_after", CODE_59, [AFTER, AFTER + 95e-9]),
+]
+
+
+# ----------------------------------------------------------------------------
+# Case decks
+# ----------------------------------------------------------------------------
+
+def deck(case, vin, falls, header, netlist):
+    text = (ROOT / "benches" / "wake.sp").read_text()
+    title, body = text.split("\n", 1)
+    body = body.replace("$ROOT", str(ROOT)).replace("$IMAGE", "./encoder_cosim.vvp")
+    rise1, fall2 = (falls[0] + AWAKE, falls[1]) if len(falls) > 1 else (1e-6, 1.1e-6)
+    stop = falls[-1] + AWAKE
+    params = f".param vin={vin:.6f} fall1={falls[0]:.4e} rise1={rise1:.4e} fall2={fall2:.4e}"
+    body, found = re.subn(r"(?m)^\.param vin=.*$", params, body)
+    if found != 1:
+        raise SystemExit("wake_post: wake.sp has no case .param line")
+    body, found = re.subn(r"(?m)^tran 0\.1n \S+ ", f"tran 0.1n {stop:.4e} ", body)
+    if found != 1:
+        raise SystemExit("wake_post: wake.sp has no tran line")
+    return f"{title} ({case})\n.include \"{header}\"\n.include \"{netlist}\"\n{body}"
+
+
+def simulate(folder, case, vin, falls):
+    place = folder / case
+    place.mkdir(parents=True, exist_ok=True)
+    image = place / "encoder_cosim.vvp"
+    image.unlink(missing_ok=True)
+    image.symlink_to(ROOT / "build" / "encoder" / "encoder_cosim.vvp")
+    (place / "run.sp").write_text(deck(case, vin, falls, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    with open(place / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
+    text = (place / "run.log").read_text()
+    if done.returncode or re.search(r"(?i)^\s*error|simulation interrupted|timestep too small", text, re.M):
+        raise SystemExit(f"wake_post: case {case} failed, see {place / 'run.log'}")
+    return place
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
 
 def load(path, columns):
     table = np.loadtxt(path, ndmin=2)
@@ -33,38 +88,50 @@ def codes_on_grid(path, vdd):
     return grid, sampled[:, :6] @ (1 << np.arange(6)), sampled[:, 6].astype(float)
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    grid, codes, valid = codes_on_grid(folder / "wake_codes.txt", vdd)
-    time, lines = load(folder / "wake_lines.txt", len(LINES))
-
-    worst = 0.0
-    for side, fall, end in WAKES:
-        span = (grid > fall - PERIOD) & (grid < end)
+def wake_figures(place, case, falls, vdd):
+    grid, codes, valid = codes_on_grid(place / "wake_codes.txt", vdd)
+    time, lines = load(place / "wake_lines.txt", len(LINES))
+    figures = {}
+    ends = [fall + AWAKE for fall in falls]
+    for number, (fall, end) in enumerate(zip(falls, ends)):
+        name = case if number == 0 else f"{case}_again"
+        span = (grid > fall - PERIOD) & (grid <= end + 1e-12)
         settled = int(codes[span][-1])
         wake = measure.wake_ns(grid[span], codes[span], valid[span], fall, settled)
-        print(f"wake_{side}_ns = {wake:.2f}")
-        print(f"settled_code_{side} = {settled}")
-        worst = max(worst, wake)
+        figures[name] = wake
+        print(f"wake_ns_{name} = {wake:.2f}")
+        print(f"settled_code_{name} = {settled}")
 
         # Lines ripple with the clock, so they are read at one phase of it,
         # on the same grid as the codes.
-        at_phase = {name: np.interp(grid[span], time, trace) for name, trace in zip(LINES, lines.T)}
-        for name, trace in at_phase.items():
+        at_phase = {line: np.interp(grid[span], time, trace) for line, trace in zip(LINES, lines.T)}
+        for line, trace in at_phase.items():
             try:
-                print(f"settle_{name}_{side}_ns = {measure.settling_ns(grid[span], trace, fall, 1e-3):.2f}")
+                print(f"settle_ns_{line}_{name} = {measure.settling_ns(grid[span], trace, fall, 1e-3):.2f}")
             except ValueError as error:
                 if "never settles" not in str(error):
                     raise
-                print(f"settle_{name}_{side}: not within 1 mV before the stretch ends")
+                print(f"settle_{line}_{name}: not within 1 mV before the case ends")
 
         # tap error when VALID first rises, against the taps' values at the end
         rise = np.argmax(valid[span])
-        for name in TAPS:
-            error = at_phase[name][rise] - at_phase[name][-1]
-            print(f"tap_error_{name}_{side}_mv = {error * 1e3:.3f}")
+        for line in TAPS:
+            print(f"tap_error_mv_{line}_{name} = {(at_phase[line][rise] - at_phase[line][-1]) * 1e3:.3f}")
+    return figures
 
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    only = sys.argv[1:]
+    figures = {}
+    for case, vin, falls in CASES:
+        if only and case not in only:
+            continue
+        place = simulate(folder, case, vin, falls)
+        figures.update(wake_figures(place, case, falls, vdd))
+    name, worst = measure.worst_case(figures)
+    print(f"wake_worst_case = {list(figures).index(name)}")
     print(f"wake_ns = {worst:.2f}")
 
 

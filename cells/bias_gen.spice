@@ -1,21 +1,20 @@
 * ============================================================================
-* bias_gen.spice   bias lines, keep-alive branches and power-down logic
+* bias_gen.spice   bias lines, cold power-down and wake boost
 * ============================================================================
-* Every line keeps its operating voltage in power-down. The NMOS line VBN
-* hangs on IBIAS, which the chip keeps on. Each derived line has a main
-* branch that PD opens, source and diode alike, and a keep-alive branch of
-* 1/16 its current into a diode of 1/16 its W/L, so the gate voltage stays
-* where it was. A main diode left on the line would take the keep-alive
-* current and drop the line.
+* In power-down the IBIAS pin is opened and every line sits at its off rail,
+* so no branch conducts. PD falling starts a one-shot (BOOST), during which
+* each heavy line is driven by a buffer that follows a small replica diode
+* at the line's own current density. The main diodes stay on their lines
+* and hold them once the buffers let go.
 
-.subckt bias_gen VBN PD VBP VBPT VBNS VCN VCP PDA PDB VDDA VSSA
+.subckt bias_gen IBIAS PD VBP VBPT VBNS VCN VCP VBNH BBP PDA PDB VDDA VSSA
 
 * ----------------------------------------------------------------------------
 * Power-down logic
 * ----------------------------------------------------------------------------
 XI1P PDI  PD   VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 XI1N PDI  PD   VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
-XI2P PDA  PDI  VDDA VDDA sg13_lv_pmos w=8u l=0.13u as=2.7p ad=2.7p ps=17u pd=17u      ; drives about 40 switch gates
+XI2P PDA  PDI  VDDA VDDA sg13_lv_pmos w=8u l=0.13u as=2.7p ad=2.7p ps=17u pd=17u      ; drives the comparator and pull gates
 XI2N PDA  PDI  VSSA VSSA sg13_lv_nmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
 XI3P PDB  PDA  VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=2 as=3p ad=3p ps=20u pd=20u
 XI3N PDB  PDA  VSSA VSSA sg13_lv_nmos w=8u l=0.13u as=2.7p ad=2.7p ps=17u pd=17u
@@ -23,78 +22,219 @@ CPDA PDA VSSA 200f
 CPDB PDB VSSA 200f
 
 * ----------------------------------------------------------------------------
-* VBN: IBIAS into two unit diodes
+* Wake one-shot
 * ----------------------------------------------------------------------------
-* The IBIAS pin is this line.
-XD1  VBN  VBN  VSSA VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u    ; unit: 10 uA
-XD2  VBN  VBN  VSSA VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-CVBN VBN VSSA 300f
+* RAMP is held at VSSA in power-down and charges through rppd once PD
+* falls. BOOST lasts until RAMP crosses the inverter threshold, about
+* 0.69 RC, 13 ns at tt. Nothing here moves with CLK.
+XRP  RTOP RAMP VSSA rppd w=0.5u l=60u                                                 ; 31 kohm
+XRS  RTOP PDA  VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XRN  RAMP PDA  VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XRC  RAMP VSSA cap_cmim w=20u l=20u                                                   ; 0.6 pF
+XR1P RAMPB RAMP  VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XR1N RAMPB RAMP  VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XR2P RAMPD RAMPB VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XR2N RAMPD RAMPB VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+
+* BOOST = NOR(PDA, RAMPD)
+XB1P BN1   PDA   VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XB2P BOOST RAMPD BN1  VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XB1N BOOST PDA   VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XB2N BOOST RAMPD VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XB3P BOOSTB BOOST VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XB3N BOOSTB BOOST VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+
+* BUFON = NOR(PDA, RAMP above about 0.75 VDDA)
+* The buffers fade out with their tail bias after BOOST ends. Their output
+* gates are clamped only after the fade, a few ns later, because a clamp that
+* acts while a tail still conducts kicks the line.
+XR3P RAMPH RAMP  VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u     ; high threshold
+XR3N RAMPH RAMP  VSSA VSSA sg13_lv_nmos w=0.3u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XR4P RAMPL RAMPH VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XR4N RAMPL RAMPH VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XO1P ON1   PDA   VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XO2P BUFON RAMPL ON1  VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XO1N BUFON PDA   VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XO2N BUFON RAMPL VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XO3P BUFONB BUFON VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XO3N BUFONB BUFON VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 
 * ----------------------------------------------------------------------------
-* VBP: unit PMOS diode, 10 uA
+* Buffer tail bias, on during BOOST only
 * ----------------------------------------------------------------------------
-XPN  VBP  VBN  KP1  VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u      ; 10 uA from VBN
-XPNS KP1  PDB  VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XPD  VBP  VBP  KP2  VDDA sg13_lv_pmos w=4u l=1u as=1.4p ad=1.4p ps=8.7u pd=8.7u      ; unit PMOS diode
-XPDS KP2  PDA  VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XPKN VBP  VBN  VSSA VSSA sg13_lv_nmos w=0.5u l=4u as=0.2p ad=0.2p ps=1.8u pd=1.8u    ; keep-alive, 1/16
-XPKD VBP  VBP  VDDA VDDA sg13_lv_pmos w=1u l=4u as=0.35p ad=0.35p ps=2.7u pd=2.7u    ; keep-alive diode, 1/16
-CVBP VBP VSSA 300f
+* Set by rppd from the supply, so the buffers are biased within a
+* nanosecond of PD falling, before any line has recovered. Each diode runs
+* at eight tail units, which keeps its slew ahead of the tail gates it
+* drives. When BOOST ends, the diodes discharge their own gates and small
+* pulls finish the job, so the buffers fade out over a few ns instead of
+* kicking their lines.
+XBNS BNT  BOOSTB VDDA VDDA sg13_lv_pmos w=8u l=0.13u as=2.7p ad=2.7p ps=17u pd=17u
+XBNR BNT  BBN  VSSA rppd w=2u l=31u                                                   ; 4 kohm, 160 uA
+XBND BBN  BBN  VSSA VSSA sg13_lv_nmos w=16u l=0.5u ng=8 as=5.4p ad=5.4p ps=36u pd=36u
+XBNO BBN  BOOSTB VSSA VSSA sg13_lv_nmos w=1u l=0.5u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XBPD BBP  BBP  VDDA VDDA sg13_lv_pmos w=32u l=0.5u ng=8 as=11p ad=11p ps=70u pd=70u
+XBPR BBP  BPT  VSSA rppd w=2u l=31u
+XBPS BPT  BOOST VSSA VSSA sg13_lv_nmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XBPO BBP  BOOST VDDA VDDA sg13_lv_pmos w=1u l=0.5u as=0.35p ad=0.35p ps=2.7u pd=2.7u
 
 * ----------------------------------------------------------------------------
-* VBPT: quad-cell tails, 1/5 of a 50 uA tail
+* IBIAS input: two unit diodes
 * ----------------------------------------------------------------------------
-XTN  VBPT VBN  KT1  VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XTNS KT1  PDB  VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XTD  VBPT VBPT KT2  VDDA sg13_lv_pmos w=16u l=0.5u ng=2 as=3p ad=3p ps=20u pd=20u    ; 10 uA, a fifth of a tail
-XTDS KT2  PDA  VDDA VDDA sg13_lv_pmos w=8u l=0.13u as=2.7p ad=2.7p ps=17u pd=17u
-XTKN VBPT VBN  VSSA VSSA sg13_lv_nmos w=0.5u l=4u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XTKD VBPT VBPT VDDA VDDA sg13_lv_pmos w=1u l=0.5u as=0.35p ad=0.35p ps=2.7u pd=2.7u
-* tail gate line runs along all 40 tails
-CVBPT VBPT VSSA 200f
+* The pin is the diode drain, and the gate line VBI reaches it through a
+* transmission gate, so the pin sits exactly at VBI while awake. In
+* power-down the gate opens and VBI is pulled down, which turns the diode
+* off and leaves the pin drawing leakage only.
+XD1  IBIAS VBI  VSSA VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u      ; unit: 10 uA
+XD2  IBIAS VBI  VSSA VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XDGN IBIAS PDB  VBI  VSSA sg13_lv_nmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XDGP IBIAS PDA  VBI  VDDA sg13_lv_pmos w=8u l=0.13u as=2.7p ad=2.7p ps=17u pd=17u
+XDPD VBI   PDA  VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
 
 * ----------------------------------------------------------------------------
-* VBNS: degenerated folder sinks, 1/16 scale
+* VBF: private PMOS feed line for the NMOS diodes, 10 uA a unit
+* ----------------------------------------------------------------------------
+XFN  VBF  VBI  VSSA VSSA sg13_lv_nmos w=32u l=1u ng=16 as=11p ad=11p ps=75u pd=75u    ; 160 uA
+XFD  VBF  VBF  VDDA VDDA sg13_lv_pmos w=32u l=0.5u ng=16 as=11p ad=11p ps=75u pd=75u
+XFPU VBF  PDB  VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+
+* ============================================================================
+* NMOS lines
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* VBNH: sample-and-hold sinks, 300 units of 2/1 um at 10 uA
+* ----------------------------------------------------------------------------
+XHF  VBNH VBF  VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=4 as=2.7p ad=2.7p ps=17u pd=17u  ; 40 uA
+XHD  VBNH VBNH VSSA VSSA sg13_lv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=17u pd=17u    ; four sink units
+XHPD VBNH PDA  VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XHRF RH   VBF  VDDA VDDA sg13_lv_pmos w=2u l=0.5u as=0.7p ad=0.7p ps=4.7u pd=4.7u     ; 10 uA
+XHR  RH   RH   VSSA VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u       ; replica, one sink unit
+XHRP RH   PDA  VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XHB  VBNH VBNH RH BBN BUFON BUFONB VDDA VSSA line_buffer_n units=8 ratio=10
+* line runs to the four followers
+CVBNH VBNH VSSA 200f
+
+* ----------------------------------------------------------------------------
+* VBNS: degenerated folder sinks, 1/4 scale
 * ----------------------------------------------------------------------------
 * The mirror input current is the small difference between a sink and five
 * tails, so the sink copies five tails through a VBPT replica and adds the
 * 70 uA mirror current on top.
-XSP  VBNS VBPT KS1  VDDA sg13_lv_pmos w=25u l=0.5u ng=3 as=5p ad=5p ps=32u pd=32u   ; 5/16 of a tail, 15.6 uA
-XSPS KS1  PDA  VDDA VDDA sg13_lv_pmos w=8u l=0.13u as=2.7p ad=2.7p ps=17u pd=17u
-XSM  VBNS VBP  KS5  VDDA sg13_lv_pmos w=1.75u l=1u as=0.6p ad=0.6p ps=4.2u pd=4.2u ; 70 uA / 16 for the mirror
-XSMS KS5  PDA  VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XSDS VBNS PDB  KS6  VSSA sg13_lv_nmos w=1.25u l=0.13u as=0.45p ad=0.45p ps=3.2u pd=3.2u ; copy of the sink's switch, opens the diode in power-down
-XSD  KS6  VBNS KS2  VSSA sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=11u pd=11u       ; 1/16 of the sink
-XSR  KS2  VSSA VSSA rppd w=2u l=17.6u                                                ; 16 x 155 ohm
-XSKP VBNS VBPT VDDA VDDA sg13_lv_pmos w=1.6u l=0.5u as=0.6p ad=0.6p ps=4.2u pd=4.2u ; keep-alive, 1/16
-XSKD VBNS VBNS KS4  VSSA sg13_lv_nmos w=0.5u l=0.8u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XSKR KS4  VSSA VSSA rppd w=0.5u l=75u
+XSP  VBNS VBPT VDDA VDDA sg13_lv_pmos w=100u l=0.5u ng=10 as=20p ad=20p ps=120u pd=120u ; 5/4 of a tail, 62.5 uA
+XSM  VBNS VBF  VDDA VDDA sg13_lv_pmos w=3.5u l=0.5u ng=2 as=1.2p ad=1.2p ps=8u pd=8u    ; 70 uA / 4 for the mirror
+XSD  VBNS VBNS KS2  VSSA sg13_lv_nmos w=20u l=0.5u ng=2 as=4p ad=4p ps=25u pd=25u      ; 1/4 of the sink
+XSR  KS2  VSSA VSSA rppd w=8u l=17.6u                                                ; 4 x 155 ohm
+XSPD VBNS PDA  VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+* replica at 1/8
+XSRP RS   VBPT VDDA VDDA sg13_lv_pmos w=50u l=0.5u ng=5 as=10p ad=10p ps=62u pd=62u
+XSRM RS   VBF  VDDA VDDA sg13_lv_pmos w=1.75u l=0.5u as=0.6p ad=0.6p ps=4.2u pd=4.2u
+XSRD RS   RS   KS3  VSSA sg13_lv_nmos w=10u l=0.5u as=2p ad=2p ps=12u pd=12u
+XSRR KS3  VSSA VSSA rppd w=4u l=17.6u                                                ; 8 x 155 ohm
+XSRO RS   PDA  VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XSB  VBNS VBNS RS BBN BUFON BUFONB VDDA VSSA line_buffer_n units=6 ratio=10
 CVBNS VBNS VSSA 200f
 
 * ----------------------------------------------------------------------------
 * VCN: folder cascodes, node held near 0.3 V
 * ----------------------------------------------------------------------------
-XCP  VCN  VBP  KC1  VDDA sg13_lv_pmos w=4u l=1u as=1.4p ad=1.4p ps=8.7u pd=8.7u      ; 10 uA
-XCPS KC1  PDA  VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XCD  VCN  VCN  KC2  VSSA sg13_lv_nmos w=1.5u l=0.25u as=0.5p ad=0.5p ps=3.7u pd=3.7u ; cascode density at 70 uA
-XCR  KC2  KC4  VSSA rppd w=0.5u l=55u                                                ; 28 kohm, sets the node
-XCDS KC4  PDB  VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u   ; opens the diode in power-down
-XCKP VCN  VBP  VDDA VDDA sg13_lv_pmos w=1u l=4u as=0.35p ad=0.35p ps=2.7u pd=2.7u
-XCKD VCN  VCN  KC3  VSSA sg13_lv_nmos w=0.5u l=1.3u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XCKR KC3  VSSA VSSA rppd w=0.5u l=880u
+XCF  VCN  VBF  VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=4 as=2.7p ad=2.7p ps=17u pd=17u  ; 40 uA
+XCD  VCN  VCN  KC2  VSSA sg13_lv_nmos w=6u l=0.25u as=2p ad=2p ps=13u pd=13u         ; cascode density at 70 uA
+XCR  KC2  VSSA VSSA rppd w=2u l=55u                                                  ; 7 kohm, sets the node
+XCPD VCN  PDA  VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XCRF RC   VBF  VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=4 as=2.7p ad=2.7p ps=17u pd=17u
+XCRD RC   RC   KC3  VSSA sg13_lv_nmos w=6u l=0.25u as=2p ad=2p ps=13u pd=13u
+XCRR KC3  VSSA VSSA rppd w=2u l=55u
+XCRO RC   PDA  VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XCB  VCN  VCN  RC BBN BUFON BUFONB VDDA VSSA line_buffer_n units=2 ratio=4
 CVCN VCN VSSA 200f
+
+* ============================================================================
+* PMOS lines
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* VBP: comparator and ladder amplifier sources, unit 4/1 um at 10 uA
+* ----------------------------------------------------------------------------
+XPN  VBP  VBI  VSSA VSSA sg13_lv_nmos w=4u l=1u ng=2 as=1.4p ad=1.4p ps=8.7u pd=8.7u   ; 20 uA
+XPD  VBP  VBP  VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2 as=2.7p ad=2.7p ps=17u pd=17u
+XPPU VBP  PDB  VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XPRN RP   VBI  VSSA VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XPR  RP   RP   VDDA VDDA sg13_lv_pmos w=4u l=1u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XPRO RP   PDB  VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XPB  VBP  VBP  RP BBP BUFON BUFONB VDDA VSSA line_buffer_p units=6 ratio=10
+CVBP VBP VSSA 300f
+
+* ----------------------------------------------------------------------------
+* VBPT: quad-cell tails, diode at 4/5 of a 50 uA tail
+* ----------------------------------------------------------------------------
+XTN  VBPT VBI  VSSA VSSA sg13_lv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=17u pd=17u    ; 40 uA
+XTD  VBPT VBPT VDDA VDDA sg13_lv_pmos w=64u l=0.5u ng=8 as=12p ad=12p ps=80u pd=80u    ; four fifths of a tail
+XTPU VBPT PDB  VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XTRN RT   VBI  VSSA VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XTR  RT   RT   VDDA VDDA sg13_lv_pmos w=16u l=0.5u ng=2 as=3p ad=3p ps=20u pd=20u
+XTRO RT   PDB  VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XTB  VBPT VBPT RT BBP BUFON BUFONB VDDA VSSA line_buffer_p units=16 ratio=10
+* tail gate line runs along all 40 tails
+CVBPT VBPT VSSA 200f
 
 * ----------------------------------------------------------------------------
 * VCP: wide-swing mirror cascodes
 * ----------------------------------------------------------------------------
-XVN  VCP  VBN  KV1  VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XVNS KV1  PDB  VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XVDS KV4  PDA  VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u   ; opens the diode in power-down
-XVR  KV4  KV2  VSSA rppd w=0.5u l=9.6u                                               ; 5 kohm, unit's degeneration drop
-XVD  VCP  VCP  KV2  VDDA sg13_lv_pmos w=1u l=0.5u as=0.35p ad=0.35p ps=2.7u pd=2.7u  ; quarter density, leaves 0.15 V on the mains
-XVKN VCP  VBN  VSSA VSSA sg13_lv_nmos w=0.5u l=4u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XVKR VDDA KV3  VSSA rppd w=0.5u l=150u
-XVKD VCP  VCP  KV3  VDDA sg13_lv_pmos w=1u l=8u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XVN  VCP  VBI  VSSA VSSA sg13_lv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=17u pd=17u    ; 40 uA
+XVR  VDDA KV2  VSSA rppd w=2u l=9.6u                                                 ; 1.25 kohm, unit's degeneration drop
+XVD  VCP  VCP  KV2  VDDA sg13_lv_pmos w=4u l=0.5u as=1.4p ad=1.4p ps=8.7u pd=8.7u    ; quarter density, leaves 0.15 V on the mains
+XVPU VCP  PDB  VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XVRN RV   VBI  VSSA VSSA sg13_lv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=17u pd=17u
+XVRR VDDA KV3  VSSA rppd w=2u l=9.6u
+XVRD RV   RV   KV3  VDDA sg13_lv_pmos w=4u l=0.5u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XVRO RV   PDB  VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XVB  VCP  VCP  RV BBP BUFON BUFONB VDDA VSSA line_buffer_p units=4 ratio=10
 CVCP VCP VSSA 200f
 
 .ends bias_gen
+
+* ============================================================================
+* Line buffers
+* ============================================================================
+* One-stage OTAs whose output is the line itself, so the line is the
+* dominant pole. The output stage copies each pair current by ratio, so a
+* buffer slews ratio x 20 uA x units either way and sinks nothing at
+* balance. SENSE and OUT are kept apart so that a testbench can open the
+* loop, and bias_gen ties them together. Once ON falls, the output gates
+* are clamped to their rails.
+
+* ----------------------------------------------------------------------------
+* NMOS pair, for NMOS lines (0.4 to 0.8 V)
+* ----------------------------------------------------------------------------
+.subckt line_buffer_n OUT SENSE REF BIAS ON ONB VDDA VSSA units=1 ratio=10
+XT   TAIL BIAS  VSSA VSSA sg13_lv_nmos w={2u*units} l=0.5u ng={units} as={0.7p*units} ad={0.7p*units} ps={4.7u*units} pd={4.7u*units}   ; 20 uA a unit
+XA   DA   REF   TAIL VSSA sg13_lv_nmos w={2u*units} l=0.25u ng={units} as={0.7p*units} ad={0.7p*units} ps={4.7u*units} pd={4.7u*units}
+XB   DB   SENSE TAIL VSSA sg13_lv_nmos w={2u*units} l=0.25u ng={units} as={0.7p*units} ad={0.7p*units} ps={4.7u*units} pd={4.7u*units}
+XLA  DA   DA    VDDA VDDA sg13_lv_pmos w={2.0u*units} l=0.25u ng={units} as={0.7p*units} ad={0.7p*units} ps={5.4u*units} pd={5.4u*units}
+XLB  DB   DB    VDDA VDDA sg13_lv_pmos w={2.0u*units} l=0.25u ng={units} as={0.7p*units} ad={0.7p*units} ps={5.4u*units} pd={5.4u*units}
+XUP  OUT  DA    VDDA VDDA sg13_lv_pmos w={2.0u*units*ratio} l=0.25u ng={2*units} as={0.7p*units*ratio} ad={0.7p*units*ratio} ps={5.4u*units*ratio} pd={5.4u*units*ratio}
+XMP  DM   DB    VDDA VDDA sg13_lv_pmos w={2.0u*units} l=0.25u ng={units} as={0.7p*units} ad={0.7p*units} ps={5.4u*units} pd={5.4u*units}
+XMN  DM   DM    VSSA VSSA sg13_lv_nmos w={1.0u*units} l=0.25u ng={units} as={0.4p*units} ad={0.4p*units} ps={3.6u*units} pd={3.6u*units}
+XDN  OUT  DM    VSSA VSSA sg13_lv_nmos w={1.0u*units*ratio} l=0.25u ng={2*units} as={0.4p*units*ratio} ad={0.4p*units*ratio} ps={3.6u*units*ratio} pd={3.6u*units*ratio}
+XCA  DA   ON    VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XCB  DB   ON    VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XCM  DM   ONB   VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+.ends line_buffer_n
+
+* ----------------------------------------------------------------------------
+* PMOS pair in its own well, for PMOS lines (0.35 to 0.9 V)
+* ----------------------------------------------------------------------------
+.subckt line_buffer_p OUT SENSE REF BIAS ON ONB VDDA VSSA units=1 ratio=10
+XT   TAIL BIAS  VDDA VDDA sg13_lv_pmos w={4u*units} l=0.5u ng={units} as={1.4p*units} ad={1.4p*units} ps={8.7u*units} pd={8.7u*units}   ; 20 uA a unit
+XA   DA   REF   TAIL TAIL sg13_lv_pmos w={4u*units} l=0.25u ng={units} as={1.4p*units} ad={1.4p*units} ps={8.7u*units} pd={8.7u*units}
+XB   DB   SENSE TAIL TAIL sg13_lv_pmos w={4u*units} l=0.25u ng={units} as={1.4p*units} ad={1.4p*units} ps={8.7u*units} pd={8.7u*units}
+XLA  DA   DA    VSSA VSSA sg13_lv_nmos w={1.0u*units} l=0.25u ng={units} as={0.4p*units} ad={0.4p*units} ps={3.6u*units} pd={3.6u*units}
+XLB  DB   DB    VSSA VSSA sg13_lv_nmos w={1.0u*units} l=0.25u ng={units} as={0.4p*units} ad={0.4p*units} ps={3.6u*units} pd={3.6u*units}
+XDN  OUT  DA    VSSA VSSA sg13_lv_nmos w={1.0u*units*ratio} l=0.25u ng={2*units} as={0.4p*units*ratio} ad={0.4p*units*ratio} ps={3.6u*units*ratio} pd={3.6u*units*ratio}
+XMN  DM   DB    VSSA VSSA sg13_lv_nmos w={1.0u*units} l=0.25u ng={units} as={0.4p*units} ad={0.4p*units} ps={3.6u*units} pd={3.6u*units}
+XMP  DM   DM    VDDA VDDA sg13_lv_pmos w={2.0u*units} l=0.25u ng={units} as={0.7p*units} ad={0.7p*units} ps={5.4u*units} pd={5.4u*units}
+XUP  OUT  DM    VDDA VDDA sg13_lv_pmos w={2.0u*units*ratio} l=0.25u ng={2*units} as={0.7p*units*ratio} ad={0.7p*units*ratio} ps={5.4u*units*ratio} pd={5.4u*units*ratio}
+XCA  DA   ONB   VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XCB  DB   ONB   VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XCM  DM   ON    VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+.ends line_buffer_p

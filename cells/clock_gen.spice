@@ -2,10 +2,10 @@
 * clock_gen.spice   strobe, track pulse and encoder clock from CLK
 * ============================================================================
 
-.subckt clock_gen_inv A Y VDD VSS wn=0.5u wp=1u ng=1
+.subckt clock_gen_inv A Y VDD VSS wn=0.5u wp=1u ng=1 l=0.13u
 * Fingers stay at 10 um or less, the widest that the kit's models cover.
-XMP  Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={ng} as={wp*0.29u} ad={wp*0.29u} ps={2*wp+0.58u} pd={2*wp+0.58u}
-XMN  Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={ng} as={wn*0.29u} ad={wn*0.29u} ps={2*wn+0.58u} pd={2*wn+0.58u}
+XMP  Y A VDD VDD sg13_lv_pmos w={wp} l={l} ng={ng} as={wp*0.29u} ad={wp*0.29u} ps={2*wp+0.58u} pd={2*wp+0.58u}
+XMN  Y A VSS VSS sg13_lv_nmos w={wn} l={l} ng={ng} as={wn*0.29u} ad={wn*0.29u} ps={2*wn+0.58u} pd={2*wn+0.58u}
 .ends clock_gen_inv
 
 .subckt clock_gen CLK PD PHIL PHIT PHITB ENCCLK VDDD VSSD
@@ -28,7 +28,9 @@ XIGC    GCLKB GCLK  VDDD VSSD clock_gen_inv wn=1u wp=2u
 * ----------------------------------------------------------------------------
 
 XIL1    GCLK  PHILB VDDD VSSD clock_gen_inv wn=3u  wp=6u
-XIL2    PHILB PHIL  VDDD VSSD clock_gen_inv wn=16u wp=32u ng=4
+* The strobe driver is off in power-down and is the widest leaker there, so
+* it has a longer channel.
+XIL2    PHILB PHIL  VDDD VSSD clock_gen_inv wn=20u wp=40u ng=4 l=0.18u
 CPHIL   PHIL  VSSD  20f                                                                         ; wire estimate
 
 * ----------------------------------------------------------------------------
@@ -36,7 +38,7 @@ CPHIL   PHIL  VSSD  20f                                                         
 * ----------------------------------------------------------------------------
 
 XIE1    GCLK  ENCB   VDDD VSSD clock_gen_inv wn=1u wp=2u
-XIE2    ENCB  ENCCLK VDDD VSSD clock_gen_inv wn=3u wp=6u
+XIE2    ENCB  ENCCLK VDDD VSSD clock_gen_inv wn=4u wp=8u l=0.18u
 CENC    ENCCLK VSSD  10f                                                                        ; wire estimate
 
 * ----------------------------------------------------------------------------
@@ -70,7 +72,7 @@ XMTN2   TMID  ARM   VSSD VSSD sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u 
 
 XIB1    TRKB  TRK   VDDD VSSD clock_gen_inv wn=1u wp=2u
 XIB2    TRK   PHITB VDDD VSSD clock_gen_inv wn=4u wp=8u
-XIB3    PHITB PHIT  VDDD VSSD clock_gen_inv wn=3u wp=6u
+XIB3    PHITB PHIT  VDDD VSSD clock_gen_inv wn=4u wp=8u l=0.18u
 CPHITB  PHITB VSSD  20f                                                                         ; wire estimate
 CPHIT   PHIT  VSSD  20f                                                                         ; wire estimate
 

@@ -11,21 +11,21 @@
 * ----------------------------------------------------------------------------
 * Bias and clocks
 * ----------------------------------------------------------------------------
-XBIAS IBIAS PD VBP VBPT VBNS VCN VCP PDA PDB VDDA VSSA bias_gen
+XBIAS IBIAS PD VBP VBPT VBNS VCN VCP VBNH BBP PDA PDB VDDA VSSA bias_gen
 XCLK  CLK PD PHIL PHIT PHITB ENCCLK VDDD VSSD clock_gen
 
 * ----------------------------------------------------------------------------
 * Sample-and-hold, signal and reference replicas
 * ----------------------------------------------------------------------------
-XSHP  VINP  VSP  PHIT PHITB IBIAS VDDA VSSA sample_hold
-XSHN  VINN  VSN  PHIT PHITB IBIAS VDDA VSSA sample_hold
-XSHRP VREFP VRP  PHIT PHITB IBIAS VDDA VSSA sample_hold
-XSHRN VREFN VRN  PHIT PHITB IBIAS VDDA VSSA sample_hold
+XSHP  VINP  VSP  PHIT PHITB VBNH VDDA VSSA sample_hold
+XSHN  VINN  VSN  PHIT PHITB VBNH VDDA VSSA sample_hold
+XSHRP VREFP VRP  PHIT PHITB VBNH VDDA VSSA sample_hold
+XSHRN VREFN VRN  PHIT PHITB VBNH VDDA VSSA sample_hold
 
 * ----------------------------------------------------------------------------
 * Ladder and core
 * ----------------------------------------------------------------------------
-XLAD  VRP VRN T4 T8 T12 VBS IBIAS VBP PDA PDB VDDA VSSA ref_ladder
+XLAD  VRP VRN T4 T8 T12 VBS VBP BBP PDA PDB VDDA VSSA ref_ladder
 XCORE VSP VSN VRN VRP
 + FP0 FP1 FP2 FP3 FP4 FP5 FP6 FP7 FP8 FP9 FP10 FP11 FP12 FP13 FP14 FP15
 + FN0 FN1 FN2 FN3 FN4 FN5 FN6 FN7 FN8 FN9 FN10 FN11 FN12 FN13 FN14 FN15
@@ -34,32 +34,32 @@ XCORE VSP VSN VRN VRP
 * ----------------------------------------------------------------------------
 * Fine comparators
 * ----------------------------------------------------------------------------
-XF0   FP0  FN0  AP0  AN0  PDA PDB IBIAS VBP VDDA VSSA fine_comparator
-XF1   FP1  FN1  AP1  AN1  PDA PDB IBIAS VBP VDDA VSSA fine_comparator
-XF2   FP2  FN2  AP2  AN2  PDA PDB IBIAS VBP VDDA VSSA fine_comparator
-XF3   FP3  FN3  AP3  AN3  PDA PDB IBIAS VBP VDDA VSSA fine_comparator
-XF4   FP4  FN4  AP4  AN4  PDA PDB IBIAS VBP VDDA VSSA fine_comparator
-XF5   FP5  FN5  AP5  AN5  PDA PDB IBIAS VBP VDDA VSSA fine_comparator
-XF6   FP6  FN6  AP6  AN6  PDA PDB IBIAS VBP VDDA VSSA fine_comparator
-XF7   FP7  FN7  AP7  AN7  PDA PDB IBIAS VBP VDDA VSSA fine_comparator
-XF8   FP8  FN8  AP8  AN8  PDA PDB IBIAS VBP VDDA VSSA fine_comparator
-XF9   FP9  FN9  AP9  AN9  PDA PDB IBIAS VBP VDDA VSSA fine_comparator
-XF10  FP10 FN10 AP10 AN10 PDA PDB IBIAS VBP VDDA VSSA fine_comparator
-XF11  FP11 FN11 AP11 AN11 PDA PDB IBIAS VBP VDDA VSSA fine_comparator
-XF12  FP12 FN12 AP12 AN12 PDA PDB IBIAS VBP VDDA VSSA fine_comparator
-XF13  FP13 FN13 AP13 AN13 PDA PDB IBIAS VBP VDDA VSSA fine_comparator
-XF14  FP14 FN14 AP14 AN14 PDA PDB IBIAS VBP VDDA VSSA fine_comparator
-XF15  FP15 FN15 AP15 AN15 PDA PDB IBIAS VBP VDDA VSSA fine_comparator
+XF0   FP0  FN0  AP0  AN0  PDA PDB VBNH VBP VDDA VSSA fine_comparator
+XF1   FP1  FN1  AP1  AN1  PDA PDB VBNH VBP VDDA VSSA fine_comparator
+XF2   FP2  FN2  AP2  AN2  PDA PDB VBNH VBP VDDA VSSA fine_comparator
+XF3   FP3  FN3  AP3  AN3  PDA PDB VBNH VBP VDDA VSSA fine_comparator
+XF4   FP4  FN4  AP4  AN4  PDA PDB VBNH VBP VDDA VSSA fine_comparator
+XF5   FP5  FN5  AP5  AN5  PDA PDB VBNH VBP VDDA VSSA fine_comparator
+XF6   FP6  FN6  AP6  AN6  PDA PDB VBNH VBP VDDA VSSA fine_comparator
+XF7   FP7  FN7  AP7  AN7  PDA PDB VBNH VBP VDDA VSSA fine_comparator
+XF8   FP8  FN8  AP8  AN8  PDA PDB VBNH VBP VDDA VSSA fine_comparator
+XF9   FP9  FN9  AP9  AN9  PDA PDB VBNH VBP VDDA VSSA fine_comparator
+XF10  FP10 FN10 AP10 AN10 PDA PDB VBNH VBP VDDA VSSA fine_comparator
+XF11  FP11 FN11 AP11 AN11 PDA PDB VBNH VBP VDDA VSSA fine_comparator
+XF12  FP12 FN12 AP12 AN12 PDA PDB VBNH VBP VDDA VSSA fine_comparator
+XF13  FP13 FN13 AP13 AN13 PDA PDB VBNH VBP VDDA VSSA fine_comparator
+XF14  FP14 FN14 AP14 AN14 PDA PDB VBNH VBP VDDA VSSA fine_comparator
+XF15  FP15 FN15 AP15 AN15 PDA PDB VBNH VBP VDDA VSSA fine_comparator
 
 * ----------------------------------------------------------------------------
 * Coarse and range comparators
 * ----------------------------------------------------------------------------
 * Range low trips below VRN - VRP, so its bit is the latch's inverted output.
-XC0   VSP VSN T4  T12 AP16 AN16 PDA PDB IBIAS VBP VDDA VSSA coarse_comparator
-XC1   VSP VSN T8  T8  AP17 AN17 PDA PDB IBIAS VBP VDDA VSSA coarse_comparator
-XC2   VSP VSN T12 T4  AP18 AN18 PDA PDB IBIAS VBP VDDA VSSA coarse_comparator
-XRL   VSP VSN VRN VRP AP19 AN19 PDA PDB IBIAS VBP VDDA VSSA coarse_comparator
-XRH   VSP VSN VRP VRN AP20 AN20 PDA PDB IBIAS VBP VDDA VSSA coarse_comparator
+XC0   VSP VSN T4  T12 AP16 AN16 PDA PDB VBNH VBP VDDA VSSA coarse_comparator
+XC1   VSP VSN T8  T8  AP17 AN17 PDA PDB VBNH VBP VDDA VSSA coarse_comparator
+XC2   VSP VSN T12 T4  AP18 AN18 PDA PDB VBNH VBP VDDA VSSA coarse_comparator
+XRL   VSP VSN VRN VRP AP19 AN19 PDA PDB VBNH VBP VDDA VSSA coarse_comparator
+XRH   VSP VSN VRP VRN AP20 AN20 PDA PDB VBNH VBP VDDA VSSA coarse_comparator
 
 * ----------------------------------------------------------------------------
 * Latches

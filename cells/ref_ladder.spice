@@ -2,7 +2,16 @@
 * ref_ladder.spice   reference ladder, ladder current copy and add-back
 * ============================================================================
 
-.subckt ref_ladder VRP VRN T4 T8 T12 VBS VBN VBP PDA PDB VDDA VSSA
+.subckt ref_ladder VRP VRN T4 T8 T12 VBS VBP BBP PDA PDB VDDA VSSA
+XCORE VRP VRN T4 T8 T12 VBS X X VBP BBP PDA PDB VDDA VSSA ref_ladder_core
+.ends ref_ladder
+
+* ----------------------------------------------------------------------------
+* Ladder, copy, amplifier and add-back
+* ----------------------------------------------------------------------------
+* SENSE is the amplifier input, kept apart from the copy's end X so that a
+* testbench can open the loop there. ref_ladder ties them together.
+.subckt ref_ladder_core VRP VRN T4 T8 T12 VBS X SENSE VBP BBP PDA PDB VDDA VSSA
 
 * ----------------------------------------------------------------------------
 * Ladder: 16 segments of four 186 ohm units, 11.9 kohm
@@ -57,24 +66,25 @@ XK15 K14  K15  VSSA ref_segment
 XK16 K15  X    VSSA ref_segment
 XPASS X   VBS  VDDA VSSA ref_source
 
-* amplifier: PMOS pair, NMOS mirror
-XAT  AT   VBP  AS   VDDA sg13_lv_pmos w=8u l=1u as=2.7p ad=2.7p ps=17u pd=17u        ; 20 uA tail from VBP
-XATS AS   PDA  VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u  ; power-down switch
-XA1  AD   X    AT   AT   sg13_lv_pmos w=20u l=1u ng=2 as=4p ad=4p ps=25u pd=25u       ; 0.5 mV offset sigma
-XA2  AO   VRP  AT   AT   sg13_lv_pmos w=20u l=1u ng=2 as=4p ad=4p ps=25u pd=25u
-XA3  AD   AD   VSSA VSSA sg13_lv_nmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XA4  AO   AD   VSSA VSSA sg13_lv_nmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+* amplifier: PMOS pair, NMOS mirror, output on VBS
+* In power-down VBP and BBP sit at VDDA, so both tails are off, and VBS is
+* pulled to VDDA. During BOOST a second tail of four times the first
+* slews the 3 pF of string and add-back gates.
+XAT  AT   VBP   VDDA VDDA sg13_lv_pmos w=32u l=1u ng=4 as=11p ad=11p ps=70u pd=70u   ; 80 uA tail from VBP
+XATB AT   BBP   VDDA VDDA sg13_lv_pmos w=64u l=0.5u ng=8 as=22p ad=22p ps=140u pd=140u ; 320 uA during BOOST
+XA1  AD   SENSE AT   AT   sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=21u pd=21u       ; 1 mV offset sigma, light on X
+XA2  AO   VRP   AT   AT   sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=21u pd=21u
+XA3  AD   AD    VSSA VSSA sg13_lv_nmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XA4  VBS  AD    VSSA VSSA sg13_lv_nmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
 
-* power-down hold of VBS
-* In power-down the amplifier is cut off the line and a diode of 1/16 of a
-* unit at 1/16 of a ladder current holds VBS near its operating voltage, so
-* the 3 pF of string and add-back gates need not slew back at wake-up.
-XTGN AO   PDB  VBS  VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u   ; amplifier to the line
-XTGP AO   PDA  VBS  VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XKR  VDDA KS   VSSA rppd w=0.5u l=96u                                                  ; 16 x 3.2 kohm
-XKD  KD   KD   KS   VDDA sg13_lv_pmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u     ; 1/16 of a unit
-XKN  KD   VBN  VSSA VSSA sg13_lv_nmos w=0.4u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u    ; about 2 uA
-XKS  KD   PDA  VBS  VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u  ; closes in power-down
+* power-down
+* VRP and the copy end fall to VSSA in power-down, which turns the pair on,
+* so the pull-up on VBS would drain through it into the diode. The switch
+* opens that path and the clamp holds the mirror off.
+XAS  AO   PDB   VBS  VSSA sg13_lv_nmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XACL AD   PDA   VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XAPU VBS  PDB   VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+
 * VBS line runs to the strings of fi_core
 CVBS VBS  VSSA 100f
 
@@ -86,7 +96,7 @@ CVBS VBS  VSSA 100f
 * ladder and its copy), so all four followers run at the same current.
 XBP  VRP  VBS  VDDA VSSA ref_source units=9
 XBN  VRN  VBS  VDDA VSSA ref_source units=6
-.ends ref_ladder
+.ends ref_ladder_core
 
 * ----------------------------------------------------------------------------
 * Ladder segment: four string units in series
@@ -105,3 +115,4 @@ XR4  M3   B    VSSA rppd w=4u l=2.6u
 XR   VDDA S    VSSA rppd w={0.5u*units} l=6u                                            ; 3.2 kohm a unit, 0.1 V at 31 uA
 XM   OUT  VBS  S    VDDA sg13_lv_pmos w={8u*units} l=1u ng={units} as={2.7p*units} ad={2.7p*units} ps={17u*units} pd={17u*units} ; one ladder current a unit
 .ends ref_source
+

@@ -215,3 +215,17 @@ def settling_ns(time, trace, t_start, tolerance):
     if outside[-1] >= time.size - 2:
         raise ValueError("the trace never settles")
     return (time[outside[-1] + 1] - t_start) * 1e9
+
+
+# -----------------------------------------------------------------------------
+# Worst of several cases
+# -----------------------------------------------------------------------------
+
+def worst_case(figures):
+    """Name and value of the largest figure among named cases."""
+    if not isinstance(figures, dict) or not figures:
+        raise ValueError("figures must be a non-empty mapping of case names to values")
+    names = list(figures)
+    values = _finite([figures[name] for name in names], "figures")
+    index = int(np.argmax(values))
+    return names[index], float(values[index])

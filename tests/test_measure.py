@@ -325,3 +325,24 @@ def test_settling_rejects_garbled_input(change):
         trace[-1] += 0.01
     with pytest.raises(ValueError):
         measure.settling_ns(time, trace, start, tolerance)
+
+
+# -----------------------------------------------------------------------------
+# worst_case
+# -----------------------------------------------------------------------------
+
+def test_worst_case_known_answer():
+    assert measure.worst_case({"lo_before": 41.2, "lo_after": 46.1, "hi_before": 40.9}) == ("lo_after", 46.1)
+
+
+@pytest.mark.parametrize("first, second, worst", [(38.0, 76.0, "b"), (76.0, 38.0, "a")])
+def test_worst_case_in_both_orders(first, second, worst):
+    name, value = measure.worst_case({"a": first, "b": second})
+    assert name == worst
+    assert value == 76.0
+
+
+@pytest.mark.parametrize("figures", [{}, None, [41.0, 42.0], {"a": 40.0, "b": np.nan}, {"a": "slow"}])
+def test_worst_case_rejects_garbled_input(figures):
+    with pytest.raises(ValueError):
+        measure.worst_case(figures)
