@@ -15,17 +15,18 @@ sys.path.insert(0, str(ROOT))
 from lepfold import measure  # noqa: E402
 
 PERIOD = 5e-9
-AWAKE = 58e-9
 CODE_4 = -0.4 + 4.5 * measure.LSB
 CODE_59 = -0.4 + 59.5 * measure.LSB
 LINES = ["vbs", "vbpt", "vbns", "vcn", "vcp", "vbnh", "vbp", "ibias", "vsp", "vsn", "vrp", "vrn", "t4", "t12"]
 TAPS = ["vrp", "vrn", "t4", "t12"]
 
 # Rising clock edges cross half the supply at 2.55 ns + k 5 ns. PD falls
-# 150 ps before or after one. The last case wakes a second time after a
-# 40 ns power-down.
+# 150 ps before or after one, and each case runs until two codes after
+# VALID has risen, the last of which is taken as settled. The last case
+# wakes a second time after a 40 ns power-down.
 BEFORE = 7.4e-9
 AFTER = 7.7e-9
+AWAKE = {BEFORE: 48e-9, AFTER: 55e-9}
 CASES = [
     ("lo_before", CODE_4, [BEFORE]),
     ("lo_after", CODE_4, [AFTER]),
@@ -33,19 +34,16 @@ CASES = [
     ("hi_after", CODE_59, [AFTER, AFTER + 95e-9]),
 ]
 
-
 # ----------------------------------------------------------------------------
 # Case decks
 # ----------------------------------------------------------------------------
 
-def deck(case, vin, falls, header, netlist):
+def deck(case, params, stop, header, netlist):
     text = (ROOT / "benches" / "wake.sp").read_text()
     title, body = text.split("\n", 1)
     body = body.replace("$ROOT", str(ROOT)).replace("$IMAGE", "./encoder_cosim.vvp")
-    rise1, fall2 = (falls[0] + AWAKE, falls[1]) if len(falls) > 1 else (1e-6, 1.1e-6)
-    stop = falls[-1] + AWAKE
-    params = f".param vin={vin:.6f} fall1={falls[0]:.4e} rise1={rise1:.4e} fall2={fall2:.4e}"
-    body, found = re.subn(r"(?m)^\.param vin=.*$", params, body)
+    line = ".param " + " ".join(f"{name}={value:.6g}" for name, value in params.items())
+    body, found = re.subn(r"(?m)^\.param vin=.*$", line, body)
     if found != 1:
         raise SystemExit("wake_post: wake.sp has no case .param line")
     body, found = re.subn(r"(?m)^tran 0\.1n \S+ ", f"tran 0.1n {stop:.4e} ", body)
@@ -54,17 +52,24 @@ def deck(case, vin, falls, header, netlist):
     return f"{title} ({case})\n.include \"{header}\"\n.include \"{netlist}\"\n{body}"
 
 
-def simulate(folder, case, vin, falls):
+def wake_params(vin, falls):
+    rise1, fall2 = (falls[0] + AWAKE[falls[0]], falls[1]) if len(falls) > 1 else (1e-6, 1.1e-6)
+    params = {"vin": vin, "vin2": vin, "step": 1e-6, "start": 1, "fall1": falls[0], "rise1": rise1, "fall2": fall2}
+    return params, falls[-1] + AWAKE[falls[0]]
+
+
+def simulate(folder, case, params, stop):
     place = folder / case
     place.mkdir(parents=True, exist_ok=True)
     image = place / "encoder_cosim.vvp"
     image.unlink(missing_ok=True)
     image.symlink_to(ROOT / "build" / "encoder" / "encoder_cosim.vvp")
-    (place / "run.sp").write_text(deck(case, vin, falls, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    (place / "run.sp").write_text(deck(case, params, stop, header, netlist))
     with open(place / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
     text = (place / "run.log").read_text()
-    if done.returncode or re.search(r"(?i)^\s*error|simulation interrupted|timestep too small", text, re.M):
+    if done.returncode or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", text):
         raise SystemExit(f"wake_post: case {case} failed, see {place / 'run.log'}")
     return place
 
@@ -92,7 +97,7 @@ def wake_figures(place, case, falls, vdd):
     grid, codes, valid = codes_on_grid(place / "wake_codes.txt", vdd)
     time, lines = load(place / "wake_lines.txt", len(LINES))
     figures = {}
-    ends = [fall + AWAKE for fall in falls]
+    ends = [fall + AWAKE[falls[0]] for fall in falls]
     for number, (fall, end) in enumerate(zip(falls, ends)):
         name = case if number == 0 else f"{case}_again"
         span = (grid > fall - PERIOD) & (grid <= end + 1e-12)
@@ -100,7 +105,7 @@ def wake_figures(place, case, falls, vdd):
         wake = measure.wake_ns(grid[span], codes[span], valid[span], fall, settled)
         figures[name] = wake
         print(f"wake_ns_{name} = {wake:.2f}")
-        print(f"settled_code_{name} = {settled}")
+        print(f"last_code_{name} = {settled}")
 
         # Lines ripple with the clock, so they are read at one phase of it,
         # on the same grid as the codes.
@@ -123,12 +128,9 @@ def wake_figures(place, case, falls, vdd):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    only = sys.argv[1:]
     figures = {}
     for case, vin, falls in CASES:
-        if only and case not in only:
-            continue
-        place = simulate(folder, case, vin, falls)
+        place = simulate(folder, case, *wake_params(vin, falls))
         figures.update(wake_figures(place, case, falls, vdd))
     name, worst = measure.worst_case(figures)
     print(f"wake_worst_case = {list(figures).index(name)}")

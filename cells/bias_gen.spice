@@ -86,8 +86,8 @@ XBPO BBP  BOOST VDDA VDDA sg13_lv_pmos w=1u l=0.5u as=0.35p ad=0.35p ps=2.7u pd=
 * off and leaves the pin drawing leakage only.
 XD1  IBIAS VBI  VSSA VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u      ; unit: 10 uA
 XD2  IBIAS VBI  VSSA VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XDGN IBIAS PDB  VBI  VSSA sg13_lv_nmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XDGP IBIAS PDA  VBI  VDDA sg13_lv_pmos w=8u l=0.13u as=2.7p ad=2.7p ps=17u pd=17u
+XDGN IBIAS PDB  VBI  VSSA sg13_lv_nmos w=4u l=0.25u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XDGP IBIAS PDA  VBI  VDDA sg13_lv_pmos w=8u l=0.25u as=2.7p ad=2.7p ps=17u pd=17u
 XDPD VBI   PDA  VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
 
 * ----------------------------------------------------------------------------

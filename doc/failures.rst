@@ -166,6 +166,53 @@ by then, so the transfer device never turns fully on. The held samples stop
 following the input and the staircase reads codes 31 and 32 throughout. Not
 fixed: the function row is on the pending list for the slow corner.
 
+1.20 Ladder amplifier drained the VBS pull-up in power-down
+---------------------------------------------------------
+Cause: with the replica followers off, VRP and the ladder copy's end fall to
+VSSA, which turns the amplifier's PMOS pair on. The pull-up on VBS then
+drained through the pair into the NMOS mirror diode, 207 uA at the fast
+corner.
+
+Fix: a switch opens the pair's output from VBS in power-down, and a clamp
+holds the mirror off.
+
+1.21 Feed line copies with other finger widths
+-----------------------------------------------
+Cause: the private feed line VBF had a diode of 8 um fingers and copies of
+2 um fingers, so the NMOS lines it feeds came out 30 to 120 mV off their
+replicas.
+
+Fix: every copy of a diode has the diode's finger width.
+
+1.22 Boost tail bias too slow
+-----------------------------
+Cause: the tail bias of the line buffers came from 20 uA diodes on about
+1 pF of tail gates, so the buffers reached full current only 10 to 25 ns
+after PD fell.
+
+Fix: the bias diodes run at 160 uA.
+
+1.23 Offset of the line buffers
+-------------------------------
+Cause: the class-A output devices of a buffer (L = 0.25 um) sit at other
+drain voltages than the diodes they copy, so at balance they leave a net
+current on the line. VBPT ends its boost about 25 mV below its replica at
+every corner (loop gain about 10). Longer mirror devices brought it to
+16 mV only, at the cost of their poles. Not fixed: the main diodes were made
+four times stronger (twice for VBP and VBNH), so the lines relax to their
+own diodes after the boost, and VBPT, which relaxes with about 40 ns, is a
+common scale of every tail and of the folder-sink replicas.
+
+1.24 Line kicks at the end of the boost
+---------------------------------------
+Cause: cutting the buffer tails and clamping the output gates at once left
+one output device on for a few hundred ps longer than the other, which
+kicked VCP by 40 mV and the ladder's VBS by 30 mV.
+
+Fix: the tail bias diodes discharge their own gates when BOOST ends, so the
+buffers fade out, and the output gates are clamped only once RAMP passes
+about 0.75 VDDA. The ladder amplifier keeps a tail of 80 uA after the boost.
+
 2. Benches and tools
 ====================
 
@@ -263,3 +310,12 @@ so a model card with the image path inside an included subcircuit could not
 find the image.
 
 Fix: each deck that runs the encoder defines the model encoder_rtl itself.
+
+2.13 d_cosim over several transient runs
+----------------------------------------
+Cause: a second tran in the same ngspice process re-creates the d_cosim
+instance, which then loads no image (7 outputs against 0) and hangs, so the
+wake cases could not each start from their own operating point in one deck.
+
+Fix: the wake bench is a command that writes one deck for each case and runs
+one ngspice process after another.
