@@ -52,12 +52,12 @@ XR3P RAMPH RAMP  VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=
 XR3N RAMPH RAMP  VSSA VSSA sg13_lv_nmos w=0.3u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XR4P RAMPL RAMPH VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
 XR4N RAMPL RAMPH VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XO1P ON1   PDA   VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XO2P BUFON RAMPL ON1  VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XO1P ON1   PDA   VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=2 as=5.4p ad=5.4p ps=36u pd=36u
+XO2P BUFON RAMPL ON1  VDDA sg13_lv_pmos w=16u l=0.13u ng=2 as=5.4p ad=5.4p ps=36u pd=36u
 XO1N BUFON PDA   VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
 XO2N BUFON RAMPL VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
-XO3P BUFONB BUFON VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XO3N BUFONB BUFON VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XO3P BUFONB BUFON VDDA VDDA sg13_lv_pmos w=8u l=0.13u as=2.7p ad=2.7p ps=17u pd=17u
+XO3N BUFONB BUFON VSSA VSSA sg13_lv_nmos w=8u l=0.13u ng=2 as=2.7p ad=2.7p ps=17u pd=17u
 
 * ----------------------------------------------------------------------------
 * Buffer tail bias, on during BOOST only
@@ -201,7 +201,9 @@ CVCP VCP VSSA 200f
 * buffer slews ratio x 20 uA x units either way and sinks nothing at
 * balance. SENSE and OUT are kept apart so that a testbench can open the
 * loop, and bias_gen ties them together. Once ON falls, the output gates
-* are clamped to their rails.
+* are clamped to their rails, and the output device that sees the whole
+* supply across it while its line sits at the off rail gets a series switch,
+* which stacks two off devices against leakage in power-down.
 
 * ----------------------------------------------------------------------------
 * NMOS pair, for NMOS lines (0.4 to 0.8 V)
@@ -212,13 +214,14 @@ XA   DA   REF   TAIL VSSA sg13_lv_nmos w={2u*units} l=0.25u ng={units} as={0.7p*
 XB   DB   SENSE TAIL VSSA sg13_lv_nmos w={2u*units} l=0.25u ng={units} as={0.7p*units} ad={0.7p*units} ps={4.7u*units} pd={4.7u*units}
 XLA  DA   DA    VDDA VDDA sg13_lv_pmos w={2.0u*units} l=0.25u ng={units} as={0.7p*units} ad={0.7p*units} ps={5.4u*units} pd={5.4u*units}
 XLB  DB   DB    VDDA VDDA sg13_lv_pmos w={2.0u*units} l=0.25u ng={units} as={0.7p*units} ad={0.7p*units} ps={5.4u*units} pd={5.4u*units}
-XUP  OUT  DA    VDDA VDDA sg13_lv_pmos w={2.0u*units*ratio} l=0.25u ng={2*units} as={0.7p*units*ratio} ad={0.7p*units*ratio} ps={5.4u*units*ratio} pd={5.4u*units*ratio}
+XUP  OUT  DA    HEAD VDDA sg13_lv_pmos w={2.0u*units*ratio} l=0.25u ng={2*units} as={0.7p*units*ratio} ad={0.7p*units*ratio} ps={5.4u*units*ratio} pd={5.4u*units*ratio}
 XMP  DM   DB    VDDA VDDA sg13_lv_pmos w={2.0u*units} l=0.25u ng={units} as={0.7p*units} ad={0.7p*units} ps={5.4u*units} pd={5.4u*units}
 XMN  DM   DM    VSSA VSSA sg13_lv_nmos w={1.0u*units} l=0.25u ng={units} as={0.4p*units} ad={0.4p*units} ps={3.6u*units} pd={3.6u*units}
 XDN  OUT  DM    VSSA VSSA sg13_lv_nmos w={1.0u*units*ratio} l=0.25u ng={2*units} as={0.4p*units*ratio} ad={0.4p*units*ratio} ps={3.6u*units*ratio} pd={3.6u*units*ratio}
 XCA  DA   ON    VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XCB  DB   ON    VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XCM  DM   ONB   VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XHD  HEAD ONB   VDDA VDDA sg13_lv_pmos w={2u*units*ratio} l=0.13u ng={2*units} as={0.7p*units*ratio} ad={0.7p*units*ratio} ps={5.4u*units*ratio} pd={5.4u*units*ratio}
 .ends line_buffer_n
 
 * ----------------------------------------------------------------------------
@@ -230,11 +233,12 @@ XA   DA   REF   TAIL TAIL sg13_lv_pmos w={4u*units} l=0.25u ng={units} as={1.4p*
 XB   DB   SENSE TAIL TAIL sg13_lv_pmos w={4u*units} l=0.25u ng={units} as={1.4p*units} ad={1.4p*units} ps={8.7u*units} pd={8.7u*units}
 XLA  DA   DA    VSSA VSSA sg13_lv_nmos w={1.0u*units} l=0.25u ng={units} as={0.4p*units} ad={0.4p*units} ps={3.6u*units} pd={3.6u*units}
 XLB  DB   DB    VSSA VSSA sg13_lv_nmos w={1.0u*units} l=0.25u ng={units} as={0.4p*units} ad={0.4p*units} ps={3.6u*units} pd={3.6u*units}
-XDN  OUT  DA    VSSA VSSA sg13_lv_nmos w={1.0u*units*ratio} l=0.25u ng={2*units} as={0.4p*units*ratio} ad={0.4p*units*ratio} ps={3.6u*units*ratio} pd={3.6u*units*ratio}
+XDN  OUT  DA    FOOT VSSA sg13_lv_nmos w={1.0u*units*ratio} l=0.25u ng={2*units} as={0.4p*units*ratio} ad={0.4p*units*ratio} ps={3.6u*units*ratio} pd={3.6u*units*ratio}
 XMN  DM   DB    VSSA VSSA sg13_lv_nmos w={1.0u*units} l=0.25u ng={units} as={0.4p*units} ad={0.4p*units} ps={3.6u*units} pd={3.6u*units}
 XMP  DM   DM    VDDA VDDA sg13_lv_pmos w={2.0u*units} l=0.25u ng={units} as={0.7p*units} ad={0.7p*units} ps={5.4u*units} pd={5.4u*units}
 XUP  OUT  DM    VDDA VDDA sg13_lv_pmos w={2.0u*units*ratio} l=0.25u ng={2*units} as={0.7p*units*ratio} ad={0.7p*units*ratio} ps={5.4u*units*ratio} pd={5.4u*units*ratio}
 XCA  DA   ONB   VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XCB  DB   ONB   VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XCM  DM   ON    VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XFT  FOOT ON    VSSA VSSA sg13_lv_nmos w={1u*units*ratio} l=0.13u ng={2*units} as={0.4p*units*ratio} ad={0.4p*units*ratio} ps={3.6u*units*ratio} pd={3.6u*units*ratio}
 .ends line_buffer_p
