@@ -15,10 +15,9 @@ lepfold wake: power-down to valid codes from the power-down steady state
 * ----------------------------------------------------------------------------
 * Case
 * ----------------------------------------------------------------------------
-* PD starts at start (1 for the power-down steady state) and falls at fall1.
-* A case with a second wake raises PD at rise1 and drops it again at fall2,
-* 40 ns later. The input steps from vin to vin2 at step.
-.param vin=-0.34375 vin2=-0.34375 step=1u start=1 fall1=7.4n rise1=1u fall2=1.1u
+* PD falls at fall1. A case with a second wake raises PD at rise1 and drops
+* it again at fall2, 40 ns later.
+.param vin=-0.34375 fall1=7.4n rise1=1u fall2=1.1u
 
 * ----------------------------------------------------------------------------
 * Supplies, bias, clock, power-down
@@ -35,14 +34,14 @@ CPIN  ibias 0 0.3p
 
 VSCLK sclk  0 PULSE(0 {vddd} 2.5n 100p 100p 2.4n 5n)
 RCLK  sclk  clk 50
-VSPD  spd   0 PWL(0 {start*vddd} {fall1-50p} {start*vddd} {fall1+50p} 0 {rise1-50p} 0 {rise1+50p} {vddd} {fall2-50p} {vddd} {fall2+50p} 0)
+VSPD  spd   0 PWL(0 {vddd} {fall1-50p} {vddd} {fall1+50p} 0 {rise1-50p} 0 {rise1+50p} {vddd} {fall2-50p} {vddd} {fall2+50p} 0)
 RPD   spd   pd 50
 
 * ----------------------------------------------------------------------------
 * Input and references
 * ----------------------------------------------------------------------------
-VSINP sinp  0 PWL(0 {0.9 + vin/2} {step} {0.9 + vin/2} {step+100p} {0.9 + vin2/2})
-VSINN sinn  0 PWL(0 {0.9 - vin/2} {step} {0.9 - vin/2} {step+100p} {0.9 - vin2/2})
+VSINP sinp  0 {0.9 + vin/2}
+VSINN sinn  0 {0.9 - vin/2}
 RINP  sinp  inp 50
 RINN  sinn  inn 50
 VSRP  srefp 0 1.1

@@ -54,7 +54,7 @@ def deck(case, params, stop, header, netlist):
 
 def wake_params(vin, falls):
     rise1, fall2 = (falls[0] + AWAKE[falls[0]], falls[1]) if len(falls) > 1 else (1e-6, 1.1e-6)
-    params = {"vin": vin, "vin2": vin, "step": 1e-6, "start": 1, "fall1": falls[0], "rise1": rise1, "fall2": fall2}
+    params = {"vin": vin, "fall1": falls[0], "rise1": rise1, "fall2": fall2}
     return params, falls[-1] + AWAKE[falls[0]]
 
 

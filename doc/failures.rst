@@ -213,6 +213,20 @@ Fix: the tail bias diodes discharge their own gates when BOOST ends, so the
 buffers fade out, and the output gates are clamped only once RAMP passes
 about 0.75 VDDA. The ladder amplifier keeps a tail of 80 uA after the boost.
 
+1.25 Power-down leakage with every line at its off rail
+------------------------------------------------------
+Cause: at ff, 1.32 V, 110 C the off devices still leak. Measured from the
+power-down operating point with one meter for each block: bias_gen
+10.5 uA (the buffers' class-A output devices, with the whole supply across
+them), fi_core 3.3 uA, the 21 latches 3.0 uA, the four sample-and-holds
+1.9 uA, ref_ladder 0.2 uA, the rest under 0.1 uA, and VDDD 3.1 uA, mostly
+the encoder's kit cells (the clock generator alone 0.52 uA).
+
+Fix, in part: a series switch stacks each leaking buffer output device
+(bias_gen 4.0 uA), and the strobe, track and encoder clock drivers have
+0.18 um channels (clock generator 0.33 uA). Not fixed: the blocks outside
+the bias generator alone leak more than the 5 uA limit.
+
 2. Benches and tools
 ====================
 
