@@ -333,3 +333,11 @@ wake cases could not each start from their own operating point in one deck.
 
 Fix: the wake bench is a command that writes one deck for each case and runs
 one ngspice process after another.
+
+2.14 DNL bench operating point at the IBIAS pin
+-----------------------------------------------
+Cause: with the pin diode's gate reached through a transmission gate, the
+dnl bench's repeated operating points at tt stopped with "timestep too
+small, trouble with node ibias". That bench drives the pin from an ideal
+20 uA source, so the pin has no path of its own while the gate is not yet
+solved. Not fixed: dnl at tt gives no figure with this bias generator.
