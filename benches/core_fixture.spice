@@ -2,9 +2,14 @@
 * core_fixture.spice   fi_core with bias, ladder and fine comparators
 * ============================================================================
 * DC fixture of the dnl, folders and op_slow benches. The deck supplies
-* vdda, ibias, pd and the differential input din. The sample-and-hold is
+* vdda, pd and the differential input din. The sample-and-hold is
 * clocked, so each of its followers is stood in by a follower of the same
 * size and current, and the references enter through 50 ohm.
+
+* The operating point of the bias generator with its wake one-shot and line
+* buffers fails gmin stepping on the off tails' floating nodes, so every node
+* gets 1 Tohm to ground, a leak of 1 pA/V.
+.option rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * Input and references through 50 ohm
@@ -23,14 +28,19 @@ XFP   vdda inp vsp 0 sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24
 XFN   vdda inn vsn 0 sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u
 XFRP  vdda rfp vrp 0 sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u
 XFRN  vdda rfn vrn 0 sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u
-XSP   vsp ibias 0 0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
-XSN   vsn ibias 0 0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
-XRP   vrp ibias 0 0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
-XRN   vrn ibias 0 0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
+XSP   vsp vbnh 0 0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
+XSN   vsn vbnh 0 0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
+XRP   vrp vbnh 0 0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
+XRN   vrn vbnh 0 0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
 
 * ----------------------------------------------------------------------------
 * Bias, ladder, core
 * ----------------------------------------------------------------------------
+* IBIAS from a PMOS mirror on the bench's supply, as the chip's reference
+IREF  ibref 0 20u
+XIBR  ibref ibref vdda vdda sg13_lv_pmos w=8u l=1u as=2.7p ad=2.7p ps=17u pd=17u
+XIBO  ibias ibref vdda vdda sg13_lv_pmos w=8u l=1u as=2.7p ad=2.7p ps=17u pd=17u
+
 XBIAS ibias pd vbp vbpt vbns vcn vcp vbnh bbp pda pdb vdda 0 bias_gen
 XLAD  vrp vrn t4 t8 t12 vbs vbp bbp pda pdb vdda 0 ref_ladder
 XCORE vsp vsn vrn vrp

@@ -11,7 +11,6 @@ lepfold dnl: DC transitions of the core with its fine comparators
 * Supplies, bias, strobe
 * ----------------------------------------------------------------------------
 VDDA  vdda 0 {vdd}
-IBIAS vdda ibias 20u
 VPD   pd   0 0
 VPHIL sphil 0 PULSE(0 {vdd} 0.2n 0.1n 0.1n 2.4n 5n)
 RPHIL sphil phil 50

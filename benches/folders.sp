@@ -10,7 +10,6 @@ lepfold folders: DC crossings of each folder of fi_core
 * Supplies and input
 * ----------------------------------------------------------------------------
 VDDA  vdda 0 {vdd}
-IBIAS vdda ibias 20u
 VPD   pd   0 0
 
 VDIN  din  0 0

@@ -10,7 +10,6 @@ lepfold op_slow: headroom of tails and sinks at the ends of the range
 * Supplies and input
 * ----------------------------------------------------------------------------
 VDDA  vdda 0 {vdd}
-IBIAS vdda ibias 20u
 VPD   pd   0 0
 
 VDIN  din  0 0
