@@ -38,7 +38,7 @@ def main():
 
     transitions = measure.fine_transitions(vin, signals)
     result = measure.dnl(transitions)
-    print(f"transition_error_max_lsb = {np.nanmax(np.abs(transitions - measure.ideal_level(np.arange(1, 64)))) / measure.LSB:.3f}")
+    print(f"inl_max_lsb = {np.nanmax(np.abs(transitions - measure.ideal_level(np.arange(1, 64)))) / measure.LSB:.3f}")
     print(f"dnl_max_lsb = {result.max_abs_dnl:.4f}")
     print(f"missing_codes = {len(result.missing_codes)}")
 

@@ -25,8 +25,8 @@ XB2  DB    GB   TAIL2 TAIL2 sg13_lv_pmos w=40u l=0.13u ng=4 as=8p ad=8p ps=50u p
 * is drawn as k interdigitated units.
 .subckt fi_unit OUT G VCP VDDA VSSA units=1
 XR   VDDA S    VSSA rppd w={0.5u*units} l=5.5u                                          ; 2.9 kohm a unit, 50 mV at 17.5 uA
-XM   D    G    S    VDDA sg13_lv_pmos w={4u*units} l=0.25u ng={units} as={1.4p*units} ad={1.4p*units} ps={8.7u*units} pd={8.7u*units} ; 1 um2 a unit keeps the gate fast
-XC   OUT  VCP  D    VDDA sg13_lv_pmos w={4u*units} l=0.25u ng={units} as={1.4p*units} ad={1.4p*units} ps={8.7u*units} pd={8.7u*units} ; wide-swing cascode
+XM   D    G    S    VDDA sg13_lv_pmos w={8u*units} l=0.13u ng={units} as={2.8p*units} ad={2.8p*units} ps={16.7u*units} pd={16.7u*units} ; 1 um2 a unit, short and wide for gm and 0.1 V less Vsg at 100 uA
+XC   OUT  VCP  D    VDDA sg13_lv_pmos w={8u*units} l=0.13u ng={units} as={2.8p*units} ad={2.8p*units} ps={16.7u*units} pd={16.7u*units} ; wide-swing cascode, low Vsg leaves Vds on XM
 .ends fi_unit
 
 * ----------------------------------------------------------------------------
@@ -59,7 +59,7 @@ CG  IN VSSA 30f
 .subckt fi_fold X MI VBNS VCN VSSA
 XS   X    VBNS K    VSSA sg13_lv_nmos w=80u l=0.5u ng=8 as=16p ad=16p ps=100u pd=100u   ; 320 uA sink, wide for Vdsat near 0.12 V at ss
 XR   K    VSSA VSSA rppd w=4u l=2.2u                                                    ; 155 ohm, 50 mV degeneration
-XC   MI   VCN  X    VSSA sg13_lv_nmos w=10u l=0.25u ng=2 as=2p ad=2p ps=12u pd=12u     ; cascode, 20 to 120 uA
+XC   MI   VCN  X    VSSA sg13_lv_nmos w=20u l=0.18u ng=2 as=4p ad=4p ps=24u pd=24u     ; cascode, 20 to 120 uA
 * node wire, ten pair drains along the folder
 CX   X VSSA 40f
 .ends fi_fold
