@@ -6,19 +6,46 @@ import numpy as np
 
 PERIOD = 5e-9
 CLOCK_DELAY = 2.5e-9
-WARMUP_CYCLES = 12
+WARMUP_CYCLES = 8
 LATENCY_CYCLES = 3
 EDGE = 100e-12
 COMMON_MODE = 0.9
 SEED = 2026
+LSB = 0.0125
 
 BEYOND = [0.45, -0.45, 0.52, -0.52, 0.6, -0.6]
+
+# Levels near a code's edges, each reached by a jump of more than half the range
+FRACTIONS = (0.15, 0.85)
+EDGE_LEVELS = 12
+JUMP = 0.4
+SPACING = 5
+
+# The input changes 1.4 ns before a clock edge, after the track pulse of the
+# slow corner (about 2.9 ns after the edge) has ended, so no sample sees two levels.
+CHANGE_AFTER_EDGE = 3.6e-9
 
 
 def steps():
     """Input steps as (differential volts or 'rail+'/'rail-', expected code)."""
-    order = np.random.default_rng(SEED).permutation(64)
-    table = [(-0.4 + (code + 0.5) * 0.0125, int(code)) for code in order]
+    generator = np.random.default_rng(SEED)
+    order = generator.permutation(64)
+    table = [(-0.4 + (code + 0.5) * LSB, int(code)) for code in order]
+
+    # codes 31 and 32 lie less than half the range from every centre
+    candidates = [code for code in range(64) if code not in (31, 32)]
+    position = 0
+    inserted = set()
+    for index, code in enumerate(generator.choice(candidates, EDGE_LEVELS, replace=False)):
+        level = -0.4 + (code + FRACTIONS[index % 2]) * LSB
+        free = [row for row in range(len(table)) if row not in inserted and row + 1 not in inserted]
+        far = [row for row in free if abs(table[row][0] - level) > JUMP]
+        after = [row for row in far if row >= position] or far
+        row = after[0] + 1
+        inserted = {other + (other >= row) for other in inserted} | {row}
+        table.insert(row, (level, int(code)))
+        position = row + SPACING
+
     table += [(level, 63 if level > 0 else 0) for level in BEYOND]
     table += [("rail+", 63), ("rail-", 0)]
     return table
@@ -38,11 +65,11 @@ def pwl(points):
 
 
 def stimulus():
-    """Each level is applied mid-hold of the cycle before the one that tracks it."""
+    """Each level is applied in the hold of the cycle before the one that tracks it."""
     plus = [(0.0, f"{COMMON_MODE}")]
     minus = [(0.0, f"{COMMON_MODE}")]
     for index, (level, _) in enumerate(steps()):
-        change = CLOCK_DELAY + (WARMUP_CYCLES + index - 1) * PERIOD + 2.5e-9
+        change = CLOCK_DELAY + (WARMUP_CYCLES + index - 1) * PERIOD + CHANGE_AFTER_EDGE
         last_plus, last_minus = plus[-1][1], minus[-1][1]
         high, low = side_levels(level)
         plus += [(change, last_plus), (change + EDGE, high)]

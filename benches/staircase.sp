@@ -1,11 +1,11 @@
 lepfold staircase: the whole converter at 200 MS/s on a stepped input
 * ============================================================================
-* staircase.sp   whole converter, 72 stepped conversions at 200 MS/s
+* staircase.sp   whole converter, 84 stepped conversions at 200 MS/s
 * ============================================================================
 * Steps and their expected codes come from make_staircase.py, which also
 * writes staircase_stimulus.spice. The run starts from the operating point
 * with PD low, and a 0.9 ns PD pulse before the first clock edge resets the
-* encoder. The steps start after twelve cycles, and staircase_post.py
+* encoder. The steps start after eight cycles, and staircase_post.py
 * compares the codes.
 
 .include $ROOT/cells/lepfold.spice
@@ -56,7 +56,7 @@ CVAL  valid 0 20f
 .control
 set num_threads=1
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(valid) v(inp) v(inn)
-tran 5n 442.5n 0 20p
+tran 5n 482.5n 0 40p
 linearize v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(valid)
 wrdata staircase_codes.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(valid)
 .endc

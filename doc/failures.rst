@@ -166,6 +166,51 @@ by then, so the transfer device never turns fully on. The held samples stop
 following the input and the staircase reads codes 31 and 32 throughout. Not
 fixed: the function row is on the pending list for the slow corner.
 
+1.20 Hold-off device fought the start device
+--------------------------------------------
+Cause: the PMOS that holds the transfer device's gate at the top plate in
+hold was switched by GATE alone, so it stayed on at the start of track while
+the start device pulled the same node towards the released bottom plate.
+The two fought and the bootstrap capacitor discharged through them, which
+is the stop of 1.19.
+
+Fix: a second PMOS in series, switched by PHIT, opens the hold-off path as
+track starts. The sample_hold bench shows a boost of at least 0.75 V at the
+end of every one of 27 track pulses at ss, 1.08 V, 0 C, rail-to-rail steps
+included.
+
+1.21 Mirror input and folded cascode in triode at ss
+----------------------------------------------------
+Cause: a 4/0.25 um mirror unit needed 0.78 V of Vsg at 100 uA at ss,
+1.08 V, 0 C, so the mirror input fell to 0.21 V and pulled the folded
+cascode and its sink into the triode region (sink -25 mV, cascode -170 mV).
+The low gm of the input device in triode also made the mirror gate the
+slowest node of the signal path.
+
+Fix: 8/0.13 um mirror units (same gate area) and a 20/0.18 um folded
+cascode. The folder sinks keep 63 mV at slow. Not fully fixed: at 100 uA
+the folded cascodes are still 58 mV and the mirror input devices 59 mV into
+triode, because VCP leaves too little Vds on the mirror units at ss.
+
+1.22 End crossings moved inwards
+--------------------------------
+Cause: an end cell has a neighbour on one side only, and its crossing moved
+inwards by 0.6 LSB at tt, 0.7 to 1.0 LSB at fast and 1.1 to 1.3 LSB at slow.
+
+Fix: the fifth unit of each level-shift string is 0.23 unit longer, which
+moves the cells within 16 LSB of either end outwards by about 1 LSB.
+
+1.23 Follower sinks in triode at ss
+-----------------------------------
+Cause: at ss, 1.08 V, 0 C the stack from VDDA to ground at the ends of the
+range is the tail (Vdsat 0.126 V), the pair (Vsg 0.49 V), the follower swing
+between the highest pair gate and the lowest output (0.316 V) and the
+follower sink. That leaves 0.12 V for the sink, whose Vdsat at the density
+of the VBN diode is 0.17 V. Even a sink of 16 times lower density stops at a
+Vdsat of about 0.10 V in this kit, so 30 mV on both the tails and the sinks
+can not be had by sizing. Not fixed: the follower sinks are 49 mV into
+triode at slow, and the pair wells or the follower swing must change.
+
 2. Benches and tools
 ====================
 
@@ -263,3 +308,21 @@ so a model card with the image path inside an included subcircuit could not
 find the image.
 
 Fix: each deck that runs the encoder defines the model encoder_rtl itself.
+
+2.13 Steps landed inside the track pulse at slow
+------------------------------------------------
+Cause: the track pulse ends about 2.9 ns after the clock edge at ss,
+1.08 V, 0 C, but the staircase and sample-and-hold stimuli changed the
+input 2.5 ns after it, so one sample saw two levels.
+
+Fix: the stimuli change the input 3.6 ns (staircase) and 3.8 ns
+(sample_hold) after the edge. The hold at slow
+is then only about 2.2 ns, against the 2.8 ns that the timing plan allows.
+
+2.14 Step bench run time
+------------------------
+Cause: the time step given to tran also sets the largest step, and 10 ps
+over 293 ns of the whole converter ran for over 20 minutes.
+
+Fix: the largest step is 25 ps and the post script reads the raw time
+points.

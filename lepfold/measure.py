@@ -215,3 +215,86 @@ def settling_ns(time, trace, t_start, tolerance):
     if outside[-1] >= time.size - 2:
         raise ValueError("the trace never settles")
     return (time[outside[-1] + 1] - t_start) * 1e9
+
+
+# -----------------------------------------------------------------------------
+# Step residual at the strobe
+# -----------------------------------------------------------------------------
+
+def strobe_samples(time, strobe, signals, threshold):
+    """Times of the rising crossings of strobe through threshold, and each
+    signal interpolated at those times, one row per crossing."""
+    time = _finite(time, "time")
+    strobe = _finite(strobe, "strobe")
+    signals = np.asarray(signals, dtype=float)
+    if signals.ndim != 2 or signals.shape[1] != time.size or strobe.size != time.size:
+        raise ValueError("time, strobe and signals (one row per signal) differ in length")
+    if not np.all(np.isfinite(signals)):
+        raise ValueError("signals hold NaN or infinite values")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase")
+
+    above = strobe >= threshold
+    rising = np.flatnonzero(~above[:-1] & above[1:])
+    if rising.size == 0:
+        raise ValueError("the strobe never rises through the threshold")
+    fraction = (threshold - strobe[rising]) / (strobe[rising + 1] - strobe[rising])
+    times = time[rising] + fraction * (time[rising + 1] - time[rising])
+    samples = np.array([np.interp(times, time, row) for row in signals]).T
+    return times, samples
+
+
+def step_residuals(levels, samples, min_step, min_slope_fraction=0.5):
+    """Residual at the first strobe after every large step, in units of level.
+
+    levels holds the input level that each strobe decides and samples the
+    signals at those strobes, one row a strobe. A step is a run of equal
+    levels at least min_step from the run before. Its first strobe is the
+    step response and its last the settled value. The next run must hold
+    the level raised by a small amount, whose settled value gives each
+    signal's slope. Signals whose slope is below min_slope_fraction of the
+    steepest are left NaN, because they are clipped at that level. Returns
+    the step sizes (signed) and the residuals, one row a step.
+    """
+    levels = _finite(levels, "levels")
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 2 or samples.shape[0] != levels.size:
+        raise ValueError("samples need one row for every level")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("samples hold NaN or infinite values")
+
+    starts = np.concatenate(([0], np.flatnonzero(np.diff(levels) != 0) + 1))
+    ends = np.concatenate((starts[1:], [levels.size])) - 1
+
+    steps, residuals = [], []
+    for run in range(1, starts.size):
+        jump = levels[starts[run]] - levels[starts[run - 1]]
+        if abs(jump) < min_step:
+            continue
+        if ends[run] == starts[run]:
+            raise ValueError(f"the step at strobe {starts[run]} is held for one strobe only")
+        if run + 1 >= starts.size:
+            raise ValueError(f"the step at strobe {starts[run]} has no slope run after it")
+        delta = levels[starts[run + 1]] - levels[starts[run]]
+        if abs(delta) >= min_step:
+            raise ValueError(f"the run after the step at strobe {starts[run]} is not a small step")
+
+        settled = samples[ends[run]]
+        slope = (samples[ends[run + 1]] - settled) / delta
+        residual = (samples[starts[run]] - settled) / np.where(slope == 0, np.nan, slope)
+        residual[np.abs(slope) < min_slope_fraction * np.max(np.abs(slope))] = np.nan
+        steps.append(jump)
+        residuals.append(residual)
+
+    if not steps:
+        raise ValueError("no step of min_step or more")
+    return np.array(steps), np.array(residuals)
+
+
+def worst_signed(values):
+    """The value of largest magnitude, NaN ignored, with its sign."""
+    values = _vector(values, "values")
+    finite = values[np.isfinite(values)]
+    if finite.size == 0:
+        raise ValueError("no finite value")
+    return float(finite[np.argmax(np.abs(finite))])
