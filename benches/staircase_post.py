@@ -39,7 +39,7 @@ def main():
     time, codes, valid, defined = read_codes(folder / "staircase_codes.txt", vdd)
     period = make_staircase.PERIOD
 
-    inside, outside = [], []
+    inside, outside, near_edge = [], [], []
     for index, (level, expected) in enumerate(make_staircase.steps()):
         cycle = make_staircase.WARMUP_CYCLES + index
         sample = np.flatnonzero(np.isclose(time, (cycle + SAMPLE_OFFSET) * period, atol=period / 100))
@@ -52,11 +52,15 @@ def main():
             raise SystemExit(f"staircase_post: VALID low at step {index}")
         in_range = not isinstance(level, str) and abs(level) < 0.4
         (inside if in_range else outside).append((expected, got))
+        if in_range and abs((level + 0.4) / measure.LSB - expected - 0.5) > 0.25:
+            near_edge.append((expected, got))
 
     expected, got = zip(*inside)
     error = measure.code_error(list(expected), list(got))
     wrong = sum(1 for want, have in outside if want != have)
     print(f"code_error_max_lsb = {error}")
+    if near_edge:
+        print(f"edge_code_error_max_lsb = {measure.code_error(*map(list, zip(*near_edge)))}")
     print(f"beyond_full_scale_wrong = {wrong}")
     print("codes: " + " ".join(str(have) for _, have in inside + outside))
 

@@ -76,8 +76,8 @@ CX   X VSSA 40f
 * Each string carries 8 ladder currents from VBS, so one 186 ohm unit drops
 * one eighth of the reference span: tap m sits m cells above its input.
 * The fifth unit of each string is 0.23 unit longer, which moves the cells
-* within 16 LSB of either end outwards by 1 LSB, and the last unit 0.05
-* unit shorter, which moves the outermost cell back by 0.2 LSB. An end cell
+* within 16 LSB of either end outwards by 1 LSB, and the last unit 0.08
+* unit shorter, which moves the outermost cell back by 0.3 LSB. An end cell
 * has a neighbour on one side only, and that pulled its crossing inwards by
 * 0.6 to 1.3 LSB over the corners.
 XSP1 VSP SP1 VSSA rppd w=4u l=2.6u
@@ -87,7 +87,7 @@ XSP4 SP3 SP4 VSSA rppd w=4u l=2.6u
 XSP5 SP4 SP5 VSSA rppd w=4u l=3.25u
 XSP6 SP5 SP6 VSSA rppd w=4u l=2.6u
 XSP7 SP6 SP7 VSSA rppd w=4u l=2.6u
-XSP8 SP7 SP8 VSSA rppd w=4u l=2.47u
+XSP8 SP7 SP8 VSSA rppd w=4u l=2.4u
 XSN1 VSN SN1 VSSA rppd w=4u l=2.6u
 XSN2 SN1 SN2 VSSA rppd w=4u l=2.6u
 XSN3 SN2 SN3 VSSA rppd w=4u l=2.6u
@@ -95,7 +95,7 @@ XSN4 SN3 SN4 VSSA rppd w=4u l=2.6u
 XSN5 SN4 SN5 VSSA rppd w=4u l=3.25u
 XSN6 SN5 SN6 VSSA rppd w=4u l=2.6u
 XSN7 SN6 SN7 VSSA rppd w=4u l=2.6u
-XSN8 SN7 SN8 VSSA rppd w=4u l=2.47u
+XSN8 SN7 SN8 VSSA rppd w=4u l=2.4u
 XIP  SP8 VBS VDDA VSSA fi_source units=8
 XIN  SN8 VBS VDDA VSSA fi_source units=8
 

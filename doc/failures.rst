@@ -198,7 +198,24 @@ Cause: an end cell has a neighbour on one side only, and its crossing moved
 inwards by 0.6 LSB at tt, 0.7 to 1.0 LSB at fast and 1.1 to 1.3 LSB at slow.
 
 Fix: the fifth unit of each level-shift string is 0.23 unit longer, which
-moves the cells within 16 LSB of either end outwards by about 1 LSB.
+moves the cells within 16 LSB of either end outwards by about 1 LSB, and
+the last unit is 0.08 unit shorter, which moves the outermost cells back
+by 0.3 LSB. The folders bench puts every end crossing within 0.4 LSB at tt,
+slow and fast.
+
+1.24 Step residual at the strobe
+--------------------------------
+Cause: after a step of about 50 LSB the latch inputs still lag by 1.0 to
+1.9 LSB at the strobe at ss, 1.08 V, 0 C (step bench). At that corner the
+track pulse starts 0.9 ns after the clock edge, so the core has only about
+4.1 ns before the next strobe. In a block-level step at the follower input
+the slowest nodes 4.8 ns after the step were the fine comparator output
+(0.33 LSB), the mirror gates (3 to 7 mV), VCN and VCP (4 mV, kicked by the
+folded-cascode and mirror nodes through the cascode gates and recovering
+with about 10 ns) and the level-shift string ends (1.4 mV, 0.14 LSB at the
+pair gates). Not fixed: the mirror units of 1.21 halved the mirror gate
+residual, and the rest lies in the clock generator's track timing, the
+fine comparator and the cascode bias lines.
 
 1.23 Follower sinks in triode at ss
 -----------------------------------
