@@ -203,7 +203,7 @@ the last unit is 0.08 unit shorter, which moves the outermost cells back
 by 0.3 LSB. The folders bench puts every end crossing within 0.4 LSB at tt,
 slow and fast.
 
-1.24 Step residual at the strobe
+1.23 Step residual at the strobe
 --------------------------------
 Cause: after a step of about 50 LSB the latch inputs still lag by 1.0 to
 1.9 LSB at the strobe at ss, 1.08 V, 0 C (step bench). At that corner the
@@ -217,7 +217,7 @@ pair gates). Not fixed: the mirror units of 1.21 halved the mirror gate
 residual, and the rest lies in the clock generator's track timing, the
 fine comparator and the cascode bias lines.
 
-1.23 Follower sinks in triode at ss
+1.24 Follower sinks in triode at ss
 -----------------------------------
 Cause: at ss, 1.08 V, 0 C the stack from VDDA to ground at the ends of the
 range is the tail (Vdsat 0.126 V), the pair (Vsg 0.49 V), the follower swing
