@@ -343,3 +343,13 @@ over 293 ns of the whole converter ran for over 20 minutes.
 
 Fix: the largest step is 25 ps and the post script reads the raw time
 points.
+
+2.15 Staircase over its CPU budget
+----------------------------------
+Cause: with 84 conversions (the 64 code centres, twelve levels at 0.15 and
+0.85 of a code after jumps of more than half the range, and the eight
+levels beyond full scale) the whole converter needs 482.5 ns, which took
+21.8 CPU-minutes at the slow corner on a loaded machine. Doubling the
+largest step to 40 ps saved little, because the steps are set by the clock
+and latch edges, not by the limit. Not fixed: the warm-up was cut from
+twelve to eight cycles, and the run is still over 15 minutes.
