@@ -23,8 +23,8 @@ XMLIFT  CBOT  GATE  VIN   VSSA  sg13_lv_nmos w=4u  l=0.13u as=1.2p  ad=1.2p  ps=
 
 * transfer device control
 * The hold-off path opens on PHIT, so the start device never fights it
-* while the bottom plate is let go; it opened on GATE alone before, and the
-* race was lost at ss, 1.08 V, 0 C after a few cycles.
+* while the bottom plate is released. Switched by GATE alone, it lost that
+* race at ss, 1.08 V, 0 C after a few cycles.
 XMOFF   OFFM  GATE  CTOP  CTOP  sg13_lv_pmos w=2u  l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; holds XMTOP off in hold
 XMOFFT  SWON  PHIT  OFFM  CTOP  sg13_lv_pmos w=2u  l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; opens at the start of track
 XMKEEP  SWON  GATE  CBOT  VSSA  sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; keeps XMTOP on through track
