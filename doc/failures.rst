@@ -188,7 +188,7 @@ The low gm of the input device in triode also made the mirror gate the
 slowest node of the signal path.
 
 Fix: 8/0.13 um mirror units (same gate area) and a 20/0.18 um folded
-cascode. The folder sinks keep 63 mV at slow. Not fully fixed: at 100 uA
+cascode. The folder sinks keep 64 mV at slow. Not fully fixed: at 100 uA
 the folded cascodes are still 58 mV and the mirror input devices 59 mV into
 triode, because VCP leaves too little Vds on the mirror units at ss.
 
@@ -200,7 +200,7 @@ inwards by 0.6 LSB at tt, 0.7 to 1.0 LSB at fast and 1.1 to 1.3 LSB at slow.
 Fix: the fifth unit of each level-shift string is 0.23 unit longer, which
 moves the cells within 16 LSB of either end outwards by about 1 LSB, and
 the last unit is 0.08 unit shorter, which moves the outermost cells back
-by 0.3 LSB. The folders bench puts every end crossing within 0.4 LSB at tt,
+by 0.3 LSB. The folders bench puts every end crossing within 0.41 LSB at tt,
 slow and fast.
 
 1.23 Step residual at the strobe
