@@ -349,7 +349,7 @@ points.
 Cause: with 84 conversions (the 64 code centres, twelve levels at 0.15 and
 0.85 of a code after jumps of more than half the range, and the eight
 levels beyond full scale) the whole converter needs 482.5 ns, which took
-21.8 CPU-minutes at the slow corner on a loaded machine. Over the first
+21.8 CPU-minutes at slow and 25.6 at tt on a loaded machine. Over the first
 120 ns at tt a largest step of 80 ps ran no faster than 20 ps, because the
 steps are set by the clock and latch edges, not by the limit. Not fixed: the warm-up was cut from
 twelve to eight cycles, and the run is still over 15 minutes.
