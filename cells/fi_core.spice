@@ -25,8 +25,8 @@ XB2  DB    GB   TAIL2 TAIL2 sg13_lv_pmos w=40u l=0.13u ng=4 as=8p ad=8p ps=50u p
 * is drawn as k interdigitated units.
 .subckt fi_unit OUT G VCP VDDA VSSA units=1
 XR   VDDA S    VSSA rppd w={0.5u*units} l=5.5u                                          ; 2.9 kohm a unit, 50 mV at 17.5 uA
-XM   D    G    S    VDDA sg13_lv_pmos w={4u*units} l=0.25u ng={units} as={1.4p*units} ad={1.4p*units} ps={8.7u*units} pd={8.7u*units} ; 1 um2 a unit keeps the gate fast
-XC   OUT  VCP  D    VDDA sg13_lv_pmos w={4u*units} l=0.25u ng={units} as={1.4p*units} ad={1.4p*units} ps={8.7u*units} pd={8.7u*units} ; wide-swing cascode
+XM   D    G    S    VDDA sg13_lv_pmos w={8u*units} l=0.13u ng={units} as={2.8p*units} ad={2.8p*units} ps={16.7u*units} pd={16.7u*units} ; 1 um2 a unit, short and wide for gm and 0.1 V less Vsg at 100 uA
+XC   OUT  VCP  D    VDDA sg13_lv_pmos w={8u*units} l=0.13u ng={units} as={2.8p*units} ad={2.8p*units} ps={16.7u*units} pd={16.7u*units} ; wide-swing cascode, low Vsg leaves Vds on XM
 .ends fi_unit
 
 * ----------------------------------------------------------------------------
@@ -56,7 +56,7 @@ XQ3  Q3 IN VCP VDDA VSSA fi_unit units=3
 .subckt fi_fold X MI VBNS VCN VSSA
 XS   X    VBNS K    VSSA sg13_lv_nmos w=80u l=0.5u ng=8 as=16p ad=16p ps=100u pd=100u   ; 320 uA sink, wide for Vdsat near 0.12 V at ss
 XR   K    VSSA VSSA rppd w=4u l=2.2u                                                    ; 155 ohm, 50 mV degeneration
-XC   MI   VCN  X    VSSA sg13_lv_nmos w=10u l=0.25u ng=2 as=2p ad=2p ps=12u pd=12u     ; cascode, 20 to 120 uA
+XC   MI   VCN  X    VSSA sg13_lv_nmos w=20u l=0.18u ng=2 as=4p ad=4p ps=24u pd=24u     ; cascode, 20 to 120 uA
 .ends fi_fold
 
 * ----------------------------------------------------------------------------
@@ -70,22 +70,27 @@ XC   MI   VCN  X    VSSA sg13_lv_nmos w=10u l=0.25u ng=2 as=2p ad=2p ps=12u pd=1
 * level-shift strings
 * Each string carries 8 ladder currents from VBS, so one 186 ohm unit drops
 * one eighth of the reference span: tap m sits m cells above its input.
+* The fifth unit of each string is 0.23 unit longer, which moves the cells
+* within 16 LSB of either end outwards by 1 LSB, and the last unit 0.08
+* unit shorter, which moves the outermost cell back by 0.3 LSB. An end cell
+* has a neighbour on one side only, and that pulled its crossing inwards by
+* 0.6 to 1.3 LSB over the corners.
 XSP1 VSP SP1 VSSA rppd w=4u l=2.6u
 XSP2 SP1 SP2 VSSA rppd w=4u l=2.6u
 XSP3 SP2 SP3 VSSA rppd w=4u l=2.6u
 XSP4 SP3 SP4 VSSA rppd w=4u l=2.6u
-XSP5 SP4 SP5 VSSA rppd w=4u l=2.6u
+XSP5 SP4 SP5 VSSA rppd w=4u l=3.25u
 XSP6 SP5 SP6 VSSA rppd w=4u l=2.6u
 XSP7 SP6 SP7 VSSA rppd w=4u l=2.6u
-XSP8 SP7 SP8 VSSA rppd w=4u l=2.6u
+XSP8 SP7 SP8 VSSA rppd w=4u l=2.4u
 XSN1 VSN SN1 VSSA rppd w=4u l=2.6u
 XSN2 SN1 SN2 VSSA rppd w=4u l=2.6u
 XSN3 SN2 SN3 VSSA rppd w=4u l=2.6u
 XSN4 SN3 SN4 VSSA rppd w=4u l=2.6u
-XSN5 SN4 SN5 VSSA rppd w=4u l=2.6u
+XSN5 SN4 SN5 VSSA rppd w=4u l=3.25u
 XSN6 SN5 SN6 VSSA rppd w=4u l=2.6u
 XSN7 SN6 SN7 VSSA rppd w=4u l=2.6u
-XSN8 SN7 SN8 VSSA rppd w=4u l=2.6u
+XSN8 SN7 SN8 VSSA rppd w=4u l=2.4u
 XIP  SP8 VBS VDDA VSSA fi_source units=8
 XIN  SN8 VBS VDDA VSSA fi_source units=8
 

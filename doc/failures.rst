@@ -227,6 +227,68 @@ Fix, in part: a series switch stacks each leaking buffer output device
 0.18 um channels (clock generator 0.33 uA). Not fixed: the blocks outside
 the bias generator alone leak more than the 5 uA limit.
 
+1.26 Hold-off device fought the start device
+--------------------------------------------
+Cause: the PMOS that holds the transfer device's gate at the top plate in
+hold was switched by GATE alone, so it stayed on at the start of track while
+the start device pulled the same node towards the released bottom plate.
+The two fought and the bootstrap capacitor discharged through them, which
+is the stop of 1.19.
+
+Fix: a second PMOS in series, switched by PHIT, opens the hold-off path as
+track starts. The sample_hold bench shows a boost of at least 0.75 V at the
+end of every one of 27 track pulses at ss, 1.08 V, 0 C, rail-to-rail steps
+included.
+
+1.27 Mirror input and folded cascode in triode at ss
+----------------------------------------------------
+Cause: a 4/0.25 um mirror unit needed 0.78 V of Vsg at 100 uA at ss,
+1.08 V, 0 C, so the mirror input fell to 0.21 V and pulled the folded
+cascode and its sink into the triode region (sink -25 mV, cascode -170 mV).
+The low gm of the input device in triode also made the mirror gate the
+slowest node of the signal path.
+
+Fix: 8/0.13 um mirror units (same gate area) and a 20/0.18 um folded
+cascode. The folder sinks keep 64 mV at slow. Not fully fixed: at 100 uA
+the folded cascodes are still 58 mV and the mirror input devices 59 mV into
+triode, because VCP leaves too little Vds on the mirror units at ss.
+
+1.28 End crossings moved inwards
+--------------------------------
+Cause: an end cell has a neighbour on one side only, and its crossing moved
+inwards by 0.6 LSB at tt, 0.7 to 1.0 LSB at fast and 1.1 to 1.3 LSB at slow.
+
+Fix: the fifth unit of each level-shift string is 0.23 unit longer, which
+moves the cells within 16 LSB of either end outwards by about 1 LSB, and
+the last unit is 0.08 unit shorter, which moves the outermost cells back
+by 0.3 LSB. The folders bench puts every end crossing within 0.41 LSB at tt,
+slow and fast.
+
+1.29 Step residual at the strobe
+--------------------------------
+Cause: after a step of about 50 LSB the latch inputs still lag by 1.0 to
+1.9 LSB at the strobe at ss, 1.08 V, 0 C (step bench). At that corner the
+track pulse starts 0.9 ns after the clock edge, so the core has only about
+4.1 ns before the next strobe. In a block-level step at the follower input
+the slowest nodes 4.8 ns after the step were the fine comparator output
+(0.33 LSB), the mirror gates (3 to 7 mV), VCN and VCP (4 mV, kicked by the
+folded-cascode and mirror nodes through the cascode gates and recovering
+with about 10 ns) and the level-shift string ends (1.4 mV, 0.14 LSB at the
+pair gates). Not fixed: the mirror units of 1.21 halved the mirror gate
+residual, and the rest lies in the clock generator's track timing, the
+fine comparator and the cascode bias lines.
+
+1.30 Follower sinks in triode at ss
+-----------------------------------
+Cause: at ss, 1.08 V, 0 C the stack from VDDA to ground at the ends of the
+range is the tail (Vdsat 0.126 V), the pair (Vsg 0.49 V), the follower swing
+between the highest pair gate and the lowest output (0.316 V) and the
+follower sink. That leaves 0.12 V for the sink, whose Vdsat at the density
+of the VBN diode is 0.17 V. Even a sink of 16 times lower density stops at a
+Vdsat of about 0.10 V in this kit, so 30 mV on both the tails and the sinks
+can not be had by sizing. Not fixed: the follower sinks are 49 mV into
+triode at slow, and the pair wells or the follower swing must change.
+
 2. Benches and tools
 ====================
 
@@ -342,6 +404,35 @@ small, trouble with node ibias". That bench drives the pin from an ideal
 20 uA source, so the pin has no path of its own while the gate is not yet
 solved. Not fixed: dnl at tt gives no figure with this bias generator.
 
+
+2.15 Steps landed inside the track pulse at slow
+------------------------------------------------
+Cause: the track pulse ends about 2.9 ns after the clock edge at ss,
+1.08 V, 0 C, but the staircase and sample-and-hold stimuli changed the
+input 2.5 ns after it, so one sample saw two levels.
+
+Fix: the stimuli change the input 3.6 ns (staircase) and 3.8 ns
+(sample_hold) after the edge. The hold at slow
+is then only about 2.2 ns, against the 2.8 ns that the timing plan allows.
+
+2.16 Step bench run time
+------------------------
+Cause: the time step given to tran also sets the largest step, and 10 ps
+over 293 ns of the whole converter ran for over 20 minutes.
+
+Fix: the largest step is 25 ps and the post script reads the raw time
+points.
+
+2.17 Staircase over its CPU budget
+----------------------------------
+Cause: with 84 conversions (the 64 code centres, twelve levels at 0.15 and
+0.85 of a code after jumps of more than half the range, and the eight
+levels beyond full scale) the whole converter needs 482.5 ns, which took
+21.8 CPU-minutes at slow and 25.6 at tt on a loaded machine. Over the first
+120 ns at tt a largest step of 80 ps ran no faster than 20 ps, because the
+steps are set by the clock and latch edges, not by the limit. Not fixed: the warm-up was cut from
+twelve to eight cycles, and the run is still over 15 minutes.
+
 3. Layout
 =========
 
@@ -402,5 +493,5 @@ patch no longer applies. Even where it applies, every bench simulates the
 netlist extracted from the unchanged layout, and kind models runs no LVS, so
 the dnl bench would not move.
 
-Not fixed. The same slip, made in the layout script, is proposed for the
-fault entry of signoff/lepfold.toml.
+Fix: the same slip is planted in the layout script (the fault entry of
+signoff/lepfold.toml), whose extracted core carries it into the dnl bench.
