@@ -402,7 +402,12 @@ Cause: with the pin diode's gate reached through a transmission gate, the
 dnl bench's repeated operating points at tt stopped with "timestep too
 small, trouble with node ibias". That bench drives the pin from an ideal
 20 uA source, so the pin has no path of its own while the gate is not yet
-solved. Not fixed: dnl at tt gives no figure with this bias generator.
+solved.
+
+Fix: the DC fixture feeds IBIAS from a PMOS mirror on the bench's supply,
+as the pd and wake benches do, and gives every node 1 Tohm to ground
+(.option rshunt), which carries gmin stepping past the floating tail nodes
+of the cells that are off.
 
 
 2.15 Steps landed inside the track pulse at slow
