@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lepfold.toml
 
-.PHONY: all build test staircase signoff stimulus clean
+.PHONY: all build test staircase signoff crossed stimulus clean
 
 all: build
 
@@ -35,6 +35,20 @@ staircase: build
 
 signoff: build
 	signoff run $(CONFIG)
+
+# Shortest bench of each block at the crossed corners, outside CI. Each run
+# folder is emptied by the next corner, so the figures are read off the
+# printed summaries.
+CROSSED        := signoff/crossed/crossed.toml
+CROSSED_CORNERS := fast_low slow_rc_fast fast_rc_slow
+crossed: build
+	status=0; \
+	for corner in $(CROSSED_CORNERS); do \
+	    for bench in loop sample_hold dnl; do \
+	        signoff sim $(CROSSED) $$bench --corner $$corner --samples 0 || status=1; \
+	    done; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

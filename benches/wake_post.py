@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -129,8 +130,11 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     figures = {}
-    for case, vin, falls in CASES:
-        place = simulate(folder, case, *wake_params(vin, falls))
+
+    # The cases are independent processes, so they run side by side.
+    with ThreadPoolExecutor(len(CASES)) as pool:
+        places = list(pool.map(lambda item: simulate(folder, item[0], *wake_params(item[1], item[2])), CASES))
+    for (case, vin, falls), place in zip(CASES, places):
         figures.update(wake_figures(place, case, falls, vdd))
     name, worst = measure.worst_case(figures)
     print(f"wake_worst_case = {list(figures).index(name)}")

@@ -289,6 +289,31 @@ Vdsat of about 0.10 V in this kit, so 30 mV on both the tails and the sinks
 can not be had by sizing. Not fixed: the follower sinks are 49 mV into
 triode at slow, and the pair wells or the follower swing must change.
 
+1.31 Latch offset dominated DNL under mismatch
+----------------------------------------------
+Cause: the StrongARM's offset found by the dnl bench's own bisection is
+4.85 mV sigma at tt, and the fine comparator front end gives 33 mV per LSB,
+so each transition carried 0.147 LSB from its latch alone, more than the
+core's share (DNL sigma 0.176 LSB). Doubling the input pair's width or
+length, or every other device group of the latch, cut it by a quarter at
+most, because short-channel mismatch in this kit falls more slowly than
+1/sqrt(WL).
+
+Fix: a PMOS preamplifier of gain 2.5 (16/0.5 um pair, 50 uA tail, 9 kohm
+loads) between the front end and the latch, so the latch's share falls to
+0.057 LSB. Its own pair adds 0.8 mV sigma at the front-end output. The
+latch common mode moves from 0.28 to 0.22 V, which speeds the PMOS-input
+latch.
+
+1.32 Fine comparator input level at ff with high-ohmic resistors
+----------------------------------------------------------------
+Cause: the input level of the fine comparator is set by 10 uA through an
+rppd reference, so that it tracks the load resistors. At ff, 1.32 V,
+110 C with res wcs (crossed corner fast_rc_slow) it rises to 0.57 V, above
+the 0.35 to 0.55 V window that the loop bench checks before it opens the
+loop, and the bench gives no phase margin there. Not fixed: the window and
+the reference are listed for the next change.
+
 2. Benches and tools
 ====================
 
@@ -437,6 +462,13 @@ levels beyond full scale) the whole converter needs 482.5 ns, which took
 120 ns at tt a largest step of 80 ps ran no faster than 20 ps, because the
 steps are set by the clock and latch edges, not by the limit. Not fixed: the warm-up was cut from
 twelve to eight cycles, and the run is still over 15 minutes.
+
+2.18 Bisection round without an operating point
+-----------------------------------------------
+Cause: in one of the ten mismatch samples at tt (sample 10) on the
+extracted core, the initial operating point of one bisection transient
+failed ("timestep too small, trouble with node phil"), so the latch
+decisions of that round were missing and the run gave no figure. Not fixed.
 
 3. Layout
 =========

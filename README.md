@@ -13,7 +13,7 @@ VINP/VINN ──► S/H (bootstrap switch, 0.4 pF, follower) ──┬─► fi_
                                                           │   8 interpolating mirrors ──► 16 fine comparators ──┐
 VREFP/VREFN ─► S/H replicas ─► ref_ladder (11.9 kohm, ───┼─► ladder current copy (VBS) ─► fi_core strings       ├─► 21 latches ─► encoder ─► DOUT[5:0], VALID
                                add-back)                  └─► 3 coarse + 2 range comparators ────────────────────┘
-CLK, PD ─► clock_gen (PHIL strobe, PHIT track, encoder clock)        IBIAS ─► bias_gen (lines kept alive in power-down)
+CLK, PD ─► clock_gen (PHIL strobe, PHIT track, encoder clock)        IBIAS ─► bias_gen (lines off in power-down, boosted at wake)
 ```
 
 Each folder pair compares the whole differential signal: one side of the
@@ -114,7 +114,7 @@ The ports of the top cell `lepfold` (cells/lepfold.spice) are listed below.
 | VDDD, VSSD | supply | clock generator and encoder supply |
 | VINP, VINN | input | differential input, common mode 0.90 V, each side 0.70 to 1.10 V at full scale |
 | VREFP, VREFN | input | 1.10 V and 0.70 V, each a switched load of a bootstrapped sampler: about 12 µA average at 200 MS/s, source resistance 50 Ω at most |
-| IBIAS | input | 20 µA into an NMOS diode, kept on in power-down |
+| IBIAS | input | 20 µA into an NMOS diode while PD is low. In power-down the input is opened and draws leakage only, so the chip's source rests at its compliance (up to VDDA) |
 | CLK | input | 200 MHz CMOS clock, 50 % duty, keeps running in power-down |
 | PD | input | power-down, active high, asynchronous |
 | DOUT[5:0] | output | offset binary, registered on the rising edge of CLK, two cycles after the strobe that decides it |
