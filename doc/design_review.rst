@@ -84,3 +84,106 @@ given in the table below.
 |    |                                            |          | resistance 50 ohm at most. The benches     | wake drive the references through 50 ohm.    |
 |    |                                            |          | drive them through 50 ohm.                 |                                              |
 +----+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+3. Review of the power-down change
+==================================
+
+The power-down and wake-up of the plan were rebuilt around a cold wake, and
+a review of that change reported four faults. The table below keeps each
+with its status on the current circuit.
+
++------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| #    | Failing case                             | Severity | Fix or status                              | Covered by                                 |
++======+==========================================+==========+============================================+============================================+
+| P1   | A boost diode at the tails' density adds | high     | Built. PD falling starts an rppd-MIM one-  | wake bench, every case from the power-down |
+|      | gate area with its current. VBPT with a  |          | shot of about 13 ns at tt. During it each  | steady state (README, section 1).          |
+|      | 1 mA boost diode is 31 pF and is still   |          | heavy line (VBPT, VBP, VCP, VBNH, VBNS,    |                                            |
+|      | 0.145 V short after 10 ns at ss, 1.08 V, |          | VCN) is driven by a one-stage buffer that  |                                            |
+|      | 0 C.                                     |          | follows a small replica diode at the       |                                            |
+|      |                                          |          | line's own density, and the main diodes    |                                            |
+|      |                                          |          | hold the lines afterwards.                 |                                            |
++------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| P2   | A boost counter clocked from CLK in      | high     | Built. The boost is timed by the one-shot, | pd bench at fast with CLK running, VDDD    |
+|      | power-down toggles about 15 fF at 200    |          | and nothing moves with CLK behind the gate | share printed (README, section 1).         |
+|      | MHz, about 4 uA.                         |          | that PD holds in clock_gen.                |                                            |
++------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| P3   | A header on the encoder supply lets its  | medium   | Built. No header. The clock generator and  | pd bench (VDDD share above); wake bench    |
+|      | flops power up in arbitrary states, so   |          | the encoder stay powered and held in       | with VALID from the encoder in d_cosim.    |
+|      | VALID could rise early.                  |          | reset, and the widest clock drivers have   |                                            |
+|      |                                          |          | 0.18 um channels.                          |                                            |
++------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| P4   | A boost diode fed from IBIAS on VBS      | medium   | Built. VBS stays under the ladder loop     | loop bench: ladder loop 65.4, 67.7 and     |
+|      | leaves the string current off by the     |          | with no diode from IBIAS. The ladder       | 66.3 degrees at tt, slow and fast with its |
+|      | sheet-resistance spread, 0.3 LSB at the  |          | amplifier runs a 320 uA boost tail during  | normal tail, 59.3, 63.7 and 59.3 boosted   |
+|      | ends for 1 %.                            |          | the boost and 80 uA after it.              | (development run of commit 0698adb); wake  |
+|      |                                          |          |                                            | bench tap error when VALID rises.          |
++------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+
+4. Review of the first converter
+================================
+
+The first whole converter was reviewed by running it as a new user would.
+The table below keeps its eight findings with the change that answers each
+and the run that covers it.
+
++------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| #    | Failing case                             | Severity | Fix or status                              | Covered by                                 |
++======+==========================================+==========+============================================+============================================+
+| 1    | Wake was measured after a 40 ns power-   | high     | Fixed in the bench. The wake bench runs    | wake bench (README, section 1).            |
+|      | down only. From the power-down steady    |          | each case from the operating point with PD |                                            |
+|      | state the first converter took 67.6 ns   |          | high and the hold nodes discharged, at     |                                            |
+|      | at tt.                                   |          | both ends of the range (codes 4 and 59),   |                                            |
+|      |                                          |          | with PD 150 ps before and after a rising   |                                            |
+|      |                                          |          | CLK edge, and once more after a 40 ns      |                                            |
+|      |                                          |          | power-down.                                |                                            |
++------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| 2    | Power-down current was 38.4 uA at the    | high     | Rebuilt as the cold wake (P1 to P4). The   | pd bench at fast (README, section 1), on   |
+|      | fast corner against 5 uA.                |          | series power-down switches of the          | the pending list.                          |
+|      |                                          |          | followers, folder sinks and comparators    |                                            |
+|      |                                          |          | are gone. Open: the off blocks still leak, |                                            |
+|      |                                          |          | fi_core 3.3 uA, the 21 latches 3.0 uA, the |                                            |
+|      |                                          |          | four sample-and-holds 1.9 uA and the       |                                            |
+|      |                                          |          | encoder's kit cells about 2.7 uA           |                                            |
+|      |                                          |          | (doc/failures.rst 1.25).                   |                                            |
++------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| 3    | The bootstrapped switch stopped boosting | high     | Fixed. A series device gated by PHIT opens | sample_hold bench, 27 track pulses of      |
+|      | at the slow corner after three cycles,   |          | the hold-off path during track, so it no   | full-scale and rail steps: worst boost     |
+|      | so function read 32 LSB there.           |          | longer fights the start device.            | 0.889, 0.748 and 0.973 V at tt, slow and   |
+|      |                                          |          |                                            | fast (README, section 1.1); function row   |
+|      |                                          |          |                                            | at slow (README, section 1).               |
++------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| 4    | Settling from one sample to the next was | high     | In part. End cells moved out by the string | step bench (README, section 1.1), on the   |
+|      | incomplete, and an end crossing at 110 C |          | units, mirror units and folder cascodes    | pending list; folders bench, end crossings |
+|      | was off by more than 1 LSB.              |          | resized. Open: the step residual at the    | within 0.5 LSB at every corner; staircase  |
+|      |                                          |          | strobe, slowest at ss where the track      | with levels at 0.15 and 0.85 of a code     |
+|      |                                          |          | pulse ends 2.9 ns after the edge           | after large jumps (README, section 1).     |
+|      |                                          |          | (doc/failures.rst 1.29).                   |                                            |
++------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| 5    | Folder and follower sinks were 19 to 49  | medium   | In part. The folder sinks gained headroom  | op_slow bench at slow: tails +30.3 mV,     |
+|      | mV into triode at the slow corner.       |          | from the wider cascodes and the removed    | folder sinks +64.0 mV, follower sinks      |
+|      |                                          |          | switch. Open: the follower sinks, for      | -49.1 mV (README, section 1.1); follower   |
+|      |                                          |          | which the stack leaves 0.12 V against a    | sinks on the pending list.                 |
+|      |                                          |          | Vdsat of 0.17 V (doc/failures.rst 1.30).   |                                            |
+|      |                                          |          | The forward well bias of the plan is the   |                                            |
+|      |                                          |          | remaining lever.                           |                                            |
++------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| 6    | The ladder current-copy loop had no      | medium   | Fixed. The loop bench opens the fine       | loop bench, worst loop (README, section    |
+|      | stability bench.                         |          | comparator input loop, the ladder loop     | 1).                                        |
+|      |                                          |          | (normal and boosted tail) and every line   |                                            |
+|      |                                          |          | buffer.                                    |                                            |
++------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| 7    | DNL under mismatch was 0.81 LSB worst of | high     | In part. The latch offset from the dnl     | dnl bench under ten mismatch samples on    |
+|      | ten.                                     |          | bench's own bisection is 4.85 mV sigma,    | the extracted core (README, sections 1 and |
+|      |                                          |          | mostly its input pair, which was 0.147 LSB | 1.3).                                      |
+|      |                                          |          | a transition at 33 mV per LSB. A           |                                            |
+|      |                                          |          | preamplifier of gain 2.5 in the fine       |                                            |
+|      |                                          |          | comparator brings it to 0.057 LSB. The     |                                            |
+|      |                                          |          | front end's own share is 0.03 LSB. The     |                                            |
+|      |                                          |          | rest is the core: a DNL sigma of 0.176 LSB |                                            |
+|      |                                          |          | from folder-level errors (folder sinks 3.2 |                                            |
+|      |                                          |          | uA and tails 1.6 uA sigma per folder,      |                                            |
+|      |                                          |          | against 8.4 uA per LSB) and from the       |                                            |
+|      |                                          |          | mirror output units.                       |                                            |
++------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| 8    | The dnl, folders and op_slow benches     | low      | Fixed. The three decks include             | the three benches.                         |
+|      | repeated one fixture.                    |          | benches/core_fixture.spice.                |                                            |
++------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+

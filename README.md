@@ -48,38 +48,72 @@ Run: `.ci/run` on a clean clone of commit b11a482 (its `signoff run
 signoff/lepfold.toml`, verdict SIGNOFF OPEN). The rows not met are on the
 pending list (signoff/pending) with their reasons, and CI prints that list.
 
-### 1.1 Folder crossings
+### 1.1 Development benches
 
-Fine outputs 0, 4, 8 and 12 each carry one folder alone. The folders bench
-(`signoff sim signoff/lepfold.toml folders --corner tt`, run on a clean
-clone of 0c03649, whose circuits differ from b11a482 only in the names of
-the wire-load grounds) sweeps the input
-through fi_core loaded by its fine comparators and prints each crossing
-against n = 4f + 16c. Every folder crosses where it should, five times for
-folder 0 and four times for the others. The interior crossings lie within
-0.22 LSB of their ideal levels and the end crossings (n = 0, 4, 8, 12 and 52
-to 64) within 0.70 LSB, because an end cell has a neighbour on one side only
-and the pairs' transfer is not flat 154 mV from balance.
+The benches below have no row of their own. Their figures come from runs of
+`signoff sim signoff/lepfold.toml BENCH --corner C` on commit 9596805, the
+sample-and-hold and settling work before it was merged with the cold wake
+and the drawn core, so the core is the schematic and the bias generator the
+previous one.
 
-### 1.2 Operating point at the slow corner
+| Bench | Figure | tt | slow | fast |
+|---|---|---|---|---|
+| sample_hold | smallest gate boost over 27 track pulses | 0.889 V | 0.748 V | 0.973 V |
+| sample_hold | held level against the replica, largest | 0.40 mV | 0.27 mV | 0.52 mV |
+| step | step_residual_max_lsb, full-scale steps both ways | 0.70 | 2.08 | 1.00 |
+| folders | end_crossing_error_max_lsb | 0.335 | 0.403 | 0.363 |
+| op_slow | smallest Vds − Vdsat of tails, folder sinks, follower sinks | | 30.3, 64.0, −49.1 mV | |
 
-The op_slow bench (`signoff sim signoff/lepfold.toml op_slow --corner slow`,
-run on the same clone of 0c03649) puts the input at -0.4, -0.35, +0.35 and +0.4 V, where cells 0, 4, 60 and 64
-balance, and prints the smallest Vds - Vdsat in each device group.
+The step residual misses the 0.1 LSB of design-review R5 at every corner,
+and the follower sinks miss the 30 mV of R1 at the slow corner. Both are on
+the pending list. The op_slow bench probes schematic device names, so it is
+run with `--schematic` once the core is drawn.
 
-| Input | Quad-cell tails | Folder sinks | Follower sinks |
-|---|---|---|---|
-| -0.40 V | +34 mV | -30 mV | -49 mV |
-| -0.35 V | +38 mV | -19 mV | -49 mV |
-| +0.35 V | +38 mV | -19 mV | -49 mV |
-| +0.40 V | +34 mV | -30 mV | -49 mV |
+### 1.2 Crossed corners
 
-The tails keep the 30 mV that design-review R1 asks for. The folder sinks and
-the sample-and-hold sinks run slightly into the triode region at ss, 1.08 V,
-0 °C; both are listed among the design failures (doc/failures.rst). The two pairs of each end cell
-compare the same gates, so their gm ratio is 1.00 by construction.
+The shortest benches were run once, outside CI, at corners that cross the
+locked ones (signoff/crossed/crossed.toml, `make crossed`): fast_low is ff
+at 1.08 V and 110 °C with fast passives, slow_rc_fast is ss at 1.08 V and
+0 °C with fast passives, and fast_rc_slow is ff at 1.32 V and 110 °C with
+slow passives. The figures below come from `signoff sim
+signoff/crossed/crossed.toml BENCH --corner C` on commit 0874e4c.
 
-### 1.3 Device chart
+| Bench | Figure | fast_low | slow_rc_fast | fast_rc_slow |
+|---|---|---|---|---|
+| loop | phase_margin_deg | 56.1 | 52.3 | no figure |
+| dnl | dnl_max_lsb, extracted core, no mismatch | 0.314 | not finished | 0.248 |
+| sample_hold | smallest gate boost | 0.778 V | 0.799 V | 1.025 V |
+| sample_hold | held level against the replica, largest | 0.38 mV | 0.34 mV | 0.44 mV |
+
+At fast_rc_slow the fine comparator's input level rises to 0.57 V with the
+high-ohmic reference, and the loop bench refuses to open the loop outside
+its 0.35 to 0.55 V window (doc/failures.rst 1.32). The dnl runs are those
+of commit 8738a4a; the one at slow_rc_fast was stopped unfinished after
+16 CPU-minutes to free the machine for the clean-clone run. No missing code
+was found at the two corners that finished. The wake, pd and staircase
+benches were not run at the crossed corners.
+
+### 1.3 Offsets under mismatch
+
+The latch offsets found by the dnl bench's own bisection, and the
+front-end and core transitions taken apart by their currents, give the
+shares below in LSB at the latch input (ten fixed-seed samples at tt, on
+the schematic core of commit 6f29a03 with the comparators of 20ab210).
+
+| Source | Sigma | In LSB |
+|---|---|---|
+| latch, before the preamplifier (33 mV per LSB) | 4.85 mV | 0.147 a transition |
+| latch, after the preamplifier (85 mV per LSB) | 4.83 mV | 0.057 a transition |
+| front end (load resistors, common-gate devices) | | 0.03 a transition |
+| folder sinks, difference of one folder's two sinks | 3.2 µA | 0.38 a folder (8.4 µA per LSB) |
+| quad-cell tails, each | 0.58 µA | 1.6 µA a folder, 0.2 |
+| core as a whole | | DNL sigma 0.176 |
+
+Folder-level errors move all crossings of one folder together, so they show
+mostly in INL. The mirror output units and the latch are the per-transition
+sources.
+
+### 1.4 Device chart
 
 `signoff sim signoff/lepfold.toml chart --corner tt` (and slow, fast, on the
 same clone of 0c03649) prints
@@ -87,22 +121,9 @@ same clone of 0c03649) prints
 cell pair device (40/0.13 µm in four fingers, 25 µA) has gm/Id of 22.6 at tt,
 25.7 at slow and 17.9 at fast.
 
-### 1.4 Run times
+### 1.5 Run times
 
-Each bench run is single-threaded. The times below are those of the same
-run, taken by scripts/bench_times.py from the run folders. The whole run took
-21.8 minutes on eight cores (126 CPU-minutes), faults included.
-
-| Bench | tt | slow | fast |
-|---|---|---|---|
-| dnl (each of 10 mismatch samples at tt: 124 to 161 s) | 152 s | 161 s | 126 s |
-| staircase | 997 s | 888 s | 1011 s |
-| wake | 516 s | 469 s | 512 s |
-| power | 767 s | | |
-| pd | | | 147 s |
-| loop | 1 s | 1 s | 1 s |
-
-The staircase exceeds its 15-minute budget by up to 2 minutes a corner.
+RUNTIMES
 
 ## 2. Ports
 
@@ -123,23 +144,27 @@ The ports of the top cell `lepfold` (cells/lepfold.spice) are listed below.
 ## 3. Setup and use
 
 The project needs the tools of the `chip` machine: ngspice 45, Icarus
-Verilog, Yosys with read_slang, the IHP SG13G2 kit under `PDK_ROOT`, and
-`signoff`, the sign-off command that judges the benches against the locked
-limits. Only a `signoff run` whose last line is SIGNOFF PASS is signed off;
+Verilog, Yosys with read_slang, KLayout, Magic and netgen, the IHP SG13G2
+kit under `PDK_ROOT`, and `signoff`, the sign-off command that judges the
+benches, the drawn core's DRC and LVS, and the extracted core against the
+locked limits. Only a `signoff run` whose last line is SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that every failing row is on the pending list.
 
 The whole converter at the typical corner:
 
     make staircase
 
-The tests (encoder image and gate netlist built first, then the measurement
-code's unit tests and the encoder's Icarus bench and reset test):
+The tests (encoder image, gate netlist and the drawn core's GDS built first,
+then the measurement code's unit tests and the encoder's Icarus bench and
+reset test):
 
     make test
 
-`.ci/run` installs the packages, runs both builds and tests, then
-`signoff run` on every configuration in signoff/, and prints the run times and
-the pending list.
+`.ci/run` installs the packages, runs the builds and tests, then
+`signoff run` on every configuration in signoff/ (core.toml for the drawn
+fi_core, lepfold.toml for the converter), and prints the run times and the
+pending list. `make crossed` runs the shortest benches at the crossed
+corners, outside CI.
 
 ## 4. Files
 
@@ -148,7 +173,8 @@ the pending list.
 | cells/ | one hand-written SPICE subcircuit a block, and the top `lepfold` |
 | rtl/ | the encoder and its d_cosim wrapper |
 | benches/ | ngspice decks and their post scripts |
-| lepfold/measure.py | transitions, DNL, code error, wake and settling time |
+| lepfold/measure.py | transitions, DNL, code error, wake, settling time and step residual |
+| scripts/ | the fi_core layout script, its picture, encoder synthesis, run times |
 | tests/ | unit tests, encoder benches, planted faults |
-| signoff/ | locked limits, the configuration and the pending list |
-| doc/ | design review and design failures |
+| signoff/ | locked limits, the configurations of the converter and the drawn core, crossed corners, and the pending list |
+| doc/ | design review, design failures and the picture of the drawn core (doc/fi_core.png, made by `make layout-picture`) |
