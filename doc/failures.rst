@@ -470,6 +470,14 @@ extracted core, the initial operating point of one bisection transient
 failed ("timestep too small, trouble with node phil"), so the latch
 decisions of that round were missing and the run gave no figure. Not fixed.
 
+2.19 Time reversal in the Icarus shim at slow
+---------------------------------------------
+Cause: in the clean-clone run of commit 8738a4a, the wake case that wakes
+at code 59 a second time, after a 40 ns power-down, stopped at 57.9 ns of
+the slow corner with "time reversal in Icarus Shim VPI", although the step
+is held to 20 ps (note 2.9). The bench takes any such error as a failure, so
+the wake row has no figure at slow. Not fixed.
+
 3. Layout
 =========
 

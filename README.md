@@ -24,29 +24,33 @@ folder sit 154 mV apart at the pair gates.
 
 ## 1. Results
 
-The table below holds the figures of the whole sign-off run named under it.
-Every figure comes from the hand-written transistor netlists ("schematic":
-junction areas and estimated wire loads, no block drawn yet), with the encoder
-as RTL in d_cosim in the staircase and wake benches and as kit-cell
-transistors in the power and power-down benches.
+The table below holds the figures of the clean-clone run of commit
+8738a4a (`.ci/run`, with `signoff run` on signoff/core.toml and
+signoff/lepfold.toml). fi_core is simulated from its drawn and extracted
+layout (capacitance only) in every bench that holds it, marked "extracted";
+the other blocks are the hand-written netlists with junction areas and
+estimated wire loads. The encoder is RTL in d_cosim in the staircase and
+wake benches and kit-cell transistors in the power and power-down benches.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| function_typical, code_error_max_lsb | ≤ 1 LSB | 1 | | | met |
-| function, code_error_max_lsb | ≤ 1 LSB | 1 | 32 | 1 | open at slow |
-| dnl, dnl_max_lsb | ≤ 0.7 LSB | 0.27 | 0.28 | 0.46 | met |
-| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.50 to 0.81 | | | open |
-| missing_codes, also under mismatch | 0 | 0 | 0 | 0 | met |
-| wake, wake_ns | ≤ 50 ns | 42.6 | 42.6 | 37.6 | met |
-| power, power_mw | ≤ 14 mW | 12.19 | | | met |
-| pd_current, idd_pd_ua | ≤ 5 µA | | | 38.4 | open |
-| loop_stability, phase_margin_deg | ≥ 45° | 54.1 | 55.4 | 56.3 | met |
-| encoder_bench / encoder_reset | 0 / 0 | 0 / 0 | | | met |
-| enob, model_agreement, flow rows | | | | | not built |
+| Row | Limit | tt | slow | fast | Netlist | Status |
+|---|---|---|---|---|---|---|
+| core dnl (core.toml) | ≤ 0.7 LSB | 0.143 | 0.132 | 0.253 | extracted | met, with DRC 0 and LVS match |
+| dnl, dnl_max_lsb | ≤ 0.7 LSB | 0.143 | 0.132 | 0.253 | extracted | met |
+| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.41 to 0.66 in nine; no figure in sample 10 | | | extracted | open |
+| missing_codes, also under mismatch | 0 | 0 | 0 | 0 | extracted | met; sample 10 open |
+| function_typical, function | ≤ 1 LSB | STAIR_TT | STAIR_SLOW | STAIR_FAST | extracted | STAIR_STATUS |
+| wake, wake_ns | ≤ 50 ns | WAKE_TT | no figure | WAKE_FAST | extracted | open at slow |
+| power, power_mw | ≤ 14 mW | POWER | | | extracted | POWER_STATUS |
+| pd_current, idd_pd_ua | ≤ 5 µA | | | 23.96 | extracted | open |
+| loop_stability, phase_margin_deg | ≥ 45° | 53.5 | 53.9 | 56.7 | schematic | met |
+| encoder_bench / encoder_reset | 0 / 0 | 0 / 0 | | | RTL | met |
+| enob, model_agreement, flow rows | | | | | | not built |
 
-Run: `.ci/run` on a clean clone of commit b11a482 (its `signoff run
-signoff/lepfold.toml`, verdict SIGNOFF OPEN). The rows not met are on the
+The power-down current splits into 20.55 µA of VDDA, 3.07 µA of VDDD,
+0.12 µA of the references and 0.22 µA of IBIAS. The rows not met are on the
 pending list (signoff/pending) with their reasons, and CI prints that list.
+Under mismatch the latch and preamplifier give 0.06 LSB a transition and
+the core the rest (section 1.3). The worst sample's INL is 1.39 LSB.
 
 ### 1.1 Development benches
 
