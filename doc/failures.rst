@@ -478,6 +478,18 @@ the slow corner with "time reversal in Icarus Shim VPI", although the step
 is held to 20 ps (note 2.9). The bench takes any such error as a failure, so
 the wake row has no figure at slow. Not fixed.
 
+2.20 Staircase stopped by the run limit on the extracted core
+-------------------------------------------------------------
+Cause: with fi_core extracted (1,378 devices against 399) the staircase
+needs more than 30 CPU-minutes a corner, against its budget of 15. A
+development run reached 29.5 CPU-minutes without finishing, and in the
+clean-clone run of commit 8738a4a, sharing the machine with up to 17 other
+simulations, signoff stopped every corner at its 30-minute limit on a run
+after about 22 CPU-minutes. The function rows have no figure. Not fixed:
+the bench's run limit was left at signoff's default, because a longer one
+would only move the CI time further from its aim; a merged extraction or a
+shorter stimulus are the levers.
+
 3. Layout
 =========
 

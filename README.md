@@ -38,8 +38,8 @@ wake benches and kit-cell transistors in the power and power-down benches.
 | dnl, dnl_max_lsb | ≤ 0.7 LSB | 0.143 | 0.132 | 0.253 | extracted | met |
 | dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.41 to 0.66 in nine; no figure in sample 10 | | | extracted | open |
 | missing_codes, also under mismatch | 0 | 0 | 0 | 0 | extracted | met; sample 10 open |
-| function_typical, function | ≤ 1 LSB | STAIR_TT | STAIR_SLOW | STAIR_FAST | extracted | STAIR_STATUS |
-| wake, wake_ns | ≤ 50 ns | WAKE_TT | no figure | WAKE_FAST | extracted | open at slow |
+| function_typical, function | ≤ 1 LSB | stopped | stopped | stopped | extracted | open: no figure, the staircase exceeds the 30-minute run limit |
+| wake, wake_ns | ≤ 50 ns | 37.6 | no figure | 37.6 | extracted | open at slow |
 | power, power_mw | ≤ 14 mW | POWER | | | extracted | POWER_STATUS |
 | pd_current, idd_pd_ua | ≤ 5 µA | | | 23.96 | extracted | open |
 | loop_stability, phase_margin_deg | ≥ 45° | 53.5 | 53.9 | 56.7 | schematic | met |
@@ -49,7 +49,7 @@ wake benches and kit-cell transistors in the power and power-down benches.
 The power-down current splits into 20.55 µA of VDDA, 3.07 µA of VDDD,
 0.12 µA of the references and 0.22 µA of IBIAS. The rows not met are on the
 pending list (signoff/pending) with their reasons, and CI prints that list.
-Under mismatch the latch and preamplifier give 0.06 LSB a transition and
+Under mismatch the latch and preamplifier give about 0.07 LSB a transition and
 the core the rest (section 1.3). The worst sample's INL is 1.39 LSB.
 
 ### 1.1 Development benches
@@ -127,7 +127,25 @@ cell pair device (40/0.13 µm in four fingers, 25 µA) has gm/Id of 22.6 at tt,
 
 ### 1.5 Run times
 
-RUNTIMES
+Each bench run is single-threaded, and the machine ran up to 17
+simulations on its eight cores, so the times below, taken by
+scripts/bench_times.py from the run folders of the same clean-clone run,
+are wall times under that load. The wake bench's four cases run side by
+side, so its time is the wall time of the slowest case.
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| core.toml dnl (with DRC 30 s, LVS 16 s, extraction 16 s) | 677 s | 831 s | 526 s |
+| dnl | 887 s | 1012 s | 707 s |
+| dnl, each of 10 mismatch samples at tt | 697 to 1287 s | | |
+| staircase | stopped at 1800 s | stopped at 1800 s | stopped at 1800 s |
+| wake | 1240 s | 1138 s (failed) | 1216 s |
+| power | POWER_T | | |
+
+signoff/core.toml took 872 s. The extracted core has 1,378 devices, since
+Magic keeps every finger and dummy, against 399 in the schematic, which
+makes the dnl bench about three times slower than on the schematic. CI is
+well over its 30-minute aim on eight cores (doc/failures.rst 3.5).
 
 ## 2. Ports
 
