@@ -40,7 +40,7 @@ wake benches and kit-cell transistors in the power and power-down benches.
 | missing_codes, also under mismatch | 0 | 0 | 0 | 0 | extracted | met; sample 10 open |
 | function_typical, function | ≤ 1 LSB | stopped | stopped | stopped | extracted | open: no figure, the staircase exceeds the 30-minute run limit |
 | wake, wake_ns | ≤ 50 ns | 37.6 | no figure | 37.6 | extracted | open at slow |
-| power, power_mw | ≤ 14 mW | POWER | | | extracted | POWER_STATUS |
+| power, power_mw | ≤ 14 mW | 13.46 | | | extracted | met |
 | pd_current, idd_pd_ua | ≤ 5 µA | | | 23.96 | extracted | open |
 | loop_stability, phase_margin_deg | ≥ 45° | 53.5 | 53.9 | 56.7 | schematic | met |
 | encoder_bench / encoder_reset | 0 / 0 | 0 / 0 | | | RTL | met |
@@ -140,7 +140,7 @@ side, so its time is the wall time of the slowest case.
 | dnl, each of 10 mismatch samples at tt | 697 to 1287 s | | |
 | staircase | stopped at 1800 s | stopped at 1800 s | stopped at 1800 s |
 | wake | 1240 s | 1138 s (failed) | 1216 s |
-| power | POWER_T | | |
+| power | 1452 s | | |
 
 signoff/core.toml took 872 s. The extracted core has 1,378 devices, since
 Magic keeps every finger and dummy, against 399 in the schematic, which
