@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lepfold.toml
 
-.PHONY: all build test staircase signoff crossed stimulus clean
+.PHONY: all build test staircase signoff crossed clean
 
 all: build
 
@@ -17,9 +17,6 @@ include mk/layout.mk
 # ----------------------------------------------------------------------------
 
 build: encoder encoder-netlist layout
-
-stimulus:
-	$(PYTHON) benches/make_staircase.py > benches/staircase_stimulus.spice
 
 # ----------------------------------------------------------------------------
 # Tests and runs

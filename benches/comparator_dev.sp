@@ -26,29 +26,13 @@ rclk  clks clk 100
 * Fine comparator, mirror stand-ins with a slow differential ramp
 * ---------------------------------------------------------------------------
 
-xcdio cdio cdio vdda vdda sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcres cdio casc 0 rppd w=0.5u l=52u
-icas  casc 0 dc 10u
-
-xgpdeg vdda gpsrc 0 rppd w=2u l=7.5u
-xgpmain gpmid gatep gpsrc vdda sg13_lv_pmos w=8u l=1u   as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xgpcas gatep casc   gpmid vdda sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-igatep gatep 0 pwl(0 {70u-ispan/4} {tstart} {70u-ispan/4} {tstart+tramp} {70u+ispan/4})
-
-xgndeg vdda gnsrc 0 rppd w=2u l=7.5u
-xgnmain gnmid gaten gnsrc vdda sg13_lv_pmos w=8u l=1u   as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xgncas gaten casc   gnmid vdda sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-igaten gaten 0 pwl(0 {70u+ispan/4} {tstart} {70u+ispan/4} {tstart+tramp} {70u-ispan/4})
-
-xpdeg vdda psrc 0 rppd w=2u l=7.5u
-xpmain pmid gatep psrc vdda sg13_lv_pmos w=8u l=1u   as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xpcas mirp  casc  pmid vdda sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* The mirror outputs are ideal current sources, each 70 uA with the ramp
+* split between the sides, so the deck measures the comparator alone.
+ipside vdda mirp pwl(0 {70u-ispan/4} {tstart} {70u-ispan/4} {tstart+tramp} {70u+ispan/4})
 vmeasp mirp iinp dc 0
 cpw   iinp 0 60f
 
-xndeg vdda nsrc 0 rppd w=2u l=7.5u
-xnmain nmid gaten nsrc vdda sg13_lv_pmos w=8u l=1u   as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xncas mirn  casc  nmid vdda sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+inside vdda mirn pwl(0 {70u+ispan/4} {tstart} {70u+ispan/4} {tstart+tramp} {70u-ispan/4})
 vmeasn mirn iinn dc 0
 cnw   iinn 0 60f
 

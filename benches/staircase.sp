@@ -1,24 +1,28 @@
 lepfold staircase: the whole converter at 200 MS/s on a stepped input
 * ============================================================================
-* staircase.sp   whole converter, 84 stepped conversions at 200 MS/s
+* staircase.sp   whole converter, one run of stepped conversions
 * ============================================================================
-* Steps and their expected codes come from make_staircase.py, which also
-* writes staircase_stimulus.spice. The run starts from the operating point
-* with PD low, and a 0.9 ns PD pulse before the first clock edge resets the
-* encoder. The steps start after eight cycles, and staircase_post.py
-* compares the codes.
+* staircase_post.py writes one copy of this deck for each run, with the
+* corner's header and netlist, the image path and the run's input from
+* staircase_steps.py. A run starts from the operating point with PD low, and
+* a 0.9 ns PD pulse before the first clock edge resets the encoder.
 
 .include $ROOT/cells/lepfold.spice
 .include $ROOT/benches/encoder_cosim.spice
-.include $ROOT/benches/staircase_stimulus.spice
-.model encoder_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/encoder/encoder_cosim.vvp"] delay=10p)
+.model encoder_rtl d_cosim(simulation="ivlng" sim_args=["$IMAGE"] delay=10p)
 
 * ----------------------------------------------------------------------------
 * Supplies, bias, clock
 * ----------------------------------------------------------------------------
 VDDA  vdda  0 {vdd}
 VDDD  vddd  0 {vddd}
-IBIAS vdda  ibias 20u
+
+* bias source with its own compliance
+IREF  ibref 0 20u
+XMR1  ibref ibref vdda vdda sg13_lv_pmos w=8u l=1u as=2.7p ad=2.7p ps=17u pd=17u
+XMR2  ibias ibref vdda vdda sg13_lv_pmos w=8u l=1u as=2.7p ad=2.7p ps=17u pd=17u
+CPIN  ibias 0 0.3p
+
 VSPD  spd   0 PWL(0 0 0.5n 0 0.6n {vddd} 1.4n {vddd} 1.5n 0)
 RPD   spd   pd 50
 VSCLK sclk  0 PULSE(0 {vddd} 2.5n 100p 100p 2.4n 5n)
@@ -29,6 +33,8 @@ RCLK  sclk  clk 50
 * ----------------------------------------------------------------------------
 * The references are driven through the largest source resistance that the
 * datasheet allows for them.
+VSINP sinp  0 $INPUT_PLUS
+VSINN sinn  0 $INPUT_MINUS
 RINP  sinp  inp 50
 RINN  sinn  inn 50
 VSRP  srefp 0 1.1
@@ -56,7 +62,7 @@ CVAL  valid 0 20f
 .control
 set num_threads=1
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(valid) v(inp) v(inn)
-tran 5n 482.5n 0 40p
+tran 5n $STOP 0 40p
 linearize v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(valid)
 wrdata staircase_codes.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(valid)
 .endc

@@ -3,8 +3,8 @@ lepfold wake: power-down to valid codes from the power-down steady state
 * wake.sp   one wake-up case, from the operating point with PD high
 * ============================================================================
 * wake_post.py writes one copy of this deck for each case, with the corner's
-* header and netlist, the image path and the case parameters, and runs them
-* one after another, because a second d_cosim instance in one ngspice
+* header and netlist, the image path and the case parameters, and runs each
+* in its own ngspice process, because a second d_cosim instance in one
 * process loads no image. The step is held to 20 ps, because the Icarus shim
 * can not go back in time when ngspice rejects a long step.
 
@@ -17,7 +17,7 @@ lepfold wake: power-down to valid codes from the power-down steady state
 * ----------------------------------------------------------------------------
 * PD falls at fall1. A case with a second wake raises PD at rise1 and drops
 * it again at fall2, 40 ns later.
-.param vin=-0.34375 fall1=7.4n rise1=1u fall2=1.1u
+.param $CASE
 
 * ----------------------------------------------------------------------------
 * Supplies, bias, clock, power-down
@@ -72,7 +72,7 @@ set num_threads=1
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(valid)
 + v(xadc.vbs) v(xadc.vbpt) v(xadc.vbns) v(xadc.vcn) v(xadc.vcp) v(xadc.vbnh) v(xadc.vbp) v(ibias)
 + v(xadc.vsp) v(xadc.vsn) v(xadc.vrp) v(xadc.vrn) v(xadc.t4) v(xadc.t12)
-tran 0.1n 65n 0 20p
+tran 0.1n $STOP 0 20p
 linearize
 wrdata wake_codes.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(valid)
 wrdata wake_lines.txt v(xadc.vbs) v(xadc.vbpt) v(xadc.vbns) v(xadc.vcn) v(xadc.vcp) v(xadc.vbnh) v(xadc.vbp) v(ibias)

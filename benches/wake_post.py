@@ -3,8 +3,6 @@
 # wake_post.py   wake cases from the power-down steady state
 # ============================================================================
 import os
-import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
@@ -13,7 +11,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from lepfold import measure  # noqa: E402
+import cosim  # noqa: E402
 
 PERIOD = 5e-9
 CODE_4 = -0.4 + 4.5 * measure.LSB
@@ -22,36 +22,25 @@ LINES = ["vbs", "vbpt", "vbns", "vcn", "vcp", "vbnh", "vbp", "ibias", "vsp", "vs
 TAPS = ["vrp", "vrn", "t4", "t12"]
 
 # Rising clock edges cross half the supply at 2.55 ns + k 5 ns. PD falls
-# 150 ps before or after one, and each case runs until two codes after
-# VALID has risen, the last of which is taken as settled. The last case
-# wakes a second time after a 40 ns power-down.
+# 150 ps before or after one, and each case runs 75 or 80 ns past it, which
+# leaves several codes after the slowest corner's wake-up. The last three
+# codes must agree, and the last is taken as settled. The last case powers
+# down again for 40 ns and wakes a second time.
 BEFORE = 7.4e-9
 AFTER = 7.7e-9
-AWAKE = {BEFORE: 48e-9, AFTER: 55e-9}
+AWAKE = {BEFORE: 75e-9, AFTER: 80e-9}
+SHORT_POWER_DOWN = 40e-9
+SETTLED_CODES = 3
 CASES = [
     ("lo_before", CODE_4, [BEFORE]),
     ("lo_after", CODE_4, [AFTER]),
     ("hi_before", CODE_59, [BEFORE]),
-    ("hi_after", CODE_59, [AFTER, AFTER + 95e-9]),
+    ("hi_after", CODE_59, [AFTER, AFTER + AWAKE[AFTER] + SHORT_POWER_DOWN]),
 ]
 
 # ----------------------------------------------------------------------------
 # Case decks
 # ----------------------------------------------------------------------------
-
-def deck(case, params, stop, header, netlist):
-    text = (ROOT / "benches" / "wake.sp").read_text()
-    title, body = text.split("\n", 1)
-    body = body.replace("$ROOT", str(ROOT)).replace("$IMAGE", "./encoder_cosim.vvp")
-    line = ".param " + " ".join(f"{name}={value:.6g}" for name, value in params.items())
-    body, found = re.subn(r"(?m)^\.param vin=.*$", line, body)
-    if found != 1:
-        raise SystemExit("wake_post: wake.sp has no case .param line")
-    body, found = re.subn(r"(?m)^tran 0\.1n \S+ ", f"tran 0.1n {stop:.4e} ", body)
-    if found != 1:
-        raise SystemExit("wake_post: wake.sp has no tran line")
-    return f"{title} ({case})\n.include \"{header}\"\n.include \"{netlist}\"\n{body}"
-
 
 def wake_params(vin, falls):
     rise1, fall2 = (falls[0] + AWAKE[falls[0]], falls[1]) if len(falls) > 1 else (1e-6, 1.1e-6)
@@ -60,19 +49,12 @@ def wake_params(vin, falls):
 
 
 def simulate(folder, case, params, stop):
-    place = folder / case
-    place.mkdir(parents=True, exist_ok=True)
-    image = place / "encoder_cosim.vvp"
-    image.unlink(missing_ok=True)
-    image.symlink_to(ROOT / "build" / "encoder" / "encoder_cosim.vvp")
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    (place / "run.sp").write_text(deck(case, params, stop, header, netlist))
-    with open(place / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
-    text = (place / "run.log").read_text()
-    if done.returncode or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", text):
-        raise SystemExit(f"wake_post: case {case} failed, see {place / 'run.log'}")
-    return place
+    replacements = {
+        "$CASE": " ".join(f"{name}={value:.6g}" for name, value in params.items()),
+        "$STOP": f"{stop:.4e}",
+    }
+    text = cosim.corner_deck(ROOT / "benches" / "wake.sp", replacements, case)
+    return cosim.simulate(folder / case, text, "wake_post")
 
 
 # ----------------------------------------------------------------------------
@@ -94,7 +76,7 @@ def codes_on_grid(path, vdd):
     return grid, sampled[:, :6] @ (1 << np.arange(6)), sampled[:, 6].astype(float)
 
 
-def wake_figures(place, case, falls, vdd):
+def wake_figures(place, case, vin, falls, vdd):
     grid, codes, valid = codes_on_grid(place / "wake_codes.txt", vdd)
     time, lines = load(place / "wake_lines.txt", len(LINES))
     figures = {}
@@ -102,7 +84,13 @@ def wake_figures(place, case, falls, vdd):
     for number, (fall, end) in enumerate(zip(falls, ends)):
         name = case if number == 0 else f"{case}_again"
         span = (grid > fall - PERIOD) & (grid <= end + 1e-12)
-        settled = int(codes[span][-1])
+        last = codes[span][-SETTLED_CODES:]
+        if np.any(last != last[-1]):
+            raise SystemExit(f"wake_post: case {name} has not settled, last codes {list(last)}")
+        settled = int(last[-1])
+        expected = round((vin + 0.4) / measure.LSB - 0.5)
+        if abs(settled - expected) > 1:
+            raise SystemExit(f"wake_post: case {name} settles at code {settled}, not near {expected}")
         wake = measure.wake_ns(grid[span], codes[span], valid[span], fall, settled)
         figures[name] = wake
         print(f"wake_ns_{name} = {wake:.2f}")
@@ -135,7 +123,7 @@ def main():
     with ThreadPoolExecutor(len(CASES)) as pool:
         places = list(pool.map(lambda item: simulate(folder, item[0], *wake_params(item[1], item[2])), CASES))
     for (case, vin, falls), place in zip(CASES, places):
-        figures.update(wake_figures(place, case, falls, vdd))
+        figures.update(wake_figures(place, case, vin, falls, vdd))
     name, worst = measure.worst_case(figures)
     print(f"wake_worst_case = {list(figures).index(name)}")
     print(f"wake_ns = {worst:.2f}")

@@ -472,11 +472,19 @@ decisions of that round were missing and the run gave no figure. Not fixed.
 
 2.19 Time reversal in the Icarus shim at slow
 ---------------------------------------------
-Cause: in the clean-clone run of commit 8738a4a, the wake case that wakes
-at code 59 a second time, after a 40 ns power-down, stopped at 57.9 ns of
-the slow corner with "time reversal in Icarus Shim VPI", although the step
-is held to 20 ps (note 2.9). The bench takes any such error as a failure, so
-the wake row has no figure at slow. Not fixed.
+Cause: in the clean-clone run of commit 8738a4a, every wake case at the
+slow corner printed "time reversal in Icarus Shim VPI" lines, and the bench
+took any error line as a failure, so the wake row had no figure there. The
+step is held to 20 ps (note 2.9), but at slow ngspice still rejects a step
+of about 10 ps just after an input of the encoder has crossed, once a cycle,
+0.37 ns after the rising clock edge. The runs themselves complete.
+
+Fix: the benches that run the encoder in d_cosim (benches/cosim.py) count
+these lines and print the number and the longest step back for each run.
+A step back of up to 20 ps only moves the time at which the encoder sees an
+input, and a wrong capture would show in the codes that the benches judge.
+Any longer step back, and any other error line, still fails the run. At
+slow the wake cases gave 9 to 12 steps back of at most 9.1 ps each.
 
 2.20 Staircase stopped by the run limit on the extracted core
 -------------------------------------------------------------
@@ -485,10 +493,16 @@ needs more than 30 CPU-minutes a corner, against its budget of 15. A
 development run reached 29.5 CPU-minutes without finishing, and in the
 clean-clone run of commit 8738a4a, sharing the machine with up to 17 other
 simulations, signoff stopped every corner at its 30-minute limit on a run
-after about 22 CPU-minutes. The function rows have no figure. Not fixed:
-the bench's run limit was left at signoff's default, because a longer one
-would only move the CI time further from its aim; a merged extraction or a
-shorter stimulus are the levers.
+after about 22 CPU-minutes. The function rows had no figure.
+
+Fix: the staircase is a command bench (benches/staircase_post.py) that
+splits the 84 steps into four runs of 21, which go side by side. Each run
+has its own eight warm-up cycles, the last of which holds the step before
+its first one, so every level near a code edge still follows its jump of
+more than half the range. A run covers 170 ns instead of 482.5 ns. At tt
+the four runs took 18 minutes of wall time on a machine loaded with eleven
+other simulations, and gave a code error of 1 LSB
+(`signoff sim signoff/lepfold.toml staircase --corner tt --samples 0`).
 
 3. Layout
 =========

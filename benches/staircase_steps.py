@@ -1,6 +1,5 @@
-#!/usr/bin/env python3
 # ============================================================================
-# make_staircase.py   writes the staircase and wake stimulus decks
+# staircase_steps.py   staircase steps and the input of each run
 # ============================================================================
 import numpy as np
 
@@ -12,6 +11,10 @@ EDGE = 100e-12
 COMMON_MODE = 0.9
 SEED = 2026
 LSB = 0.0125
+
+# The steps are split over runs that go side by side, each with its own
+# warm-up, so one corner takes about a quarter of the wall time.
+PARTS = 4
 
 BEYOND = [0.45, -0.45, 0.52, -0.52, 0.6, -0.6]
 
@@ -64,12 +67,26 @@ def pwl(points):
     return f"PWL({body})"
 
 
-def stimulus():
-    """Each level is applied in the hold of the cycle before the one that tracks it."""
+def parts():
+    """Scored steps of each run as (first, last) index ranges."""
+    count = len(steps())
+    bounds = np.linspace(0, count, PARTS + 1).round().astype(int)
+    return [(int(first), int(last)) for first, last in zip(bounds[:-1], bounds[1:])]
+
+
+def stimulus(first, last):
+    """Input of one run, with the step before the first one as its last warm-up cycle.
+
+    Each level is applied in the hold of the cycle before the one that tracks
+    it, so step first is tracked in cycle WARMUP_CYCLES of every run.
+    """
+    table = steps()
+    levels = [level for level, _ in table[max(first - 1, 0):last]]
+    start = WARMUP_CYCLES - (1 if first > 0 else 0)
     plus = [(0.0, f"{COMMON_MODE}")]
     minus = [(0.0, f"{COMMON_MODE}")]
-    for index, (level, _) in enumerate(steps()):
-        change = CLOCK_DELAY + (WARMUP_CYCLES + index - 1) * PERIOD + CHANGE_AFTER_EDGE
+    for index, level in enumerate(levels):
+        change = CLOCK_DELAY + (start + index - 1) * PERIOD + CHANGE_AFTER_EDGE
         last_plus, last_minus = plus[-1][1], minus[-1][1]
         high, low = side_levels(level)
         plus += [(change, last_plus), (change + EDGE, high)]
@@ -77,16 +94,5 @@ def stimulus():
     return pwl(plus), pwl(minus)
 
 
-def stop_time():
-    return CLOCK_DELAY + (WARMUP_CYCLES + len(steps()) + LATENCY_CYCLES + 1) * PERIOD
-
-
-if __name__ == "__main__":
-    plus, minus = stimulus()
-    print("* " + "=" * 76)
-    print("* staircase_stimulus.spice   input steps, written by make_staircase.py")
-    print("* " + "=" * 76)
-    print(f"* Seed {SEED}, {len(steps())} steps after {WARMUP_CYCLES} warm-up cycles, stop at")
-    print(f"* {stop_time() * 1e9:.1f} ns. Do not edit: run python3 benches/make_staircase.py.")
-    print(f"VSINP sinp 0 {plus}")
-    print(f"VSINN sinn 0 {minus}")
+def stop_time(first, last):
+    return CLOCK_DELAY + (WARMUP_CYCLES + last - first + LATENCY_CYCLES + 1) * PERIOD
