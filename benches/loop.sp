@@ -177,8 +177,8 @@ vp_vcp s_vcp lc dc 0 ac 0
 ip_vcp 0  s_vcp dc 0 ac 0
 
 * VBNH: four followers of 75 sink units
-xhd2  lh   lh   0    0    sg13_lv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=17u pd=17u
-ihd2  vdda lh   dc 40u
+xhd2  lh   lh   0    0    sg13_lv_nmos w=32u l=1u ng=16 as=11p ad=11p ps=68u pd=68u
+ihd2  vdda lh   dc 160u
 xhr   rh   rh   0    0    sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 ihr   vdda rh   dc 10u
 xhl   ndr  lh   0    0    sg13_lv_nmos w=150u l=1u ng=75 m=4 as=45p ad=45p ps=240u pd=240u
@@ -224,11 +224,16 @@ set num_threads=1
 * Operating point check
 * ---------------------------------------------------------------------------
 
+* The input sits where the common-gate device leaves the mirror stand-in's
+* cascode at least 0.15 V of Vsd, which is what bounds it from above.
 op
 let vin  = v(iinp)
 let vout = v(outp)
-if (vin < 0.35) | (vin > 0.55) | (vout < 0.1)
-  echo "error: operating point out of range, input $&vin V, output $&vout V"
+let cascode_vsd = v(pmid) - v(iinp)
+echo "comparator_input_v = $&vin"
+echo "mirror_cascode_vsd_v = $&cascode_vsd"
+if (vin < 0.35) | (cascode_vsd < 0.15) | (vout < 0.1)
+  echo "error: operating point out of range, input $&vin V, cascode Vsd $&cascode_vsd V, output $&vout V"
   quit 1
 end
 let vbs_shift = abs(v(vbs1) - v(vbs0))*1e3

@@ -104,8 +104,8 @@ XFPU VBF  PDB  VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=
 * ----------------------------------------------------------------------------
 * VBNH: sample-and-hold sinks, 300 units of 2/1 um at 10 uA
 * ----------------------------------------------------------------------------
-XHF  VBNH VBF  VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=4 as=2.7p ad=2.7p ps=17u pd=17u  ; 40 uA
-XHD  VBNH VBNH VSSA VSSA sg13_lv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=17u pd=17u    ; four sink units
+XHF  VBNH VBF  VDDA VDDA sg13_lv_pmos w=32u l=0.5u ng=16 as=11p ad=11p ps=68u pd=68u ; 160 uA
+XHD  VBNH VBNH VSSA VSSA sg13_lv_nmos w=32u l=1u ng=16 as=11p ad=11p ps=68u pd=68u   ; 16 sink units, line settles by 40 ns at ss after the boost
 XHPD VBNH PDA  VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 XHRF RH   VBF  VDDA VDDA sg13_lv_pmos w=2u l=0.5u as=0.7p ad=0.7p ps=4.7u pd=4.7u     ; 10 uA
 XHR  RH   RH   VSSA VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u       ; replica, one sink unit

@@ -310,9 +310,34 @@ latch.
 Cause: the input level of the fine comparator is set by 10 uA through an
 rppd reference, so that it tracks the load resistors. At ff, 1.32 V,
 110 C with res wcs (crossed corner fast_rc_slow) it rises to 0.57 V, above
-the 0.35 to 0.55 V window that the loop bench checks before it opens the
-loop, and the bench gives no phase margin there. Not fixed: the window and
-the reference are listed for the next change.
+the 0.35 to 0.55 V window that the loop bench checked before it opened the
+loop, so the bench gave no phase margin there. The window's upper end had
+no physical reason.
+
+Fix: the loop bench bounds the input from above by what it costs the
+mirror, at least 0.15 V of Vsd on the mirror stand-in's cascode, and prints
+the input level and that Vsd. At fast_rc_slow the input sits at 0.570 V
+with 0.442 V on the cascode, and the worst loop has 57.7 degrees of phase
+margin (52.3 at slow_rc_fast, 56.1 at fast_low).
+
+1.33 Codes still moving when VALID rose at ss
+---------------------------------------------
+Cause: at ss, 1.08 V, 0 C, the wake case at code 59 read 63, 63, 62 and 60
+in the first codes with VALID high and reached 59 only 53 ns after PD fell.
+The bench took the last code of a run that ended 48 ns after PD fell as
+the settled one, so it printed 47.6 ns. The VBNH line (300 follower sink
+units on four units of diode at 40 uA) came out of the boost 16 mV low and
+relaxed with about 13 ns, and VRP and the follower outputs moved with it.
+
+Fix: each wake case runs 75 or 80 ns past PD falling, and its last three
+codes must agree before the last is taken as settled. The VBNH diode has 16
+units at 160 uA, so the line is within 1 mV of its final value 40 ns after
+PD falls, and the same case reads 60, 62, 60, 60, 59 from 40 ns on (42.6 ns;
+a run of the case deck from `signoff sim signoff/lepfold.toml wake --corner
+slow` with the change). Stronger diodes for VBPT (4x) or for VCN and VCP
+(2x and 4x) were tried in the same case and moved no code earlier, because
+the code at 45 ns is still 3 LSB high with the folder and mirror cascode
+lines 20 to 30 mV off after the boost.
 
 2. Benches and tools
 ====================
