@@ -41,7 +41,7 @@ CROSSED_CORNERS := fast_low slow_rc_fast fast_rc_slow
 crossed: build
 	status=0; \
 	for corner in $(CROSSED_CORNERS); do \
-	    for bench in loop sample_hold dnl; do \
+	    for bench in loop sample_hold dnl clock_dev comparator_dev; do \
 	        signoff sim $(CROSSED) $$bench --corner $$corner --samples 0 || status=1; \
 	    done; \
 	done; \

@@ -7,7 +7,7 @@
 * Supplies, bias and clock
 * ---------------------------------------------------------------------------
 
-.param tstart=5n tramp=400n ispan=16u vspan=20m vthr=0.166 vcm=0.27
+.param tstart=5n tramp=400n ispan=16u vspan=60m vthr=0.166 vcm=0.27
 
 vdda  vdda 0 dc {vdd}
 vpd   pd   0 dc 0

@@ -75,27 +75,46 @@ run with `--schematic` once the core is drawn.
 
 ### 1.2 Crossed corners
 
-The shortest benches were run once, outside CI, at corners that cross the
-locked ones (signoff/crossed/crossed.toml, `make crossed`): fast_low is ff
-at 1.08 V and 110 °C with fast passives, slow_rc_fast is ss at 1.08 V and
-0 °C with fast passives, and fast_rc_slow is ff at 1.32 V and 110 °C with
-slow passives. The figures below come from `signoff sim
-signoff/crossed/crossed.toml BENCH --corner C` on commit 0874e4c.
+The shortest bench of each block was run once, outside CI, at corners that
+cross the locked ones (signoff/crossed/crossed.toml, `make crossed`):
+fast_low is ff at 1.08 V and 110 °C with fast passives, slow_rc_fast is ss
+at 1.08 V and 0 °C with fast passives, and fast_rc_slow is ff at 1.32 V and
+110 °C with slow passives. The loop, clock_dev and comparator_dev figures
+come from `signoff sim signoff/crossed/crossed.toml BENCH --corner C` on
+commit 5c98dc0 with the loop bench of the next commit, and the
+sample_hold and dnl figures from the same command on commit 0874e4c.
 
 | Bench | Figure | fast_low | slow_rc_fast | fast_rc_slow |
 |---|---|---|---|---|
-| loop | phase_margin_deg | 56.1 | 52.3 | no figure |
-| dnl | dnl_max_lsb, extracted core, no mismatch | 0.314 | not finished | 0.248 |
+| loop | phase_margin_deg | 56.1 | 52.3 | 57.7 |
+| loop | comparator_input_v | 0.461 | 0.429 | 0.570 |
+| clock_dev | track pulse, ns | 1.21 | 1.51 | 1.60 |
+| clock_dev | hold, ns | 3.79 | 3.49 | 3.40 |
+| clock_dev | power-down current of VDDD, µA | 0.28 | 0.01 | 0.33 |
+| comparator_dev | fine comparator offset, µA | below 0.2 | below 0.2 | below 0.2 |
+| comparator_dev | coarse comparator offset, mV | 4.5 | 0.05 | 14.4 |
 | sample_hold | smallest gate boost | 0.778 V | 0.799 V | 1.025 V |
 | sample_hold | held level against the replica, largest | 0.38 mV | 0.34 mV | 0.44 mV |
+| dnl | dnl_max_lsb, extracted core, no mismatch | 0.314 | not finished | 0.248 |
 
-At fast_rc_slow the fine comparator's input level rises to 0.57 V with the
-high-ohmic reference, and the loop bench refuses to open the loop outside
-its 0.35 to 0.55 V window (doc/failures.rst 1.32). The dnl runs are those
-of commit 8738a4a; the one at slow_rc_fast was stopped unfinished after
-16 CPU-minutes to free the machine for the clean-clone run. No missing code
-was found at the two corners that finished. The wake, pd and staircase
-benches were not run at the crossed corners.
+Two things failed at first. At fast_rc_slow the fine comparator's input
+rises to 0.57 V with the high-ohmic reference, and the loop bench refused
+to open the loop above its fixed 0.55 V window. The bound now comes from
+the mirror cascode's headroom (doc/failures.rst 1.32). The comparator
+development deck's mirror stand-ins had fallen out of range with the
+mirror units of 1.27 (a gate at -0.41 V at slow), so no comparator flipped
+at ff. It now drives the fine comparator from ideal current sources.
+
+With ideal sources the coarse comparator shows an offset of 12.8 mV at
+fast and 14.4 mV at fast_rc_slow, against 1.5 mV at tt, because the
+deck drives the signal side through 200 Ω and the threshold side through
+3 kΩ, and the latch's kickback settles unequally on the two. With 200 Ω on
+both sides the offset is 2.5 mV at fast, within the deck's ramp step. The
+coarse decisions are corrected by the fine code, and the staircase at fast
+reads a code error of 1 LSB (section 1). No missing code was found at the
+two crossed corners where the dnl bench finished; the one at slow_rc_fast
+was stopped unfinished after 16 CPU-minutes to free the machine. The wake,
+pd and staircase benches were not run at the crossed corners.
 
 ### 1.3 Offsets under mismatch
 
