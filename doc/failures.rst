@@ -322,22 +322,23 @@ margin (52.3 at slow_rc_fast, 56.1 at fast_low).
 
 1.33 Codes still moving when VALID rose at ss
 ---------------------------------------------
-Cause: at ss, 1.08 V, 0 C, the wake case at code 59 read 63, 63, 62 and 60
-in the first codes with VALID high and reached 59 only 53 ns after PD fell.
-The bench took the last code of a run that ended 48 ns after PD fell as
-the settled one, so it printed 47.6 ns. The VBNH line (300 follower sink
-units on four units of diode at 40 uA) came out of the boost 16 mV low and
-relaxed with about 13 ns, and VRP and the follower outputs moved with it.
+Cause: at ss, 1.08 V, 0 C, the wake case at code 59 read 63, 62 and 60 in
+its first codes with VALID high, and the second wake after a 40 ns
+power-down took 52.3 ns. The VBNH line (300 follower sink units on a diode
+of four units at 40 uA) came out of the boost 16 mV low and relaxed with
+about 13 ns, and VRP and the follower outputs moved with it. The bench
+also took the last code of a run that ended 48 ns after PD fell as the
+settled one, which at slow was one code off at code 4.
 
-Fix: each wake case runs 75 or 80 ns past PD falling, and its last three
-codes must agree before the last is taken as settled. The VBNH diode has 16
-units at 160 uA, so the line is within 1 mV of its final value 40 ns after
-PD falls, and the same case reads 60, 62, 60, 60, 59 from 40 ns on (42.6 ns;
-a run of the case deck from `signoff sim signoff/lepfold.toml wake --corner
-slow` with the change). Stronger diodes for VBPT (4x) or for VCN and VCP
-(2x and 4x) were tried in the same case and moved no code earlier, because
-the code at 45 ns is still 3 LSB high with the folder and mirror cascode
-lines 20 to 30 mV off after the boost.
+Fix: the VBNH diode has 16 units at 160 uA, so the line is within 1 mV of
+its final value 40 ns after PD falls. Each wake case runs 75 or 80 ns past
+PD falling, and its last three codes must agree before the last is taken
+as settled. `signoff sim signoff/lepfold.toml wake --corner slow` on commit
+b302a40 gives 42.3 to 42.6 ns for PD falling before an
+edge and 47.3 ns for PD falling 150 ps after one, the second wake included.
+Stronger diodes for VBPT (4x) or for VCN and VCP (2x and 4x) were tried in
+the code-59 case and moved no code earlier, because at 45 ns the code is
+still 3 LSB high with the folder and mirror cascode lines 20 to 30 mV off.
 
 2. Benches and tools
 ====================

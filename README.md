@@ -81,7 +81,7 @@ fast_low is ff at 1.08 V and 110 °C with fast passives, slow_rc_fast is ss
 at 1.08 V and 0 °C with fast passives, and fast_rc_slow is ff at 1.32 V and
 110 °C with slow passives. The loop, clock_dev and comparator_dev figures
 come from `signoff sim signoff/crossed/crossed.toml BENCH --corner C` on
-commit 5c98dc0 with the loop bench of the next commit, and the
+commit b302a40 (comparator_dev with its ramp of commit 0693b02), and the
 sample_hold and dnl figures from the same command on commit 0874e4c.
 
 | Bench | Figure | fast_low | slow_rc_fast | fast_rc_slow |
