@@ -59,7 +59,7 @@ cdw   iind 0 60f
 * and drives only its wire. Side P of the loop is built from the cell's two
 * parts, opened between DRIVE and GATE.
 xbias vb vbp vdda 0 fine_comparator_bias
-xinp  iinp outp drivep s_comparator vb pd vbp vdda 0 fine_comparator_input
+xinp  iinp outp drivep s_comparator vb pd pdb vbp vdda 0 fine_comparator_input
 xfull iind iinn spare outn pd pdb vbn vbp vdda 0 fine_comparator
 cvb   vb   0 4f
 coutp outp 0 3f

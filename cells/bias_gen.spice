@@ -16,7 +16,7 @@ XI1P PDI  PD   VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.
 XI1N PDI  PD   VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
 XI2P PDA  PDI  VDDA VDDA sg13_lv_pmos w=8u l=0.13u as=2.7p ad=2.7p ps=17u pd=17u      ; drives the comparator and pull gates
 XI2N PDA  PDI  VSSA VSSA sg13_lv_nmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XI3P PDB  PDA  VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=2 as=3p ad=3p ps=20u pd=20u
+XI3P PDB  PDA  VDDA VDDA sg13_lv_pmos w=16u l=0.18u ng=2 as=3p ad=3p ps=20u pd=20u      ; off in power-down, 0.18 um leaks a third
 XI3N PDB  PDA  VSSA VSSA sg13_lv_nmos w=8u l=0.13u as=2.7p ad=2.7p ps=17u pd=17u
 CPDA PDA VSSA 200f
 CPDB PDB VSSA 200f
@@ -52,7 +52,7 @@ XR3P RAMPH RAMP  VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=
 XR3N RAMPH RAMP  VSSA VSSA sg13_lv_nmos w=0.3u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XR4P RAMPL RAMPH VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
 XR4N RAMPL RAMPH VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XO1P ON1   PDA   VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=2 as=5.4p ad=5.4p ps=36u pd=36u
+XO1P ON1   PDA   VDDA VDDA sg13_lv_pmos w=16u l=0.18u ng=2 as=5.4p ad=5.4p ps=36u pd=36u  ; off in power-down, 0.18 um leaks a third
 XO2P BUFON RAMPL ON1  VDDA sg13_lv_pmos w=16u l=0.13u ng=2 as=5.4p ad=5.4p ps=36u pd=36u
 XO1N BUFON PDA   VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
 XO2N BUFON RAMPL VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
@@ -84,16 +84,22 @@ XBPO BBP  BOOST VDDA VDDA sg13_lv_pmos w=1u l=0.5u as=0.35p ad=0.35p ps=2.7u pd=
 * transmission gate, so the pin sits exactly at VBI while awake. In
 * power-down the gate opens and VBI is pulled down, which turns the diode
 * off and leaves the pin drawing leakage only.
-XD1  IBIAS VBI  VSSA VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u      ; unit: 10 uA
-XD2  IBIAS VBI  VSSA VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XDGN IBIAS PDB  VBI  VSSA sg13_lv_nmos w=4u l=0.25u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+*
+* The diodes and every NMOS on VBI share the source VBIS, which one switch
+* returns to VSSA. The mirror ratios do not see the switch, and in
+* power-down VBIS floats up above the grounded VBI, which cuts the 64 um of
+* long NMOS from 1.7 uA of leakage at ff, 110 C to about 0.1 uA.
+XD1  IBIAS VBI  VBIS VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u      ; unit: 10 uA
+XD2  IBIAS VBI  VBIS VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XDGN IBIAS PDB  VBI  VSSA sg13_lv_nmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u      ; 0.13 um leaks 4 nA/um at ff, 110 C, 0.25 um 19
 XDGP IBIAS PDA  VBI  VDDA sg13_lv_pmos w=8u l=0.25u as=2.7p ad=2.7p ps=17u pd=17u
 XDPD VBI   PDA  VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XBIS VBIS  PDB  VSSA VSSA sg13_lv_nmos w=40u l=0.13u ng=4 as=14p ad=14p ps=87u pd=87u    ; 340 uA, 8 mV at tt
 
 * ----------------------------------------------------------------------------
 * VBF: private PMOS feed line for the NMOS diodes, 10 uA a unit
 * ----------------------------------------------------------------------------
-XFN  VBF  VBI  VSSA VSSA sg13_lv_nmos w=32u l=1u ng=16 as=11p ad=11p ps=75u pd=75u    ; 160 uA
+XFN  VBF  VBI  VBIS VSSA sg13_lv_nmos w=32u l=1u ng=16 as=11p ad=11p ps=75u pd=75u    ; 160 uA
 XFD  VBF  VBF  VDDA VDDA sg13_lv_pmos w=32u l=0.5u ng=16 as=11p ad=11p ps=75u pd=75u
 XFPU VBF  PDB  VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
 
@@ -155,10 +161,10 @@ CVCN VCN VSSA 200f
 * ----------------------------------------------------------------------------
 * VBP: comparator and ladder amplifier sources, unit 4/1 um at 10 uA
 * ----------------------------------------------------------------------------
-XPN  VBP  VBI  VSSA VSSA sg13_lv_nmos w=4u l=1u ng=2 as=1.4p ad=1.4p ps=8.7u pd=8.7u   ; 20 uA
+XPN  VBP  VBI  VBIS VSSA sg13_lv_nmos w=4u l=1u ng=2 as=1.4p ad=1.4p ps=8.7u pd=8.7u   ; 20 uA
 XPD  VBP  VBP  VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2 as=2.7p ad=2.7p ps=17u pd=17u
 XPPU VBP  PDB  VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XPRN RP   VBI  VSSA VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XPRN RP   VBI  VBIS VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 XPR  RP   RP   VDDA VDDA sg13_lv_pmos w=4u l=1u as=1.4p ad=1.4p ps=8.7u pd=8.7u
 XPRO RP   PDB  VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XPB  VBP  VBP  RP BBP BUFON BUFONB VDDA VSSA line_buffer_p units=6 ratio=10
@@ -167,10 +173,10 @@ CVBP VBP VSSA 300f
 * ----------------------------------------------------------------------------
 * VBPT: quad-cell tails, diode at 4/5 of a 50 uA tail
 * ----------------------------------------------------------------------------
-XTN  VBPT VBI  VSSA VSSA sg13_lv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=17u pd=17u    ; 40 uA
+XTN  VBPT VBI  VBIS VSSA sg13_lv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=17u pd=17u    ; 40 uA
 XTD  VBPT VBPT VDDA VDDA sg13_lv_pmos w=64u l=0.5u ng=8 as=12p ad=12p ps=80u pd=80u    ; four fifths of a tail
 XTPU VBPT PDB  VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XTRN RT   VBI  VSSA VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XTRN RT   VBI  VBIS VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 XTR  RT   RT   VDDA VDDA sg13_lv_pmos w=16u l=0.5u ng=2 as=3p ad=3p ps=20u pd=20u
 XTRO RT   PDB  VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XTB  VBPT VBPT RT BBP BUFON BUFONB VDDA VSSA line_buffer_p units=16 ratio=10
@@ -180,11 +186,11 @@ CVBPT VBPT VSSA 200f
 * ----------------------------------------------------------------------------
 * VCP: wide-swing mirror cascodes
 * ----------------------------------------------------------------------------
-XVN  VCP  VBI  VSSA VSSA sg13_lv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=17u pd=17u    ; 40 uA
+XVN  VCP  VBI  VBIS VSSA sg13_lv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=17u pd=17u    ; 40 uA
 XVR  VDDA KV2  VSSA rppd w=2u l=9.6u                                                 ; 1.25 kohm, unit's degeneration drop
 XVD  VCP  VCP  KV2  VDDA sg13_lv_pmos w=4u l=0.5u as=1.4p ad=1.4p ps=8.7u pd=8.7u    ; quarter density, leaves 0.15 V on the mains
 XVPU VCP  PDB  VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XVRN RV   VBI  VSSA VSSA sg13_lv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=17u pd=17u
+XVRN RV   VBI  VBIS VSSA sg13_lv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=17u pd=17u
 XVRR VDDA KV3  VSSA rppd w=2u l=9.6u
 XVRD RV   RV   KV3  VDDA sg13_lv_pmos w=4u l=0.5u as=1.4p ad=1.4p ps=8.7u pd=8.7u
 XVRO RV   PDB  VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
@@ -234,7 +240,7 @@ XB   DB   SENSE TAIL TAIL sg13_lv_pmos w={4u*units} l=0.25u ng={units} as={1.4p*
 XLA  DA   DA    VSSA VSSA sg13_lv_nmos w={1.0u*units} l=0.25u ng={units} as={0.4p*units} ad={0.4p*units} ps={3.6u*units} pd={3.6u*units}
 XLB  DB   DB    VSSA VSSA sg13_lv_nmos w={1.0u*units} l=0.25u ng={units} as={0.4p*units} ad={0.4p*units} ps={3.6u*units} pd={3.6u*units}
 XDN  OUT  DA    FOOT VSSA sg13_lv_nmos w={1.0u*units*ratio} l=0.25u ng={2*units} as={0.4p*units*ratio} ad={0.4p*units*ratio} ps={3.6u*units*ratio} pd={3.6u*units*ratio}
-XMN  DM   DB    VSSA VSSA sg13_lv_nmos w={1.0u*units} l=0.25u ng={units} as={0.4p*units} ad={0.4p*units} ps={3.6u*units} pd={3.6u*units}
+XMN  DM   DB    FOOT VSSA sg13_lv_nmos w={1.0u*units} l=0.25u ng={units} as={0.4p*units} ad={0.4p*units} ps={3.6u*units} pd={3.6u*units}   ; shares the foot, so the DM clamp leaks through a stack (0.3 uA at ff, 110 C in XTB)
 XMP  DM   DM    VDDA VDDA sg13_lv_pmos w={2.0u*units} l=0.25u ng={units} as={0.7p*units} ad={0.7p*units} ps={5.4u*units} pd={5.4u*units}
 XUP  OUT  DM    VDDA VDDA sg13_lv_pmos w={2.0u*units*ratio} l=0.25u ng={2*units} as={0.7p*units*ratio} ad={0.7p*units*ratio} ps={5.4u*units*ratio} pd={5.4u*units*ratio}
 XCA  DA   ONB   VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u

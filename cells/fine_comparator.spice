@@ -4,11 +4,11 @@
 
 .subckt fine_comparator IINP IINN OUTP OUTN PD PDB VBN VBP VDDA VSSA
 
-* VBN and PDB are not used and are kept for a uniform comparator port list.
+* VBN is not used and is kept for a uniform comparator port list.
 
 xbias vb VBP VDDA VSSA fine_comparator_bias
-xinp  IINP fep gatep gatep vb PD VBP VDDA VSSA fine_comparator_input
-xinn  IINN fen gaten gaten vb PD VBP VDDA VSSA fine_comparator_input
+xinp  IINP fep gatep gatep vb PD PDB VBP VDDA VSSA fine_comparator_input
+xinn  IINN fen gaten gaten vb PD PDB VBP VDDA VSSA fine_comparator_input
 xpre  fep fen OUTP OUTN VBP VDDA VSSA fine_comparator_preamp
 
 cvb   vb   VSSA 4f                                   $ wire estimate, 20 um
@@ -57,13 +57,20 @@ xref  ref   VSSA VSSA rppd w=0.5u l=104u                                        
 
 * DRIVE and GATE are the two ends of one net, kept apart so that a testbench
 * can open the regulation loop there. fine_comparator ties them together.
-.subckt fine_comparator_input IIN OUT DRIVE GATE VB PD VBP VDDA VSSA
+.subckt fine_comparator_input IIN OUT DRIVE GATE VB PD PDB VBP VDDA VSSA
 
 xsrc  DRIVE VBP  VDDA VDDA sg13_lv_pmos w=4u  l=1u    as=1.36p ad=1.36p ps=8.68u  pd=8.68u  $ 10 uA from VBP
 xcg   DRIVE VB   IIN  VSSA sg13_lv_nmos w=4u  l=0.5u  as=1.36p ad=1.36p ps=8.68u  pd=8.68u  $ common gate, senses the input
 xsh   IIN   GATE OUT  VSSA sg13_lv_nmos w=16u l=0.3u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ shunt device, carries the input
-xoff  DRIVE PD   VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the shunt off in power-down
-xload OUT   VSSA VSSA rppd w=2u l=31u                                                          $ 4 kohm transresistance
+xload OUT   LOW  VSSA rppd w=2u l=29.8u                                                        $ 3.88 kohm, 4 kohm with the switch
 xcc   DRIVE IIN  cap_cmim w=5u l=5u                                                            $ 37 fF Miller compensation
+
+* power-down
+* The load switch opens the only path from the input to VSSA, so the
+* mirror outputs of fi_core stop leaking into it (0.23 uA an input at ff,
+* 110 C with the load grounded). DRIVE is tied to OUT rather than to VSSA,
+* which keeps the common-gate device off as the input floats up.
+xlsw  LOW   PDB  VSSA VSSA sg13_lv_nmos w=4u  l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u  $ 160 ohm at tt, leaks 18 nA at ff
+xoff  DRIVE PD   OUT  VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the shunt off in power-down
 
 .ends fine_comparator_input
