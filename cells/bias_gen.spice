@@ -68,7 +68,7 @@ XO3N BUFONB BUFON VSSA VSSA sg13_lv_nmos w=8u l=0.13u ng=2 as=2.7p ad=2.7p ps=17
 * drives. When BOOST ends, the diodes discharge their own gates and small
 * pulls finish the job, so the buffers fade out over a few ns instead of
 * kicking their lines.
-XBNS BNT  BOOSTB VDDA VDDA sg13_lv_pmos w=8u l=0.13u as=2.7p ad=2.7p ps=17u pd=17u
+XBNS BNT  BOOSTB VDDA VDDA sg13_lv_pmos w=8u l=0.18u as=2.7p ad=2.7p ps=17u pd=17u      ; off in power-down, 0.18 um leaks a third
 XBNR BNT  BBN  VSSA rppd w=2u l=31u                                                   ; 4 kohm, 160 uA
 XBND BBN  BBN  VSSA VSSA sg13_lv_nmos w=16u l=0.5u ng=8 as=5.4p ad=5.4p ps=36u pd=36u
 XBNO BBN  BOOSTB VSSA VSSA sg13_lv_nmos w=1u l=0.5u as=0.35p ad=0.35p ps=2.7u pd=2.7u
@@ -94,7 +94,7 @@ XD2  IBIAS VBI  VBIS VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 XDGN IBIAS PDB  VBI  VSSA sg13_lv_nmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u      ; 0.13 um leaks 4 nA/um at ff, 110 C, 0.25 um 19
 XDGP IBIAS PDA  VBI  VDDA sg13_lv_pmos w=8u l=0.25u as=2.7p ad=2.7p ps=17u pd=17u
 XDPD VBI   PDA  VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
-XBIS VBIS  PDB  VSSA VSSA sg13_lv_nmos w=40u l=0.13u ng=4 as=14p ad=14p ps=87u pd=87u    ; 340 uA, 8 mV at tt
+XBIS VBIS  PDB  VSSA VSSA sg13_lv_nmos w=20u l=0.13u ng=2 as=7p ad=7p ps=44u pd=44u      ; 340 uA, 15 mV at ss
 
 * ----------------------------------------------------------------------------
 * VBF: private PMOS feed line for the NMOS diodes, 10 uA a unit
