@@ -82,7 +82,7 @@ def main():
 
     totals = {}
     for instance, supply, value in re.findall(r"(?m)^(X\w+) (VDD[AD]) (\S+)$", text):
-        totals[cell(instance)] = totals.get(cell(instance), 0.0) - float(value) * 1e6
+        totals[cell(instance)] = totals.get(cell(instance), 0.0) + float(value) * 1e6
     if len(totals) != len({cell(instance) for instance, _ in meters}):
         raise SystemExit("pd_split: a block meter printed no figure")
     for name, value in totals.items():
