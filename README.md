@@ -47,7 +47,8 @@ wake benches and kit-cell transistors in the power and power-down benches.
 | enob, model_agreement, flow rows | | | | | | not built |
 
 The power-down current splits into 20.55 µA of VDDA, 3.07 µA of VDDD,
-0.12 µA of the references and 0.22 µA of IBIAS. The rows not met are on the
+0.12 µA of the references and 0.22 µA of IBIAS, and the third leakage
+attempt brings it down to 12.78 µA (section 1.5). The rows not met are on the
 pending list (signoff/pending) with their reasons, and CI prints that list.
 Under mismatch the latch and preamplifier give about 0.07 LSB a transition and
 the core the rest (section 1.3). The worst sample's INL is 1.39 LSB.
@@ -125,7 +126,42 @@ same clone of 0c03649) prints
 cell pair device (40/0.13 µm in four fingers, 25 µA) has gm/Id of 22.6 at tt,
 25.7 at slow and 17.9 at fast.
 
-### 1.5 Run times
+### 1.5 Power-down current by block
+
+The pd_split bench is the pd bench with a meter in each block's supply.
+The table below gives its figures at ff, 1.32 V, 110 °C
+(`signoff sim signoff/lepfold.toml pd_split --corner fast`) on commit
+6fe12fc, and on the same commit with the cells of 0bcf1d3 before the third
+leakage attempt (lepfold design failures, 1.33).
+
+| Block | Supply | Before (µA) | After (µA) |
+|---|---|---|---|
+| fi_core | VDDA | 10.94 | 3.88 |
+| bias_gen | VDDA | 3.97 | 1.61 |
+| latches (21) | VDDA | 2.99 | 1.19 |
+| sample-and-holds (4) | VDDA | 2.21 | 2.20 |
+| fine comparators (16) | VDDA | 0.21 | 0.36 |
+| coarse and range comparators (5) | VDDA | 0.03 | 0.12 |
+| ref_ladder | VDDA | 0.19 | 0.19 |
+| encoder | VDDD | 2.73 | 2.73 |
+| clock_gen | VDDD | 0.34 | 0.34 |
+| references and IBIAS | | 0.33 | 0.15 |
+| total, idd_pd_ua | | 23.96 | 12.78 |
+
+The leakage bench (`signoff sim signoff/lepfold.toml leakage --corner
+fast`, same commit) gives the off current per µm of width with the whole
+supply across the device, listed below in nA/µm.
+
+| L (µm) | NMOS | NMOS, gate 0.1 V below VSS | two NMOS stacked | PMOS | PMOS, gate 0.1 V above VDD | two PMOS stacked |
+|---|---|---|---|---|---|---|
+| 0.13 | 4.41 | 0.54 | 0.96 | 9.54 | 1.44 | 2.81 |
+| 0.18 | 10.28 | 1.08 | 2.30 | 3.12 | 0.46 | 1.31 |
+| 0.25 | 18.81 | 1.82 | 4.49 | 1.76 | 0.27 | 0.84 |
+| 0.3 | 23.16 | 2.17 | 5.79 | 1.41 | 0.22 | 0.71 |
+| 0.5 | 29.70 | 2.64 | 8.28 | 0.89 | 0.15 | 0.47 |
+| 1 | 26.18 | 2.27 | 8.22 | 0.53 | 0.12 | 0.30 |
+
+### 1.6 Run times
 
 Each bench run is single-threaded, and the machine ran up to 17
 simulations on its eight cores, so the times below, taken by
