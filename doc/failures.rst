@@ -319,41 +319,40 @@ the reference are listed for the next change.
 Cause: after 1.9 and 1.25 the power-down current was still 23.96 uA at ff,
 1.32 V, 110 C. A meter in each block's supply (pd_split bench at fast,
 commit 6fe12fc with the cells of 0bcf1d3) shows that fi_core drew 10.9 uA,
-not the 3.3 uA of 1.25. Most of it left through the
-mirror outputs into the fine comparator inputs, which the load resistors
-and the common-gate devices held near ground. The other blocks drew 4.0 uA
-(bias_gen), 3.0 uA (latches), 2.2 uA (sample-and-holds), 0.2 uA (ladder)
-and 3.1 uA of VDDD (encoder 2.7 uA). In this kit a short NMOS leaks least
-and a long PMOS leaks least (4.4 nA/um at 0.13 um against 30 nA/um at
-0.5 um for NMOS, 9.5 against 0.9 nA/um for PMOS, leakage bench at fast),
-so a longer channel helps only on PMOS.
+not the 3.3 uA of 1.25. Most of it left through the mirror outputs into the
+fine comparator inputs, which the load resistors and the common-gate devices
+held near ground. The other blocks drew 4.0 uA (bias_gen), 3.0 uA (latches),
+2.2 uA (sample-and-holds), 0.2 uA (ladder) and 3.1 uA of VDDD (encoder 2.7
+uA). In this kit a short NMOS leaks least and a long PMOS leaks least (4.4
+nA/um at 0.13 um against 30 nA/um at 0.5 um for NMOS, 9.5 against 0.9 nA/um
+for PMOS, leakage bench at fast), so a longer channel helps only on PMOS.
 
 Fix, in part: the fine comparator's input load is switched at its low end
 and DRIVE is held at OUT instead of VSSA, so in power-down the input floats
 up to about 1.3 V and the mirror outputs see no drain voltage. The
-preamplifier and coarse comparator loads are switched and pulled up at
-their low ends, so the latch inputs rest at VDDA and each latch's input
-pair stacks on its tail. Each switch's resistance is taken out of its load
-resistor, so gain and common mode are unchanged at tt. In bias_gen the
-IBIAS diodes and every NMOS on VBI share one source switch, which floats
-above the grounded gates in power-down, the PMOS line buffers' mirror
-device moves onto the foot switch, and three off PMOS of the power-down and
-boost logic get 0.18 um channels. The current falls to 12.78 uA (pd and
-pd_split benches at fast, commit 6fe12fc), of which fi_core draws 3.9 uA,
-the sample-and-holds 2.2 uA, bias_gen 1.6 uA, the latches 1.2 uA and VDDD
-3.07 uA. Wake (37.6 ns at tt), loop margins (53.6 to 56.4
-degrees) and DNL at tt (0.144 LSB) are unchanged.
+preamplifier and coarse comparator loads are switched and pulled up at their
+low ends, so the latch inputs rest at VDDA and each latch's input pair
+stacks on its tail. Each switch's resistance is taken out of its load
+resistor, so gain and common mode are unchanged at tt. In bias_gen the IBIAS
+diodes and every NMOS on VBI share one source switch, which floats above the
+grounded gates in power-down, the PMOS line buffers' mirror device moves
+onto the foot switch, and three off PMOS of the power-down and boost logic
+get 0.18 um channels. The current falls to 12.78 uA (pd and pd_split benches
+at fast, commit 6fe12fc), of which fi_core draws 3.9 uA, the sample-and-
+holds 2.2 uA, bias_gen 1.6 uA, the latches 1.2 uA and VDDD 3.07 uA. On the
+same cells the wake time (37.6 ns at tt), the loop margins (53.6 to 56.4
+degrees at tt, slow and fast) and the DNL at tt (0.144 LSB) are unchanged.
 
-Not fixed: three shares lie outside the cells that can change and add up
-to more than the 5 uA limit. The encoder's kit cells take 2.7 uA and the
-clock generator 0.34 uA of VDDD. In fi_core the 40 quad-cell tails
-(3,200 um of 0.5 um PMOS, up to 2.9 uA) and the mirror inputs leak into
-folder sinks held off only by a grounded VBNS. Each follower has its gate
-on the discharged hold node and its source on a 150 um sink, so its
-18 um of 0.3 um NMOS leaks about 0.55 uA. Note that the pd bench starts
-the hold nodes at 0 V. After a long power-down at 110 C the open switches
-leak them up towards the inputs and the followers turn on, so the bench's
-figure is the lower bound of that share. Best figure 12.78 uA.
+Not fixed: three shares lie outside the cells that can change and add up to
+more than the 5 uA limit. The encoder's kit cells take 2.7 uA and the clock
+generator 0.34 uA of VDDD. In fi_core the 40 quad-cell tails (3,200 um of
+0.5 um PMOS, up to 2.9 uA) and the mirror inputs leak into folder sinks held
+off only by a grounded VBNS. Each follower has its gate on the discharged
+hold node and its source on a 150 um sink, so its 18 um of 0.3 um NMOS leaks
+about 0.55 uA. Note that the pd bench starts the hold nodes at 0 V. After a
+long power-down at 110 C the open switches leak them up towards the inputs
+and the followers turn on, so the bench's figure is the lower bound of that
+share. Best figure 12.78 uA.
 
 2. Benches and tools
 ====================
