@@ -338,10 +338,11 @@ diodes and every NMOS on VBI share one source switch, which floats above the
 grounded gates in power-down, the PMOS line buffers' mirror device moves
 onto the foot switch, and three off PMOS of the power-down and boost logic
 get 0.18 um channels. The current falls to 12.78 uA (pd and pd_split benches
-at fast, commit 6fe12fc), of which fi_core draws 3.9 uA, the sample-and-
-holds 2.2 uA, bias_gen 1.6 uA, the latches 1.2 uA and VDDD 3.07 uA. On the
-same cells the wake time (37.6 ns at tt), the loop margins (53.6 to 56.4
-degrees at tt, slow and fast) and the DNL at tt (0.144 LSB) are unchanged.
+at fast, commit 6fe12fc), of which fi_core draws 3.9 uA, the
+sample-and-holds 2.2 uA, bias_gen 1.6 uA, the latches 1.2 uA and VDDD 3.07
+uA. On the same cells the wake time (37.6 ns at tt), the loop margins (53.6
+to 56.4 degrees at tt, slow and fast) and the DNL at tt (0.144 LSB) are
+unchanged.
 
 Not fixed: three shares lie outside the cells that can change and add up to
 more than the 5 uA limit. The encoder's kit cells take 2.7 uA and the clock
