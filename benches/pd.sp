@@ -21,8 +21,9 @@ VPD   pd    0 {vddd}
 VSCLK sclk  0 PULSE(0 {vddd} 2.5n 100p 100p 2.4n 5n)
 RCLK  sclk  clk 50
 
-VSINP sinp  0 0.95
-VSINN sinn  0 0.85
+* full scale, where the followers of the held levels leak most
+VSINP sinp  0 1.1
+VSINN sinn  0 0.7
 RINP  sinp  inp 50
 RINN  sinn  inn 50
 VSRP  srefp 0 1.1
@@ -33,10 +34,11 @@ RREFN srefn refn 50
 XADC  vdda 0 vddd 0 inp inn refp refn ibias clk pd
 + dout0 dout1 dout2 dout3 dout4 dout5 valid lepfold
 
-* In the power-down steady state every hold node has discharged, and the
-* open switches give them no DC path, so the operating point takes them
-* from .ic.
-.ic v(xadc.xshp.hold)=0 v(xadc.xshn.hold)=0 v(xadc.xshrp.hold)=0 v(xadc.xshrn.hold)=0
+* After a long power-down at 110 C the open switches leak every hold node
+* towards its input, which turns its follower on against the off sink. The
+* bench starts each at its input, the worst case, through .ic, because the
+* switches give the nodes no DC path.
+.ic v(xadc.xshp.hold)=1.1 v(xadc.xshn.hold)=0.7 v(xadc.xshrp.hold)=1.1 v(xadc.xshrn.hold)=0.7
 
 .control
 set num_threads=1

@@ -62,9 +62,10 @@ CD4   dout4 0 20f
 CD5   dout5 0 20f
 CVAL  valid 0 20f
 
-* In the power-down steady state every hold node has discharged, and the
-* open switches give them no DC path, so the operating point takes them
-* from .ic.
+* After a power-down a hold node may sit anywhere from ground to its input,
+* depending on leakage. The bench starts each discharged, farthest from the
+* reference levels, through .ic, because the open switches give the nodes
+* no DC path.
 .ic v(xadc.xshp.hold)=0 v(xadc.xshn.hold)=0 v(xadc.xshrp.hold)=0 v(xadc.xshrn.hold)=0
 
 .control
