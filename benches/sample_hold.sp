@@ -44,10 +44,10 @@ RSRCRN srcrn vrefn 50
 * ----------------------------------------------------------------------------
 * Signal pair and reference replicas
 * ----------------------------------------------------------------------------
-XSHP   vinp  voutp  phit phitb ibias vdda 0 sample_hold
-XSHN   vinn  voutn  phit phitb ibias vdda 0 sample_hold
-XSHRP  vrefp voutrp phit phitb ibias vdda 0 sample_hold
-XSHRN  vrefn voutrn phit phitb ibias vdda 0 sample_hold
+XSHP   vinp  voutp  phit phitb 0 ibias vdda 0 sample_hold
+XSHN   vinn  voutn  phit phitb 0 ibias vdda 0 sample_hold
+XSHRP  vrefp voutrp phit phitb 0 ibias vdda 0 sample_hold
+XSHRN  vrefn voutrn phit phitb 0 ibias vdda 0 sample_hold
 
 * folder and comparator gates, level-shift string current (about 0.25 mA)
 CLOADP  voutp  0 0.4p

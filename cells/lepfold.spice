@@ -17,10 +17,10 @@ XCLK  CLK PD PHIL PHIT PHITB ENCCLK VDDD VSSD clock_gen
 * ----------------------------------------------------------------------------
 * Sample-and-hold, signal and reference replicas
 * ----------------------------------------------------------------------------
-XSHP  VINP  VSP  PHIT PHITB VBNH VDDA VSSA sample_hold
-XSHN  VINN  VSN  PHIT PHITB VBNH VDDA VSSA sample_hold
-XSHRP VREFP VRP  PHIT PHITB VBNH VDDA VSSA sample_hold
-XSHRN VREFN VRN  PHIT PHITB VBNH VDDA VSSA sample_hold
+XSHP  VINP  VSP  PHIT PHITB PDA VBNH VDDA VSSA sample_hold
+XSHN  VINN  VSN  PHIT PHITB PDA VBNH VDDA VSSA sample_hold
+XSHRP VREFP VRP  PHIT PHITB PDA VBNH VDDA VSSA sample_hold
+XSHRN VREFN VRN  PHIT PHITB PDA VBNH VDDA VSSA sample_hold
 
 * ----------------------------------------------------------------------------
 * Ladder and core

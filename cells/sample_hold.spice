@@ -2,7 +2,7 @@
 * sample_hold.spice   bootstrapped track-and-hold with follower
 * ============================================================================
 
-.subckt sample_hold VIN VOUT PHIT PHITB VBN VDDA VSSA
+.subckt sample_hold VIN VOUT PHIT PHITB PD VBN VDDA VSSA
 
 * ----------------------------------------------------------------------------
 * Bootstrap
@@ -43,12 +43,16 @@ XMSW    VIN   GATE  HOLD  VSSA  sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=3p ps
 XCHOLD  HOLD  VSSA  cap_cmim w=16u l=16u                                                          ; 0.4 pF, kT/C noise 100 uV
 CHOLD   HOLD  VSSA  5f                                                                            ; wire estimate
 
+* In a long power-down the open switch leaks HOLD towards the input, which
+* turns the follower on against its off sink (2.6 uA each at ff, 110 C).
+XMHPD   HOLD  PD    VSSA  VSSA  sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; holds HOLD at VSSA in power-down, 2 nA off
+
 * ----------------------------------------------------------------------------
 * Follower
 * ----------------------------------------------------------------------------
 
-* No power-down switches: VBN is held at VSSA in power-down, which turns the
-* sink off, and the follower then carries no current.
+* No power-down switch in the follower's path: VBN is held at VSSA in
+* power-down, which turns the sink off, and HOLD is held at VSSA.
 XMFOL   VDDA  HOLD  VOUT  VSSA  sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u     ; body on substrate, lowest output 0.11 V at slow
 XMSINK  VOUT  VBN   VSSA  VSSA  sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u  ; 75 units of the VBN diode; the folder strings return 0.25 mA of it
 COUT    VOUT  VSSA  10f                                                                           ; wire estimate
