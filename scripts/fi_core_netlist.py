@@ -2,11 +2,13 @@
 # ============================================================================
 # fi_core_netlist.py   merged simulation netlist of the extracted fi_core
 # ============================================================================
-# Fingers of one MOS on the same nets become one device with w, ng and the
-# junction areas summed, so w/ng stays the drawn finger width that the kit
-# model scales with. Parallel resistor strips take m instead of a summed w,
-# because the rppd model widens each strip by a fixed amount and adds head
-# resistance per strip. Every capacitor is kept.
+# Parallel fingers of equal length and width become one device with m, and
+# their junction areas are summed and shared out again per finger. A summed
+# w with ng would not simulate the same circuit: the kit model divides the
+# outer gate fringe by ng, which takes 6 fF (17%) off the gate of a
+# four-finger 10 um PMOS. Parallel resistor strips take m as well, because
+# the rppd model widens each strip by a fixed amount. Every capacitor is
+# kept.
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -98,18 +100,18 @@ def merge_transistors(transistors):
                round(length * 1e9, 3), round(width / fingers * 1e9, 3))
         if key not in groups:
             groups[key] = dict(model=model, drain=drain, gate=gate, source=source, bulk=bulk,
-                               l=length, w=0.0, ng=0.0, ad=0.0, as_=0.0, pd=0.0, ps=0.0)
+                               l=length, w=0.0, fingers=0.0, ad=0.0, as_=0.0, pd=0.0, ps=0.0)
         device = groups[key]
 
         # a finger drawn the other way round brings its drain area to the source
         swapped = drain != device["drain"]
         drain_side, source_side = ("s", "d") if swapped else ("d", "s")
-        device["w"]  += width * count
-        device["ng"] += fingers * count
-        device["ad"] += number(values.get("a" + drain_side, "0")) * count
-        device["as_"] += number(values.get("a" + source_side, "0")) * count
-        device["pd"] += number(values.get("p" + drain_side, "0")) * count
-        device["ps"] += number(values.get("p" + source_side, "0")) * count
+        device["w"]       += width * count
+        device["fingers"] += fingers * count
+        device["ad"]      += number(values.get("a" + drain_side, "0")) * count
+        device["as_"]     += number(values.get("a" + source_side, "0")) * count
+        device["pd"]      += number(values.get("p" + drain_side, "0")) * count
+        device["ps"]      += number(values.get("p" + source_side, "0")) * count
     return list(groups.values()), dummies
 
 
@@ -145,10 +147,12 @@ def write(out, ports, transistors, resistors, capacitors, source):
 
     # transistors
     for index, device in enumerate(transistors):
+        fingers = device["fingers"]
         out.write(f"XM{index} {device['drain']} {device['gate']} {device['source']} {device['bulk']} "
-                  f"{device['model']} w={si(device['w'], 'u')} l={si(device['l'], 'u')} "
-                  f"ng={device['ng']:.0f} ad={si(device['ad'], 'p')} as={si(device['as_'], 'p')} "
-                  f"pd={si(device['pd'], 'u')} ps={si(device['ps'], 'u')} pre_layout=0\n")
+                  f"{device['model']} w={si(device['w'] / fingers, 'u')} l={si(device['l'], 'u')} "
+                  f"ad={si(device['ad'] / fingers, 'p')} as={si(device['as_'] / fingers, 'p')} "
+                  f"pd={si(device['pd'] / fingers, 'u')} ps={si(device['ps'] / fingers, 'u')} "
+                  f"m={fingers:.0f} pre_layout=0\n")
 
     # resistors
     for index, device in enumerate(resistors):
