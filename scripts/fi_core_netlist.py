@@ -6,9 +6,8 @@
 # their junction areas are summed and shared out again per finger. A summed
 # w with ng would not simulate the same circuit: the kit model divides the
 # outer gate fringe by ng, which takes 6 fF (17%) off the gate of a
-# four-finger 10 um PMOS. Parallel resistor strips take m as well, because
-# the rppd model widens each strip by a fixed amount. Every capacitor is
-# kept.
+# four-finger 10 um PMOS. Resistor strips and capacitors are kept as Magic
+# writes them.
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -84,6 +83,14 @@ def read_magic(path):
 # Merging
 # ----------------------------------------------------------------------------
 
+def group_resistors(resistors):
+    groups = {}
+    for model, first, second, body, values in resistors:
+        key = (model, frozenset((first, second)), body, values["w"], values["l"])
+        groups.setdefault(key, []).append((model, first, second, body, values))
+    return list(groups.values())
+
+
 def merge_transistors(transistors):
     groups = {}
     dummies = 0
@@ -115,17 +122,6 @@ def merge_transistors(transistors):
     return list(groups.values()), dummies
 
 
-def merge_resistors(resistors):
-    groups = {}
-    for model, first, second, body, values in resistors:
-        key = (model, frozenset((first, second)), body, values["w"], values["l"])
-        if key not in groups:
-            groups[key] = dict(model=model, first=first, second=second, body=body,
-                               w=values["w"], l=values["l"], m=0.0)
-        groups[key]["m"] += number(values.get("m", "1"))
-    return list(groups.values())
-
-
 # ----------------------------------------------------------------------------
 # Writing
 # ----------------------------------------------------------------------------
@@ -139,7 +135,7 @@ def write(out, ports, transistors, resistors, capacitors, source):
     for device in transistors:
         connected.update((device["drain"], device["gate"], device["source"], device["bulk"]))
     for device in resistors:
-        connected.update((device["first"], device["second"], device["body"]))
+        connected.update(net for strip in device for net in strip[1:4])
     floating = sorted({net for first, second, _ in capacitors for net in (first, second)} - connected)
 
     out.write(f"* fi_core, extracted by Magic from {source} and merged\n")
@@ -154,10 +150,13 @@ def write(out, ports, transistors, resistors, capacitors, source):
                   f"pd={si(device['pd'] / fingers, 'u')} ps={si(device['ps'] / fingers, 'u')} "
                   f"m={fingers:.0f} pre_layout=0\n")
 
-    # resistors
-    for index, device in enumerate(resistors):
-        out.write(f"XR{index} {device['first']} {device['second']} {device['body']} {device['model']} "
-                  f"w={device['w']} l={device['l']} m={device['m']:.0f}\n")
+    # resistors, strip by strip
+    # Merged with m, parallel rppd strips left the mirror source nodes
+    # singular in some operating points of the dnl bench, so each strip stays.
+    for index, strips in enumerate(resistors):
+        for strip, (model, first, second, body, values) in enumerate(strips):
+            sizes = " ".join(f"{key}={values[key]}" for key in ["w", "l"] + sorted(set(values) - {"w", "l"}))
+            out.write(f"XR{index}_{strip} {first} {second} {body} {model} {sizes}\n")
 
     # wiring capacitance
     for index, (first, second, farad) in enumerate(sorted(capacitors)):
@@ -181,12 +180,13 @@ def main():
         raise SystemExit(f"fi_core_netlist: ports not labelled in the layout: {' '.join(missing)}")
 
     merged, dummies = merge_transistors(transistors)
-    strips = merge_resistors(resistors)
+    strips = group_resistors(resistors)
     with open(output, "w") as out:
         write(out, ports, merged, strips, capacitors, Path(magic).name)
     print(f"fi_core_netlist: {len(transistors)} transistors ({dummies} dummies) merged into "
-          f"{len(merged)}, {len(resistors)} resistors into {len(strips)}, "
-          f"{len(capacitors)} capacitors, {sum(farad for *_, farad in capacitors) * 1e12:.2f} pF")
+          f"{len(merged)}, {len(resistors)} resistor strips in {len(strips)} resistors, "
+          f"{len(capacitors)} capacitors, "
+          f"{sum(farad for *_, farad in capacitors) * 1e12:.2f} pF")
 
 
 if __name__ == "__main__":
