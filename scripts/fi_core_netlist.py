@@ -9,7 +9,6 @@
 # four-finger 10 um PMOS. Resistor strips and capacitors are kept as Magic
 # writes them.
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 MOS_MODELS      = {"sg13_lv_nmos", "sg13_lv_pmos"}
@@ -73,7 +72,9 @@ def read_magic(path):
             first, second, body = (net_name(word) for word in words[1:4])
             resistors.append((words[4], first, second, body, parameters(words[5:])))
         elif head[0] == "c":
-            capacitors.append((net_name(words[1]), net_name(words[2]), number(words[3])))
+            # Magic writes the two nets of a capacitor in either order from run to run
+            first, second = sorted(net_name(word) for word in words[1:3])
+            capacitors.append((first, second, number(words[3])))
         elif head[0] != ".":
             raise SystemExit(f"fi_core_netlist: unknown card in {path}: {card}")
     return ports, transistors, resistors, capacitors
