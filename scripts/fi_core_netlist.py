@@ -175,6 +175,9 @@ def main():
     magic, schematic, output = sys.argv[1:]
 
     magic_ports, transistors, resistors, capacitors = read_magic(magic)
+
+    # Magic prints couplings below its precision as 0f, which are left out.
+    capacitors = [capacitor for capacitor in capacitors if capacitor[2] > 0]
     ports = subckt_ports(schematic, "fi_core")
     missing = sorted(set(ports) - set(magic_ports or []))
     if missing:
