@@ -539,8 +539,25 @@ the schematic. A trial netlist of the first floorplan with the parallel
 fingers merged and the dummies left out took 4.4 minutes, and removing the
 202 floating resistor-body nodes as well saved nothing more.
 
-Not fixed. The trial netlist is not used, because signoff simulates Magic's
-netlist unless the project names its own extraction.
+Fix: `make layout` extracts the core with Magic again (capacitance only) and
+merges the result into build/pex/fi_core.spice, which both sign-off
+configurations name as the extracted fi_core. The fingers of each device
+become one device with m, the 120 shorted dummies are dropped, and the 202
+resistor strips and 3919 capacitors are kept, so the netlist holds 266
+transistors and the same 6206 fF of wiring as signoff's extraction. Magic's
+own merge was not used, because it gives a merged device one finger's
+junction area times M, while Magic puts the whole area of a diffusion net on
+one finger, and 32 nets came out up to 50% off.
+
+Run side by side with `signoff sim signoff/lepfold.toml dnl --samples 0` on
+the loaded machine, the dnl bench gave the same figures on both netlists and
+took 36 to 39% less CPU time on the merged one: 373 against 581 CPU-seconds
+at tt (commit 6cf34a3, 0.1434 LSB) and 379 against 620 at slow (commit
+8d22284, 0.1323 LSB). `signoff run signoff/core.toml -j 2` on commit 8d22284
+passed in 720 s, with dnl of 0.1434, 0.1323 and 0.2612 LSB at tt, slow and
+fast. The figure at fast was 0.2537 on the same circuit with the capacitors
+in another order, so the bench's own spread there is near 0.01 LSB. The
+whole-converter benches and CI were not timed again.
 
 3.6 Schematic fault no longer reaches the dnl bench
 ---------------------------------------------------
@@ -552,3 +569,37 @@ the dnl bench would not move.
 
 Fix: the same slip is planted in the layout script (the fault entry of
 signoff/lepfold.toml), whose extracted core carries it into the dnl bench.
+
+3.7 Wiring capacitance of the own extraction
+--------------------------------------------
+Cause: the first extraction script set Magic's options one by one
+(capacitance and coupling only). Magic 8.3.629 then leaves out its
+distributed fringe halo, which only "extract do all" turns on, and the
+coupling of two crossing wires grows with the halo. A Metal4 track crossing
+a Metal3 riser coupled by 40 fF at the kit's 8 um halo instead of 0.05 fF,
+and the core carried 1002 pF of wiring instead of 6.2 pF.
+
+Fix: the script starts from "extract do all" and turns off length and
+lumped resistance. Every net's total then agrees with signoff's
+extraction to 0.1 fF.
+
+3.8 Lost operating points on the merged core
+--------------------------------------------
+Cause: the dnl bench lost operating points on three forms of the merged
+netlist, although all have the same DC solution as Magic's. With the fingers
+merged into w and ng, the input sweep at slow failed to start. With the
+resistor strips of each mirror unit merged by m, one bisection round at tt
+(round 6) and one at slow (round 9) had no result. With the strips kept and
+the capacitors sorted, so that every extraction gives the same netlist,
+round 1 at slow had no result. Gmin and source stepping failed and the
+transient fallback stopped with the timestep too small, in the latches or at
+the mirror source nodes next to merged strips. The fingers merged into w and
+ng also simulate 6 fF (17%) less gate capacitance on a four-finger 10 um
+PMOS, because the kit model divides the outer gate fringe by ng.
+
+Fix: the fingers take m, the resistor strips are kept one by one, and the
+347 couplings that Magic prints as 0f are left out, as in signoff's
+extraction. Every round and sweep then converges at the three corners,
+although dynamic gmin stepping still fails twice at slow and once at fast,
+which it did not at slow on Magic's netlist. As in note 2.18 the bench has
+little margin here, so a small change to the netlist can move a failure.

@@ -142,10 +142,33 @@ side, so its time is the wall time of the slowest case.
 | wake | 1240 s | 1138 s (failed) | 1216 s |
 | power | 1452 s | | |
 
-signoff/core.toml took 872 s. The extracted core has 1,378 devices, since
-Magic keeps every finger and dummy, against 399 in the schematic, which
-makes the dnl bench about three times slower than on the schematic. CI is
-well over its 30-minute aim on eight cores (doc/failures.rst 3.5).
+signoff/core.toml took 872 s. Those runs simulated Magic's netlist of the
+core, which keeps every finger and dummy (1,378 devices against 399 in the
+schematic). The benches now simulate the project's own extraction, which
+`make layout` writes to build/pex/fi_core.spice: the same Magic extraction
+with the fingers of each device merged and the shorted dummies dropped,
+leaving 266 transistors and 202 resistor strips with the same 6,206 fF of
+wiring. The table below compares the dnl bench on both netlists. Each pair
+ran side by side with `signoff sim signoff/lepfold.toml dnl --samples 0`,
+Magic's with the `extracted` key taken out of a copy of the configuration,
+on the shared machine at a load average of 8 to 11, and the CPU time is that
+of the whole command.
+
+| Corner | Commit | Netlist of fi_core | Devices | dnl_max_lsb | CPU time | Wall time |
+|---|---|---|---|---|---|---|
+| tt | 6cf34a3 | Magic's | 1,378 | 0.1434 | 581 s | 586 s |
+| tt | 6cf34a3 | own | 468 | 0.1434 | 373 s | 377 s |
+| slow | 8d22284 | Magic's | 1,378 | 0.1323 | 620 s | 631 s |
+| slow | 8d22284 | own | 468 | 0.1323 | 379 s | 387 s |
+
+At commit 8d22284 the tt run on the own netlist took 323 CPU-seconds,
+beside one other simulation. `signoff run signoff/core.toml -j 2` on that
+commit gave SIGNOFF PASS in 720 s, with DRC 0, LVS match, dnl of 0.1434,
+0.1323 and 0.2612 LSB at tt, slow and fast (0.143, 0.132 and 0.253 on
+Magic's netlist), and the fault quad_pair_crossed caught by LVS. Its dnl
+runs took 339, 366 and 331 s at tt, slow and fast (scripts/bench_times.py),
+against 677, 831 and 526 s in the clean-clone run above. CI has not been
+timed on the own netlist yet (doc/failures.rst 3.5).
 
 ## 2. Ports
 
@@ -176,9 +199,9 @@ The whole converter at the typical corner:
 
     make staircase
 
-The tests (encoder image, gate netlist and the drawn core's GDS built first,
-then the measurement code's unit tests and the encoder's Icarus bench and
-reset test):
+The tests (encoder image, gate netlist, the drawn core's GDS and its
+extracted netlist built first, then the measurement code's unit tests and
+the encoder's Icarus bench and reset test):
 
     make test
 
@@ -196,7 +219,7 @@ corners, outside CI.
 | rtl/ | the encoder and its d_cosim wrapper |
 | benches/ | ngspice decks and their post scripts |
 | lepfold/measure.py | transitions, DNL, code error, wake, settling time and step residual |
-| scripts/ | the fi_core layout script, its picture, encoder synthesis, run times |
+| scripts/ | the fi_core layout script, its extraction and merged netlist, its picture, encoder synthesis, run times |
 | tests/ | unit tests, encoder benches, planted faults |
 | signoff/ | locked limits, the configurations of the converter and the drawn core, crossed corners, and the pending list |
 | doc/ | design review, design failures and the picture of the drawn core (doc/fi_core.png, made by `make layout-picture`) |
