@@ -138,13 +138,22 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let front[$k] = v(ap$k) - v(an$k)
   let source[$k] = -front[$k]
 end
+
+* The ten rounds are one transient, paused while each strobe is high and
+* resumed with the new search values, so the operating point is solved once.
 let round = 0
 while round < 10
-  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    alter vop$k dc = source[$k]/2
-    alter von$k dc = -source[$k]/2
-  end
-  tran 20p 2.5n
+  let pause = 2.5e-9 + round*5e-9
+  stop when time = $&pause
+  let round = round + 1
+end
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter vop$k dc = source[$k]/2
+  alter von$k dc = -source[$k]/2
+end
+tran 20p 50n
+let round = 0
+while round < 10
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let decision = v(b$k)[length(v(b$k)) - 1]
     if decision > v(vdda)[0]/2
@@ -152,11 +161,20 @@ while round < 10
     else
       let source[$k] = source[$k] + step
     end
+    alter vop$k dc = source[$k]/2
+    alter von$k dc = -source[$k]/2
   end
-  destroy $curplot
   let step = step/2
   let round = round + 1
+  resume
 end
+delete all
+let reached = time[length(time) - 1]
+if reached < 49.9e-9
+  echo "error: the bisection transient stopped at $&reached s"
+  quit 1
+end
+destroy $curplot
 let offset = front + source
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let value = offset[$k]
