@@ -12,7 +12,7 @@ lepfold dnl: DC transitions of the core with its fine comparators
 * ----------------------------------------------------------------------------
 VDDA  vdda 0 {vdd}
 VPD   pd   0 0
-VPHIL sphil 0 PULSE(0 {vdd} 0.2n 0.1n 0.1n 2.4n 5n)
+VPHIL sphil 0 PULSE(0 {vdd} 1.2n 0.1n 0.1n 2.4n 5n)
 RPHIL sphil phil 50
 
 VDIN  din  0 0
@@ -141,17 +141,21 @@ end
 
 * The ten rounds are one transient, paused while each strobe is high and
 * resumed with the new search values, so the operating point is solved once.
+* It is the operating point just found, because the first search values go
+* in at a pause before the first strobe.
+stop when time = 0.5n
 let round = 0
 while round < 10
-  let pause = 2.5e-9 + round*5e-9
+  let pause = 3.5e-9 + round*5e-9
   stop when time = $&pause
   let round = round + 1
 end
+tran 20p 51n
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vop$k dc = source[$k]/2
   alter von$k dc = -source[$k]/2
 end
-tran 20p 50n
+resume
 let round = 0
 while round < 10
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -170,7 +174,7 @@ while round < 10
 end
 delete all
 let reached = time[length(time) - 1]
-if reached < 49.9e-9
+if reached < 50.9e-9
   echo "error: the bisection transient stopped at $&reached s"
   quit 1
 end
