@@ -28,10 +28,10 @@ XFP   vdda inp vsp 0 sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24
 XFN   vdda inn vsn 0 sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u
 XFRP  vdda rfp vrp 0 sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u
 XFRN  vdda rfn vrn 0 sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u
-XSP   vsp vbnh 0 0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
-XSN   vsn vbnh 0 0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
-XRP   vrp vbnh 0 0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
-XRN   vrn vbnh 0 0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
+XSP   vsp vbnh 0 0 sg13_lv_nmos w=300u l=1u ng=75 as=90p ad=90p ps=330u pd=330u
+XSN   vsn vbnh 0 0 sg13_lv_nmos w=300u l=1u ng=75 as=90p ad=90p ps=330u pd=330u
+XRP   vrp vbnh 0 0 sg13_lv_nmos w=300u l=1u ng=75 as=90p ad=90p ps=330u pd=330u
+XRN   vrn vbnh 0 0 sg13_lv_nmos w=300u l=1u ng=75 as=90p ad=90p ps=330u pd=330u
 
 * ----------------------------------------------------------------------------
 * Bias, ladder, core

@@ -94,7 +94,7 @@ xbpr  bbp  0    0    rppd w=2u l=31u
 
 * Replica followers and their sinks, one set for each ladder, so that no
 * loop sees another's injection. The strings of fi_core load VBS.
-xhd   hbn  hbn  0    0    sg13_lv_nmos w=4u l=1u ng=2 as=1.4p ad=1.4p ps=8.7u pd=8.7u
+xhd   hbn  hbn  0    0    sg13_lv_nmos w=8u l=1u ng=2 as=2.7p ad=2.7p ps=17u pd=17u
 ihd   vdda hbn  dc 20u
 vrfp  rfp  0    dc 1.1
 vrfn  rfn  0    dc 0.7
@@ -103,16 +103,16 @@ vstr  strd 0    dc 0.7
 * closed reference, normal tail
 xfp0  vdda rfp  vrp0 0 sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u
 xfn0  vdda rfn  vrn0 0 sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u
-xsp0  vrp0 hbn  0    0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
-xsn0  vrn0 hbn  0    0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
+xsp0  vrp0 hbn  0    0 sg13_lv_nmos w=300u l=1u ng=75 as=90p ad=90p ps=330u pd=330u
+xsn0  vrn0 hbn  0    0 sg13_lv_nmos w=300u l=1u ng=75 as=90p ad=90p ps=330u pd=330u
 xlad0 vrp0 vrn0 t40 t80 t120 vbs0 gvbp vdda 0 vdda vdda 0 ref_ladder
 xstr0 strd vbs0 vdda 0 ref_source units=16
 
 * opened, normal tail
 xfp1  vdda rfp  vrp1 0 sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u
 xfn1  vdda rfn  vrn1 0 sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u
-xsp1  vrp1 hbn  0    0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
-xsn1  vrn1 hbn  0    0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
+xsp1  vrp1 hbn  0    0 sg13_lv_nmos w=300u l=1u ng=75 as=90p ad=90p ps=330u pd=330u
+xsn1  vrn1 hbn  0    0 sg13_lv_nmos w=300u l=1u ng=75 as=90p ad=90p ps=330u pd=330u
 xlad1 vrp1 vrn1 t41 t81 t121 vbs1 x1 s_ladder gvbp vdda 0 vdda vdda 0 ref_ladder_core
 xstr1 strd vbs1 vdda 0 ref_source units=16
 vp_ladder s_ladder x1 dc 0 ac 0
@@ -121,8 +121,8 @@ ip_ladder 0  s_ladder dc 0 ac 0
 * opened, boosted tail
 xfp2  vdda rfp  vrp2 0 sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u
 xfn2  vdda rfn  vrn2 0 sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u
-xsp2  vrp2 hbn  0    0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
-xsn2  vrn2 hbn  0    0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
+xsp2  vrp2 hbn  0    0 sg13_lv_nmos w=300u l=1u ng=75 as=90p ad=90p ps=330u pd=330u
+xsn2  vrn2 hbn  0    0 sg13_lv_nmos w=300u l=1u ng=75 as=90p ad=90p ps=330u pd=330u
 xlad2 vrp2 vrn2 t42 t82 t122 vbs2 x2 s_ladder_boost gvbp bbp 0 vdda vdda 0 ref_ladder_core
 xstr2 strd vbs2 vdda 0 ref_source units=16
 vp_ladder_boost s_ladder_boost x2 dc 0 ac 0
@@ -177,11 +177,11 @@ vp_vcp s_vcp lc dc 0 ac 0
 ip_vcp 0  s_vcp dc 0 ac 0
 
 * VBNH: four followers of 75 sink units
-xhd2  lh   lh   0    0    sg13_lv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=17u pd=17u
+xhd2  lh   lh   0    0    sg13_lv_nmos w=16u l=1u ng=4 as=5.4p ad=5.4p ps=34u pd=34u
 ihd2  vdda lh   dc 40u
-xhr   rh   rh   0    0    sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+xhr   rh   rh   0    0    sg13_lv_nmos w=4u l=1u as=1.4p ad=1.4p ps=8.7u pd=8.7u
 ihr   vdda rh   dc 10u
-xhl   ndr  lh   0    0    sg13_lv_nmos w=150u l=1u ng=75 m=4 as=45p ad=45p ps=240u pd=240u
+xhl   ndr  lh   0    0    sg13_lv_nmos w=300u l=1u ng=75 m=4 as=90p ad=90p ps=330u pd=330u
 chw   lh   0    200f
 xhb   lh   s_vbnh   rh   bbn vdda 0 vdda 0 line_buffer_n units=8 ratio=10
 vp_vbnh s_vbnh lh dc 0 ac 0

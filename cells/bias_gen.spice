@@ -102,13 +102,13 @@ XFPU VBF  PDB  VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* VBNH: sample-and-hold sinks, 300 units of 2/1 um at 10 uA
+* VBNH: sample-and-hold sinks, 300 units of 4/1 um at 10 uA
 * ----------------------------------------------------------------------------
 XHF  VBNH VBF  VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=4 as=2.7p ad=2.7p ps=17u pd=17u  ; 40 uA
-XHD  VBNH VBNH VSSA VSSA sg13_lv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=17u pd=17u    ; four sink units
+XHD  VBNH VBNH VSSA VSSA sg13_lv_nmos w=16u l=1u ng=4 as=5.4p ad=5.4p ps=34u pd=34u    ; four sink units
 XHPD VBNH PDA  VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 XHRF RH   VBF  VDDA VDDA sg13_lv_pmos w=2u l=0.5u as=0.7p ad=0.7p ps=4.7u pd=4.7u     ; 10 uA
-XHR  RH   RH   VSSA VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u       ; replica, one sink unit
+XHR  RH   RH   VSSA VSSA sg13_lv_nmos w=4u l=1u as=1.4p ad=1.4p ps=8.7u pd=8.7u       ; replica, one sink unit
 XHRP RH   PDA  VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XHB  VBNH VBNH RH BBN BUFON BUFONB VDDA VSSA line_buffer_n units=8 ratio=10
 * line runs to the four followers

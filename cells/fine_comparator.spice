@@ -25,15 +25,18 @@ coutn OUTN VSSA 3f                                   $ wire estimate to latch, 1
 
 * The StrongARM's own offset is about 4.9 mV sigma, mostly its input pair,
 * and the front end gives only 33 mV per LSB, so the latch alone cost
-* 0.15 LSB a transition. A gain of about 2.5 ahead of it cuts that share.
+* 0.15 LSB a transition. A gain of about 2.4 ahead of it cuts that share.
 * Each pair device drives the opposite output, so OUTP still rises with IINP.
+* The pair gates load the front-end output, and at 16/0.5 um they set the
+* slowest pole of a step at ss. The small pair at 70 uA settles a full-scale
+* step at the latch input about 1.5 LSB closer at the strobe there.
 .subckt fine_comparator_preamp INP INN OUTP OUTN VBP VDDA VSSA
 
-xtail tail VBP  VDDA VDDA sg13_lv_pmos w=20u l=1u ng=2 as=3.4p ad=3.4p ps=21.4u pd=21.4u $ 50 uA, five VBP units
-xpp   OUTN INP  tail tail sg13_lv_pmos w=16u l=0.5u ng=2 as=2.72p ad=2.72p ps=18.7u pd=18.7u $ WL 8 um2, 0.8 mV sigma
-xpn   OUTP INN  tail tail sg13_lv_pmos w=16u l=0.5u ng=2 as=2.72p ad=2.72p ps=18.7u pd=18.7u $ WL 8 um2, 0.8 mV sigma
-xldp  OUTP VSSA VSSA rppd w=1u l=34u                                      $ 9 kohm, 0.22 V common mode for the latch
-xldn  OUTN VSSA VSSA rppd w=1u l=34u                                      $ 9 kohm, 0.22 V common mode for the latch
+xtail tail VBP  VDDA VDDA sg13_lv_pmos w=28u l=1u ng=4 as=4.76p ad=4.76p ps=30.4u pd=30.4u $ 70 uA, seven VBP units
+xpp   OUTN INP  tail tail sg13_lv_pmos w=10u l=0.25u ng=2 as=1.7p ad=1.7p ps=12.7u pd=12.7u $ WL 2.5 um2, 1.4 mV sigma
+xpn   OUTP INN  tail tail sg13_lv_pmos w=10u l=0.25u ng=2 as=1.7p ad=1.7p ps=12.7u pd=12.7u $ WL 2.5 um2, 1.4 mV sigma
+xldp  OUTP VSSA VSSA rppd w=1u l=24u                                      $ 6.4 kohm, 0.22 V common mode for the latch
+xldn  OUTN VSSA VSSA rppd w=1u l=24u                                      $ 6.4 kohm, 0.22 V common mode for the latch
 
 .ends fine_comparator_preamp
 

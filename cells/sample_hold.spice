@@ -50,7 +50,7 @@ CHOLD   HOLD  VSSA  5f                                                          
 * No power-down switches: VBN is held at VSSA in power-down, which turns the
 * sink off, and the follower then carries no current.
 XMFOL   VDDA  HOLD  VOUT  VSSA  sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u     ; body on substrate, lowest output 0.11 V at slow
-XMSINK  VOUT  VBN   VSSA  VSSA  sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u  ; 75 units of the VBN diode; the folder strings return 0.25 mA of it
+XMSINK  VOUT  VBN   VSSA  VSSA  sg13_lv_nmos w=300u l=1u ng=75 as=90p ad=90p ps=330u pd=330u   ; 75 units of the VBN diode at half density, 25 mV nearer saturation at ss; the strings return 0.25 mA
 COUT    VOUT  VSSA  10f                                                                           ; wire estimate
 
 .ends sample_hold
