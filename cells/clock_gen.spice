@@ -60,10 +60,10 @@ XID2    ENDB  ENDD  VDDD VSSD clock_gen_inv wn=0.5u wp=1u
 XID3    ENDD  STOPB VDDD VSSD clock_gen_inv wn=1u   wp=2u
 
 * track while GCLK is high and STOPB has not yet fallen
-* The pulse starts from GCLK itself, with no delay behind the strobe, because
-* every ns of settling counts at ss. PHIT then rises 0.1 ns after PHIL there,
-* and the new sample moves a latch input by 20 mV only 1.4 ns after PHIL,
-* after the latches have decided (1.0 ns).
+* The pulse starts from GCLK itself, without a delay behind the strobe, to
+* leave the core more time before the next strobe. At ss PHIT then rises
+* 0.1 ns after PHIL, and the new sample moves a latch input by 20 mV only
+* 1.4 ns after PHIL, when the latches have decided (1.0 ns).
 XMTP1   TRKB  GCLK  VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-up
 XMTP2   TRKB  STOPB VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-up
 XMTN1   TRKB  STOPB TMID VSSD sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-down

@@ -266,17 +266,48 @@ slow and fast.
 
 1.29 Step residual at the strobe
 --------------------------------
-Cause: after a step of about 50 LSB the latch inputs still lag by 1.0 to
-1.9 LSB at the strobe at ss, 1.08 V, 0 C (step bench). At that corner the
-track pulse starts 0.9 ns after the clock edge, so the core has only about
-4.1 ns before the next strobe. In a block-level step at the follower input
-the slowest nodes 4.8 ns after the step were the fine comparator output
-(0.33 LSB), the mirror gates (3 to 7 mV), VCN and VCP (4 mV, kicked by the
-folded-cascode and mirror nodes through the cascode gates and recovering
-with about 10 ns) and the level-shift string ends (1.4 mV, 0.14 LSB at the
-pair gates). Not fixed: the mirror units of 1.21 halved the mirror gate
-residual, and the rest lies in the clock generator's track timing, the
-fine comparator and the cascode bias lines.
+Cause: after a full-scale step the latch inputs still lagged at the strobe,
+by up to 2.08 LSB at ss, 1.08 V, 0 C on the schematic core (step bench,
+commit 9596805) and by 6.65 LSB on the extracted core with the preamplifier
+of 1.31 (`signoff sim signoff/lepfold.toml step --corner slow --samples 0`,
+commit 0bcf1d3). At ss the track pulse started 0.34 ns after PHIL and
+lasted 2.0 ns. In the step deck cut to its first two targets, on the
+schematic core at ss, the currents into the fine comparators came within
+0.2 to 0.5 LSB of their settled values by the strobe, the front-end outputs
+within 1.0 to 1.7 LSB and the latch inputs only within 1.4 to 3.5 LSB. The
+16/0.5 um preamplifier pair loaded each 4 kohm front-end output with about
+50 fF, which made the comparator the slowest part of the chain. VCN and VCP
+are kicked by up to 28 mV through the cascode gates, but 2 pF and 1 pF of
+decoupling on them moved no residual by more than 0.05 LSB, so they were
+left as they are.
+
+Fix: the track pulse starts from GCLK, 0.1 ns after PHIL at ss instead of
+0.34 ns, and lasts 1.3 ns at ss and 0.64 ns at ff. The new sample moves a
+latch input by 20 mV only 1.4 ns after PHIL at ss, after the 1.0 ns that a
+latch needs to decide. The preamplifier pair is 10/0.25 um at 70 uA with
+6.4 kohm loads, which gives a gain of 2.4 at ss with a third of the gate
+area.
+In the cut deck these two changes took the worst residual at ss from 3.5 to
+between 0.6 and 0.8 LSB on the schematic core, the shorter tracks giving the
+smaller figures.
+
+Not fixed: the step bench gives 0.39, 2.59 and 0.83 LSB at tt, slow and
+fast on the extracted core (commit 3870ca6). Part of the gain comes from
+the shorter track. The follower output is still settling into the
+level-shift strings when the track ends, and its gate-source capacitance
+carries 5 to 7 mV of that into the hold nodes at ss, which overshoots and
+offsets part of the lag of the core and the comparators. At ff the chain
+lags little, so the same overshoot is the whole residual there (0.83 LSB,
+up steps high and down steps low). The track pulse comes from an rppd-MIM
+ramp whose length halves from ss to ff, so it can not be shorter at ss and
+longer at ff, and at ff it already leaves 1.15 mV at the hold node
+(sample_hold bench, 0.52 mV before). A 0.6 pF hold capacitor made the
+residual larger. What remains at ss is the core's own settling, with a
+time constant of about 0.55 ns on the schematic core and more with the
+extracted wiring, so 0.1 LSB needs a faster core, with I_T as the lever.
+The comparator's share of the offsets rises from about 0.06 to 0.08 LSB a
+transition by area scaling (pair 1.4 mV sigma, latch 4.85 mV over a gain of
+2.4). The ten mismatch samples of the dnl bench were not run again.
 
 1.30 Follower sinks in triode at ss
 -----------------------------------
@@ -284,10 +315,36 @@ Cause: at ss, 1.08 V, 0 C the stack from VDDA to ground at the ends of the
 range is the tail (Vdsat 0.126 V), the pair (Vsg 0.49 V), the follower swing
 between the highest pair gate and the lowest output (0.316 V) and the
 follower sink. That leaves 0.12 V for the sink, whose Vdsat at the density
-of the VBN diode is 0.17 V. Even a sink of 16 times lower density stops at a
-Vdsat of about 0.10 V in this kit, so 30 mV on both the tails and the sinks
-can not be had by sizing. Not fixed: the follower sinks are 49 mV into
-triode at slow, and the pair wells or the follower swing must change.
+of the VBN diode was 0.17 V. Even a sink of 16 times lower density stops at
+a Vdsat of about 0.10 V in this kit. With the tails at 31 mV, the sum of
+the tail and sink margins must rise by 75 mV to give 30 mV to both, and the
+widest sink gains only 69 mV of it.
+
+Fix: the sinks run at half density (300/1 um), with the VBNH diode and its
+replica scaled to match. The op_slow bench (`signoff sim
+signoff/lepfold.toml op_slow --corner slow --schematic`) gives the margins
+below at an input of −0.4 V. The first row is commit 0bcf1d3 and the last
+(built) commit 3870ca6, the others trial sizes on the working tree of
+0bcf1d3. A shorter sink reaches further only because its output resistance
+lowers the follower's gain, which shrinks the signal at the pairs against
+the same offsets.
+
+============  ==========================  ===========  ===========
+Sink, W/L     Follower swing at ±0.35 V   Tail margin  Sink margin
+============  ==========================  ===========  ===========
+150/1 um      0.280 V                     31.1 mV      −45.8 mV
+420/0.7 um    0.270 V                     40.9 mV      −1.5 mV
+600/0.5 um    0.262 V                     46.1 mV      12.5 mV
+750/0.35 um   0.254 V                     48.9 mV      22.9 mV
+300/1 um      0.277 V                     36.2 mV      −21.4 mV
+============  ==========================  ===========  ===========
+
+Not fixed: the follower sinks are 21.4 mV into triode at slow. The 750/0.35
+um sink with the follower output raised by about 10 mV would give 30 mV to
+both, at 9 % less swing. That trade was not made, because the worst of the
+ten mismatch samples is already at 0.66 LSB against 0.7. Forward well bias
+of the quad-cell pairs, which needs a well node apart from the tails in
+fi_core, remains the fix that costs no signal.
 
 1.31 Latch offset dominated DNL under mismatch
 ----------------------------------------------
@@ -442,8 +499,9 @@ Cause: the track pulse ends about 2.9 ns after the clock edge at ss,
 input 2.5 ns after it, so one sample saw two levels.
 
 Fix: the stimuli change the input 3.6 ns (staircase) and 3.8 ns
-(sample_hold) after the edge. The hold at slow
-is then only about 2.2 ns, against the 2.8 ns that the timing plan allows.
+(sample_hold) after the edge. The hold at slow was then only about 2.2 ns,
+against the 2.8 ns that the timing plan allows. With the track pulse of
+1.29 it is 3.7 ns.
 
 2.16 Step bench run time
 ------------------------

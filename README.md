@@ -55,23 +55,27 @@ the core the rest (section 1.3). The worst sample's INL is 1.39 LSB.
 ### 1.1 Development benches
 
 The benches below have no row of their own. Their figures come from runs of
-`signoff sim signoff/lepfold.toml BENCH --corner C` on commit 9596805, the
-sample-and-hold and settling work before it was merged with the cold wake
-and the drawn core, so the core is the schematic and the bias generator the
-previous one.
+`signoff sim signoff/lepfold.toml BENCH --corner C --samples 0` on the
+commit in the last column. The step and folders benches run on the
+extracted core, and op_slow with `--schematic`, because it probes schematic
+device names.
 
-| Bench | Figure | tt | slow | fast |
-|---|---|---|---|---|
-| sample_hold | smallest gate boost over 27 track pulses | 0.889 V | 0.748 V | 0.973 V |
-| sample_hold | held level against the replica, largest | 0.40 mV | 0.27 mV | 0.52 mV |
-| step | step_residual_max_lsb, full-scale steps both ways | 0.70 | 2.08 | 1.00 |
-| folders | end_crossing_error_max_lsb | 0.335 | 0.403 | 0.363 |
-| op_slow | smallest Vds − Vdsat of tails, folder sinks, follower sinks | | 30.3, 64.0, −49.1 mV | |
+| Bench | Figure | tt | slow | fast | Commit |
+|---|---|---|---|---|---|
+| sample_hold | smallest gate boost over 27 track pulses | 0.928 V | 0.831 V | 0.978 V | 3870ca6 |
+| sample_hold | held level against the replica, largest | 0.31 mV | 0.27 mV | 1.15 mV | 3870ca6 |
+| step | step_residual_max_lsb, full-scale steps both ways | 0.39 | 2.59 | 0.83 | 3870ca6 |
+| folders | end_crossing_error_max_lsb | 0.381 | 0.778 | 0.580 | 3870ca6 |
+| op_slow | smallest Vds − Vdsat of tails, folder sinks, follower sinks | | 36.2, 78.2, −21.4 mV | | 3870ca6 |
 
 The step residual misses the 0.1 LSB of design-review R5 at every corner,
 and the follower sinks miss the 30 mV of R1 at the slow corner. Both are on
-the pending list. The op_slow bench probes schematic device names, so it is
-run with `--schematic` once the core is drawn.
+the pending list (lepfold design failures, 1.29 and 1.30). Commit 3870ca6
+adds 0.32 mA of preamplifier tail current to the fine comparators, and at
+tt the power bench gives 13.96 mW there and the dnl bench 0.160 LSB (0.143
+before). The end crossings were already 0.358, 0.776 and 0.549 LSB on
+commit 0bcf1d3, so the changes since commit 9596805, not this one, moved
+them beyond the 0.41 LSB of the schematic (lepfold design failures, 1.28).
 
 ### 1.2 Crossed corners
 
