@@ -268,28 +268,27 @@ slow and fast.
 --------------------------------
 Cause: after a full-scale step the latch inputs still lagged at the strobe,
 by up to 2.08 LSB at ss, 1.08 V, 0 C on the schematic core (step bench,
-commit 9596805) and by 6.65 LSB on the extracted core with the preamplifier
-of 1.31 (`signoff sim signoff/lepfold.toml step --corner slow --samples 0`,
-commit 0bcf1d3). At ss the track pulse started 0.34 ns after PHIL and
-lasted 2.0 ns. In the step deck cut to its first two targets, on the
-schematic core at ss, the currents into the fine comparators came within
-0.2 to 0.5 LSB of their settled values by the strobe, the front-end outputs
-within 1.0 to 1.7 LSB and the latch inputs only within 1.4 to 3.5 LSB. The
-16/0.5 um preamplifier pair loaded each 4 kohm front-end output with about
-50 fF, which made the comparator the slowest part of the chain. VCN and VCP
-are kicked by up to 28 mV through the cascode gates, but 2 pF and 1 pF of
-decoupling on them moved no residual by more than 0.05 LSB, so they were
-left as they are.
+commit 9596805). On the extracted core with the preamplifier of 1.31 the
+residual was 3.02, 6.65 and 2.34 LSB at tt, slow and fast (`signoff sim
+signoff/lepfold.toml step --corner C --samples 0`, commit 0bcf1d3). At ss
+the track pulse started 0.34 ns after PHIL and lasted 2.0 ns. In the step
+deck cut to its first two targets, on the schematic core at ss, the
+currents into the fine comparators came within 0.2 to 0.5 LSB of their
+settled values by the strobe, the front-end outputs within 1.0 to 1.7 LSB
+and the latch inputs only within 1.4 to 3.5 LSB. The 16/0.5 um preamplifier
+pair loaded each 4 kohm front-end output with about 50 fF, which made the
+comparator the slowest part of the chain. VCN and VCP are kicked by up to
+28 mV through the cascode gates, but 2 pF and 1 pF of decoupling on them
+moved no residual by more than 0.05 LSB, so they were left as they are.
 
 Fix: the track pulse starts from GCLK, 0.1 ns after PHIL at ss instead of
 0.34 ns, and lasts 1.3 ns at ss and 0.64 ns at ff. The new sample moves a
 latch input by 20 mV only 1.4 ns after PHIL at ss, after the 1.0 ns that a
 latch needs to decide. The preamplifier pair is 10/0.25 um at 70 uA with
 6.4 kohm loads, which gives a gain of 2.4 at ss with a third of the gate
-area.
-In the cut deck these two changes took the worst residual at ss from 3.5 to
-between 0.6 and 0.8 LSB on the schematic core, the shorter tracks giving the
-smaller figures.
+area. In the cut deck these two changes took the worst residual at ss from
+3.5 to between 0.6 and 0.8 LSB on the schematic core, the shorter tracks
+giving the smaller figures.
 
 Not fixed: the step bench gives 0.39, 2.59 and 0.83 LSB at tt, slow and
 fast on the extracted core (commit 3870ca6). Part of the gain comes from

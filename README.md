@@ -68,14 +68,15 @@ device names.
 | folders | end_crossing_error_max_lsb | 0.381 | 0.778 | 0.580 | 3870ca6 |
 | op_slow | smallest Vds − Vdsat of tails, folder sinks, follower sinks | | 36.2, 78.2, −21.4 mV | | 3870ca6 |
 
-The step residual misses the 0.1 LSB of design-review R5 at every corner,
-and the follower sinks miss the 30 mV of R1 at the slow corner. Both are on
-the pending list (lepfold design failures, 1.29 and 1.30). Commit 3870ca6
-adds 0.32 mA of preamplifier tail current to the fine comparators, and at
-tt the power bench gives 13.96 mW there and the dnl bench 0.160 LSB (0.143
-before). The end crossings were already 0.358, 0.776 and 0.549 LSB on
-commit 0bcf1d3, so the changes since commit 9596805, not this one, moved
-them beyond the 0.41 LSB of the schematic (lepfold design failures, 1.28).
+The step residual misses the 0.1 LSB of design-review R5 at every corner
+(3.02, 6.65 and 2.34 LSB on commit 0bcf1d3), and the follower sinks miss
+the 30 mV of R1 at the slow corner. Both are on the pending list (lepfold
+design failures, 1.29 and 1.30). Commit 3870ca6 adds 0.32 mA of
+preamplifier tail current to the fine comparators, and at tt the power
+bench gives 13.96 mW there and the dnl bench 0.160 LSB (0.143 before). The
+end crossings were already 0.358, 0.776 and 0.549 LSB on commit 0bcf1d3, so
+the changes since commit 9596805, not this one, moved them beyond the 0.41
+LSB of the schematic (lepfold design failures, 1.28).
 
 ### 1.2 Crossed corners
 
