@@ -445,10 +445,19 @@ generator 0.34 uA of VDDD. In fi_core the 40 quad-cell tails (3,200 um of
 0.5 um PMOS, up to 2.9 uA) and the mirror inputs leak into folder sinks held
 off only by a grounded VBNS. Each follower has its gate on the discharged
 hold node and its source on a 150 um sink, so its 18 um of 0.3 um NMOS leaks
-about 0.55 uA. Note that the pd bench starts the hold nodes at 0 V. After a
-long power-down at 110 C the open switches leak them up towards the inputs
-and the followers turn on, so the bench's figure is the lower bound of that
-share. Best figure 12.78 uA.
+about 0.55 uA. Best figure with the hold nodes at 0 V: 12.78 uA.
+
+The pd bench started the hold nodes at 0 V. After a long power-down at
+110 C the open switches leak them towards the inputs and the followers turn
+on against their off sinks. Started at a full-scale input instead, the
+bench read 23.3 uA (commit 5323269). A 0.5/0.13 um NMOS on each hold node,
+switched by PDA, now holds it at VSSA in power-down, and the pd bench starts
+the hold nodes at the full-scale input, the worst case. It reads 17.8 uA
+(pd and pd_split benches at fast, commit f8d7f02): fi_core 5.3 uA, bias_gen
+3.8 uA, the coarse comparators 3.0 uA, the latches 1.2 uA, the ladder 0.7
+uA, the sample-and-holds 0.2 uA and VDDD 3.1 uA. The larger shares of
+fi_core, bias_gen and the coarse comparators than in the run with the hold
+nodes at 0 V were not traced further.
 
 2. Benches and tools
 ====================
