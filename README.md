@@ -24,55 +24,61 @@ folder sit 154 mV apart at the pair gates.
 
 ## 1. Results
 
-The table below holds the figures of the clean-clone run of commit
-8738a4a (`.ci/run`, with `signoff run` on signoff/core.toml and
-signoff/lepfold.toml). fi_core is simulated from its drawn and extracted
-layout (capacitance only) in every bench that holds it, marked "extracted";
-the other blocks are the hand-written netlists with junction areas and
-estimated wire loads. The encoder is RTL in d_cosim in the staircase and
-wake benches and kit-cell transistors in the power and power-down benches.
+The table below holds the figures of development runs of this revision,
+each `signoff sim signoff/lepfold.toml BENCH --corner C` on the commit
+named, and of the clean-clone run of commit 8738a4a for the rows whose
+blocks have not changed since. fi_core is simulated from its drawn layout
+in every bench that holds it, through the project's own extraction
+(capacitance only, fingers merged, build/pex/fi_core.spice), marked
+"extracted"; the other blocks are the hand-written netlists with junction
+areas and estimated wire loads. The encoder is RTL in d_cosim in the
+staircase and wake benches and kit-cell transistors in the power and
+power-down benches.
 
-| Row | Limit | tt | slow | fast | Netlist | Status |
-|---|---|---|---|---|---|---|
-| core dnl (core.toml) | ≤ 0.7 LSB | 0.143 | 0.132 | 0.253 | extracted | met, with DRC 0 and LVS match |
-| dnl, dnl_max_lsb | ≤ 0.7 LSB | 0.143 | 0.132 | 0.253 | extracted | met |
-| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.41 to 0.66 in nine; no figure in sample 10 | | | extracted | open |
-| missing_codes, also under mismatch | 0 | 0 | 0 | 0 | extracted | met; sample 10 open |
-| function_typical, function | ≤ 1 LSB | stopped | stopped | stopped | extracted | open: no figure, the staircase exceeds the 30-minute run limit |
-| wake, wake_ns | ≤ 50 ns | 37.6 | no figure | 37.6 | extracted | open at slow |
-| power, power_mw | ≤ 14 mW | 13.46 | | | extracted | met |
-| pd_current, idd_pd_ua | ≤ 5 µA | | | 23.96 | extracted | open |
-| loop_stability, phase_margin_deg | ≥ 45° | 53.5 | 53.9 | 56.7 | schematic | met |
-| encoder_bench / encoder_reset | 0 / 0 | 0 / 0 | | | RTL | met |
-| enob, model_agreement, flow rows | | | | | | not built |
+| Row | Limit | tt | slow | fast | Netlist | Run | Status |
+|---|---|---|---|---|---|---|---|
+| core dnl (core.toml) | ≤ 0.7 LSB | 0.143 | 0.132 | 0.261 | extracted | `signoff run signoff/core.toml`, 8d22284 | met, with DRC 0 and LVS match |
+| dnl, dnl_max_lsb | ≤ 0.7 LSB | 0.144 | 0.132 | 0.253 | extracted | tt on e6bc460, slow and fast in the clean-clone run of 8738a4a | met |
+| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | see section 1.3 | | | extracted | e6bc460 | see section 1.3 |
+| missing_codes | 0 | 0 | 0 | 0 | extracted | as dnl | met |
+| function_typical, function | ≤ 1 LSB | 1 | 3 | 1 | extracted | staircase, tt and fast on 5c98dc0, slow on b302a40 | open at slow |
+| wake, wake_ns | ≤ 50 ns | 37.6 | 47.3 | 37.6 | extracted | slow on b302a40, tt on 6fe12fc, fast in the clean-clone run of 8738a4a | met |
+| power, power_mw | ≤ 14 mW | 13.46 | | | extracted | clean-clone run of 8738a4a | met before the VBNH diode of b302a40 (+0.14 mW expected) |
+| pd_current, idd_pd_ua | ≤ 5 µA | | | 17.80 | extracted | f8d7f02 | open, three attempts |
+| loop_stability, phase_margin_deg | ≥ 45° | 53.5 | 53.9 | 56.7 | schematic | b302a40 | met |
+| encoder_bench / encoder_reset | 0 / 0 | 0 / 0 | | | RTL | clean-clone run of 8738a4a | met |
+| enob, model_agreement, flow rows | | | | | | | not built |
 
-The power-down current splits into 20.55 µA of VDDA, 3.07 µA of VDDD,
-0.12 µA of the references and 0.22 µA of IBIAS, and the third leakage
-attempt brings it down to 12.78 µA (section 1.5). The rows not met are on the
+At slow the staircase's codes after a large jump lean towards the previous
+sample by up to 3 LSB, which is the step residual of the development table
+below (doc/failures.rst 1.29). The wake figure at slow is set by PD falling
+150 ps after a clock edge, which costs one cycle, and the second wake after
+a 40 ns power-down takes as long as the first. The rows not met are on the
 pending list (signoff/pending) with their reasons, and CI prints that list.
-Under mismatch the latch and preamplifier give about 0.07 LSB a transition and
-the core the rest (section 1.3). The worst sample's INL is 1.39 LSB.
 
 ### 1.1 Development benches
 
 The benches below have no row of their own. Their figures come from runs of
-`signoff sim signoff/lepfold.toml BENCH --corner C` on commit 9596805, the
-sample-and-hold and settling work before it was merged with the cold wake
-and the drawn core, so the core is the schematic and the bias generator the
-previous one.
+`signoff sim signoff/lepfold.toml BENCH --corner C` on the commit named in
+each row. The step and folders figures of 0bcf1d3 are on the extracted
+core, those of 9596805 on the schematic core before the cold wake. The
+sample-and-hold is unchanged since 9596805 apart from its power-down
+pull-down on the hold node (f8d7f02, 0.931 V of boost at tt).
 
-| Bench | Figure | tt | slow | fast |
-|---|---|---|---|---|
-| sample_hold | smallest gate boost over 27 track pulses | 0.889 V | 0.748 V | 0.973 V |
-| sample_hold | held level against the replica, largest | 0.40 mV | 0.27 mV | 0.52 mV |
-| step | step_residual_max_lsb, full-scale steps both ways | 0.70 | 2.08 | 1.00 |
-| folders | end_crossing_error_max_lsb | 0.335 | 0.403 | 0.363 |
-| op_slow | smallest Vds − Vdsat of tails, folder sinks, follower sinks | | 30.3, 64.0, −49.1 mV | |
+| Bench | Figure | tt | slow | fast | Commit |
+|---|---|---|---|---|---|
+| sample_hold | smallest gate boost over 27 track pulses | 0.889 V | 0.748 V | 0.973 V | 9596805 |
+| sample_hold | held level against the replica, largest | 0.40 mV | 0.27 mV | 0.52 mV | 9596805 |
+| step | step_residual_max_lsb, full-scale steps both ways | 3.02 | 6.65 | 2.34 | 0bcf1d3 |
+| folders | end_crossing_error_max_lsb | 0.358 | 0.776 | 0.549 | 0bcf1d3 |
+| op_slow | smallest Vds − Vdsat of tails, folder sinks, follower sinks | | 31.1, 64.0, −45.8 mV | | 0bcf1d3, `--schematic` |
 
 The step residual misses the 0.1 LSB of design-review R5 at every corner,
 and the follower sinks miss the 30 mV of R1 at the slow corner. Both are on
-the pending list. The op_slow bench probes schematic device names, so it is
-run with `--schematic` once the core is drawn.
+the pending list with the trial that came closest (doc/failures.rst 1.29
+and 1.30). The end crossings at slow are 0.78 LSB off on the extracted core,
+against 0.40 on the schematic core. The op_slow bench probes schematic
+device names, so it is run with `--schematic` once the core is drawn.
 
 ### 1.2 Crossed corners
 
@@ -150,22 +156,25 @@ cell pair device (40/0.13 µm in four fingers, 25 µA) has gm/Id of 22.6 at tt,
 The pd_split bench is the pd bench with a meter in each block's supply.
 The table below gives its figures at ff, 1.32 V, 110 °C
 (`signoff sim signoff/lepfold.toml pd_split --corner fast`) on commit
-6fe12fc, and on the same commit with the cells of 0bcf1d3 before the third
-leakage attempt (doc/failures.rst 1.34).
+6fe12fc, on the same commit with the cells of 0bcf1d3 before the third
+leakage attempt (doc/failures.rst 1.34), both with the hold nodes started
+at 0 V, and on commit f8d7f02, where each hold node is held at VSSA in
+power-down and the bench starts it at a full-scale input, the worst case
+after a long power-down.
 
-| Block | Supply | Before (µA) | After (µA) |
-|---|---|---|---|
-| fi_core | VDDA | 10.94 | 3.88 |
-| bias_gen | VDDA | 3.97 | 1.61 |
-| latches (21) | VDDA | 2.99 | 1.19 |
-| sample-and-holds (4) | VDDA | 2.21 | 2.20 |
-| fine comparators (16) | VDDA | 0.21 | 0.36 |
-| coarse and range comparators (5) | VDDA | 0.03 | 0.12 |
-| ref_ladder | VDDA | 0.19 | 0.19 |
-| encoder | VDDD | 2.73 | 2.73 |
-| clock_gen | VDDD | 0.34 | 0.34 |
-| references and IBIAS | | 0.33 | 0.15 |
-| total, idd_pd_ua | | 23.96 | 12.78 |
+| Block | Supply | Before (µA) | After (µA) | Worst case, f8d7f02 (µA) |
+|---|---|---|---|---|
+| fi_core | VDDA | 10.94 | 3.88 | 5.29 |
+| bias_gen | VDDA | 3.97 | 1.61 | 3.81 |
+| latches (21) | VDDA | 2.99 | 1.19 | 1.20 |
+| sample-and-holds (4) | VDDA | 2.21 | 2.20 | 0.20 |
+| fine comparators (16) | VDDA | 0.21 | 0.36 | 0.36 |
+| coarse and range comparators (5) | VDDA | 0.03 | 0.12 | 3.03 |
+| ref_ladder | VDDA | 0.19 | 0.19 | 0.67 |
+| encoder | VDDD | 2.73 | 2.73 | 2.73 |
+| clock_gen | VDDD | 0.34 | 0.34 | 0.34 |
+| references and IBIAS | | 0.33 | 0.15 | 0.17 |
+| total, idd_pd_ua | | 23.96 | 12.78 | 17.80 |
 
 The leakage bench (`signoff sim signoff/lepfold.toml leakage --corner
 fast`, same commit) gives the off current per µm of width with the whole
