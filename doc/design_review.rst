@@ -128,22 +128,27 @@ and the run that covers it.
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | #    | Failing case                             | Severity | Fix or status                              | Covered by                                 |
 +======+==========================================+==========+============================================+============================================+
-| 1    | Wake was measured after a 40 ns power-   | high     | Fixed in the bench. The wake bench runs    | wake bench (README, section 1).            |
-|      | down only. From the power-down steady    |          | each case from the operating point with PD |                                            |
-|      | state the first converter took 67.6 ns   |          | high and the hold nodes discharged, at     |                                            |
-|      | at tt.                                   |          | both ends of the range (codes 4 and 59),   |                                            |
-|      |                                          |          | with PD 150 ps before and after a rising   |                                            |
-|      |                                          |          | CLK edge, and once more after a 40 ns      |                                            |
-|      |                                          |          | power-down.                                |                                            |
+| 1    | Wake was measured after a 40 ns power-   | high     | Fixed in the bench and the circuit. The    | wake bench at every corner: 37.6, 47.3 and |
+|      | down only. From the power-down steady    |          | wake bench runs each case from the         | 37.6 ns at tt, slow and fast (README,      |
+|      | state the first converter took 67.6 ns   |          | operating point with PD high and the hold  | section 1).                                |
+|      | at tt.                                   |          | nodes discharged, at both ends of the      |                                            |
+|      |                                          |          | range (codes 4 and 59), with PD 150 ps     |                                            |
+|      |                                          |          | before and after a rising CLK edge, and    |                                            |
+|      |                                          |          | once more after a 40 ns power-down. Each   |                                            |
+|      |                                          |          | case runs 75 or 80 ns past PD falling and  |                                            |
+|      |                                          |          | its last three codes must agree. At ss the |                                            |
+|      |                                          |          | VBNH line settled too slowly, and its      |                                            |
+|      |                                          |          | diode now runs at 160 uA (doc/failures.rst |                                            |
+|      |                                          |          | 1.33).                                     |                                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
-| 2    | Power-down current was 38.4 uA at the    | high     | Rebuilt as the cold wake (P1 to P4). The   | pd bench at fast (README, section 1), on   |
-|      | fast corner against 5 uA.                |          | series power-down switches of the          | the pending list.                          |
-|      |                                          |          | followers, folder sinks and comparators    |                                            |
-|      |                                          |          | are gone. Open: the off blocks still leak, |                                            |
-|      |                                          |          | fi_core 3.3 uA, the 21 latches 3.0 uA, the |                                            |
-|      |                                          |          | four sample-and-holds 1.9 uA and the       |                                            |
-|      |                                          |          | encoder's kit cells about 2.7 uA           |                                            |
-|      |                                          |          | (doc/failures.rst 1.25).                   |                                            |
+| 2    | Power-down current was 38.4 uA at the    | high     | Rebuilt as the cold wake (P1 to P4), then  | pd and pd_split benches at fast (README,   |
+|      | fast corner against 5 uA.                |          | three leakage attempts (doc/failures.rst   | sections 1 and 1.5), on the pending list.  |
+|      |                                          |          | 1.9, 1.25, 1.34) and a pull-down on each   |                                            |
+|      |                                          |          | hold node in power-down. Open: 17.8 uA at  |                                            |
+|      |                                          |          | fast with the hold nodes started at a      |                                            |
+|      |                                          |          | full-scale input, the worst case after a   |                                            |
+|      |                                          |          | long power-down. The encoder's kit cells   |                                            |
+|      |                                          |          | alone take 2.7 uA.                         |                                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | 3    | The bootstrapped switch stopped boosting | high     | Fixed. A series device gated by PHIT opens | sample_hold bench, 27 track pulses of      |
 |      | at the slow corner after three cycles,   |          | the hold-off path during track, so it no   | full-scale and rail steps: worst boost     |
@@ -151,20 +156,28 @@ and the run that covers it.
 |      |                                          |          |                                            | fast (README, section 1.1); function row   |
 |      |                                          |          |                                            | at slow (README, section 1).               |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
-| 4    | Settling from one sample to the next was | high     | In part. End cells moved out by the string | step bench (README, section 1.1), on the   |
-|      | incomplete, and an end crossing at 110 C |          | units, mirror units and folder cascodes    | pending list; folders bench, end crossings |
-|      | was off by more than 1 LSB.              |          | resized. Open: the step residual at the    | within 0.5 LSB at every corner; staircase  |
-|      |                                          |          | strobe, slowest at ss where the track      | with levels at 0.15 and 0.85 of a code     |
-|      |                                          |          | pulse ends 2.9 ns after the edge           | after large jumps (README, section 1).     |
-|      |                                          |          | (doc/failures.rst 1.29).                   |                                            |
+| 4    | Settling from one sample to the next was | high     | In part. The staircase runs its 84 steps   | step, folders and staircase benches        |
+|      | incomplete, and an end crossing at 110 C |          | as four runs side by side, with levels at  | (README, sections 1 and 1.1), on the       |
+|      | was off by more than 1 LSB.              |          | 0.15 and 0.85 of a code after large jumps. | pending list.                              |
+|      |                                          |          | End cells moved out by the string units,   |                                            |
+|      |                                          |          | mirror units and folder cascodes resized.  |                                            |
+|      |                                          |          | Open: the step residual at the strobe      |                                            |
+|      |                                          |          | (3.02, 6.65, 2.34 LSB on the extracted     |                                            |
+|      |                                          |          | core), which puts the staircase 3 LSB off  |                                            |
+|      |                                          |          | at slow, and the end crossings at slow     |                                            |
+|      |                                          |          | (0.78 LSB on the extracted core). A trial  |                                            |
+|      |                                          |          | with earlier track timing and a faster     |                                            |
+|      |                                          |          | preamplifier was not kept for the power    |                                            |
+|      |                                          |          | budget (doc/failures.rst 1.29).            |                                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
-| 5    | Folder and follower sinks were 19 to 49  | medium   | In part. The folder sinks gained headroom  | op_slow bench at slow: tails +30.3 mV,     |
-|      | mV into triode at the slow corner.       |          | from the wider cascodes and the removed    | folder sinks +64.0 mV, follower sinks      |
-|      |                                          |          | switch. Open: the follower sinks, for      | -49.1 mV (README, section 1.1); follower   |
-|      |                                          |          | which the stack leaves 0.12 V against a    | sinks on the pending list.                 |
-|      |                                          |          | Vdsat of 0.17 V (doc/failures.rst 1.30).   |                                            |
-|      |                                          |          | The forward well bias of the plan is the   |                                            |
-|      |                                          |          | remaining lever.                           |                                            |
+| 5    | Folder and follower sinks were 19 to 49  | medium   | In part. The folder sinks gained headroom  | op_slow bench at slow with --schematic:    |
+|      | mV into triode at the slow corner.       |          | from the wider cascodes and the removed    | tails +31.1 mV, folder sinks +64.0 mV,     |
+|      |                                          |          | switch. Open: the follower sinks, 45.8 mV  | follower sinks -45.8 mV (README, section   |
+|      |                                          |          | into triode. Half-density sinks gave -21.4 | 1.1); follower sinks on the pending list.  |
+|      |                                          |          | mV but double the load of VBNH, which sets |                                            |
+|      |                                          |          | the wake time at slow (doc/failures.rst    |                                            |
+|      |                                          |          | 1.30). The forward well bias of the plan   |                                            |
+|      |                                          |          | is the remaining lever.                    |                                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | 6    | The ladder current-copy loop had no      | medium   | Fixed. The loop bench opens the fine       | loop bench, worst loop (README, section    |
 |      | stability bench.                         |          | comparator input loop, the ladder loop     | 1).                                        |
