@@ -202,9 +202,16 @@ side, so its time is the wall time of the slowest case.
 | core.toml dnl (with DRC 30 s, LVS 16 s, extraction 16 s) | 677 s | 831 s | 526 s |
 | dnl | 887 s | 1012 s | 707 s |
 | dnl, each of 10 mismatch samples at tt | 697 to 1287 s | | |
-| staircase | stopped at 1800 s | stopped at 1800 s | stopped at 1800 s |
+| staircase, one run of 84 steps | stopped at 1800 s | stopped at 1800 s | stopped at 1800 s |
 | wake | 1240 s | 1138 s (failed) | 1216 s |
 | power | 1452 s | | |
+
+Since then the staircase runs as four runs of 21 steps side by side,
+which took 18 minutes of wall time at tt on 5c98dc0 with eleven other
+simulations on the machine, the wake cases run 75 or 80 ns past PD falling
+instead of 48 or 55 ns, and the dnl bench solves one operating point for
+its bisection instead of ten. The times of this revision's CI run are
+printed by scripts/bench_times.py at its end.
 
 signoff/core.toml took 872 s. Those runs simulated Magic's netlist of the
 core, which keeps every finger and dummy (1,378 devices against 399 in the
