@@ -8,10 +8,8 @@
 
 * The operating point of the bias generator with its wake one-shot and line
 * buffers fails gmin stepping on the off tails' floating nodes, so every node
-* gets 1 Gohm to ground. Its leak of at most 1.3 nA is 0.0002 LSB against
-* the 8.4 uA per LSB of the mirror currents. With 1 Tohm, four of ten
-* mismatch samples on the extracted core lost an operating point.
-.option rshunt=1e9
+* gets 1 Tohm to ground, a leak of 1 pA/V.
+.option rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * Input and references through 50 ohm
