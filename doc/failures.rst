@@ -610,10 +610,26 @@ twelve to eight cycles, and the run is still over 15 minutes.
 
 2.18 Bisection round without an operating point
 -----------------------------------------------
-Cause: in one of the ten mismatch samples at tt (sample 10) on the
-extracted core, the initial operating point of one bisection transient
-failed ("timestep too small, trouble with node phil"), so the latch
-decisions of that round were missing and the run gave no figure. Not fixed.
+Cause: in one of the ten mismatch samples at tt (sample 10) on Magic's
+netlist of the core, the initial operating point of one of the ten
+bisection transients failed ("timestep too small, trouble with node
+phil"), and signoff voids a run with any ngspice error, so the run gave no
+figure. On the project's merged extraction the same fixture's operating
+points fail gmin and source stepping in more samples.
+
+Fix, in part: the ten rounds are one transient that pauses while each
+strobe is high, takes the decisions and resumes with the new search values
+(stop and resume), and the first search values go in at a pause before the
+first strobe, so the transient starts from the circuit of the operating
+point already solved. The nominal run at tt gives 0.144 LSB, as before
+(commit e6bc460).
+
+Not fixed: with 1 Tohm at every node (the fixture's rshunt), samples 1, 5,
+7 and 8 of ten still lost an operating point (commit e6bc460). With 1 Gohm,
+nine samples were measured, 0.30 to 0.60 LSB with no missing code, but
+sample 2 and the nominal run lost theirs (commit 5eed4f7, reverted). The
+trouble sits at the input's midpoint, where the bisection starts, and was
+not traced further.
 
 2.19 Time reversal in the Icarus shim at slow
 ---------------------------------------------
