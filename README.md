@@ -143,6 +143,19 @@ Folder-level errors move all crossings of one folder together, so they show
 mostly in INL. The mirror output units and the latch are the per-transition
 sources.
 
+The ten samples of the dnl_mismatch row are listed below. On Magic's netlist
+of the core (clean-clone run of 8738a4a) nine gave a figure. On the merged
+extraction with the fixture's 1 Tohm at every node, four samples lose the
+operating point at the input's midpoint (commit e6bc460), and with 1 Gohm
+nine gave a figure and sample 2 did not (commit 5eed4f7, since reverted,
+because the nominal run then lost its own). No measured sample has a
+missing code.
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Magic's netlist, 8738a4a | 0.52 | 0.52 | 0.42 | 0.43 | 0.41 | 0.66 | 0.44 | 0.55 | 0.44 | none |
+| merged extraction, 1 Gohm, 5eed4f7 | 0.44 | none | 0.52 | 0.42 | 0.60 | 0.54 | 0.59 | 0.30 | 0.47 | 0.53 |
+
 ### 1.4 Device chart
 
 `signoff sim signoff/lepfold.toml chart --corner tt` (and slow, fast, on the
