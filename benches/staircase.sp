@@ -55,6 +55,11 @@ CD4   dout4 0 20f
 CD5   dout5 0 20f
 CVAL  valid 0 20f
 
+* The operating point of the bias generator with its wake one-shot and line
+* buffers fails gmin stepping on the off tails' floating nodes, as in the DC
+* fixture, so every node gets 1 Tohm to ground.
+.option rshunt=1e12
+
 * The hold capacitors have no DC path while their switches are open, so
 * the initial solution takes their voltages from .ic.
 .ic v(xadc.xshp.hold)=0.9 v(xadc.xshn.hold)=0.9 v(xadc.xshrp.hold)=1.1 v(xadc.xshrn.hold)=0.7

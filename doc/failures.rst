@@ -665,6 +665,17 @@ the four runs took 18 minutes of wall time on a machine loaded with eleven
 other simulations, and gave a code error of 1 LSB
 (`signoff sim signoff/lepfold.toml staircase --corner tt --samples 0`).
 
+2.21 Staircase operating point on the merged extraction
+------------------------------------------------------
+Cause: in the clean-clone run of commit d2c10f3 the staircase's operating
+point, with PD low, failed gmin and source stepping at tt and slow, on the
+same floating nodes of the off line buffers as the DC fixture of 2.14, so
+the function rows had no figure there.
+
+Fix: the staircase deck gives every node 1 Tohm to ground, as the DC
+fixture does, and its operating point converges by dynamic gmin stepping at
+tt and slow.
+
 3. Layout
 =========
 
@@ -744,6 +755,14 @@ the dnl bench would not move.
 
 Fix: the same slip is planted in the layout script (the fault entry of
 signoff/lepfold.toml), whose extracted core carries it into the dnl bench.
+
+Since the benches simulate the project's own extraction, signoff checks
+that netlist against the schematic, and the layout-script fault failed that
+check in the clean-clone run of commit d2c10f3 ("not an extraction of this
+cell"), which is an error and not a failing dnl row. A slip in the layout
+alone is what the LVS fault of core.toml covers. The fault is a patch to
+the mirror in cells/fi_core.spice again, and the layout script draws the
+mirror from that netlist, so the drawn and extracted core carry the slip.
 
 3.7 Wiring capacitance of the own extraction
 --------------------------------------------
