@@ -24,37 +24,38 @@ folder sit 154 mV apart at the pair gates.
 
 ## 1. Results
 
-The table below holds the figures of development runs of this revision,
-each `signoff sim signoff/lepfold.toml BENCH --corner C` on the commit
-named, and of the clean-clone run of commit 8738a4a for the rows whose
-blocks have not changed since. fi_core is simulated from its drawn layout
-in every bench that holds it, through the project's own extraction
-(capacitance only, fingers merged, build/pex/fi_core.spice), marked
-"extracted"; the other blocks are the hand-written netlists with junction
-areas and estimated wire loads. The encoder is RTL in d_cosim in the
-staircase and wake benches and kit-cell transistors in the power and
-power-down benches.
+The table below holds the figures of the clean-clone run of commit 298ce50
+(`.ci/run`, with `signoff run` on signoff/core.toml and
+signoff/lepfold.toml). fi_core is simulated from its drawn layout in every
+bench that holds it, through the project's own extraction (capacitance
+only, fingers merged, build/pex/fi_core.spice), marked "extracted"; the
+other blocks are the hand-written netlists with junction areas and
+estimated wire loads. The encoder is RTL in d_cosim in the staircase and
+wake benches and kit-cell transistors in the power and power-down benches.
 
-| Row | Limit | tt | slow | fast | Netlist | Run | Status |
-|---|---|---|---|---|---|---|---|
-| core dnl (core.toml) | ≤ 0.7 LSB | 0.143 | 0.132 | 0.261 | extracted | `signoff run signoff/core.toml`, 8d22284 | met, with DRC 0 and LVS match |
-| dnl, dnl_max_lsb | ≤ 0.7 LSB | 0.144 | 0.132 | 0.253 | extracted | tt on e6bc460, slow and fast in the clean-clone run of 8738a4a | met |
-| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | see section 1.3 | | | extracted | e6bc460 | see section 1.3 |
-| missing_codes | 0 | 0 | 0 | 0 | extracted | as dnl | met |
-| function_typical, function | ≤ 1 LSB | 1 | 3 | 1 | extracted | staircase, tt and fast on 5c98dc0, slow on b302a40 | open at slow |
-| wake, wake_ns | ≤ 50 ns | 37.6 | 47.3 | 37.6 | extracted | slow on b302a40, tt on 6fe12fc, fast in the clean-clone run of 8738a4a | met |
-| power, power_mw | ≤ 14 mW | 13.46 | | | extracted | clean-clone run of 8738a4a | met before the VBNH diode of b302a40 (+0.14 mW expected) |
-| pd_current, idd_pd_ua | ≤ 5 µA | | | 17.80 | extracted | f8d7f02 | open, three attempts |
-| loop_stability, phase_margin_deg | ≥ 45° | 53.5 | 53.9 | 56.7 | schematic | b302a40 | met |
-| encoder_bench / encoder_reset | 0 / 0 | 0 / 0 | | | RTL | clean-clone run of 8738a4a | met |
-| enob, model_agreement, flow rows | | | | | | | not built |
+| Row | Limit | tt | slow | fast | Netlist | Status |
+|---|---|---|---|---|---|---|
+| core dnl (core.toml) | ≤ 0.7 LSB | 0.144 | 0.133 | 0.255 | extracted | met, with DRC 0, LVS match and the layout fault caught |
+| dnl, dnl_max_lsb | ≤ 0.7 LSB | 0.144 | 0.133 | 0.255 | extracted | met |
+| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.42 to 0.54 in six; no figure in four | | | extracted | open (section 1.3) |
+| missing_codes | 0 | 0 | 0 | 0 | extracted | met; none in the six samples measured |
+| function_typical, function | ≤ 1 LSB | 1 | 3 | 1 | extracted | open at slow |
+| wake, wake_ns | ≤ 50 ns | 37.6 | 47.6 | 37.6 | extracted | met |
+| power, power_mw | ≤ 14 mW | 13.57 | | | extracted | met |
+| pd_current, idd_pd_ua | ≤ 5 µA | | | 17.80 | extracted | open, three attempts |
+| loop_stability, phase_margin_deg | ≥ 45° | 53.6 | 54.3 | 56.4 | schematic | met |
+| encoder_bench / encoder_reset | 0 / 0 | 0 / 0 | | | RTL | met |
+| enob, model_agreement, flow rows | | | | | | not built |
 
 At slow the staircase's codes after a large jump lean towards the previous
 sample by up to 3 LSB, which is the step residual of the development table
 below (doc/failures.rst 1.29). The wake figure at slow is set by PD falling
 150 ps after a clock edge, which costs one cycle, and the second wake after
-a 40 ns power-down takes as long as the first. The rows not met are on the
-pending list (signoff/pending) with their reasons, and CI prints that list.
+a 40 ns power-down takes as long as the first. At slow every wake case
+printed 12 to 15 steps back of the Icarus shim, of at most 9.1 ps each
+(doc/failures.rst 2.19). Both planted faults of lepfold.toml were caught.
+The rows not met are on the pending list (signoff/pending) with their
+reasons, and CI prints that list.
 
 ### 1.1 Development benches
 
@@ -146,7 +147,8 @@ sources.
 The ten samples of the dnl_mismatch row are listed below. On Magic's netlist
 of the core (clean-clone run of 8738a4a) nine gave a figure. On the merged
 extraction with the fixture's 1 Tohm at every node, four samples lose the
-operating point at the input's midpoint (commit e6bc460), and with 1 Gohm
+operating point at the input's midpoint (commits e6bc460 and 298ce50), and
+with 1 Gohm
 nine gave a figure and sample 2 did not (commit 5eed4f7, since reverted,
 because the nominal run then lost its own). No measured sample has a
 missing code.
@@ -155,6 +157,7 @@ missing code.
 |---|---|---|---|---|---|---|---|---|---|---|
 | Magic's netlist, 8738a4a | 0.52 | 0.52 | 0.42 | 0.43 | 0.41 | 0.66 | 0.44 | 0.55 | 0.44 | none |
 | merged extraction, 1 Gohm, 5eed4f7 | 0.44 | none | 0.52 | 0.42 | 0.60 | 0.54 | 0.59 | 0.30 | 0.47 | 0.53 |
+| merged extraction, 1 Tohm, clean-clone run of 298ce50 | none | 0.53 | 0.52 | 0.42 | none | 0.54 | none | none | 0.47 | 0.52 |
 
 ### 1.4 Device chart
 
@@ -204,11 +207,25 @@ supply across the device, listed below in nA/µm.
 
 ### 1.6 Run times
 
-Each bench run is single-threaded, and the machine ran up to 17
-simulations on its eight cores, so the times below, taken by
-scripts/bench_times.py from the run folders of the same clean-clone run,
-are wall times under that load. The wake bench's four cases run side by
-side, so its time is the wall time of the slowest case.
+Each bench run is single-threaded. The staircase's four runs and the wake's
+four cases go side by side, so their times are the wall time of the
+slowest. The times below, taken by scripts/bench_times.py from the run
+folders of the clean-clone run of commit 298ce50, are wall times on eight
+cores shared by both configurations, with up to 26 simulations at once.
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| dnl | 248 s | 252 s | 258 s |
+| dnl, each of 10 mismatch samples at tt | 230 to 1050 s | | |
+| staircase, four runs of 21 steps | 1432 s | 1338 s | 1409 s |
+| wake, four cases | 1344 s | 1327 s | 1282 s |
+| power | 1454 s | | |
+| pd | | | 459 s |
+
+signoff/core.toml took 295 s and signoff/lepfold.toml 2538 s, side by
+side, so the whole `.ci/run` took about 50 minutes against the aim of about
+30. The clean-clone run of commit 8738a4a, on Magic's netlist of the core,
+took 84 minutes; its times follow.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
@@ -218,13 +235,6 @@ side, so its time is the wall time of the slowest case.
 | staircase, one run of 84 steps | stopped at 1800 s | stopped at 1800 s | stopped at 1800 s |
 | wake | 1240 s | 1138 s (failed) | 1216 s |
 | power | 1452 s | | |
-
-Since then the staircase runs as four runs of 21 steps side by side,
-which took 18 minutes of wall time at tt on 5c98dc0 with eleven other
-simulations on the machine, the wake cases run 75 or 80 ns past PD falling
-instead of 48 or 55 ns, and the dnl bench solves one operating point for
-its bisection instead of ten. The times of this revision's CI run are
-printed by scripts/bench_times.py at its end.
 
 signoff/core.toml took 872 s. Those runs simulated Magic's netlist of the
 core, which keeps every finger and dummy (1,378 devices against 399 in the
@@ -251,8 +261,8 @@ commit gave SIGNOFF PASS in 720 s, with DRC 0, LVS match, dnl of 0.1434,
 0.1323 and 0.2612 LSB at tt, slow and fast (0.143, 0.132 and 0.253 on
 Magic's netlist), and the fault quad_pair_crossed caught by LVS. Its dnl
 runs took 339, 366 and 331 s at tt, slow and fast (scripts/bench_times.py),
-against 677, 831 and 526 s in the clean-clone run above. CI has not been
-timed on the own netlist yet (doc/failures.rst 3.5).
+against 677, 831 and 526 s in the clean-clone run of 8738a4a
+(doc/failures.rst 3.5).
 
 ## 2. Ports
 
