@@ -8,6 +8,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cosim  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 
 CELLS = {"XBIAS": "bias_gen", "XCLK": "clock_gen", "XSH": "sample_hold", "XLAD": "ref_ladder",
@@ -77,7 +80,7 @@ def main():
     with open(place / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
     text = (place / "run.log").read_text()
-    if done.returncode or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", text):
+    if done.returncode or cosim.FAILED.search(text):
         raise SystemExit(f"pd_split: failed, see {place / 'run.log'}")
 
     totals = {}
