@@ -19,38 +19,74 @@ VDIN  din  0 0
 .include $ROOT/benches/core_fixture.spice
 
 * balancing sources at the comparator inputs
-IBP0   0 cp0 0
-IBN0   0 cn0 0
-IBP1   0 cp1 0
-IBN1   0 cn1 0
-IBP2   0 cp2 0
-IBN2   0 cn2 0
-IBP3   0 cp3 0
-IBN3   0 cn3 0
-IBP4   0 cp4 0
-IBN4   0 cn4 0
-IBP5   0 cp5 0
-IBN5   0 cn5 0
-IBP6   0 cp6 0
-IBN6   0 cn6 0
-IBP7   0 cp7 0
-IBN7   0 cn7 0
-IBP8   0 cp8 0
-IBN8   0 cn8 0
-IBP9   0 cp9 0
-IBN9   0 cn9 0
-IBP10  0 cp10 0
-IBN10  0 cn10 0
-IBP11  0 cp11 0
-IBN11  0 cn11 0
-IBP12  0 cp12 0
-IBN12  0 cn12 0
-IBP13  0 cp13 0
-IBN13  0 cn13 0
-IBP14  0 cp14 0
-IBN14  0 cn14 0
-IBP15  0 cp15 0
-IBN15  0 cn15 0
+* Each is a voltage source behind 100 kohm. Ideal current sources of up to
+* 23 uA into the inputs made the operating point fail in more mismatch
+* samples. The inputs are regulated to a few hundred ohm, so the current
+* through 100 kohm is set to 0.1 %.
+VBP0  sbp0 0 0
+RBP0  sbp0 cp0 100k
+VBN0  sbn0 0 0
+RBN0  sbn0 cn0 100k
+VBP1  sbp1 0 0
+RBP1  sbp1 cp1 100k
+VBN1  sbn1 0 0
+RBN1  sbn1 cn1 100k
+VBP2  sbp2 0 0
+RBP2  sbp2 cp2 100k
+VBN2  sbn2 0 0
+RBN2  sbn2 cn2 100k
+VBP3  sbp3 0 0
+RBP3  sbp3 cp3 100k
+VBN3  sbn3 0 0
+RBN3  sbn3 cn3 100k
+VBP4  sbp4 0 0
+RBP4  sbp4 cp4 100k
+VBN4  sbn4 0 0
+RBN4  sbn4 cn4 100k
+VBP5  sbp5 0 0
+RBP5  sbp5 cp5 100k
+VBN5  sbn5 0 0
+RBN5  sbn5 cn5 100k
+VBP6  sbp6 0 0
+RBP6  sbp6 cp6 100k
+VBN6  sbn6 0 0
+RBN6  sbn6 cn6 100k
+VBP7  sbp7 0 0
+RBP7  sbp7 cp7 100k
+VBN7  sbn7 0 0
+RBN7  sbn7 cn7 100k
+VBP8  sbp8 0 0
+RBP8  sbp8 cp8 100k
+VBN8  sbn8 0 0
+RBN8  sbn8 cn8 100k
+VBP9  sbp9 0 0
+RBP9  sbp9 cp9 100k
+VBN9  sbn9 0 0
+RBN9  sbn9 cn9 100k
+VBP10  sbp10 0 0
+RBP10  sbp10 cp10 100k
+VBN10  sbn10 0 0
+RBN10  sbn10 cn10 100k
+VBP11  sbp11 0 0
+RBP11  sbp11 cp11 100k
+VBN11  sbn11 0 0
+RBN11  sbn11 cn11 100k
+VBP12  sbp12 0 0
+RBP12  sbp12 cp12 100k
+VBN12  sbn12 0 0
+RBN12  sbn12 cn12 100k
+VBP13  sbp13 0 0
+RBP13  sbp13 cp13 100k
+VBN13  sbn13 0 0
+RBN13  sbn13 cn13 100k
+VBP14  sbp14 0 0
+RBP14  sbp14 cp14 100k
+VBN14  sbn14 0 0
+RBN14  sbn14 cn14 100k
+VBP15  sbp15 0 0
+RBP15  sbp15 cp15 100k
+VBN15  sbn15 0 0
+RBN15  sbn15 cn15 100k
 
 * offset sources, half a side each to keep the latch common mode
 VOP0   lp0 ap0 0
@@ -123,26 +159,61 @@ set num_threads=1
 * the latch's kickback then reads as a false offset of up to 18 mV. The
 * series sources then cancel what remains, so each latch sees only the
 * search value. One strobe a round, ten rounds from 20 mV down to 20 uV.
+*
+* The operating point at the midpoint fails gmin and source stepping in some
+* mismatch samples on the merged extraction of the core, but converges at
+* the bottom of the range. Each one read here is therefore the last point of
+* a dc sweep from the bottom.
 setplot const
+let points = vector(2)*0
 let source = vector(16)*0
 let front = vector(16)*0
 let step = 0.02
-op
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let half = (i(vmn$k) - i(vmp$k))/2
-  alter ibp$k dc = half
-  alter ibn$k dc = -half
+  alter rbp$k = 1e12
+  alter rbn$k = 1e12
 end
-op
+dc VDIN -0.46 0 0.002
+let points[0] = length(v(vdda))
+if points[0] < 231
+  echo "error: no operating point at the input's midpoint"
+  quit 1
+end
+let last = points[0] - 1
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let front[$k] = v(ap$k) - v(an$k)
+  let half = (i(vmn$k)[last] - i(vmp$k)[last])/2
+  let sp = v(cp$k)[last] + half*1e5
+  let sn = v(cn$k)[last] - half*1e5
+  alter vbp$k dc = sp
+  alter vbn$k dc = sn
+  alter rbp$k = 1e5
+  alter rbn$k = 1e5
+end
+destroy $curplot
+setplot const
+let points[0] = 0
+dc VDIN -0.46 0 0.002
+let points[0] = length(v(vdda))
+if points[0] < 231
+  echo "error: no balanced operating point"
+  quit 1
+end
+let last = points[0] - 1
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let front[$k] = v(ap$k)[last] - v(an$k)[last]
   let source[$k] = -front[$k]
 end
+destroy $curplot
+setplot const
 
 * The ten rounds are one transient, paused while each strobe is high and
 * resumed with the new search values, so the operating point is solved once.
-* It is the operating point just found, because the first search values go
-* in at a pause before the first strobe.
+* The first search values go in at a pause before the first strobe. That
+* operating point is a 2 us transient from zero with the sources held,
+* because the transient fallback after failed stepping starts from the
+* failed state and fails too. A ramp from the bottom of the range left
+* offsets of up to 5 mV still settling at the strobes.
+optran 0 0 0 1n 2u 0
 stop when time = 0.5n
 let round = 0
 while round < 10
@@ -173,8 +244,9 @@ while round < 10
   resume
 end
 delete all
-let reached = time[length(time) - 1]
-if reached < 50.9e-9
+let reached = vector(2)*0
+let reached[0] = time[length(time) - 1]
+if reached[0] < 50.9e-9
   echo "error: the bisection transient stopped at $&reached s"
   quit 1
 end
@@ -191,10 +263,19 @@ end
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vop$k dc = 0
   alter von$k dc = 0
-  alter ibp$k dc = 0
-  alter ibn$k dc = 0
+  alter vbp$k dc = 0
+  alter vbn$k dc = 0
+  alter rbp$k = 1e12
+  alter rbn$k = 1e12
 end
+optran 1 1 1 100n 10u 0
+let points[0] = 0
 dc VDIN -0.46 0.46 0.002
+let points[0] = length(v(vdda))
+if points[0] < 461
+  echo "error: the input sweep stopped after $&points points"
+  quit 1
+end
 wrdata dnl_sweep.txt v(ap0,an0) v(ap1,an1) v(ap2,an2) v(ap3,an3) v(ap4,an4) v(ap5,an5) v(ap6,an6) v(ap7,an7) v(ap8,an8) v(ap9,an9) v(ap10,an10) v(ap11,an11) v(ap12,an12) v(ap13,an13) v(ap14,an14) v(ap15,an15)
 .endc
 .end

@@ -628,8 +628,7 @@ Not fixed: with 1 Tohm at every node (the fixture's rshunt), samples 1, 5,
 7 and 8 of ten still lost an operating point (commit e6bc460). With 1 Gohm,
 nine samples were measured, 0.30 to 0.60 LSB with no missing code, but
 sample 2 and the nominal run lost theirs (commit 5eed4f7, reverted). The
-trouble sits at the input's midpoint, where the bisection starts, and was
-not traced further.
+trouble sits at the input's midpoint, where the bisection starts (2.22).
 
 2.19 Time reversal in the Icarus shim at slow
 ---------------------------------------------
@@ -675,6 +674,42 @@ the function rows had no figure there.
 Fix: the staircase deck gives every node 1 Tohm to ground, as the DC
 fixture does, and its operating point converges by dynamic gmin stepping at
 tt and slow.
+
+2.22 Operating point at the input's midpoint
+--------------------------------------------
+Cause: on the merged extraction of the core the DC fixture's operating
+point at the input's midpoint failed gmin and source stepping in four of
+ten mismatch samples at tt (2.18), and ngspice's transient fallback then
+started from the failed state and stopped with the timestep too small. Which
+samples failed moved with any change to the deck: with the balancing
+currents from sources behind 100 kohm, sample 2 failed instead of samples
+1, 5, 7 and 8. Three things were found in sample 2. The same operating
+point converges at the bottom of the range (-0.46 V). A transient from
+zero with the sources held (optran with no stepping) converges at the
+midpoint. And the hold latches, which the old operating point left at their
+metastable point (0.58 V on both outputs, 2 mA of crowbar current), then
+settle into a state.
+
+Fix: the balancing currents come from voltage sources behind 100 kohm. The
+two operating points that the bisection reads are the last points of dc
+sweeps from -0.46 V to the midpoint, each point starting from the one
+before. The bisection transient takes its own operating point from a 2 us
+transient from zero. The deck stops with an error when a sweep or the
+transient is short. A transient that started at -0.46 V and ramped to the
+midpoint was tried first and left offsets of up to 5 mV still settling at
+the strobes. The nominal figures are as before (0.1438, 0.1332 and 0.2549
+LSB at tt, slow and fast), and all ten samples at tt give a figure, 0.30
+to 0.60 LSB with no missing code (`signoff sim signoff/lepfold.toml dnl
+--corner tt,slow,fast --samples 10`, working tree on commit 373975f).
+
+Not fixed: the same run also drew the ten samples at slow, which no row
+asks for. Eight gave figures up to 0.685 LSB (sample 5), and samples 1 and
+9 lost the operating point at -0.46 V, where the sweeps start. Clamping
+each hold latch's OUTP to ground through 5 kohm during the dc analyses was
+tried, and sample 9 at slow still failed, so the clamps were not kept. The
+trouble then sits at the preamplifier's load switch node (a singular matrix
+there while the r3_cmc resistor warns of its internal voltage), which
+points to Newton steps that throw the resistor far out of range.
 
 3. Layout
 =========

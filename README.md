@@ -89,8 +89,10 @@ fast_low is ff at 1.08 V and 110 °C with fast passives, slow_rc_fast is ss
 at 1.08 V and 0 °C with fast passives, and fast_rc_slow is ff at 1.32 V and
 110 °C with slow passives. The loop, clock_dev and comparator_dev figures
 come from `signoff sim signoff/crossed/crossed.toml BENCH --corner C` on
-commit b302a40 (comparator_dev with its ramp of commit 0693b02), and the
-sample_hold and dnl figures from the same command on commit 0874e4c.
+commit b302a40 (comparator_dev with its ramp of commit 0693b02), the
+sample_hold figures and the dnl figures at fast_low and fast_rc_slow from
+the same command on commit 0874e4c, and the dnl figure at slow_rc_fast on
+the dnl deck of 2.22 in doc/failures.rst (commit 5e1c0d2).
 
 | Bench | Figure | fast_low | slow_rc_fast | fast_rc_slow |
 |---|---|---|---|---|
@@ -103,7 +105,7 @@ sample_hold and dnl figures from the same command on commit 0874e4c.
 | comparator_dev | coarse comparator offset, mV | 4.5 | 0.05 | 14.4 |
 | sample_hold | smallest gate boost | 0.778 V | 0.799 V | 1.025 V |
 | sample_hold | held level against the replica, largest | 0.38 mV | 0.34 mV | 0.44 mV |
-| dnl | dnl_max_lsb, extracted core, no mismatch | 0.314 | not finished | 0.248 |
+| dnl | dnl_max_lsb, extracted core, no mismatch | 0.314 | 0.139 | 0.248 |
 
 Two things failed at first. At fast_rc_slow the fine comparator's input
 rises to 0.57 V with the high-ohmic reference, and the loop bench refused
@@ -119,10 +121,10 @@ deck drives the signal side through 200 Ω and the threshold side through
 3 kΩ, and the latch's kickback settles unequally on the two. With 200 Ω on
 both sides the offset is 2.5 mV at fast, within the deck's ramp step. The
 coarse decisions are corrected by the fine code, and the staircase at fast
-reads a code error of 1 LSB (section 1). No missing code was found at the
-two crossed corners where the dnl bench finished; the one at slow_rc_fast
-was stopped unfinished after 16 CPU-minutes to free the machine. The wake,
-pd and staircase benches were not run at the crossed corners.
+reads a code error of 1 LSB (section 1). No missing code was found at any
+of the three crossed corners. The wake, pd and staircase benches, which
+hold the whole converter rather than one block, were not run at the
+crossed corners.
 
 ### 1.3 Offsets under mismatch
 
