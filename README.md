@@ -92,7 +92,7 @@ come from `signoff sim signoff/crossed/crossed.toml BENCH --corner C` on
 commit b302a40 (comparator_dev with its ramp of commit 0693b02), the
 sample_hold figures and the dnl figures at fast_low and fast_rc_slow from
 the same command on commit 0874e4c, and the dnl figure at slow_rc_fast on
-the dnl deck of 2.22 in doc/failures.rst (commit 5e1c0d2).
+the dnl deck of commit 54eea06.
 
 | Bench | Figure | fast_low | slow_rc_fast | fast_rc_slow |
 |---|---|---|---|---|
