@@ -711,6 +711,16 @@ trouble then sits at the preamplifier's load switch node (a singular matrix
 there while the r3_cmc resistor warns of its internal voltage), which
 points to Newton steps that throw the resistor far out of range.
 
+2.23 Staircase stopped by sign-off's time-out
+--------------------------------------------
+Cause: in the clean-clone run of commit 0a82831 the machine also carried
+three other simulation jobs, and the staircase's four runs at tt, which take
+about 23 minutes on a quiet machine, had not finished after the default 30
+minutes of sign-off's time-out, so the two function rows had no figure.
+
+Fix: the staircase bench is given the 60 minutes that the dnl, wake and
+power benches already have.
+
 3. Layout
 =========
 
