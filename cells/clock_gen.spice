@@ -52,7 +52,7 @@ XIT1    GCLK  ARMB  VDDD VSSD clock_gen_inv wn=0.5u wp=1u
 * Only the rising edge of RAMP passes the resistor, so the length is set by rppd and MIM
 * values rather than by gate delays. The fall resets it at once.
 XMRP    RTOP  ARMB  VDDD VDDD sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u      ; ramp charge, small beside the resistor
-XRRAMP  RTOP  RAMP  VSSD rppd w=0.5u l=7.5u                                                       ; 1.3 ns at ss, 0.64 ns at ff
+XRRAMP  RTOP  RAMP  VSSD rppd w=0.5u l=12u                                                        ; 1.65 ns at ss, 0.85 ns at ff, where the hold node then settles within 0.7 mV
 XMRN    RAMP  ARMB  VSSD VSSD sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; ramp reset
 XCRAMP  RAMP  VSSD  cap_cmim w=10u l=10u                                                     ; ramp capacitor
 XID1    RAMP  ENDB  VDDD VSSD clock_gen_inv wn=0.5u wp=1u
