@@ -60,7 +60,7 @@ CVAL  valid 0 20f
 * fixture, so every node gets 1 Tohm to ground. Dynamic gmin stepping also
 * takes smaller steps than by default, because at ss it ran into NaN with
 * the track pulse from GCLK and lost every later method.
-.option rshunt=1e12 gminfactor=3
+.option rshunt=1e12 gminfactor=2
 
 * The hold capacitors have no DC path while their switches are open, so
 * the initial solution takes their voltages from .ic.

@@ -79,7 +79,7 @@ XADC  vdda 0 vddd 0 inp inn refp refn ibias clk pd
 * The operating point at ss failed at IBIAS with an ideal bias current, and
 * on the off tails' floating nodes without a leak, as in the staircase, so
 * the bias source has a compliance and every node gets 1 Tohm to ground.
-.option rshunt=1e12
+.option rshunt=1e12 gminfactor=2
 
 .ic v(xadc.xshp.hold)=0.7 v(xadc.xshn.hold)=1.1 v(xadc.xshrp.hold)=1.1 v(xadc.xshrn.hold)=0.7
 
