@@ -44,13 +44,7 @@ C21 clk vssd 10f
 * ----------------------------------------------------------------------------
 VDDA  vdda  0 {vdd}
 VDDD  vddd  0 {vddd}
-
-* bias source with its own compliance
-IREF  ibref 0 20u
-XMR1  ibref ibref vdda vdda sg13_lv_pmos w=8u l=1u as=2.7p ad=2.7p ps=17u pd=17u
-XMR2  ibias ibref vdda vdda sg13_lv_pmos w=8u l=1u as=2.7p ad=2.7p ps=17u pd=17u
-CPIN  ibias 0 0.3p
-
+IBIAS vdda  ibias 20u
 VPD   pd    0 0
 VSCLK sclk  0 PULSE(0 {vddd} 2.5n 100p 100p 2.4n 5n)
 RCLK  sclk  clk 50
@@ -75,11 +69,6 @@ RREFN srefn refn 50
 * ----------------------------------------------------------------------------
 XADC  vdda 0 vddd 0 inp inn refp refn ibias clk pd
 + dout0 dout1 dout2 dout3 dout4 dout5 valid lepfold
-
-* The operating point at ss failed at IBIAS with an ideal bias current, and
-* on the off tails' floating nodes without a leak, as in the staircase, so
-* the bias source has a compliance and every node gets 1 Tohm to ground.
-.option rshunt=1e12 gminfactor=2
 
 .ic v(xadc.xshp.hold)=0.7 v(xadc.xshn.hold)=1.1 v(xadc.xshrp.hold)=1.1 v(xadc.xshrn.hold)=0.7
 

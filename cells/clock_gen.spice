@@ -45,29 +45,26 @@ CENC    ENCCLK VSSD  10f                                                        
 * Track pulse
 * ----------------------------------------------------------------------------
 
-* ramp arming
+* start delay behind the strobe
 XIT1    GCLK  ARMB  VDDD VSSD clock_gen_inv wn=0.5u wp=1u
+XIT2    ARMB  ARM   VDDD VSSD clock_gen_inv wn=1u   wp=2u
 
 * pulse length
 * Only the rising edge of RAMP passes the resistor, so the length is set by rppd and MIM
-* values rather than by gate delays. The fall resets it at once.
+* values (about 10 % over corners) rather than by gate delays. The fall resets it at once.
 XMRP    RTOP  ARMB  VDDD VDDD sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u      ; ramp charge, small beside the resistor
-XRRAMP  RTOP  RAMP  VSSD rppd w=0.5u l=12u                                                        ; 1.65 ns at ss, 0.85 ns at ff, where the hold node then settles within 0.7 mV
+XRRAMP  RTOP  RAMP  VSSD rppd w=0.5u l=18.5u                                                      ; ramp resistor
 XMRN    RAMP  ARMB  VSSD VSSD sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; ramp reset
 XCRAMP  RAMP  VSSD  cap_cmim w=10u l=10u                                                     ; ramp capacitor
 XID1    RAMP  ENDB  VDDD VSSD clock_gen_inv wn=0.5u wp=1u
 XID2    ENDB  ENDD  VDDD VSSD clock_gen_inv wn=0.5u wp=1u
 XID3    ENDD  STOPB VDDD VSSD clock_gen_inv wn=1u   wp=2u
 
-* track while GCLK is high and STOPB has not yet fallen
-* The pulse starts from GCLK with no delay behind the strobe, because at ss
-* every ns of settling counts. PHIT rises there 0.1 ns after PHIL, and the
-* new sample reaches a latch input (20 mV) only 1.4 ns after PHIL, when the
-* latches have decided (1.0 ns).
-XMTP1   TRKB  GCLK  VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-up
+* track while ARM is high and STOPB has not yet fallen
+XMTP1   TRKB  ARM   VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-up
 XMTP2   TRKB  STOPB VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-up
 XMTN1   TRKB  STOPB TMID VSSD sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-down
-XMTN2   TMID  GCLK  VSSD VSSD sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-down
+XMTN2   TMID  ARM   VSSD VSSD sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-down
 
 * ----------------------------------------------------------------------------
 * Switch drivers

@@ -459,6 +459,72 @@ uA, the sample-and-holds 0.2 uA and VDDD 3.1 uA. The larger shares of
 fi_core, bias_gen and the coarse comparators than in the run with the hold
 nodes at 0 V were not traced further.
 
+1.35 Step residual at the strobe, fourth attempt
+------------------------------------------------
+Cause: the lag of 1.29 after a full-scale step, which put the staircase's
+codes after a large jump 3 LSB towards the previous sample at slow. The
+trial of 1.29 cut it, but its 70 uA preamplifier tails took the power over
+14 mW.
+
+Tried, on branch settle2 (commits 67b00e9 to e001c8a, whose cell and
+bench changes are undone where this note was added): the track pulse starts from GCLK, as in that trial, and the preamplifier has
+its 10/0.25 um pair, but on the present 50 uA tail and 8.8 kohm loads, so
+the latch common mode stays at 0.22 V. At 25 uA the small pair is nearer
+weak inversion and keeps its gain. A DC sweep of the preamplifier alone at
+an input level of 0.3 V, in an ngspice deck outside the benches, gives
+2.62, 2.94 and 2.15 at tt, ss and ff, against 2.54, 2.86 and 2.06 for the
+16/0.5 um pair, so a 0.3 um length (2.49, 2.79 and 2.05) was not needed.
+
+With the trial's ramp resistor (rppd 0.5/7.5 um) the track pulse lasts
+1.3 ns at ss and 0.61 ns at ff, and the function row is met at every
+corner. At ff, however, the held level then ends 3.99 mV off its replica
+in the sample_hold bench, against 0.51 mV with the clock generator of
+commit 373975f and the 1.2 mV that the trial kept to. The follower output
+is still moving when the switch opens, and its gate-source capacitance
+carries that into the hold node. With 10, 11.5, 12 and 13 um of ramp
+resistor the error at ff is 1.68, 0.89, 0.70 and 0.41 mV (ngspice on a copy
+of the 7.5 um run's sample_hold deck with only the resistor changed).
+With 12 um the pulse lasts 1.65 ns at ss and 0.85 ns at ff (commit
+078478d).
+
+The figures below come from `signoff sim signoff/lepfold.toml BENCH
+--corner C --samples 0` (with `-j 4` for staircase and wake) on the commit
+named in each row, with fi_core extracted. The step and staircase benches
+needed the operating-point settings of 2.22. The loop and dnl benches hold
+no clock generator, so their figures stand for both ramp resistors. The
+power bench ran with the 7.5 um resistor only.
+
+==========================================  =======  =======  =======  =================
+Figure                                      tt       slow     fast     Commit
+==========================================  =======  =======  =======  =================
+staircase code_error_max_lsb, 7.5 um        1        1        1        269ff48
+step_residual_max_lsb, 7.5 um               0.61     3.43     0.73     269ff48, 5191a25
+sample_hold step_error_max_mv, 7.5 um                         3.99     269ff48
+power power_mw, 7.5 um                      13.569                     67b00e9
+loop phase_margin_deg                                54.4              269ff48
+dnl dnl_max_lsb                             0.149                      269ff48
+staircase code_error_max_lsb, 12 um                  1                 e001c8a
+step_residual_max_lsb, 12 um                         3.70              e001c8a
+sample_hold step_error_max_mv, 12 um                          0.70     e001c8a
+wake wake_ns, 12 um                                  none              e001c8a
+==========================================  =======  =======  =======  =================
+
+The step figure at slow with 7.5 um comes from commit 5191a25, the others
+of that row from 269ff48. The staircase with 12 um at tt was started but
+had not finished when this note was written, and at fast it was not run.
+
+Not fixed: with the 12 um resistor the wake bench at slow gave no figure.
+The case at code 4 with PD falling after an edge read 4 from 47 ns on but 3
+at its last strobe, 77 ns after PD fell, so its last three codes disagreed.
+The code-59 cases read 59 from 47 ns on and 60 from 68 and 72 ns, and the
+case at code 4 with PD falling before an edge gave 42.6 ns. The codes near
+both ends thus still drift outwards 70 ns after the wake, against 47.6 ns
+for the wake row in the clean-clone run of 298ce50. The wake bench was not
+run with the 7.5 um resistor, so the cause (the shorter track, the smaller
+pair, or both) is not known. A row that had a figure lost it, so the
+converter keeps the cells and benches of 373975f, and the function row
+still reads 3 LSB at slow.
+
 2. Benches and tools
 ====================
 
@@ -675,6 +741,30 @@ the function rows had no figure there.
 Fix: the staircase deck gives every node 1 Tohm to ground, as the DC
 fixture does, and its operating point converges by dynamic gmin stepping at
 tt and slow.
+
+2.22 Step and staircase operating points at slow
+-------------------------------------------------
+Cause: on the merged extraction the step bench's operating point at slow
+failed with "timestep too small, trouble with node ibias", with the track
+pulse of 1.35 and also in an op of the same deck with the cells of commit
+373975f. The bench drives IBIAS from an ideal source and has no leak on
+the floating nodes of the off tails. With the track pulse from GCLK and the
+small preamplifier pair together, the staircase's dynamic gmin stepping at
+slow ran into NaN in all four runs, and every later method failed from
+there, although either change alone converged. With gmin divided by 3 a
+step the 7.5 um ramp resistor of 1.35 converged and the 12 um one did not.
+
+Tried, with the cells of 1.35: the step bench feeds IBIAS from the
+staircase's PMOS mirror and gives every node 1 Tohm to ground (commit
+5191a25), and both benches divide gmin by 2 a step instead of 10 (.option
+gminfactor, commit e001c8a). Every operating point of 1.35 then converged.
+The step bench with the cells of 373975f, the mirror and the leak (before
+the gmin setting) still failed at slow.
+
+Not fixed: the settings left with the cells of 1.35, because they were not
+run on the cells of 373975f, whose staircase converges with the default.
+As in 3.8, these benches have little margin here, and a small change to the
+netlist can move a failure.
 
 3. Layout
 =========
