@@ -503,15 +503,16 @@ sample_hold step_error_max_mv, 7.5 um                         3.99     269ff48
 power power_mw, 7.5 um                      13.569                     67b00e9
 loop phase_margin_deg                                54.4              269ff48
 dnl dnl_max_lsb                             0.149                      269ff48
-staircase code_error_max_lsb, 12 um                  1                 e001c8a
+staircase code_error_max_lsb, 12 um         1        1                 e001c8a
 step_residual_max_lsb, 12 um                         3.70              e001c8a
 sample_hold step_error_max_mv, 12 um                          0.70     e001c8a
 wake wake_ns, 12 um                                  none              e001c8a
 ==========================================  =======  =======  =======  =================
 
 The step figure at slow with 7.5 um comes from commit 5191a25, the others
-of that row from 269ff48. The staircase with 12 um at tt was started but
-had not finished when this note was written, and at fast it was not run.
+of that row from 269ff48. With 12 um the staircase at fast, the step bench
+at tt and fast, the sample_hold bench at tt and slow and the power bench
+were not run.
 
 Not fixed: with the 12 um resistor the wake bench at slow gave no figure.
 The case at code 4 with PD falling after an edge read 4 from 47 ns on but 3
