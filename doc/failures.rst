@@ -167,7 +167,7 @@ following the input and the staircase reads codes 31 and 32 throughout. Not
 fixed: the function row is on the pending list for the slow corner.
 
 1.20 Ladder amplifier drained the VBS pull-up in power-down
----------------------------------------------------------
+-----------------------------------------------------------
 Cause: with the replica followers off, VRP and the ladder copy's end fall to
 VSSA, which turns the amplifier's PMOS pair on. The pull-up on VBS then
 drained through the pair into the NMOS mirror diode, 207 uA at the fast
@@ -214,7 +214,7 @@ buffers fade out, and the output gates are clamped only once RAMP passes
 about 0.75 VDDA. The ladder amplifier keeps a tail of 80 uA after the boost.
 
 1.25 Power-down leakage with every line at its off rail
-------------------------------------------------------
+-------------------------------------------------------
 Cause: at ff, 1.32 V, 110 C the off devices still leak. Measured from the
 power-down operating point with one meter for each block: bias_gen
 10.5 uA (the buffers' class-A output devices, with the whole supply across
@@ -732,7 +732,7 @@ other simulations, and gave a code error of 1 LSB
 (`signoff sim signoff/lepfold.toml staircase --corner tt --samples 0`).
 
 2.21 Staircase operating point on the merged extraction
-------------------------------------------------------
+-------------------------------------------------------
 Cause: in the clean-clone run of commit d2c10f3 the staircase's operating
 point, with PD low, failed gmin and source stepping at tt and slow, on the
 same floating nodes of the off line buffers as the DC fixture of 2.14, so
@@ -779,7 +779,7 @@ there while the r3_cmc resistor warns of its internal voltage), which
 points to Newton steps that throw the resistor far out of range.
 
 2.23 Staircase stopped by sign-off's time-out
---------------------------------------------
+---------------------------------------------
 Cause: in the clean-clone run of commit 0a82831 the machine also carried
 three other simulation jobs, and the staircase's four runs at tt, which take
 about 23 minutes on a quiet machine, had not finished after the default 30
