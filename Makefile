@@ -11,6 +11,7 @@ all: build
 
 include mk/encoder.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # ----------------------------------------------------------------------------
 # Build

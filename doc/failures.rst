@@ -711,6 +711,16 @@ trouble then sits at the preamplifier's load switch node (a singular matrix
 there while the r3_cmc resistor warns of its internal voltage), which
 points to Newton steps that throw the resistor far out of range.
 
+2.23 Planted faults in a check of the project
+---------------------------------------------
+Cause: `signoff run --only project`, tried as a quick check of the pending
+list after the flow bench was added, also runs the planted faults, each
+with its patch and the dnl bench at every corner, so it did not finish in
+ten minutes.
+
+Fix: a new command bench is checked with `signoff sim` alone, and the
+project check is left to the full run.
+
 3. Layout
 =========
 
@@ -832,3 +842,25 @@ extraction. Every round and sweep then converges at the three corners,
 although dynamic gmin stepping still fails twice at slow and once at fast,
 which it did not at slow on Magic's netlist. As in note 2.18 the bench has
 little margin here, so a small change to the netlist can move a failure.
+
+4. Encoder flow
+===============
+
+4.1 Worst slack of each corner
+------------------------------
+Cause: with CORNERS = slow fast the stock final report (6_finish.rpt) gives
+the worst setup slack over both corners only, and no worst hold slack.
+
+Fix: a hook after the final report (POST_FINAL_REPORT_TCL,
+flow/corner_slack.tcl) writes the worst setup and hold slack of each corner
+from the same extracted session to 6_finish_corners.rpt, which
+scripts/encoder_flow.py reads.
+
+4.2 Empty routing report of a clean route
+-----------------------------------------
+Cause: detailed routing leaves 5_route_drc.rpt empty when no violation is
+left, so the file can not tell a clean route from a report cut short.
+
+Fix: the count is read from the route step's metric
+detailedroute__route__drc_errors (5_2_route.json). A missing file or key
+fails the bench.
