@@ -45,7 +45,8 @@ wake benches and kit-cell transistors in the power and power-down benches.
 | pd_current, idd_pd_ua | ≤ 5 µA | | | 17.80 | extracted | open, three attempts |
 | loop_stability, phase_margin_deg | ≥ 45° | 53.6 | 54.3 | 56.4 | schematic | met |
 | encoder_bench / encoder_reset | 0 / 0 | 0 / 0 | | | RTL | met |
-| enob, model_agreement, flow rows | | | | | | not built |
+| enob, model_agreement | | | | | | not built |
+| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | | | | routed kit cells | met in a later run (section 1.7) |
 
 At slow the staircase's codes after a large jump lean towards the previous
 sample by up to 3 LSB, which is the step residual of the development table
@@ -266,6 +267,37 @@ runs took 339, 366 and 331 s at tt, slow and fast (scripts/bench_times.py),
 against 677, 831 and 526 s in the clean-clone run of 8738a4a
 (doc/failures.rst 3.5).
 
+### 1.7 Encoder flow
+
+The encoder is taken from its RTL to a routed and extracted layout by the
+kit's stock OpenROAD flow scripts (platform ihp-sg13g2), through the bench
+`flow` or `make flow`. One run repairs and times the kit's slow (1.08 V,
+125 °C) and fast (1.32 V, −40 °C) Liberty corners together, which span more
+than the specified 0 to 110 °C, with a 5 % derate early and late on cells
+and nets at both. The bench figure is the worse of the two corners. The
+table below gives the figures of `signoff sim signoff/lepfold.toml flow` on
+commit 7bbe0fb, read from the flow's own reports.
+
+| Figure | slow | fast | Bench figure | Limit |
+|---|---|---|---|---|
+| routing violations | | | 0 | 0 |
+| setup slack | 0.8867 ns | 1.0178 ns | 0.8867 ns | ≥ 0 |
+| hold slack | 0.2853 ns | 0.1215 ns | 0.1215 ns | ≥ 0 |
+
+Synthesis gives 132 cells, placed in a core of 86 by 83 µm at 40 %
+utilization. The worst setup path runs from a falling-edge latch register
+through the bubble correction and Gray code to the rising-edge stage
+register, half a cycle. The worst hold path joins the two release flops at
+the fast corner. The run took 2.9 minutes of wall time on two threads (106 s
+in the flow's steps, 82 s of it detailed routing), with the shared machine
+at a load average of about 24. Detailed routing cleared its last violation,
+a Metal3 spacing between VDD and clk, only in iteration 27 of 64, so a
+change of placement may leave violations.
+
+The flow's own LVS (`make lvs`) is not run, and signoff's DRC, LVS and
+timing checks do not judge this layout. The converter's benches simulate
+the kit-cell netlist of `make encoder-netlist`, not this layout.
+
 ## 2. Ports
 
 The ports of the top cell `lepfold` (cells/lepfold.spice) are listed below.
@@ -305,7 +337,8 @@ the encoder's Icarus bench and reset test):
 `signoff run` on every configuration in signoff/ (core.toml for the drawn
 fi_core, lepfold.toml for the converter), and prints the run times and the
 pending list. `make crossed` runs the shortest benches at the crossed
-corners, outside CI.
+corners, outside CI, and `make flow` takes the encoder through the
+OpenROAD flow into build/flow.
 
 ## 4. Files
 
@@ -315,7 +348,8 @@ corners, outside CI.
 | rtl/ | the encoder and its d_cosim wrapper |
 | benches/ | ngspice decks and their post scripts |
 | lepfold/measure.py | transitions, DNL, code error, wake, settling time and step residual |
-| scripts/ | the fi_core layout script, its extraction and merged netlist, its picture, encoder synthesis, run times |
+| scripts/ | the fi_core layout script, its extraction and merged netlist, its picture, encoder synthesis, the encoder's OpenROAD flow, run times |
+| flow/ | the encoder's flow configuration, constraints and Tcl hooks |
 | tests/ | unit tests, encoder benches, planted faults |
 | signoff/ | locked limits, the configurations of the converter and the drawn core, crossed corners, and the pending list |
 | doc/ | design review, design failures and the picture of the drawn core (doc/fi_core.png, made by `make layout-picture`) |
