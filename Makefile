@@ -4,8 +4,23 @@
 
 PYTHON ?= python3
 CONFIG := signoff/lepfold.toml
+CORNER ?= tt
 
-.PHONY: all build test staircase signoff crossed clean
+.PHONY: help all build test sim staircase signoff crossed clean
+
+# ----------------------------------------------------------------------------
+# Help
+# ----------------------------------------------------------------------------
+
+help:
+	@echo "make build                         encoder image and netlist, core GDS and extraction"
+	@echo "make test                          unit tests, encoder bench and reset test"
+	@echo "make sim BENCH=wake CORNER=slow    one bench of $(CONFIG) at one corner, no mismatch"
+	@echo "make staircase                     the whole converter at tt"
+	@echo "make signoff                       signoff run on $(CONFIG)"
+	@echo "make crossed                       shortest block benches at the crossed corners"
+	@echo "make layout-picture                PNG of the drawn core for doc/"
+	@echo "make clean                         remove build/"
 
 all: build
 
@@ -25,6 +40,11 @@ build: encoder encoder-netlist layout
 test: build
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) benches/encoder_bench.py
+
+# one bench at one corner, without its mismatch samples
+sim: build
+	@test -n "$(BENCH)" || { echo "make sim: give BENCH=NAME, for example BENCH=wake"; exit 2; }
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # the whole converter at the typical corner
 staircase: build

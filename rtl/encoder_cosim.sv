@@ -3,6 +3,7 @@
 // =============================================================================
 
 `timescale 1ns / 1ps
+`default_nettype none
 
 module encoder_cosim (
     input  logic [22:0] bits_in,
@@ -21,3 +22,5 @@ module encoder_cosim (
     );
 
 endmodule
+
+`default_nettype wire

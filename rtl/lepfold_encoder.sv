@@ -3,6 +3,7 @@
 // =============================================================================
 
 `timescale 1ns / 1ps
+`default_nettype none
 
 module lepfold_encoder #(
     parameter int WAKE_CYCLES = 8
@@ -167,3 +168,5 @@ module lepfold_encoder #(
     end
 
 endmodule
+
+`default_nettype wire

@@ -3,6 +3,7 @@
 // =============================================================================
 
 `timescale 1ns / 1ps
+`default_nettype none
 
 module encoder_reset_tb;
 
@@ -106,3 +107,5 @@ module encoder_reset_tb;
     end
 
 endmodule
+
+`default_nettype wire

@@ -3,6 +3,7 @@
 // =============================================================================
 
 `timescale 1ns / 1ps
+`default_nettype none
 
 module encoder_tb;
 
@@ -298,3 +299,5 @@ module encoder_tb;
     end
 
 endmodule
+
+`default_nettype wire
