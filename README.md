@@ -291,9 +291,13 @@ benches, the drawn core's DRC and LVS, and the extracted core against the
 locked limits. Only a `signoff run` whose last line is SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that every failing row is on the pending list.
 
-The whole converter at the typical corner:
+`make` alone lists the targets. The whole converter at the typical corner:
 
     make staircase
+
+One bench at one corner, without mismatch samples:
+
+    make sim BENCH=wake CORNER=slow
 
 The tests (encoder image, gate netlist, the drawn core's GDS and its
 extracted netlist built first, then the measurement code's unit tests and
@@ -319,3 +323,30 @@ corners, outside CI.
 | tests/ | unit tests, encoder benches, planted faults |
 | signoff/ | locked limits, the configurations of the converter and the drawn core, crossed corners, and the pending list |
 | doc/ | design review, design failures and the picture of the drawn core (doc/fi_core.png, made by `make layout-picture`) |
+
+### 4.1 Benches
+
+Every deck and bench script is listed below. Sign-off runs a bench in CI
+when a row of the configuration reads its figures; the others run with
+`make sim BENCH=NAME CORNER=C` or `signoff sim` and are quoted where their
+results are used.
+
+| Bench | Device under test | Analysis | Printed figures | In CI |
+|---|---|---|---|---|
+| dnl.sp, dnl_post.py | fi_core, fine comparators, latches (DC fixture) | latch offsets by bisection in one transient, dc sweep of the input | latch offsets, dnl_max_lsb, inl_max_lsb, missing_codes | yes, both configurations, mismatch at tt |
+| staircase.sp, staircase_post.py | whole converter with the encoder RTL | four transients of 21 steps each | code_error_max_lsb, edge_code_error_max_lsb, beyond_full_scale_wrong | yes |
+| wake.sp, wake_post.py | whole converter with the encoder RTL | one transient a wake case, from the power-down steady state | wake_ns and each case's figures | yes |
+| power.sp | whole converter, encoder as kit cells | transient at 200 MS/s | power_mw and supply currents | yes |
+| pd.sp | whole converter, encoder as kit cells | transient in power-down | idd_pd_ua and each pin's current | yes |
+| loop.sp | bias_gen, ref_ladder, fine comparator input and latch | ac with each loop opened | phase_margin_deg and each loop's margin | yes |
+| encoder_bench.py | encoder RTL in Icarus | self-checking bench, reset test | failures, unknown_outputs | yes |
+| folders.sp, folders_post.py | fi_core (DC fixture) | dc sweep | crossing errors of each folder, end crossings | no |
+| op_slow.sp | fi_core (DC fixture) | operating points at the input extremes | tail, sink and follower-sink margins | no |
+| sample_hold.sp | sample_hold | transient over full-scale steps | boost_min_v, step_error_max_mv | no |
+| step.sp, step_post.py | whole converter, latch inputs probed | transient of full-scale steps | step_residual_max_lsb and each output's residual | no |
+| device_chart.sp | main device sizes | operating points | gm/Id, Vdsat, Vgs | no |
+| pd_split.py | whole converter | the pd deck with a meter in each block's supply | power-down current of each block | no |
+| clock_dev.sp | clock_gen | transient and power-down | track pulse, hold, clock delays, power-down current | no, crossed corners |
+| comparator_dev.sp | fine and coarse comparators | transient ramps | offsets and decision delays | no, crossed corners |
+| leakage.sp | single devices | operating points | off-state leakage per um | no |
+| encoder_cosim_demo.sp | encoder RTL in d_cosim | transient | codes and VALID time of a few inputs | no |
