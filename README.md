@@ -323,6 +323,7 @@ corners, outside CI.
 | tests/ | unit tests, encoder benches, planted faults |
 | signoff/ | locked limits, the configurations of the converter and the drawn core, crossed corners, and the pending list |
 | doc/ | design review, design failures and the picture of the drawn core (doc/fi_core.png, made by `make layout-picture`) |
+| LICENSE | Apache License 2.0, as the kit uses |
 
 ### 4.1 Benches
 
