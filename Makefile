@@ -19,6 +19,7 @@ help:
 	@echo "make staircase                     the whole converter at tt"
 	@echo "make signoff                       signoff run on $(CONFIG)"
 	@echo "make crossed                       shortest block benches at the crossed corners"
+	@echo "make flow                          encoder through the OpenROAD flow, slow and fast"
 	@echo "make layout-picture                PNG of the drawn core for doc/"
 	@echo "make clean                         remove build/"
 

@@ -375,6 +375,7 @@ results are used.
 | pd.sp | whole converter, encoder as kit cells | transient in power-down | idd_pd_ua and each pin's current | yes |
 | loop.sp | bias_gen, ref_ladder, fine comparator input and latch | ac with each loop opened | phase_margin_deg and each loop's margin | yes |
 | encoder_bench.py | encoder RTL in Icarus | self-checking bench, reset test | failures, unknown_outputs | yes |
+| scripts/encoder_flow.py (bench flow) | encoder RTL to routed kit cells | stock OpenROAD flow, slow and fast Liberty corners | route_violations, setup_slack_ns, hold_slack_ns | yes |
 | folders.sp, folders_post.py | fi_core (DC fixture) | dc sweep | crossing errors of each folder, end crossings | no |
 | op_slow.sp | fi_core (DC fixture) | operating points at the input extremes | tail, sink and follower-sink margins | no |
 | sample_hold.sp | sample_hold | transient over full-scale steps | boost_min_v, step_error_max_mv | no |
