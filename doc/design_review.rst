@@ -185,11 +185,11 @@ and the run that covers it.
 |      |                                          |          | buffer.                                    |                                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | 7    | DNL under mismatch was 0.81 LSB worst of | high     | In part. The latch offset from the dnl     | dnl bench under ten mismatch samples on    |
-|      | ten.                                     |          | bench's own bisection is 4.85 mV sigma,    | the extracted core (README, sections 1 and |
-|      |                                          |          | mostly its input pair, which was 0.147 LSB | 1.3).                                      |
-|      |                                          |          | a transition at 33 mV per LSB. A           |                                            |
-|      |                                          |          | preamplifier of gain 2.5 in the fine       |                                            |
-|      |                                          |          | comparator brings it to 0.057 LSB. The     |                                            |
+|      | ten.                                     |          | bench's own bisection is 4.85 mV sigma,    | the extracted core, clean-clone run of     |
+|      |                                          |          | mostly its input pair, which was 0.147 LSB | 0a82831: 0.30 to 0.60 LSB, no missing      |
+|      |                                          |          | a transition at 33 mV per LSB. A           | code (README, sections 1 and 1.3). The     |
+|      |                                          |          | preamplifier of gain 2.5 in the fine       | row is met, the aim of 0.55 LSB is missed  |
+|      |                                          |          | comparator brings it to 0.057 LSB. The     | by samples 5 and 7.                        |
 |      |                                          |          | front end's own share is 0.03 LSB. The     |                                            |
 |      |                                          |          | rest is the core: a DNL sigma of 0.176 LSB |                                            |
 |      |                                          |          | from folder-level errors (folder sinks 3.2 |                                            |
