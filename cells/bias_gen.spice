@@ -2,7 +2,7 @@
 * bias_gen.spice   bias lines, cold power-down and wake boost
 * ============================================================================
 * In power-down the IBIAS pin is opened and every line sits at its off rail,
-* so no branch conducts. PD falling starts a one-shot (BOOST), during which
+* so no branch conducts. PD falling starts a one-shot (boost), during which
 * each heavy line is driven by a buffer that follows a small replica diode
 * at the line's own current density. The main diodes stay on their lines
 * and hold them once the buffers let go.
@@ -12,10 +12,10 @@
 * ----------------------------------------------------------------------------
 * Power-down logic
 * ----------------------------------------------------------------------------
-XI1P PDI  PD   VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XI1N PDI  PD   VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
-XI2P PDA  PDI  VDDA VDDA sg13_lv_pmos w=8u l=0.13u as=2.7p ad=2.7p ps=17u pd=17u      ; drives the comparator and pull gates
-XI2N PDA  PDI  VSSA VSSA sg13_lv_nmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XI1P pdi  PD   VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XI1N pdi  PD   VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XI2P PDA  pdi  VDDA VDDA sg13_lv_pmos w=8u l=0.13u as=2.7p ad=2.7p ps=17u pd=17u      ; drives the comparator and pull gates
+XI2N PDA  pdi  VSSA VSSA sg13_lv_nmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
 XI3P PDB  PDA  VDDA VDDA sg13_lv_pmos w=16u l=0.18u ng=2 as=3p ad=3p ps=20u pd=20u      ; off in power-down, 0.18 um leaks a third
 XI3N PDB  PDA  VSSA VSSA sg13_lv_nmos w=8u l=0.13u as=2.7p ad=2.7p ps=17u pd=17u
 CPDA PDA VSSA 200f
@@ -24,84 +24,84 @@ CPDB PDB VSSA 200f
 * ----------------------------------------------------------------------------
 * Wake one-shot
 * ----------------------------------------------------------------------------
-* RAMP is held at VSSA in power-down and charges through rppd once PD
-* falls. BOOST lasts until RAMP crosses the inverter threshold, about
-* 0.69 RC, 13 ns at tt. Nothing here moves with CLK.
-XRP  RTOP RAMP VSSA rppd w=0.5u l=60u                                                 ; 31 kohm
-XRS  RTOP PDA  VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XRN  RAMP PDA  VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XRC  RAMP VSSA cap_cmim w=20u l=20u                                                   ; 0.6 pF
-XR1P RAMPB RAMP  VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
-XR1N RAMPB RAMP  VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XR2P RAMPD RAMPB VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
-XR2N RAMPD RAMPB VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+* The ramp node is held at VSSA in power-down and charges through rppd
+* once PD falls. The boost pulse lasts until ramp crosses the inverter
+* threshold, about 0.69 RC, 13 ns at tt. Nothing here moves with CLK.
+XRP  rtop ramp VSSA rppd w=0.5u l=60u                                                 ; 31 kohm
+XRS  rtop PDA  VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XRN  ramp PDA  VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XRC  ramp VSSA cap_cmim w=20u l=20u                                                   ; 0.6 pF
+XR1P rampb ramp  VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XR1N rampb ramp  VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XR2P rampd rampb VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XR2N rampd rampb VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
-* BOOST = NOR(PDA, RAMPD)
-XB1P BN1   PDA   VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XB2P BOOST RAMPD BN1  VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XB1N BOOST PDA   VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
-XB2N BOOST RAMPD VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
-XB3P BOOSTB BOOST VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XB3N BOOSTB BOOST VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+* boost = NOR(PDA, rampd)
+XB1P bn1   PDA   VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XB2P boost rampd bn1  VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XB1N boost PDA   VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XB2N boost rampd VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XB3P boostb boost VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XB3N boostb boost VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 
-* BUFON = NOR(PDA, RAMP above about 0.75 VDDA)
-* The buffers fade out with their tail bias after BOOST ends. Their output
+* bufon = NOR(PDA, ramp above about 0.75 VDDA)
+* The buffers fade out with their tail bias after boost ends. Their output
 * gates are clamped only after the fade, a few ns later, because a clamp that
 * acts while a tail still conducts kicks the line.
-XR3P RAMPH RAMP  VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u     ; high threshold
-XR3N RAMPH RAMP  VSSA VSSA sg13_lv_nmos w=0.3u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XR4P RAMPL RAMPH VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
-XR4N RAMPL RAMPH VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XO1P ON1   PDA   VDDA VDDA sg13_lv_pmos w=16u l=0.18u ng=2 as=5.4p ad=5.4p ps=36u pd=36u  ; off in power-down, 0.18 um leaks a third
-XO2P BUFON RAMPL ON1  VDDA sg13_lv_pmos w=16u l=0.13u ng=2 as=5.4p ad=5.4p ps=36u pd=36u
-XO1N BUFON PDA   VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
-XO2N BUFON RAMPL VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
-XO3P BUFONB BUFON VDDA VDDA sg13_lv_pmos w=8u l=0.13u as=2.7p ad=2.7p ps=17u pd=17u
-XO3N BUFONB BUFON VSSA VSSA sg13_lv_nmos w=8u l=0.13u ng=2 as=2.7p ad=2.7p ps=17u pd=17u
+XR3P ramph ramp  VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u     ; high threshold
+XR3N ramph ramp  VSSA VSSA sg13_lv_nmos w=0.3u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XR4P rampl ramph VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XR4N rampl ramph VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XO1P on1   PDA   VDDA VDDA sg13_lv_pmos w=16u l=0.18u ng=2 as=5.4p ad=5.4p ps=36u pd=36u  ; off in power-down, 0.18 um leaks a third
+XO2P bufon rampl on1  VDDA sg13_lv_pmos w=16u l=0.13u ng=2 as=5.4p ad=5.4p ps=36u pd=36u
+XO1N bufon PDA   VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XO2N bufon rampl VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XO3P bufonb bufon VDDA VDDA sg13_lv_pmos w=8u l=0.13u as=2.7p ad=2.7p ps=17u pd=17u
+XO3N bufonb bufon VSSA VSSA sg13_lv_nmos w=8u l=0.13u ng=2 as=2.7p ad=2.7p ps=17u pd=17u
 
 * ----------------------------------------------------------------------------
-* Buffer tail bias, on during BOOST only
+* Buffer tail bias, on during boost only
 * ----------------------------------------------------------------------------
 * Set by rppd from the supply, so the buffers are biased within a
 * nanosecond of PD falling, before any line has recovered. Each diode runs
 * at eight tail units, which keeps its slew ahead of the tail gates it
-* drives. When BOOST ends, the diodes discharge their own gates and small
+* drives. When boost ends, the diodes discharge their own gates and small
 * pulls finish the job, so the buffers fade out over a few ns instead of
 * kicking their lines.
-XBNS BNT  BOOSTB VDDA VDDA sg13_lv_pmos w=8u l=0.18u as=2.7p ad=2.7p ps=17u pd=17u      ; off in power-down, 0.18 um leaks a third
-XBNR BNT  BBN  VSSA rppd w=2u l=31u                                                   ; 4 kohm, 160 uA
-XBND BBN  BBN  VSSA VSSA sg13_lv_nmos w=16u l=0.5u ng=8 as=5.4p ad=5.4p ps=36u pd=36u
-XBNO BBN  BOOSTB VSSA VSSA sg13_lv_nmos w=1u l=0.5u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XBNS bnt  boostb VDDA VDDA sg13_lv_pmos w=8u l=0.18u as=2.7p ad=2.7p ps=17u pd=17u      ; off in power-down, 0.18 um leaks a third
+XBNR bnt  bbn  VSSA rppd w=2u l=31u                                                   ; 4 kohm, 160 uA
+XBND bbn  bbn  VSSA VSSA sg13_lv_nmos w=16u l=0.5u ng=8 as=5.4p ad=5.4p ps=36u pd=36u
+XBNO bbn  boostb VSSA VSSA sg13_lv_nmos w=1u l=0.5u as=0.35p ad=0.35p ps=2.7u pd=2.7u
 XBPD BBP  BBP  VDDA VDDA sg13_lv_pmos w=32u l=0.5u ng=8 as=11p ad=11p ps=70u pd=70u
-XBPR BBP  BPT  VSSA rppd w=2u l=31u
-XBPS BPT  BOOST VSSA VSSA sg13_lv_nmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XBPO BBP  BOOST VDDA VDDA sg13_lv_pmos w=1u l=0.5u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XBPR BBP  bpt  VSSA rppd w=2u l=31u
+XBPS bpt  boost VSSA VSSA sg13_lv_nmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XBPO BBP  boost VDDA VDDA sg13_lv_pmos w=1u l=0.5u as=0.35p ad=0.35p ps=2.7u pd=2.7u
 
 * ----------------------------------------------------------------------------
 * IBIAS input: two unit diodes
 * ----------------------------------------------------------------------------
-* The pin is the diode drain, and the gate line VBI reaches it through a
-* transmission gate, so the pin sits exactly at VBI while awake. In
-* power-down the gate opens and VBI is pulled down, which turns the diode
+* The pin is the diode drain, and the gate line vbi reaches it through a
+* transmission gate, so the pin sits exactly at vbi while awake. In
+* power-down the gate opens and vbi is pulled down, which turns the diode
 * off and leaves the pin drawing leakage only.
 *
-* The diodes and every NMOS on VBI share the source VBIS, which one switch
+* The diodes and every NMOS on vbi share the source vbis, which one switch
 * returns to VSSA. The mirror ratios do not see the switch, and in
-* power-down VBIS floats up above the grounded VBI, which cuts the 64 um of
+* power-down vbis floats up above the grounded vbi, which cuts the 64 um of
 * long NMOS from 1.7 uA of leakage at ff, 110 C to about 0.1 uA.
-XD1  IBIAS VBI  VBIS VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u      ; unit: 10 uA
-XD2  IBIAS VBI  VBIS VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XDGN IBIAS PDB  VBI  VSSA sg13_lv_nmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u      ; 0.13 um leaks 4 nA/um at ff, 110 C, 0.25 um 19
-XDGP IBIAS PDA  VBI  VDDA sg13_lv_pmos w=8u l=0.25u as=2.7p ad=2.7p ps=17u pd=17u
-XDPD VBI   PDA  VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
-XBIS VBIS  PDB  VSSA VSSA sg13_lv_nmos w=20u l=0.13u ng=2 as=7p ad=7p ps=44u pd=44u      ; 340 uA, 15 mV at ss
+XD1  IBIAS vbi  vbis VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u      ; unit: 10 uA
+XD2  IBIAS vbi  vbis VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XDGN IBIAS PDB  vbi  VSSA sg13_lv_nmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u      ; 0.13 um leaks 4 nA/um at ff, 110 C, 0.25 um 19
+XDGP IBIAS PDA  vbi  VDDA sg13_lv_pmos w=8u l=0.25u as=2.7p ad=2.7p ps=17u pd=17u
+XDPD vbi   PDA  VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XBIS vbis  PDB  VSSA VSSA sg13_lv_nmos w=20u l=0.13u ng=2 as=7p ad=7p ps=44u pd=44u      ; 340 uA, 15 mV at ss
 
 * ----------------------------------------------------------------------------
-* VBF: private PMOS feed line for the NMOS diodes, 10 uA a unit
+* Feed line vbf: private PMOS line for the NMOS diodes, 10 uA a unit
 * ----------------------------------------------------------------------------
-XFN  VBF  VBI  VBIS VSSA sg13_lv_nmos w=32u l=1u ng=16 as=11p ad=11p ps=75u pd=75u    ; 160 uA
-XFD  VBF  VBF  VDDA VDDA sg13_lv_pmos w=32u l=0.5u ng=16 as=11p ad=11p ps=75u pd=75u
-XFPU VBF  PDB  VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XFN  vbf  vbi  vbis VSSA sg13_lv_nmos w=32u l=1u ng=16 as=11p ad=11p ps=75u pd=75u    ; 160 uA
+XFD  vbf  vbf  VDDA VDDA sg13_lv_pmos w=32u l=0.5u ng=16 as=11p ad=11p ps=75u pd=75u    ; 160 uA, 2 um fingers like every copy of it
+XFPU vbf  PDB  VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
 
 * ============================================================================
 * NMOS lines
@@ -110,13 +110,13 @@ XFPU VBF  PDB  VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=
 * ----------------------------------------------------------------------------
 * VBNH: sample-and-hold sinks, 300 units of 2/1 um at 10 uA
 * ----------------------------------------------------------------------------
-XHF  VBNH VBF  VDDA VDDA sg13_lv_pmos w=32u l=0.5u ng=16 as=11p ad=11p ps=68u pd=68u ; 160 uA
+XHF  VBNH vbf  VDDA VDDA sg13_lv_pmos w=32u l=0.5u ng=16 as=11p ad=11p ps=68u pd=68u ; 160 uA
 XHD  VBNH VBNH VSSA VSSA sg13_lv_nmos w=32u l=1u ng=16 as=11p ad=11p ps=68u pd=68u   ; 16 sink units, line settles by 40 ns at ss after the boost
 XHPD VBNH PDA  VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XHRF RH   VBF  VDDA VDDA sg13_lv_pmos w=2u l=0.5u as=0.7p ad=0.7p ps=4.7u pd=4.7u     ; 10 uA
-XHR  RH   RH   VSSA VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u       ; replica, one sink unit
-XHRP RH   PDA  VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XHB  VBNH VBNH RH BBN BUFON BUFONB VDDA VSSA line_buffer_n units=8 ratio=10
+XHRF rh   vbf  VDDA VDDA sg13_lv_pmos w=2u l=0.5u as=0.7p ad=0.7p ps=4.7u pd=4.7u     ; 10 uA
+XHR  rh   rh   VSSA VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u       ; replica, one sink unit
+XHRP rh   PDA  VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XHB  VBNH VBNH rh bbn bufon bufonb VDDA VSSA line_buffer_n units=8 ratio=10
 * line runs to the four followers
 CVBNH VBNH VSSA 200f
 
@@ -127,31 +127,31 @@ CVBNH VBNH VSSA 200f
 * tails, so the sink copies five tails through a VBPT replica and adds the
 * 70 uA mirror current on top.
 XSP  VBNS VBPT VDDA VDDA sg13_lv_pmos w=100u l=0.5u ng=10 as=20p ad=20p ps=120u pd=120u ; 5/4 of a tail, 62.5 uA
-XSM  VBNS VBF  VDDA VDDA sg13_lv_pmos w=3.5u l=0.5u ng=2 as=1.2p ad=1.2p ps=8u pd=8u    ; 70 uA / 4 for the mirror
-XSD  VBNS VBNS KS2  VSSA sg13_lv_nmos w=20u l=0.5u ng=2 as=4p ad=4p ps=25u pd=25u      ; 1/4 of the sink
-XSR  KS2  VSSA VSSA rppd w=8u l=17.6u                                                ; 4 x 155 ohm
+XSM  VBNS vbf  VDDA VDDA sg13_lv_pmos w=3.5u l=0.5u ng=2 as=1.2p ad=1.2p ps=8u pd=8u    ; 70 uA / 4 for the mirror
+XSD  VBNS VBNS ks2  VSSA sg13_lv_nmos w=20u l=0.5u ng=2 as=4p ad=4p ps=25u pd=25u      ; 1/4 of the sink
+XSR  ks2  VSSA VSSA rppd w=8u l=17.6u                                                ; 4 x 155 ohm
 XSPD VBNS PDA  VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 * replica at 1/8
-XSRP RS   VBPT VDDA VDDA sg13_lv_pmos w=50u l=0.5u ng=5 as=10p ad=10p ps=62u pd=62u
-XSRM RS   VBF  VDDA VDDA sg13_lv_pmos w=1.75u l=0.5u as=0.6p ad=0.6p ps=4.2u pd=4.2u
-XSRD RS   RS   KS3  VSSA sg13_lv_nmos w=10u l=0.5u as=2p ad=2p ps=12u pd=12u
-XSRR KS3  VSSA VSSA rppd w=4u l=17.6u                                                ; 8 x 155 ohm
-XSRO RS   PDA  VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XSB  VBNS VBNS RS BBN BUFON BUFONB VDDA VSSA line_buffer_n units=6 ratio=10
+XSRP rs   VBPT VDDA VDDA sg13_lv_pmos w=50u l=0.5u ng=5 as=10p ad=10p ps=62u pd=62u
+XSRM rs   vbf  VDDA VDDA sg13_lv_pmos w=1.75u l=0.5u as=0.6p ad=0.6p ps=4.2u pd=4.2u
+XSRD rs   rs   ks3  VSSA sg13_lv_nmos w=10u l=0.5u as=2p ad=2p ps=12u pd=12u
+XSRR ks3  VSSA VSSA rppd w=4u l=17.6u                                                ; 8 x 155 ohm
+XSRO rs   PDA  VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XSB  VBNS VBNS rs bbn bufon bufonb VDDA VSSA line_buffer_n units=6 ratio=10
 CVBNS VBNS VSSA 200f
 
 * ----------------------------------------------------------------------------
 * VCN: folder cascodes, node held near 0.3 V
 * ----------------------------------------------------------------------------
-XCF  VCN  VBF  VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=4 as=2.7p ad=2.7p ps=17u pd=17u  ; 40 uA
-XCD  VCN  VCN  KC2  VSSA sg13_lv_nmos w=6u l=0.25u as=2p ad=2p ps=13u pd=13u         ; cascode density at 70 uA
-XCR  KC2  VSSA VSSA rppd w=2u l=55u                                                  ; 7 kohm, sets the node
+XCF  VCN  vbf  VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=4 as=2.7p ad=2.7p ps=17u pd=17u  ; 40 uA
+XCD  VCN  VCN  kc2  VSSA sg13_lv_nmos w=6u l=0.25u as=2p ad=2p ps=13u pd=13u         ; cascode density at 70 uA
+XCR  kc2  VSSA VSSA rppd w=2u l=55u                                                  ; 7 kohm, sets the node
 XCPD VCN  PDA  VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
-XCRF RC   VBF  VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=4 as=2.7p ad=2.7p ps=17u pd=17u
-XCRD RC   RC   KC3  VSSA sg13_lv_nmos w=6u l=0.25u as=2p ad=2p ps=13u pd=13u
-XCRR KC3  VSSA VSSA rppd w=2u l=55u
-XCRO RC   PDA  VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XCB  VCN  VCN  RC BBN BUFON BUFONB VDDA VSSA line_buffer_n units=2 ratio=4
+XCRF rc   vbf  VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=4 as=2.7p ad=2.7p ps=17u pd=17u
+XCRD rc   rc   kc3  VSSA sg13_lv_nmos w=6u l=0.25u as=2p ad=2p ps=13u pd=13u
+XCRR kc3  VSSA VSSA rppd w=2u l=55u
+XCRO rc   PDA  VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XCB  VCN  VCN  rc bbn bufon bufonb VDDA VSSA line_buffer_n units=2 ratio=4
 CVCN VCN VSSA 200f
 
 * ============================================================================
@@ -161,40 +161,40 @@ CVCN VCN VSSA 200f
 * ----------------------------------------------------------------------------
 * VBP: comparator and ladder amplifier sources, unit 4/1 um at 10 uA
 * ----------------------------------------------------------------------------
-XPN  VBP  VBI  VBIS VSSA sg13_lv_nmos w=4u l=1u ng=2 as=1.4p ad=1.4p ps=8.7u pd=8.7u   ; 20 uA
-XPD  VBP  VBP  VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2 as=2.7p ad=2.7p ps=17u pd=17u
+XPN  VBP  vbi  vbis VSSA sg13_lv_nmos w=4u l=1u ng=2 as=1.4p ad=1.4p ps=8.7u pd=8.7u   ; 20 uA
+XPD  VBP  VBP  VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2 as=2.7p ad=2.7p ps=17u pd=17u    ; two units, 20 uA
 XPPU VBP  PDB  VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XPRN RP   VBI  VBIS VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XPR  RP   RP   VDDA VDDA sg13_lv_pmos w=4u l=1u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XPRO RP   PDB  VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XPB  VBP  VBP  RP BBP BUFON BUFONB VDDA VSSA line_buffer_p units=6 ratio=10
+XPRN rp   vbi  vbis VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XPR  rp   rp   VDDA VDDA sg13_lv_pmos w=4u l=1u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XPRO rp   PDB  VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XPB  VBP  VBP  rp BBP bufon bufonb VDDA VSSA line_buffer_p units=6 ratio=10
 CVBP VBP VSSA 300f
 
 * ----------------------------------------------------------------------------
 * VBPT: quad-cell tails, diode at 4/5 of a 50 uA tail
 * ----------------------------------------------------------------------------
-XTN  VBPT VBI  VBIS VSSA sg13_lv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=17u pd=17u    ; 40 uA
+XTN  VBPT vbi  vbis VSSA sg13_lv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=17u pd=17u    ; 40 uA
 XTD  VBPT VBPT VDDA VDDA sg13_lv_pmos w=64u l=0.5u ng=8 as=12p ad=12p ps=80u pd=80u    ; four fifths of a tail
 XTPU VBPT PDB  VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XTRN RT   VBI  VBIS VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XTR  RT   RT   VDDA VDDA sg13_lv_pmos w=16u l=0.5u ng=2 as=3p ad=3p ps=20u pd=20u
-XTRO RT   PDB  VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XTB  VBPT VBPT RT BBP BUFON BUFONB VDDA VSSA line_buffer_p units=16 ratio=10
+XTRN rt   vbi  vbis VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XTR  rt   rt   VDDA VDDA sg13_lv_pmos w=16u l=0.5u ng=2 as=3p ad=3p ps=20u pd=20u
+XTRO rt   PDB  VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XTB  VBPT VBPT rt BBP bufon bufonb VDDA VSSA line_buffer_p units=16 ratio=10
 * tail gate line runs along all 40 tails
 CVBPT VBPT VSSA 200f
 
 * ----------------------------------------------------------------------------
 * VCP: wide-swing mirror cascodes
 * ----------------------------------------------------------------------------
-XVN  VCP  VBI  VBIS VSSA sg13_lv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=17u pd=17u    ; 40 uA
-XVR  VDDA KV2  VSSA rppd w=2u l=9.6u                                                 ; 1.25 kohm, unit's degeneration drop
-XVD  VCP  VCP  KV2  VDDA sg13_lv_pmos w=4u l=0.5u as=1.4p ad=1.4p ps=8.7u pd=8.7u    ; quarter density, leaves 0.15 V on the mains
+XVN  VCP  vbi  vbis VSSA sg13_lv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=17u pd=17u    ; 40 uA
+XVR  VDDA kv2  VSSA rppd w=2u l=9.6u                                                 ; 1.25 kohm, unit's degeneration drop
+XVD  VCP  VCP  kv2  VDDA sg13_lv_pmos w=4u l=0.5u as=1.4p ad=1.4p ps=8.7u pd=8.7u    ; quarter density, leaves 0.15 V on the mains
 XVPU VCP  PDB  VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XVRN RV   VBI  VBIS VSSA sg13_lv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=17u pd=17u
-XVRR VDDA KV3  VSSA rppd w=2u l=9.6u
-XVRD RV   RV   KV3  VDDA sg13_lv_pmos w=4u l=0.5u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XVRO RV   PDB  VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XVB  VCP  VCP  RV BBP BUFON BUFONB VDDA VSSA line_buffer_p units=4 ratio=10
+XVRN rv   vbi  vbis VSSA sg13_lv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=17u pd=17u
+XVRR VDDA kv3  VSSA rppd w=2u l=9.6u
+XVRD rv   rv   kv3  VDDA sg13_lv_pmos w=4u l=0.5u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XVRO rv   PDB  VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XVB  VCP  VCP  rv BBP bufon bufonb VDDA VSSA line_buffer_p units=4 ratio=10
 CVCP VCP VSSA 200f
 
 .ends bias_gen
@@ -215,36 +215,36 @@ CVCP VCP VSSA 200f
 * NMOS pair, for NMOS lines (0.4 to 0.8 V)
 * ----------------------------------------------------------------------------
 .subckt line_buffer_n OUT SENSE REF BIAS ON ONB VDDA VSSA units=1 ratio=10
-XT   TAIL BIAS  VSSA VSSA sg13_lv_nmos w={2u*units} l=0.5u ng={units} as={0.7p*units} ad={0.7p*units} ps={4.7u*units} pd={4.7u*units}   ; 20 uA a unit
-XA   DA   REF   TAIL VSSA sg13_lv_nmos w={2u*units} l=0.25u ng={units} as={0.7p*units} ad={0.7p*units} ps={4.7u*units} pd={4.7u*units}
-XB   DB   SENSE TAIL VSSA sg13_lv_nmos w={2u*units} l=0.25u ng={units} as={0.7p*units} ad={0.7p*units} ps={4.7u*units} pd={4.7u*units}
-XLA  DA   DA    VDDA VDDA sg13_lv_pmos w={2.0u*units} l=0.25u ng={units} as={0.7p*units} ad={0.7p*units} ps={5.4u*units} pd={5.4u*units}
-XLB  DB   DB    VDDA VDDA sg13_lv_pmos w={2.0u*units} l=0.25u ng={units} as={0.7p*units} ad={0.7p*units} ps={5.4u*units} pd={5.4u*units}
-XUP  OUT  DA    HEAD VDDA sg13_lv_pmos w={2.0u*units*ratio} l=0.25u ng={2*units} as={0.7p*units*ratio} ad={0.7p*units*ratio} ps={5.4u*units*ratio} pd={5.4u*units*ratio}
-XMP  DM   DB    VDDA VDDA sg13_lv_pmos w={2.0u*units} l=0.25u ng={units} as={0.7p*units} ad={0.7p*units} ps={5.4u*units} pd={5.4u*units}
-XMN  DM   DM    VSSA VSSA sg13_lv_nmos w={1.0u*units} l=0.25u ng={units} as={0.4p*units} ad={0.4p*units} ps={3.6u*units} pd={3.6u*units}
-XDN  OUT  DM    VSSA VSSA sg13_lv_nmos w={1.0u*units*ratio} l=0.25u ng={2*units} as={0.4p*units*ratio} ad={0.4p*units*ratio} ps={3.6u*units*ratio} pd={3.6u*units*ratio}
-XCA  DA   ON    VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XCB  DB   ON    VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XCM  DM   ONB   VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XHD  HEAD ONB   VDDA VDDA sg13_lv_pmos w={2u*units*ratio} l=0.13u ng={2*units} as={0.7p*units*ratio} ad={0.7p*units*ratio} ps={5.4u*units*ratio} pd={5.4u*units*ratio}
+XT   tail BIAS  VSSA VSSA sg13_lv_nmos w={2u*units} l=0.5u ng={units} as={0.7p*units} ad={0.7p*units} ps={4.7u*units} pd={4.7u*units}   ; 20 uA a unit
+XA   da   REF   tail VSSA sg13_lv_nmos w={2u*units} l=0.25u ng={units} as={0.7p*units} ad={0.7p*units} ps={4.7u*units} pd={4.7u*units}
+XB   db   SENSE tail VSSA sg13_lv_nmos w={2u*units} l=0.25u ng={units} as={0.7p*units} ad={0.7p*units} ps={4.7u*units} pd={4.7u*units}
+XLA  da   da    VDDA VDDA sg13_lv_pmos w={2.0u*units} l=0.25u ng={units} as={0.7p*units} ad={0.7p*units} ps={5.4u*units} pd={5.4u*units}
+XLB  db   db    VDDA VDDA sg13_lv_pmos w={2.0u*units} l=0.25u ng={units} as={0.7p*units} ad={0.7p*units} ps={5.4u*units} pd={5.4u*units}
+XUP  OUT  da    head VDDA sg13_lv_pmos w={2.0u*units*ratio} l=0.25u ng={2*units} as={0.7p*units*ratio} ad={0.7p*units*ratio} ps={5.4u*units*ratio} pd={5.4u*units*ratio}
+XMP  dm   db    VDDA VDDA sg13_lv_pmos w={2.0u*units} l=0.25u ng={units} as={0.7p*units} ad={0.7p*units} ps={5.4u*units} pd={5.4u*units}
+XMN  dm   dm    VSSA VSSA sg13_lv_nmos w={1.0u*units} l=0.25u ng={units} as={0.4p*units} ad={0.4p*units} ps={3.6u*units} pd={3.6u*units}
+XDN  OUT  dm    VSSA VSSA sg13_lv_nmos w={1.0u*units*ratio} l=0.25u ng={2*units} as={0.4p*units*ratio} ad={0.4p*units*ratio} ps={3.6u*units*ratio} pd={3.6u*units*ratio}
+XCA  da   ON    VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XCB  db   ON    VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XCM  dm   ONB   VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XHD  head ONB   VDDA VDDA sg13_lv_pmos w={2u*units*ratio} l=0.13u ng={2*units} as={0.7p*units*ratio} ad={0.7p*units*ratio} ps={5.4u*units*ratio} pd={5.4u*units*ratio}
 .ends line_buffer_n
 
 * ----------------------------------------------------------------------------
 * PMOS pair in its own well, for PMOS lines (0.35 to 0.9 V)
 * ----------------------------------------------------------------------------
 .subckt line_buffer_p OUT SENSE REF BIAS ON ONB VDDA VSSA units=1 ratio=10
-XT   TAIL BIAS  VDDA VDDA sg13_lv_pmos w={4u*units} l=0.5u ng={units} as={1.4p*units} ad={1.4p*units} ps={8.7u*units} pd={8.7u*units}   ; 20 uA a unit
-XA   DA   REF   TAIL TAIL sg13_lv_pmos w={4u*units} l=0.25u ng={units} as={1.4p*units} ad={1.4p*units} ps={8.7u*units} pd={8.7u*units}
-XB   DB   SENSE TAIL TAIL sg13_lv_pmos w={4u*units} l=0.25u ng={units} as={1.4p*units} ad={1.4p*units} ps={8.7u*units} pd={8.7u*units}
-XLA  DA   DA    VSSA VSSA sg13_lv_nmos w={1.0u*units} l=0.25u ng={units} as={0.4p*units} ad={0.4p*units} ps={3.6u*units} pd={3.6u*units}
-XLB  DB   DB    VSSA VSSA sg13_lv_nmos w={1.0u*units} l=0.25u ng={units} as={0.4p*units} ad={0.4p*units} ps={3.6u*units} pd={3.6u*units}
-XDN  OUT  DA    FOOT VSSA sg13_lv_nmos w={1.0u*units*ratio} l=0.25u ng={2*units} as={0.4p*units*ratio} ad={0.4p*units*ratio} ps={3.6u*units*ratio} pd={3.6u*units*ratio}
-XMN  DM   DB    FOOT VSSA sg13_lv_nmos w={1.0u*units} l=0.25u ng={units} as={0.4p*units} ad={0.4p*units} ps={3.6u*units} pd={3.6u*units}   ; shares the foot, so the DM clamp leaks through a stack (0.3 uA at ff, 110 C in XTB)
-XMP  DM   DM    VDDA VDDA sg13_lv_pmos w={2.0u*units} l=0.25u ng={units} as={0.7p*units} ad={0.7p*units} ps={5.4u*units} pd={5.4u*units}
-XUP  OUT  DM    VDDA VDDA sg13_lv_pmos w={2.0u*units*ratio} l=0.25u ng={2*units} as={0.7p*units*ratio} ad={0.7p*units*ratio} ps={5.4u*units*ratio} pd={5.4u*units*ratio}
-XCA  DA   ONB   VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XCB  DB   ONB   VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XCM  DM   ON    VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XFT  FOOT ON    VSSA VSSA sg13_lv_nmos w={1u*units*ratio} l=0.13u ng={2*units} as={0.4p*units*ratio} ad={0.4p*units*ratio} ps={3.6u*units*ratio} pd={3.6u*units*ratio}
+XT   tail BIAS  VDDA VDDA sg13_lv_pmos w={4u*units} l=0.5u ng={units} as={1.4p*units} ad={1.4p*units} ps={8.7u*units} pd={8.7u*units}   ; 20 uA a unit
+XA   da   REF   tail tail sg13_lv_pmos w={4u*units} l=0.25u ng={units} as={1.4p*units} ad={1.4p*units} ps={8.7u*units} pd={8.7u*units}
+XB   db   SENSE tail tail sg13_lv_pmos w={4u*units} l=0.25u ng={units} as={1.4p*units} ad={1.4p*units} ps={8.7u*units} pd={8.7u*units}
+XLA  da   da    VSSA VSSA sg13_lv_nmos w={1.0u*units} l=0.25u ng={units} as={0.4p*units} ad={0.4p*units} ps={3.6u*units} pd={3.6u*units}
+XLB  db   db    VSSA VSSA sg13_lv_nmos w={1.0u*units} l=0.25u ng={units} as={0.4p*units} ad={0.4p*units} ps={3.6u*units} pd={3.6u*units}
+XDN  OUT  da    foot VSSA sg13_lv_nmos w={1.0u*units*ratio} l=0.25u ng={2*units} as={0.4p*units*ratio} ad={0.4p*units*ratio} ps={3.6u*units*ratio} pd={3.6u*units*ratio}
+XMN  dm   db    foot VSSA sg13_lv_nmos w={1.0u*units} l=0.25u ng={units} as={0.4p*units} ad={0.4p*units} ps={3.6u*units} pd={3.6u*units}   ; shares the foot, so the dm clamp leaks through a stack (0.3 uA at ff, 110 C in XTB)
+XMP  dm   dm    VDDA VDDA sg13_lv_pmos w={2.0u*units} l=0.25u ng={units} as={0.7p*units} ad={0.7p*units} ps={5.4u*units} pd={5.4u*units}
+XUP  OUT  dm    VDDA VDDA sg13_lv_pmos w={2.0u*units*ratio} l=0.25u ng={2*units} as={0.7p*units*ratio} ad={0.7p*units*ratio} ps={5.4u*units*ratio} pd={5.4u*units*ratio}
+XCA  da   ONB   VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XCB  db   ONB   VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XCM  dm   ON    VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XFT  foot ON    VSSA VSSA sg13_lv_nmos w={1u*units*ratio} l=0.13u ng={2*units} as={0.4p*units*ratio} ad={0.4p*units*ratio} ps={3.6u*units*ratio} pd={3.6u*units*ratio}
 .ends line_buffer_p

@@ -14,31 +14,31 @@ XMN  Y A VSS VSS sg13_lv_nmos w={wn} l={l} ng={ng} as={wn*0.29u} ad={wn*0.29u} p
 * Power-down gate
 * ----------------------------------------------------------------------------
 
-XIPD    PD    RUN   VDDD VSSD clock_gen_inv wn=0.5u wp=1u
+XIPD    PD    run   VDDD VSSD clock_gen_inv wn=0.5u wp=1u
 
 * CLK sits next to the output in the stack, so in power-down it only toggles its own gate
-XMGP1   GCLKB CLK   VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; gate pull-up
-XMGP2   GCLKB RUN   VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; gate pull-up
-XMGN1   GCLKB CLK   GMID VSSD sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; gate pull-down
-XMGN2   GMID  RUN   VSSD VSSD sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; gate pull-down
-XIGC    GCLKB GCLK  VDDD VSSD clock_gen_inv wn=1u wp=2u
+XMGP1   gclkb CLK   VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; gate pull-up
+XMGP2   gclkb run   VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; gate pull-up
+XMGN1   gclkb CLK   gmid VSSD sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; gate pull-down
+XMGN2   gmid  run   VSSD VSSD sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; gate pull-down
+XIGC    gclkb gclk  VDDD VSSD clock_gen_inv wn=1u wp=2u
 
 * ----------------------------------------------------------------------------
 * Latch strobe
 * ----------------------------------------------------------------------------
 
-XIL1    GCLK  PHILB VDDD VSSD clock_gen_inv wn=3u  wp=6u
+XIL1    gclk  philb VDDD VSSD clock_gen_inv wn=3u  wp=6u
 * The strobe driver is off in power-down and is the widest leaker there, so
 * it has a longer channel.
-XIL2    PHILB PHIL  VDDD VSSD clock_gen_inv wn=20u wp=40u ng=4 l=0.18u
+XIL2    philb PHIL  VDDD VSSD clock_gen_inv wn=20u wp=40u ng=4 l=0.18u
 CPHIL   PHIL  VSSD  20f                                                                         ; wire estimate
 
 * ----------------------------------------------------------------------------
 * Encoder clock
 * ----------------------------------------------------------------------------
 
-XIE1    GCLK  ENCB   VDDD VSSD clock_gen_inv wn=1u wp=2u
-XIE2    ENCB  ENCCLK VDDD VSSD clock_gen_inv wn=4u wp=8u l=0.18u
+XIE1    gclk  encb   VDDD VSSD clock_gen_inv wn=1u wp=2u
+XIE2    encb  ENCCLK VDDD VSSD clock_gen_inv wn=4u wp=8u l=0.18u
 CENC    ENCCLK VSSD  10f                                                                        ; wire estimate
 
 * ----------------------------------------------------------------------------
@@ -46,32 +46,32 @@ CENC    ENCCLK VSSD  10f                                                        
 * ----------------------------------------------------------------------------
 
 * start delay behind the strobe
-XIT1    GCLK  ARMB  VDDD VSSD clock_gen_inv wn=0.5u wp=1u
-XIT2    ARMB  ARM   VDDD VSSD clock_gen_inv wn=1u   wp=2u
+XIT1    gclk  armb  VDDD VSSD clock_gen_inv wn=0.5u wp=1u
+XIT2    armb  arm   VDDD VSSD clock_gen_inv wn=1u   wp=2u
 
 * pulse length
-* Only the rising edge of RAMP passes the resistor, so the length is set by rppd and MIM
+* Only the rising edge of ramp passes the resistor, so the length is set by rppd and MIM
 * values (about 10 % over corners) rather than by gate delays. The fall resets it at once.
-XMRP    RTOP  ARMB  VDDD VDDD sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u      ; ramp charge, small beside the resistor
-XRRAMP  RTOP  RAMP  VSSD rppd w=0.5u l=18.5u                                                      ; ramp resistor
-XMRN    RAMP  ARMB  VSSD VSSD sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; ramp reset
-XCRAMP  RAMP  VSSD  cap_cmim w=10u l=10u                                                     ; ramp capacitor
-XID1    RAMP  ENDB  VDDD VSSD clock_gen_inv wn=0.5u wp=1u
-XID2    ENDB  ENDD  VDDD VSSD clock_gen_inv wn=0.5u wp=1u
-XID3    ENDD  STOPB VDDD VSSD clock_gen_inv wn=1u   wp=2u
+XMRP    rtop  armb  VDDD VDDD sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u      ; ramp charge, small beside the resistor
+XRRAMP  rtop  ramp  VSSD rppd w=0.5u l=18.5u                                                      ; ramp resistor, with XCRAMP sets the track pulse, 2.0 ns at ss
+XMRN    ramp  armb  VSSD VSSD sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; ramp reset
+XCRAMP  ramp  VSSD  cap_cmim w=10u l=10u                                                     ; ramp capacitor, 2.0 ns track pulse at ss with XRRAMP
+XID1    ramp  endb  VDDD VSSD clock_gen_inv wn=0.5u wp=1u
+XID2    endb  endd  VDDD VSSD clock_gen_inv wn=0.5u wp=1u
+XID3    endd  stopb VDDD VSSD clock_gen_inv wn=1u   wp=2u
 
-* track while ARM is high and STOPB has not yet fallen
-XMTP1   TRKB  ARM   VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-up
-XMTP2   TRKB  STOPB VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-up
-XMTN1   TRKB  STOPB TMID VSSD sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-down
-XMTN2   TMID  ARM   VSSD VSSD sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-down
+* track while arm is high and stopb has not yet fallen
+XMTP1   trkb  arm   VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-up
+XMTP2   trkb  stopb VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-up
+XMTN1   trkb  stopb tmid VSSD sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-down
+XMTN2   tmid  arm   VSSD VSSD sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-down
 
 * ----------------------------------------------------------------------------
 * Switch drivers
 * ----------------------------------------------------------------------------
 
-XIB1    TRKB  TRK   VDDD VSSD clock_gen_inv wn=1u wp=2u
-XIB2    TRK   PHITB VDDD VSSD clock_gen_inv wn=4u wp=8u
+XIB1    trkb  trk   VDDD VSSD clock_gen_inv wn=1u wp=2u
+XIB2    trk   PHITB VDDD VSSD clock_gen_inv wn=4u wp=8u
 XIB3    PHITB PHIT  VDDD VSSD clock_gen_inv wn=4u wp=8u l=0.18u
 CPHITB  PHITB VSSD  20f                                                                         ; wire estimate
 CPHIT   PHIT  VSSD  20f                                                                         ; wire estimate

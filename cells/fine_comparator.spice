@@ -11,11 +11,11 @@ xinp  IINP fep gatep gatep vb PD PDB VBP VDDA VSSA fine_comparator_input
 xinn  IINN fen gaten gaten vb PD PDB VBP VDDA VSSA fine_comparator_input
 xpre  fep fen OUTP OUTN PDB VBP VDDA VSSA fine_comparator_preamp
 
-cvb   vb   VSSA 4f                                   $ wire estimate, 20 um
-cfep  fep  VSSA 2f                                   $ wire estimate to preamp, 10 um
-cfen  fen  VSSA 2f                                   $ wire estimate to preamp, 10 um
-coutp OUTP VSSA 3f                                   $ wire estimate to latch, 15 um
-coutn OUTN VSSA 3f                                   $ wire estimate to latch, 15 um
+cvb   vb   VSSA 4f                                   ; wire estimate, 20 um
+cfep  fep  VSSA 2f                                   ; wire estimate to preamp, 10 um
+cfen  fen  VSSA 2f                                   ; wire estimate to preamp, 10 um
+coutp OUTP VSSA 3f                                   ; wire estimate to latch, 15 um
+coutn OUTN VSSA 3f                                   ; wire estimate to latch, 15 um
 
 .ends fine_comparator
 
@@ -29,19 +29,19 @@ coutn OUTN VSSA 3f                                   $ wire estimate to latch, 1
 * Each pair device drives the opposite output, so OUTP still rises with IINP.
 .subckt fine_comparator_preamp INP INN OUTP OUTN PDB VBP VDDA VSSA
 
-xtail tail VBP  VDDA VDDA sg13_lv_pmos w=20u l=1u ng=2 as=3.4p ad=3.4p ps=21.4u pd=21.4u $ 50 uA, five VBP units
-xpp   OUTN INP  tail tail sg13_lv_pmos w=16u l=0.5u ng=2 as=2.72p ad=2.72p ps=18.7u pd=18.7u $ WL 8 um2, 0.8 mV sigma
-xpn   OUTP INN  tail tail sg13_lv_pmos w=16u l=0.5u ng=2 as=2.72p ad=2.72p ps=18.7u pd=18.7u $ WL 8 um2, 0.8 mV sigma
-xldp  OUTP lowp VSSA rppd w=1u l=32.7u                                    $ 8.47 kohm, 8.8 kohm with the switch, 0.22 V common mode for the latch
-xldn  OUTN lown VSSA rppd w=1u l=32.7u                                    $ 8.47 kohm, 8.8 kohm with the switch, 0.22 V common mode for the latch
+xtail tail VBP  VDDA VDDA sg13_lv_pmos w=20u l=1u ng=2 as=3.4p ad=3.4p ps=21.4u pd=21.4u ; 50 uA, five VBP units
+xpp   OUTN INP  tail tail sg13_lv_pmos w=16u l=0.5u ng=2 as=2.72p ad=2.72p ps=18.7u pd=18.7u ; WL 8 um2, 0.8 mV sigma
+xpn   OUTP INN  tail tail sg13_lv_pmos w=16u l=0.5u ng=2 as=2.72p ad=2.72p ps=18.7u pd=18.7u ; WL 8 um2, 0.8 mV sigma
+xldp  OUTP lowp VSSA rppd w=1u l=32.7u                                    ; 8.47 kohm, 8.8 kohm with the switch, 0.22 V common mode for the latch
+xldn  OUTN lown VSSA rppd w=1u l=32.7u                                    ; 8.47 kohm, 8.8 kohm with the switch, 0.22 V common mode for the latch
 
 * power-down
 * The loads are switched at their low ends and pulled up there, so the
 * latch inputs sit at VDDA and the latch input pair stacks on its own tail
 * (a latch leaks 0.14 uA at ff, 110 C with its inputs grounded). Nothing is
 * added on the outputs.
-xlsp  lowp PDB  VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 330 ohm at tt, leaks 9 nA at ff
-xlsn  lown PDB  VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 330 ohm at tt, leaks 9 nA at ff
+xlsp  lowp PDB  VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 330 ohm at tt, leaks 9 nA at ff
+xlsn  lown PDB  VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 330 ohm at tt, leaks 9 nA at ff
 xpup  lowp PDB  VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xpun  lown PDB  VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
@@ -55,9 +55,9 @@ xpun  lown PDB  VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd
 * nodes settle near 0.46 V and track the sheet resistance of the load resistors.
 .subckt fine_comparator_bias VB VBP VDDA VSSA
 
-xsrc  VB    VBP  VDDA VDDA sg13_lv_pmos w=4u  l=1u    as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 uA from VBP
-xrep  VB    VB   ref  VSSA sg13_lv_nmos w=4u  l=0.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ replica of the common-gate device
-xref  ref   VSSA VSSA rppd w=0.5u l=104u                                                    $ 54 kohm, sets the input level
+xsrc  VB    VBP  VDDA VDDA sg13_lv_pmos w=4u  l=1u    as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 10 uA from VBP
+xrep  VB    VB   ref  VSSA sg13_lv_nmos w=4u  l=0.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u ; replica of the common-gate device
+xref  ref   VSSA VSSA rppd w=0.5u l=104u                                                    ; 54 kohm, sets the input level
 
 .ends fine_comparator_bias
 
@@ -69,18 +69,18 @@ xref  ref   VSSA VSSA rppd w=0.5u l=104u                                        
 * can open the regulation loop there. fine_comparator ties them together.
 .subckt fine_comparator_input IIN OUT DRIVE GATE VB PD PDB VBP VDDA VSSA
 
-xsrc  DRIVE VBP  VDDA VDDA sg13_lv_pmos w=4u  l=1u    as=1.36p ad=1.36p ps=8.68u  pd=8.68u  $ 10 uA from VBP
-xcg   DRIVE VB   IIN  VSSA sg13_lv_nmos w=4u  l=0.5u  as=1.36p ad=1.36p ps=8.68u  pd=8.68u  $ common gate, senses the input
-xsh   IIN   GATE OUT  VSSA sg13_lv_nmos w=16u l=0.3u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ shunt device, carries the input
-xload OUT   LOW  VSSA rppd w=2u l=28.4u                                                        $ 3.7 kohm, 4 kohm with the switch
-xcc   DRIVE IIN  cap_cmim w=5u l=5u                                                            $ 37 fF Miller compensation
+xsrc  DRIVE VBP  VDDA VDDA sg13_lv_pmos w=4u  l=1u    as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; 10 uA from VBP
+xcg   DRIVE VB   IIN  VSSA sg13_lv_nmos w=4u  l=0.5u  as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; common gate, senses the input
+xsh   IIN   GATE OUT  VSSA sg13_lv_nmos w=16u l=0.3u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; shunt device, carries the input
+xload OUT   low  VSSA rppd w=2u l=28.4u                                                        ; 3.7 kohm, 4 kohm with the switch
+xcc   DRIVE IIN  cap_cmim w=5u l=5u                                                            ; 37 fF Miller compensation
 
 * power-down
 * The load switch opens the only path from the input to VSSA, so the
 * mirror outputs of fi_core stop leaking into it (0.23 uA an input at ff,
 * 110 C with the load grounded). DRIVE is tied to OUT rather than to VSSA,
 * which keeps the common-gate device off as the input floats up.
-xlsw  LOW   PDB  VSSA VSSA sg13_lv_nmos w=2u  l=0.13u as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ 330 ohm at tt, leaks 9 nA at ff
-xoff  DRIVE PD   OUT  VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the shunt off in power-down
+xlsw  low   PDB  VSSA VSSA sg13_lv_nmos w=2u  l=0.13u as=0.68p ad=0.68p ps=4.68u  pd=4.68u  ; 330 ohm at tt, leaks 9 nA at ff
+xoff  DRIVE PD   OUT  VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the shunt off in power-down
 
 .ends fine_comparator_input
