@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/lepfold.toml
 CORNER ?= tt
 
-.PHONY: help all build test sim staircase signoff crossed clean
+.PHONY: help all build test sim staircase signoff crossed plots clean
 
 # ----------------------------------------------------------------------------
 # Help
@@ -20,6 +20,7 @@ help:
 	@echo "make signoff                       signoff run on $(CONFIG)"
 	@echo "make crossed                       shortest block benches at the crossed corners"
 	@echo "make layout-picture                PNG of the drawn core for doc/"
+	@echo "make plots RUN=DIR PLOTS=dnl,wake  datasheet curves from a signoff run's spec folder"
 	@echo "make clean                         remove build/"
 
 all: build
@@ -66,6 +67,16 @@ crossed: build
 	    done; \
 	done; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+# The PNGs are committed, so they are remade on request only, from the spec
+# folder of a signoff run of $(CONFIG).
+RUN   ?= build/signoff/lepfold/spec
+PLOTS ?= dnl,transfer,wake,enob
+plots:
+	$(PYTHON) scripts/datasheet_plots.py $(RUN) --only $(PLOTS)
 
 clean:
 	rm -rf build
