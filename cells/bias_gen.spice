@@ -73,7 +73,7 @@ XBNR bnt  bbn  VSSA rppd w=2u l=31u                                             
 XBND bbn  bbn  VSSA VSSA sg13_lv_nmos w=16u l=0.5u ng=8 as=5.4p ad=5.4p ps=36u pd=36u
 XBNO bbn  boostb VSSA VSSA sg13_lv_nmos w=1u l=0.5u as=0.35p ad=0.35p ps=2.7u pd=2.7u
 XBPD BBP  BBP  VDDA VDDA sg13_lv_pmos w=32u l=0.5u ng=8 as=11p ad=11p ps=70u pd=70u
-XBPR BBP  bpt  VSSA rppd w=2u l=31u
+XBPR BBP  bpt  VSSA rppd w=2u l=31u                                                   ; 4 kohm, as XBNR
 XBPS bpt  boost VSSA VSSA sg13_lv_nmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
 XBPO BBP  boost VDDA VDDA sg13_lv_pmos w=1u l=0.5u as=0.35p ad=0.35p ps=2.7u pd=2.7u
 
