@@ -120,7 +120,7 @@ def staircase_codes(path, vdd):
 
 
 def transfer(folder):
-    """Input level, expected and read code of every in-range staircase step."""
+    """Input level, expected and read code of every staircase step with a level in volts."""
     vdd = corner_vdd(folder)
     steps = staircase_steps.steps()
     points = []
@@ -128,7 +128,7 @@ def transfer(folder):
         time, codes, valid, defined = staircase_codes(folder / f"part{number}" / "staircase_codes.txt", vdd)
         for index in range(first, last):
             level, expected = steps[index]
-            if isinstance(level, str) or abs(level) >= 0.4:
+            if isinstance(level, str):
                 continue
 
             cycle = staircase_steps.WARMUP_CYCLES + index - first + SAMPLE_OFFSET
@@ -138,14 +138,14 @@ def transfer(folder):
                 raise PlotInputError(f"{folder}: no valid code for step {index} in part {number}")
             points.append((level, expected, int(codes[sample[0]])))
     if not points:
-        raise PlotInputError(f"{folder}: no step inside full scale")
+        raise PlotInputError(f"{folder}: no staircase step")
     return np.array(sorted(points))
 
 
 def plot_transfer(pyplot, folder, out):
     points = transfer(folder)
     level, expected, got = points.T
-    ramp = np.linspace(-0.4, 0.4 - 1e-9, 2001)
+    ramp = np.linspace(-0.65, 0.65, 2601)
 
     figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(5.0, 3.6), sharex=True,
                                              gridspec_kw={"height_ratios": [3, 1]})
@@ -158,7 +158,7 @@ def plot_transfer(pyplot, folder, out):
     lower.set_xlabel("VINP - VINN (V)")
     for axes in (upper, lower):
         axes.grid(alpha=0.3)
-    lower.set_xlim(-0.42, 0.42)
+    lower.set_xlim(-0.65, 0.65)
     return save(pyplot, figure, out)
 
 

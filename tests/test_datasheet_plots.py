@@ -110,7 +110,7 @@ def write_staircase_folder(folder, vdd, wrong_step=None, valid=True):
 
 def test_transfer_reads_every_step(tmp_path):
     table = staircase_steps.steps()
-    inside = [index for index, (level, _) in enumerate(table) if not isinstance(level, str) and abs(level) < 0.4]
+    inside = [index for index, (level, _) in enumerate(table) if not isinstance(level, str)]
     wrong = inside[10]
     write_staircase_folder(tmp_path, 1.08, wrong_step=wrong)
 
