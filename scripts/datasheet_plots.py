@@ -196,6 +196,8 @@ def plot_wake(pyplot, folder, out):
     grid, codes, valid, time, lines = wake_case(folder, vdd)
     stop = time[-1]
     fall1, rise1, fall2 = pd_edges(folder)
+    awake = grid < min(rise1, stop)
+    wake = measure.wake_ns(grid[awake], codes[awake], valid[awake].astype(float), fall1, int(codes[awake][-1]))
 
     figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(5.0, 3.8), sharex=True)
     upper.step(grid * 1e9, codes, where="post", color="tab:blue", linewidth=0.9, label="DOUT")
@@ -209,7 +211,10 @@ def plot_wake(pyplot, folder, out):
     lower.set_ylabel("line (V)")
     lower.set_xlabel("time (ns)")
     lower.legend(loc="center right", fontsize=7, ncol=2)
+    upper.annotate(f"{wake:.1f} ns", xy=(fall1 * 1e9 + wake, 2), xytext=(4, 0), textcoords="offset points",
+                   fontsize=8)
     for axes in (upper, lower):
+        axes.axvline(fall1 * 1e9 + wake, color="tab:red", linestyle=":", linewidth=0.9)
         axes.axvspan(0, fall1 * 1e9, color="0.85")
         if rise1 < stop:
             axes.axvspan(rise1 * 1e9, min(fall2, stop) * 1e9, color="0.85")
@@ -263,7 +268,7 @@ def main(argv=None):
                         help=f"comma-separated subset of {','.join(PLOTS)}")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     parser.add_argument("--wake-corner", default="slow")
-    parser.add_argument("--wake-case", default="hi_after")
+    parser.add_argument("--wake-case", default="hi_before")
     parser.add_argument("--enob", type=Path,
                         help="the model bench's ENOB sweep, default RUN/model/slow/enob_sweep.txt")
     args = parser.parse_args(argv)

@@ -152,7 +152,7 @@ def test_pd_edges_without_case_fail(tmp_path):
         plots.pd_edges(tmp_path)
 
 
-def test_wake_case_codes_on_the_grid(tmp_path):
+def write_wake_case(folder):
     time = np.arange(0, 40.01e-9, 0.1e-9)
     code = np.where(time > 20e-9, 45, 0)
     valid = (time > 25e-9).astype(float)
@@ -160,11 +160,25 @@ def test_wake_case_codes_on_the_grid(tmp_path):
     for bit in range(6):
         columns += [time, ((code >> bit) & 1) * 1.2]
     columns += [time, valid * 1.2]
-    np.savetxt(tmp_path / "wake_codes.txt", np.array(columns).T)
+    np.savetxt(folder / "wake_codes.txt", np.array(columns).T)
     lines = []
     for k in range(len(plots.WAKE_LINES)):
         lines += [time, np.full(time.size, 0.1 * k)]
-    np.savetxt(tmp_path / "wake_lines.txt", np.array(lines).T)
+    np.savetxt(folder / "wake_lines.txt", np.array(lines).T)
+    (folder / "run.sp").write_text("lepfold wake\n.param vin=0.1 fall1=7.4e-09 rise1=1e-06 fall2=1.1e-06\n")
+
+
+def test_wake_plot_is_written(tmp_path):
+    case = tmp_path / "wake" / "slow" / "hi_before"
+    case.mkdir(parents=True)
+    (case.parent / "header.spice").write_text("* slow\n.param vdd=1.2\n")
+    write_wake_case(case)
+    assert plots.main([str(tmp_path), "--only", "wake", "--out", str(tmp_path / "out")]) == 0
+    assert (tmp_path / "out" / "wake.png").stat().st_size < 60_000
+
+
+def test_wake_case_codes_on_the_grid(tmp_path):
+    write_wake_case(tmp_path)
 
     grid, codes, high, line_time, traces = plots.wake_case(tmp_path, 1.2)
 
