@@ -1,0 +1,559 @@
+========================================
+lepfold datasheet
+========================================
+
+lepfold is a 6-bit, 200 MS/s folding and interpolating ADC for the on-die
+supply-droop monitor of a processor. It is built in IHP SG13G2 on the 1.2 V
+sg13_lv devices and runs from 1.08 to 1.32 V at 0 to 110 °C. The monitor is
+power-gated between bursts, so the converter wakes from power-down to valid
+codes within a few clock cycles.
+
+1. Description
+==============
+
+A bootstrapped sample-and-hold with a source-follower buffer drives four
+folders. Each folder sums five quad cells of PMOS pairs (folding factor 4)
+onto a folded-cascode node, and eight PMOS cascode mirrors interpolate the
+folder currents by four into sixteen fine signals. Sixteen low-impedance
+current comparators resolve the fine signals, and three coarse and two range
+comparators read the ladder taps. Every comparator ends in a StrongARM latch
+with a hold latch. The encoder turns the cyclic thermometer code into Gray and
+then into a 6-bit offset binary code, with coarse-fine bit synchronization.
+
+The reference pins pass through replicas of the signal sample-and-hold into
+a 16-segment rppd ladder. A matched copy of the ladder sets the current of
+the level-shift strings in the core, so every fold threshold is a fixed
+fraction of the reference span. The clock generator derives the latch
+strobe, the track pulse and the encoder clock from CLK. The bias generator
+turns every bias line off in power-down and drives the heavy lines through
+buffers for a short boost after PD falls.
+
+The block diagram below shows the blocks with the nets that join them.
+
+::
+
+   VINP, VINN             VREFP, VREFN           CLK, PD              IBIAS, PD
+       │                      │                      │                    │
+       ▼                      ▼                      ▼                    ▼
+   sample_hold ×2         sample_hold ×2         clock_gen            bias_gen
+       │ VSP, VSN             │ VRP, VRN             │ PHIL, PHIT,        │ bias lines, PDA,
+       │                      ▼                      │ ENCCLK             │ PDB to every block
+       │                  ref_ladder                 │
+       │                      │ VBS, T4, T8, T12     │
+       ├─────────────────┬────┘                      │
+       ▼                 ▼                           │
+   fi_core            coarse_comparator ×5           │
+       │ FP, FN          │                           │
+       ▼                 │                           │
+   fine_comparator ×16   │                           │
+       │                 │                           │
+       ▼                 ▼                           │
+          latch ×21  ◄───────────────────────────────┤ PHIL
+              │ B0-B15, C0-C2, RL, RH                │
+              ▼                                      │
+          lepfold_encoder  ◄─────────────────────────┘ ENCCLK
+              │
+              ▼
+          DOUT[5:0], VALID
+
+The transfer is that of an ideal 6-bit converter over 0.8 V of differential
+input, so the LSB is 12.5 mV. Code n (1 to 63) begins at a differential input
+of −0.4 V + n × 12.5 mV, so code 32 begins at 0 V. Every input beyond full
+scale, up to either rail, gives code 0 or 63, because a range comparator at
+either ladder end overrides the fold.
+
+2. Ports
+========
+
+2.1 Converter
+-------------
+
+The ports of the top cell ``lepfold`` are listed below in the order of its
+subcircuit.
+
+=========== ========= ============================================= ==============================================
+Port        Direction Meaning                                       Level
+=========== ========= ============================================= ==============================================
+VDDA        supply    analog supply                                 1.08 to 1.32 V
+VSSA        supply    analog ground                                 0 V
+VDDD        supply    clock generator and encoder supply            1.08 to 1.32 V, at the VDDA level in every bench
+VSSD        supply    digital ground                                0 V
+VINP, VINN  input     differential input                            common mode 0.90 V, each side 0.70 to 1.10 V at full scale
+VREFP       input     upper reference, a switched sampler load      1.10 V, source resistance 50 Ω at most
+VREFN       input     lower reference, a switched sampler load      0.70 V, source resistance 50 Ω at most
+IBIAS       input     bias current into an NMOS diode               20 µA while PD is low, opened in power-down
+CLK         input     sampling clock, keeps running in power-down   200 MHz CMOS, 50 % duty
+PD          input     power-down, active high, asynchronous         CMOS on VDDD
+DOUT0-DOUT5 output    offset binary code, DOUT5 is the MSB          CMOS on VDDD, registered on the rising edge of CLK
+VALID       output    low in power-down, high once codes are valid  CMOS on VDDD
+=========== ========= ============================================= ==============================================
+
+The references each load their pin with about 12 µA on average at
+200 MS/s. The IBIAS pin sees under 0.3 pF, and in power-down it draws
+leakage only, so the chip's source rests at its own compliance (up to VDDA).
+
+2.2 Sample-and-hold
+-------------------
+
+Four ``sample_hold`` instances are placed, two for the input and two for the
+references. Their ports are listed below.
+
+======= ========= ========================================== =====================================================
+Port    Direction Meaning                                    Level
+======= ========= ========================================== =====================================================
+VIN     input     input or reference pin                     0.70 to 1.10 V
+VOUT    output    follower output (VSP, VSN, VRP, VRN)       0.11 V lowest, at the slow corner
+PHIT    input     track pulse, switch on while high          CMOS on VDDD
+PHITB   input     inverse of PHIT                            CMOS on VDDD
+PD      input     PDA, holds the hold node at VSSA           high in power-down
+VBN     input     follower sink line VBNH                    0.75 mA a follower, 75 units of 10 µA
+VDDA    supply    analog supply                              1.08 to 1.32 V
+VSSA    supply    analog ground                              0 V
+======= ========= ========================================== =====================================================
+
+2.3 Reference ladder
+--------------------
+
+The ``ref_ladder`` cell holds the 11.9 kΩ ladder, its matched copy, the
+amplifier that sets VBS and the add-back sources. Its ports are listed below.
+
+====== ========= ================================================== ==============================================
+Port   Direction Meaning                                            Level
+====== ========= ================================================== ==============================================
+VRP    input     upper ladder end, held VREFP                       replica follower output
+VRN    input     lower ladder end, held VREFN                       replica follower output
+T4     output    tap 4 of 16, coarse threshold −0.2 V               VRN + 1/4 (VRP − VRN)
+T8     output    tap 8 of 16, coarse threshold 0 V                  VRN + 1/2 (VRP − VRN)
+T12    output    tap 12 of 16, coarse threshold +0.2 V              VRN + 3/4 (VRP − VRN)
+VBS    output    gate of the string and add-back current sources    one ladder current a unit, VDDA in power-down
+VBP    input     amplifier tail line                                80 µA tail, VDDA in power-down
+BBP    input     boost tail line                                    320 µA tail during the boost, VDDA otherwise
+PDA    input     power-down                                         high in power-down
+PDB    input     inverse of PDA                                     low in power-down
+VDDA   supply    analog supply                                      1.08 to 1.32 V
+VSSA   supply    analog ground                                      0 V
+====== ========= ================================================== ==============================================
+
+2.4 Folding and interpolating core
+----------------------------------
+
+The ``fi_core`` cell holds the level-shift strings, the four folders with
+their folded-cascode sinks and the eight interpolating mirrors. It is the
+drawn block (section 8). Its ports are listed below.
+
+============ ========= ============================================== ==============================================
+Port         Direction Meaning                                        Level
+============ ========= ============================================== ==============================================
+VSP, VSN     input     held input from the follower outputs           0.11 V lowest, at the slow corner
+T0, T16      input     ladder ends for the held cells of folders 1-3  VRN and VRP
+FP0-FP15     output    fine current outputs, positive side            into comparator inputs near 0.5 V
+FN0-FN15     output    fine current outputs, negative side            into comparator inputs near 0.5 V
+VBS          input     string current sources, 8 ladder currents      from ref_ladder
+VBPT         input     quad-cell tail line                            50 µA a tail, VDDA in power-down
+VBNS         input     folder sink line                               320 µA a sink, VSSA in power-down
+VCN          input     folded-cascode gate line                       cascode node near 0.3 V, VSSA in power-down
+VCP          input     mirror cascode gate line                       VDDA in power-down
+VDDA         supply    analog supply                                  1.08 to 1.32 V
+VSSA         supply    analog ground                                  0 V
+============ ========= ============================================== ==============================================
+
+2.5 Fine comparator
+-------------------
+
+Each of the sixteen ``fine_comparator`` instances has a regulated current
+input and a preamplifier of gain 2.5 ahead of its latch. Its ports are
+listed below.
+
+========== ========= ============================================ ==============================================
+Port       Direction Meaning                                      Level
+========== ========= ============================================ ==============================================
+IINP, IINN input     mirror output currents, low-impedance input  0.43 to 0.57 V over the crossed corners
+OUTP, OUTN output    preamplifier outputs to the latch            common mode 0.22 V, VDDA in power-down
+PD         input     PDA, holds the shunt devices off             high in power-down
+PDB        input     inverse of PD, opens the load switches       low in power-down
+VBN        input     not used, kept for a uniform port list
+VBP        input     source line                                  10 µA a unit
+VDDA       supply    analog supply                                1.08 to 1.32 V
+VSSA       supply    analog ground                                0 V
+========== ========= ============================================ ==============================================
+
+2.6 Coarse and range comparators
+--------------------------------
+
+The three coarse and two range comparators are ``coarse_comparator``
+instances, resistively referenced quad preamplifiers on the ladder taps. A
+range comparator reads the ladder ends, and the low one takes its bit from
+the latch's inverted output. The ports are listed below.
+
+========== ========= ============================================ ==============================================
+Port       Direction Meaning                                      Level
+========== ========= ============================================ ==============================================
+VSP, VSN   input     held input                                   0.10 to 0.45 V
+VTP, VTN   input     threshold taps, VTP against VSP              T4, T8, T12, VRN or VRP
+OUTP, OUTN output    preamplifier outputs to the latch            common mode 0.32 V, VDDA in power-down
+PD, VBN    input     not used, kept for a uniform port list
+PDB        input     opens the load switches                      low in power-down
+VBP        input     tail line                                    20 µA a tail
+VDDA       supply    analog supply                                1.08 to 1.32 V
+VSSA       supply    analog ground                                0 V
+========== ========= ============================================ ==============================================
+
+2.7 Latch
+---------
+
+All 21 comparators end in the same ``latch`` cell, a StrongARM latch with a
+NAND hold latch. Its ports are listed below.
+
+========== ========= ============================================ ==============================================
+Port       Direction Meaning                                      Level
+========== ========= ============================================ ==============================================
+INP, INN   input     preamplifier outputs                         about 0.3 V common mode, PMOS input pair
+CLK        input     strobe PHIL, decides on the rising edge      CMOS on VDDD
+OUTP, OUTN output    held decision, OUTP high for INP above INN   CMOS on VDDA
+VDD        supply    VDDA                                         1.08 to 1.32 V
+VSS        supply    VSSA                                         0 V
+========== ========= ============================================ ==============================================
+
+2.8 Clock generator
+-------------------
+
+The ``clock_gen`` cell gates CLK with PD at its first stage. Its ports are
+listed below.
+
+======= ========= ================================================ ==============================================
+Port    Direction Meaning                                          Level
+======= ========= ================================================ ==============================================
+CLK     input     clock pin                                        200 MHz CMOS on VDDD
+PD      input     power-down pin, holds every output low           high in power-down
+PHIL    output    latch strobe, rises with CLK                     CMOS on VDDD
+PHIT    output    track pulse after the strobe                     CMOS on VDDD
+PHITB   output    inverse of PHIT                                  CMOS on VDDD
+ENCCLK  output    encoder clock                                    CMOS on VDDD
+VDDD    supply    digital supply                                   1.08 to 1.32 V
+VSSD    supply    digital ground                                   0 V
+======= ========= ================================================ ==============================================
+
+2.9 Bias generator
+------------------
+
+The ``bias_gen`` cell turns IBIAS into the bias lines. A PMOS line is pulled
+to VDDA and an NMOS line to VSSA in power-down, which turns every branch off
+without a series switch in the signal path. Its ports are listed below.
+
+======= ========= ================================================ ==============================================
+Port    Direction Meaning                                          Level
+======= ========= ================================================ ==============================================
+IBIAS   input     bias pin, two diodes of 10 µA                    20 µA, opened in power-down
+PD      input     power-down pin                                   high in power-down
+VBP     output    comparator and ladder amplifier sources          PMOS line, 10 µA a unit, VDDA in power-down
+VBPT    output    quad-cell tails                                  PMOS line, 50 µA a tail, VDDA in power-down
+VBNS    output    folder sinks                                     NMOS line, VSSA in power-down
+VCN     output    folded cascodes                                  NMOS line, VSSA in power-down
+VCP     output    wide-swing mirror cascodes                       PMOS line, VDDA in power-down
+VBNH    output    sample-and-hold sinks                            NMOS line, 10 µA a unit, VSSA in power-down
+BBP     output    boost tail bias of the ladder amplifier          on during the boost, VDDA otherwise
+PDA     output    buffered PD on VDDA                              high in power-down
+PDB     output    inverse of PDA                                   low in power-down
+VDDA    supply    analog supply                                    1.08 to 1.32 V
+VSSA    supply    analog ground                                    0 V
+======= ========= ================================================ ==============================================
+
+2.10 Encoder
+------------
+
+The encoder ``lepfold_encoder`` is SystemVerilog. The staircase and wake
+benches simulate its RTL in d_cosim, and the power and power-down benches its
+netlist of kit standard cells. Its ports are listed below with the nets of
+the top cell that they connect to.
+
+============== ========= ================ ================================================
+RTL port       Direction Net in lepfold   Meaning
+============== ========= ================ ================================================
+clk            input     ENCCLK           encoder clock
+pd             input     PD               asynchronous reset, active high
+fine[15:0]     input     B0-B15           fine latch outputs
+coarse[2:0]    input     C0-C2            coarse latch outputs
+range_lo       input     RL               below the lower ladder end
+range_hi       input     RH               above the upper ladder end
+dout[5:0]      output    DOUT0-DOUT5      offset binary code
+valid          output    VALID            codes valid
+============== ========= ================ ================================================
+
+The kit-cell netlist adds VDDD and VSSD at the end of the port list. The
+parameter WAKE_CYCLES (8) sets the rising edge of CLK after PD falls at which
+VALID rises.
+
+3. Operating conditions
+=======================
+
+The converter is specified and verified over the conditions below.
+
+==================================== ====================================
+Condition                            Value
+==================================== ====================================
+Supply VDDA, VDDD                    1.08 to 1.32 V
+Temperature                          0 to 110 °C
+Sampling rate                        200 MS/s
+Full scale                           0.8 V differential
+LSB                                  12.5 mV
+Input common mode                    0.90 V
+IBIAS                                20 µA
+VREFP, VREFN                         1.10 V and 0.70 V through 50 Ω
+==================================== ====================================
+
+Every bench runs at the three corners below. The shortest benches were also
+run once at crossed corners, which the README lists with their figures.
+
+====== ========== ========== ============ ============================
+Corner Devices    Supply     Temperature  Resistors, capacitors, HBT
+====== ========== ========== ============ ============================
+tt     typical    1.20 V     27 °C        typical
+slow   ss         1.08 V     0 °C         worst case
+fast   ff         1.32 V     110 °C       best case
+====== ========== ========== ============ ============================
+
+4. Timing
+=========
+
+4.1 Conversion
+--------------
+
+PHIL rises with CLK and strobes all 21 latches. The track pulse PHIT starts
+after the strobe, so the sample-and-hold tracks only once the latches have
+decided, and the input is sampled when PHIT falls. The hold latches keep
+their decisions for a full cycle. The encoder takes them on the falling edge
+of CLK, registers the Gray position and the coarse count on the next rising
+edge, and DOUT on the rising edge after that.
+
+The timing figures are listed below. The latency is taken from the RTL and
+the staircase bench, which reads every code half a cycle after the rising
+edge at which it is registered.
+
+================================================ =================================================
+Figure                                           Value
+================================================ =================================================
+Input sampled                                    at the end of the track pulse after rising edge k
+Strobe that decides it                           rising edge k + 1
+DOUT registered                                  rising edge k + 3, two cycles after the strobe
+Track pulse, crossed corners (clock_dev bench)   1.21 to 1.60 ns
+Hold, crossed corners (clock_dev bench)          3.40 to 3.79 ns
+Track pulse at ss, 1.08 V, 0 °C                  2.0 ns, starting 0.34 ns after PHIL
+================================================ =================================================
+
+The track pulse at ss comes from the step bench of commit 0bcf1d3 (lepfold
+design failures, section 1.29). The track pulse and hold at the three
+locked corners were not measured on their own.
+
+4.2 Power-down and wake-up
+--------------------------
+
+PD is asynchronous and active high. In power-down CLK may keep running, the
+clock generator holds its outputs low, and PD holds the encoder in reset
+with DOUT at 0 and VALID low. When PD falls, the bias generator's one-shot
+boosts the heavy lines for about 13 ns at tt, and the encoder's release from
+reset is retimed to CLK through two flops. VALID rises on the eighth rising
+edge of CLK after PD falls.
+
+The wake bench starts every case from the power-down steady state, with
+every line at its off rail and every hold node discharged. It drops PD
+150 ps before and 150 ps after a rising edge of CLK, at DC inputs of codes 4
+and 59, and wakes a second time after a 40 ns power-down. The wake time is
+the time from PD falling until VALID is high and every later code lies
+within 1 LSB of the settled code. Its figures are given in section 6.
+
+5. Power
+========
+
+The power at 200 MS/s and the power-down current are listed below. Both
+come from the extracted core with the other blocks as schematics, and the
+encoder as kit-cell transistors, in the clean-clone run of commit 298ce50.
+
+=================================== ========= ========= ====== ===========
+Figure                              Limit     Corner    Value  Status
+=================================== ========= ========= ====== ===========
+Power at 200 MS/s (power_mw)        14 mW     tt        13.57  met
+Power-down current (idd_pd_ua)      5 µA      fast      17.80  not met
+=================================== ========= ========= ====== ===========
+
+The power-down current is not met after three recorded attempts, and the
+row stays on the pending list as unmet with its best figure. Section 7
+breaks it down by block.
+
+6. Results
+==========
+
+6.1 Main figures
+----------------
+
+The figures below come from the clean-clone run of commit 298ce50
+(``.ci/run``, which calls ``signoff run`` on signoff/core.toml and
+signoff/lepfold.toml). "Extracted" means fi_core simulated from its drawn
+layout through the project's own extraction (capacitance only, fingers
+merged) with the other blocks as hand-written netlists, which carry junction
+areas and estimated wire loads. "Schematic" means every block from its
+netlist.
+
+=============================================== ========== ========== ========== ========== =========== ===============
+Figure                                          Limit      tt         slow       fast       Source      Status
+=============================================== ========== ========== ========== ========== =========== ===============
+dnl_max_lsb, core with comparators (core.toml)  0.7 LSB    0.144      0.133      0.255      extracted   met
+dnl_max_lsb, converter (lepfold.toml)           0.7 LSB    0.144      0.133      0.255      extracted   met
+dnl_max_lsb, 10 mismatch samples at tt          0.7 LSB    0.42-0.54  \-         \-         extracted   open
+missing_codes                                   0          0          0          0          extracted   met
+code_error_max_lsb, staircase                   1 LSB      1          3          1          extracted   open at slow
+wake_ns                                         50 ns      37.6       47.6       37.6       extracted   met
+phase_margin_deg, worst loop                    45°        53.6       54.3       56.4       schematic   met
+encoder bench failures, reset test unknowns     0, 0       0, 0       \-         \-         RTL         met
+=============================================== ========== ========== ========== ========== =========== ===============
+
+Six of the ten mismatch samples gave a figure, from 0.42 to 0.54 LSB, and
+the other four lost their operating point at the input's midpoint, so the
+row stays open. No measured sample has a missing code. At slow the staircase
+reads codes that lean towards the previous sample by up to 3 LSB after a
+large jump, which is the step residual at the strobe (lepfold design
+failures, section 1.29). The wake figure at slow is set by PD falling 150 ps
+after a clock edge, which costs one cycle. The phase margin at tt
+was read again on the cells of commit 26f3a0d and is unchanged at
+53.6 degrees (``signoff sim signoff/lepfold.toml loop --corner tt --samples 0``).
+
+6.2 Dynamic performance
+-----------------------
+
+The ENOB at a 95 MHz input comes from the model bench. The model takes the
+folder transfer curves, the step responses of every fine output, the
+comparator offsets and the comparator noise from block simulations at the
+same corner, and computes the ENOB over fixed-seed mismatch draws. The noise
+comes from .noise and is an estimate, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The same bench compares
+the model's 63 transition levels with those of the transistors at tt.
+
+=============================================== ========== ========== ========== ========== =========== ===================
+Figure                                          Limit      tt         slow       fast       Source      Status
+=============================================== ========== ========== ========== ========== =========== ===================
+enob_95mhz_bits, worst corner                   5.2 bits                                    model       not yet measured
+enob_95mhz_bits, stretch                        5.5 bits                                    model       not yet measured
+transition_error_lsb, against transistors       0.25 LSB                                    model       not yet measured
+=============================================== ========== ========== ========== ========== =========== ===================
+
+6.3 Encoder flow
+----------------
+
+The encoder goes through the kit's stock OpenROAD flow at 200 MHz, with the
+slow and fast corners and a 5 % derate. Its figures are listed below.
+
+=============================================== ========== ========== ========== ===================
+Figure                                          Limit      slow       fast       Status
+=============================================== ========== ========== ========== ===================
+route_violations                                0                                not yet measured
+setup_slack_ns                                  0 ns                             not yet measured
+hold_slack_ns                                   0 ns                             not yet measured
+=============================================== ========== ========== ========== ===================
+
+6.4 Curves
+----------
+
+The curves below come from the run folders that ``signoff run
+signoff/lepfold.toml`` wrote in the CI run (``.ci/run``) of commit 0a82831,
+except the staircase, whose runs are described below its figure.
+Each is made by scripts/datasheet_plots.py (``make plots RUN=FOLDER``),
+which reads the spec folder of such a run and fails, plot by plot, on any
+input that is missing or does not parse.
+
+.. figure:: dnl_inl.png
+
+   DNL and INL against code at tt, extracted core with its comparators, from
+   the dnl bench's DC sweep and its own latch offsets (dnl/tt of the run
+   of 0a82831). The largest DNL is 0.144 LSB and the largest INL 0.345 LSB,
+   both against the ideal transition levels.
+
+.. figure:: transfer.png
+
+   Codes of the staircase at tt against the differential input, with the
+   error against the ideal code below, whole converter with the extracted
+   core and the encoder RTL. The largest error inside full scale is 1 LSB,
+   and every step beyond full scale reads 0 or 63.
+
+In the CI run of 0a82831 the staircase bench at tt did not finish within
+its 30 minutes on the loaded machine and gave no figure. Its four runs of
+21 steps were therefore made one after another, outside signoff, with the
+staircase deck (unchanged since 0a82831) and the corner header and netlist
+that the CI run wrote for them (staircase/tt). The staircase at slow and fast was not
+run again.
+
+.. figure:: wake.png
+
+   Wake-up at slow from the power-down steady state at a DC input of code
+   59, PD falling 150 ps before a rising edge of CLK. The shaded span is
+   power-down, the dotted line marks the wake time of 47.6 ns, and the lower
+   plot shows four bias lines. This is the worst case at slow
+   (wake/slow/hi_before of the run of 0a82831).
+
+The ENOB against input frequency will be plotted from the model bench's
+output (``enob_sweep.txt`` in the model's run folder at slow, input
+frequency in Hz and ENOB in bits on each line). The model bench does not
+yet write it, so that plot is not made.
+
+7. Power-down behaviour
+=======================
+
+The state of each block in power-down is listed below.
+
+=================== ==================================================================
+Block               In power-down
+=================== ==================================================================
+bias_gen            IBIAS opened, PMOS lines at VDDA, NMOS lines at VSSA
+ref_ladder          amplifier off, VBS at VDDA, so the ladder current is off
+sample_hold         track pulse low, hold node held at VSSA, follower sink off
+fi_core             tails, sinks and mirrors off through their lines
+fine_comparator     load switches open, shunt devices off, outputs at VDDA
+coarse_comparator   load switches open, outputs at VDDA
+latch               strobe low, so the tail is off
+clock_gen           CLK gated at the first stage, outputs low
+lepfold_encoder     powered and held in reset by PD
+=================== ==================================================================
+
+The pd bench measures every pin that the converter draws from (VDDA, VDDD,
+VREFP, VREFN and IBIAS) at the fast corner, with CLK running and IBIAS fed
+from a PMOS mirror with its own compliance. Each hold node starts at a
+full-scale input, the worst case after a long power-down at 110 °C. The
+pd_split bench is the same deck with a meter in each block's supply, and its
+figures on commit f8d7f02 are listed below
+(``signoff sim signoff/lepfold.toml pd_split --corner fast``).
+
+================================== ====== ==========
+Block                              Supply Current
+================================== ====== ==========
+fi_core                            VDDA   5.29 µA
+bias_gen                           VDDA   3.81 µA
+latches (21)                       VDDA   1.20 µA
+sample-and-holds (4)               VDDA   0.20 µA
+fine comparators (16)              VDDA   0.36 µA
+coarse and range comparators (5)   VDDA   3.03 µA
+ref_ladder                         VDDA   0.67 µA
+encoder                            VDDD   2.73 µA
+clock_gen                          VDDD   0.34 µA
+references and IBIAS                      0.17 µA
+total, idd_pd_ua                          17.80 µA
+================================== ====== ==========
+
+The encoder's kit cells and the clock generator alone take 3.07 µA of
+VDDD, and the 40 quad-cell tails of fi_core leak into folder sinks that
+are held off only by a grounded VBNS. The attempts and the leakage of single
+devices are recorded in lepfold design failures, section 1.34.
+
+8. Layout of the core
+=====================
+
+fi_core is the drawn block. A klayout.db script places each quad cell as a
+common-centroid array with dummies and the mirror units with their
+degeneration resistors as interdigitated rows with dummies, and it routes
+every fine output with the same track length. The core measures
+232.6 µm × 457.8 µm. The clean-clone run of 298ce50 found no DRC error and
+an LVS match, and caught the planted layout fault. The extraction that the
+benches simulate holds 266 transistors and 202 resistor strips with
+6,206 fF of wiring.
+
+.. figure:: fi_core.png
+
+   Drawn fi_core, made by scripts/fi_core_picture.py (``make
+   layout-picture``) from the GDS that scripts/fi_core_layout.py writes.

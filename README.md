@@ -22,6 +22,10 @@ The strings carry eight ladder currents copied from a matched ladder, so every
 fold threshold is a fixed fraction of the reference span, and cells of one
 folder sit 154 mV apart at the pair gates.
 
+The [lepfold datasheet](doc/datasheet.rst) gives the ports of the converter
+and of every block, the operating conditions, the timing, the results with
+their runs and the power-down behaviour.
+
 ## 1. Results
 
 The table below holds the figures of the clean-clone run of commit 298ce50
@@ -305,6 +309,12 @@ the encoder's Icarus bench and reset test):
 
     make test
 
+The datasheet's plots are remade from the spec folder of a signoff run of
+signoff/lepfold.toml, by default build/signoff/lepfold/spec, and a plot
+whose input is missing fails with the file it needs:
+
+    make plots RUN=build/signoff/lepfold/spec PLOTS=dnl,transfer,wake
+
 `.ci/run` installs the packages, runs the builds and tests, then
 `signoff run` on every configuration in signoff/ (core.toml for the drawn
 fi_core, lepfold.toml for the converter), and prints the run times and the
@@ -319,10 +329,10 @@ corners, outside CI.
 | rtl/ | the encoder and its d_cosim wrapper |
 | benches/ | ngspice decks and their post scripts |
 | lepfold/measure.py | transitions, DNL, code error, wake, settling time and step residual |
-| scripts/ | the fi_core layout script, its extraction and merged netlist, its picture, encoder synthesis, run times |
+| scripts/ | the fi_core layout script, its extraction and merged netlist, its picture, encoder synthesis, run times, the datasheet plots |
 | tests/ | unit tests, encoder benches, planted faults |
 | signoff/ | locked limits, the configurations of the converter and the drawn core, crossed corners, and the pending list |
-| doc/ | design review, design failures and the picture of the drawn core (doc/fi_core.png, made by `make layout-picture`) |
+| doc/ | datasheet with its plots (made by `make plots`), design review, design failures and the picture of the drawn core (doc/fi_core.png, made by `make layout-picture`) |
 | LICENSE | Apache License 2.0, as the kit uses |
 
 ### 4.1 Benches
