@@ -439,14 +439,16 @@ transition_error_lsb, against transistors       0.25 LSB                        
 ----------------
 
 The encoder goes through the kit's stock OpenROAD flow at 200 MHz, with the
-slow and fast corners and a 5 % derate. Its figures are listed below.
+slow and fast corners and a 5 % derate. Its figures, from ``signoff sim
+signoff/lepfold.toml flow`` on commit 7bbe0fb, are listed below. The
+routing count covers both corners at once.
 
 =============================================== ========== ========== ========== ===================
 Figure                                          Limit      slow       fast       Status
 =============================================== ========== ========== ========== ===================
-route_violations                                0                                not yet measured
-setup_slack_ns                                  0 ns                             not yet measured
-hold_slack_ns                                   0 ns                             not yet measured
+route_violations                                0          0                     met
+setup_slack_ns                                  ≥ 0 ns     0.887      1.018      met
+hold_slack_ns                                   ≥ 0 ns     0.285      0.122      met
 =============================================== ========== ========== ========== ===================
 
 6.4 Curves
