@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lepfold.toml
 
-.PHONY: all build test staircase signoff crossed clean
+.PHONY: all build test staircase signoff crossed model-sine clean
 
 all: build
 
@@ -46,6 +46,11 @@ crossed: build
 	    done; \
 	done; \
 	exit $$status
+
+# Transistor codes of a 95 MHz sine at the slow corner against the model's,
+# outside CI
+model-sine: build
+	signoff sim $(CONFIG) model_sine --corner slow --samples 0
 
 clean:
 	rm -rf build

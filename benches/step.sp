@@ -70,6 +70,11 @@ RREFN srefn refn 50
 XADC  vdda 0 vddd 0 inp inn refp refn ibias clk pd
 + dout0 dout1 dout2 dout3 dout4 dout5 valid lepfold
 
+* The operating point of the bias generator with its wake one-shot and line
+* buffers fails gmin stepping on the off tails' floating nodes, as in the DC
+* fixture, so every node gets 1 Tohm to ground.
+.option rshunt=1e12
+
 .ic v(xadc.xshp.hold)=0.7 v(xadc.xshn.hold)=1.1 v(xadc.xshrp.hold)=1.1 v(xadc.xshrn.hold)=0.7
 
 .control

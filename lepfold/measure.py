@@ -312,3 +312,124 @@ def worst_signed(values):
     if finite.size == 0:
         raise ValueError("no finite value")
     return float(finite[np.argmax(np.abs(finite))])
+
+
+# -----------------------------------------------------------------------------
+# Lowest of several cases
+# -----------------------------------------------------------------------------
+
+def lowest_case(figures):
+    """Name and value of the smallest figure among named cases."""
+    if not isinstance(figures, dict) or not figures:
+        raise ValueError("figures must be a non-empty mapping of case names to values")
+    names = list(figures)
+    values = _finite([figures[name] for name in names], "figures")
+    index = int(np.argmin(values))
+    return names[index], float(values[index])
+
+
+# -----------------------------------------------------------------------------
+# Effective number of bits
+# -----------------------------------------------------------------------------
+
+def sine_enob(samples, cycles):
+    """ENOB of a coherently sampled sine of the given whole number of cycles,
+    from a three-parameter fit at its known frequency."""
+    samples = _finite(samples, "samples")
+    count = samples.size
+    if count < 16:
+        raise ValueError("a sine fit needs at least 16 samples")
+    if cycles != int(cycles) or not 0 < cycles < count / 2:
+        raise ValueError(f"cycles must be a whole number between 0 and {count / 2}")
+
+    phase = 2 * np.pi * cycles * np.arange(count) / count
+    basis = np.column_stack((np.sin(phase), np.cos(phase), np.ones(count)))
+    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    error = samples - basis @ coefficients
+    noise = np.sqrt(np.mean(error ** 2))
+    amplitude = np.hypot(coefficients[0], coefficients[1])
+    if noise <= 1e-12 * amplitude:
+        raise ValueError("the samples are an exact sine, so no noise can be measured")
+    sinad = 20 * np.log10(amplitude / np.sqrt(2) / noise)
+    return float((sinad - 1.76) / 6.02)
+
+
+# -----------------------------------------------------------------------------
+# Agreement of two sets of transition levels
+# -----------------------------------------------------------------------------
+
+def transition_error_lsb(model, circuit, lsb=LSB):
+    """Largest difference in LSB between two sets of the 63 transition levels."""
+    model = _vector(model, "model")
+    circuit = _vector(circuit, "circuit")
+    for levels, name in ((model, "model"), (circuit, "circuit")):
+        if levels.size != TRANSITIONS:
+            raise ValueError(f"{name} must hold {TRANSITIONS} transition levels, got {levels.size}")
+        missing = np.flatnonzero(~np.isfinite(levels)) + 1
+        if missing.size:
+            raise ValueError(f"{name} has no level for transitions {list(missing)}")
+    return float(np.max(np.abs(model - circuit)) / lsb)
+
+
+# -----------------------------------------------------------------------------
+# Input-referred level through a DC transfer
+# -----------------------------------------------------------------------------
+
+def input_referred(x, transfer, near, values):
+    """Inputs at which transfer takes values, on its monotonic stretch that
+    holds near. Values outside that stretch give NaN."""
+    x = _finite(x, "x")
+    transfer = _finite(transfer, "transfer")
+    values = np.asarray(values, dtype=float)
+    if x.shape != transfer.shape or x.size < 3:
+        raise ValueError("x and transfer differ in length or are too short")
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("x must increase")
+    if not x[0] <= near <= x[-1]:
+        raise ValueError("near lies outside the transfer")
+
+    slope = np.sign(np.diff(transfer))
+    start = min(int(np.searchsorted(x, near, side="right")) - 1, slope.size - 1)
+    if slope[start] == 0:
+        raise ValueError("the transfer is flat at near")
+    low = start
+    while low > 0 and slope[low - 1] == slope[start]:
+        low -= 1
+    high = start
+    while high < slope.size - 1 and slope[high + 1] == slope[start]:
+        high += 1
+    stretch_x = x[low:high + 2]
+    stretch = transfer[low:high + 2]
+    if slope[start] < 0:
+        stretch_x, stretch = stretch_x[::-1], stretch[::-1]
+    inside = (values >= stretch[0]) & (values <= stretch[-1])
+    return np.where(inside, np.interp(values, stretch, stretch_x), np.nan)
+
+
+# -----------------------------------------------------------------------------
+# Share of a step left at the strobe
+# -----------------------------------------------------------------------------
+
+def step_fractions(steps, residuals):
+    """Share of each step still present at the first strobe, the mean over
+    steps for each signal, as (rising, falling) columns. residuals holds the
+    first strobe minus the settled value, input-referred, one row a step."""
+    steps = _finite(steps, "steps")
+    residuals = np.asarray(residuals, dtype=float)
+    if residuals.ndim != 2 or residuals.shape[0] != steps.size:
+        raise ValueError("residuals need one row for every step")
+    if np.any(steps == 0):
+        raise ValueError("a step of zero has no fraction")
+
+    shares = -residuals / steps[:, None]
+    columns = []
+    for direction, name in ((1, "rising"), (-1, "falling")):
+        chosen = shares[np.sign(steps) == direction]
+        if chosen.shape[0] == 0:
+            raise ValueError(f"no {name} step")
+        found = np.isfinite(chosen)
+        empty = np.flatnonzero(~np.any(found, axis=0))
+        if empty.size:
+            raise ValueError(f"signals {list(empty)} have no {name} step to measure")
+        columns.append(np.nanmean(chosen, axis=0))
+    return np.column_stack(columns)
