@@ -152,7 +152,7 @@ def gains_at_crossings(vin, signal, current, transitions):
     return gains
 
 
-def step_fractions(place, vin, latch):
+def step_fractions(place, vin, latch, circuit):
     wave = np.loadtxt(place / "step_wave.txt", ndmin=2)
     if wave.shape[1] != 36:
         raise SystemExit(f"model_post: expected 18 traces in the step wave, got {wave.shape[1] // 2}")
@@ -164,7 +164,7 @@ def step_fractions(place, vin, latch):
     slopes = np.gradient(latch, vin, axis=1)
     starts = np.concatenate(([0], np.flatnonzero(np.abs(np.diff(decided)) > 1e-6) + 1))
     ends = np.concatenate((starts[1:], [decided.size])) - 1
-    steps, residuals = [], []
+    steps, residuals, targets = [], [], []
     for run in range(1, starts.size):
         jump = decided[starts[run]] - decided[starts[run - 1]]
         if abs(jump) < 0.4:
@@ -180,11 +180,25 @@ def step_fractions(place, vin, latch):
             first, settled = measure.input_referred(vin, latch[k], target, samples[[starts[run], ends[run]], k])
             residual[k] = first - settled
         steps.append(jump)
+        targets.append(target)
         residuals.append(residual)
     if len(steps) != len(TARGETS):
         raise SystemExit(f"model_post: found {len(steps)} steps in the step wave, expected {len(TARGETS)}")
+
+    # The share of the step left at the strobe grows with the distance of
+    # the target from a crossing, so each output keeps, in each direction,
+    # the step whose target lies nearest to one of its own crossings.
+    steps, residuals = np.array(steps), np.array(residuals)
+    for k in range(measure.FINE_SIGNALS):
+        own = circuit[(k - 1) % measure.FINE_SIGNALS::measure.FINE_SIGNALS]
+        distance = np.array([np.nanmin(np.abs(own - target)) for target in targets])
+        distance[~np.isfinite(residuals[:, k])] = np.inf
+        for direction in (1, -1):
+            chosen = np.flatnonzero(np.sign(steps) == direction)
+            keep = chosen[np.argmin(distance[chosen])]
+            residuals[np.setdiff1d(chosen, [keep]), k] = np.nan
     try:
-        return measure.step_fractions(np.array(steps), np.array(residuals))
+        return measure.step_fractions(steps, residuals)
     except ValueError as error:
         raise SystemExit(f"model_post: {error}") from None
 
@@ -254,7 +268,7 @@ def evaluate(dc, step, temperature):
     print("estimate: the comparator noise is the .noise of fine path 4 at its balance point, integrated "
           "from 100 kHz to 20 GHz at the latch input, since ngspice has no periodic noise analysis")
 
-    fractions = step_fractions(step, vin, latch)
+    fractions = step_fractions(step, vin, latch, circuit)
     converter = model.Converter(sample_hold, folders, float(np.mean(common)), latch_gains,
                                 devices["noise_total_v"], fractions)
     for column, name in ((0, "rising"), (1, "falling")):

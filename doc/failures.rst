@@ -711,6 +711,42 @@ trouble then sits at the preamplifier's load switch node (a singular matrix
 there while the r3_cmc resistor warns of its internal voltage), which
 points to Newton steps that throw the resistor far out of range.
 
+2.23 Step bench operating point
+-------------------------------
+Cause: the step bench, which runs the whole analog converter, had no path
+to ground on the floating nodes of the off line buffers, and on commit
+0a82831 its operating point failed at tt ("timestep too small" with trouble
+at node ibias), so it gave no figure.
+
+Fix: the deck gives every node 1 Tohm to ground, as the staircase deck and
+the DC fixture do (2.21). The model's own step deck carries the same line
+and reaches its operating point at tt, slow and fast.
+
+2.24 Noise analysis under KLU and at a transition
+-------------------------------------------------
+Cause: .noise fails under the KLU solver that the configuration selects for
+every deck. With the sparse solver the analysis then stopped with "Too many
+iterations without convergence", because its operating point, with the
+input at transition 4, failed every stepping method, as the midpoint does
+in 2.22.
+
+Fix: the model's DC deck sets .option sparse, and the noise analysis takes
+its operating point from a 2 us transient from zero with the sources held
+(optran with no stepping), which costs about 50 s of the deck's 100 s.
+
+2.25 Step residuals far from a crossing
+---------------------------------------
+Cause: the model refers each latch input at the strobe back to the input
+through the DC transfer of the same path. For outputs whose step target lay
+near a fold peak of their transfer, the first cut read shares of the step of
+-0.04 to +0.04, against 0.02 to 0.04 near a crossing, and the spread of
+these shares gave a delay spread of 40 ps rms at tt and an ENOB of 5.22
+without mismatch.
+
+Fix: a path's residual is read only at targets where its DC slope is at
+least half its steepest, as the step bench does, so each share is taken
+where the latch decides. The delay spread at tt fell to 12.3 ps rms.
+
 3. Layout
 =========
 
