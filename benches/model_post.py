@@ -19,6 +19,7 @@ import cosim  # noqa: E402
 LSB = measure.LSB
 PERIOD = model.CLOCK_PERIOD
 FAILED = re.compile(r"(?im)^\s*error|simulation interrupted|timestep too small|aborted")
+OPERATING_POINT_FAILED = "The operating point could not be simulated successfully"
 
 # Step schedule: each target follows a settled end of the range. The targets
 # put every fine output within a few LSB of one of its crossings in each
@@ -58,10 +59,29 @@ def run_deck(place, text, name):
     (place / "run.sp").write_text(text)
     with open(place / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
-    text = (place / "run.log").read_text(errors="replace")
-    if done.returncode or FAILED.search(text):
+    log = (place / "run.log").read_text(errors="replace")
+    if done.returncode or FAILED.search(log):
+        if name == "step" and OPERATING_POINT_FAILED in log:
+            return run_step_from_transient(place, text)
         raise SystemExit(f"model_post: the {name} deck failed, see {place / 'run.log'}")
     return place
+
+
+def run_step_from_transient(place, text):
+    """Reruns the step deck with its operating point from a transient from zero.
+
+    The whole converter's operating point fails every stepping method with
+    some netlists, as the DC fixture's does at the input's midpoint. A 2 us
+    transient from zero with the sources held then converges, but it leaves
+    the hold nodes near 0 V instead of their initial levels, and the
+    warm-up cycles charge them. The first log is kept as first_run.log.
+    """
+    (place / "run.log").rename(place / "first_run.log")
+    control = "set num_threads=1\n"
+    if text.count(control) != 1:
+        raise SystemExit("model_post: the step deck has no single set num_threads line")
+    print("step_operating_point_from_transient = 1")
+    return run_deck(place, text.replace(control, control + "optran 0 0 0 1n 2u 0\n"), "step from transient")
 
 
 def step_schedule():

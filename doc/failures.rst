@@ -745,7 +745,28 @@ without mismatch.
 
 Fix: a path's residual is read only at targets where its DC slope is at
 least half its steepest, as the step bench does, so each share is taken
-where the latch decides. The delay spread at tt fell to 12.3 ps rms.
+where the latch decides. The share still grows with the distance of the
+target from the crossing (0.027 to 0.069 over six outputs of one step at
+slow), so each path keeps, in each direction, the step whose target lies
+nearest to one of its own crossings. The delay spread at tt is then 13.9 ps
+rms, and 44.2 ps at slow, where part of it is this distance effect rather
+than the paths themselves (commit 685cdb5).
+
+2.26 Step deck operating point with the planted mirror fault
+------------------------------------------------------------
+Cause: with the interpolation_unit fault planted (tests/faults), the model's
+step deck lost its operating point at tt. Gmin and source stepping failed
+with a singular matrix at the load switch node of a fine comparator
+(xadc.xf9.xinp.low), and the transient fallback stopped with the timestep
+too small, so the bench gave no figure at all rather than a moved one.
+
+Fix: when the ordinary operating point of the step deck fails, model_post.py
+reruns the deck with its operating point from a 2 us transient from zero
+(optran with no stepping), keeps the first log as first_run.log, and prints
+step_operating_point_from_transient = 1. That operating point converged with
+the fault planted. It leaves the hold nodes near 0 V instead of their
+initial levels, and the six warm-up cycles charge them. The unfaulted deck
+converges in the ordinary way at all three corners.
 
 3. Layout
 =========

@@ -45,9 +45,12 @@ wake benches and kit-cell transistors in the power and power-down benches.
 | pd_current, idd_pd_ua | ≤ 5 µA | | | 17.80 | extracted | open, three attempts |
 | loop_stability, phase_margin_deg | ≥ 45° | 53.6 | 54.3 | 56.4 | schematic | met |
 | encoder_bench / encoder_reset | 0 / 0 | 0 / 0 | | | RTL | met |
-| enob, model_agreement, flow rows | | | | | | not built |
+| enob, enob_95mhz_bits (worst of ten mismatch draws) | ≥ 5.2 bit | 4.98 | 4.90 | 4.53 | model | open (section 1.7) |
+| model_agreement, transition_error_lsb | ≤ 0.25 LSB | 0.098 | | | model against extracted | met (section 1.7) |
+| flow rows | | | | | | not built |
 
-At slow the staircase's codes after a large jump lean towards the previous
+The enob and model_agreement rows come from the model bench on commit
+685cdb5 (section 1.7), not from that run. At slow the staircase's codes after a large jump lean towards the previous
 sample by up to 3 LSB, which is the step residual of the development table
 below (doc/failures.rst 1.29). The wake figure at slow is set by PD falling
 150 ps after a clock edge, which costs one cycle, and the second wake after
@@ -266,6 +269,89 @@ runs took 339, 366 and 331 s at tt, slow and fast (scripts/bench_times.py),
 against 677, 831 and 526 s in the clean-clone run of 8738a4a
 (doc/failures.rst 3.5).
 
+### 1.7 Error-and-noise model
+
+The model (lepfold/model.py) follows the signal path in equations. The
+sample-and-hold scales the input by the follower gain of the DC sweep and
+adds the kT/C noise of both 0.4 pF hold capacitors. Each folder is a sum of
+tanh pairs, one a quad cell with alternating sign, plus a constant for the
+held cell and the sinks. The tail current, the slope and the cell
+thresholds of folder f are fitted to the simulated fine output 4f of the
+extracted core. The other twelve fine outputs are the sums of two adjacent
+folders in the mirror weights 4:0, 3:1, 2:2 and 1:3, so their transitions
+are a prediction, which the model_agreement row holds against the
+transistors. Each fine path sees the input less the share of the previous
+sample's step that its latch input still held at the strobe after a
+full-scale step, taken per path and direction. Comparator offset and noise
+are added at the latch input, and the encoder's rules (bubble correction,
+Gray position, coarse-fine synchronization) give the code.
+
+The model bench (benches/model_post.py) takes these parameters from two
+simulations at the corner it runs, side by side. The DC deck
+(benches/model_dc.sp) sweeps the input from -0.46 V through the DC fixture
+of fi_core with its fine comparators and latches, and runs .noise on fine
+path 4 at transition 4. The step deck (benches/model_step.sp) applies six
+full-scale steps through the whole analog converter, and each latch input
+at the first strobe is referred back to the input through the same path's
+DC transfer. The coarse and range comparators are taken as ideal, because
+the fine code corrects a coarse error of up to 8 LSB. The ENOB is that of a
+3-parameter sine fit to 1024 codes of a 95.117 MHz sine (487 cycles) of
+0.39375 V amplitude at 200 MS/s. It is taken under ten fixed-seed mismatch
+draws (seeds 1000 to 1009), each with its own noise draw, and the worst is
+printed. The transition levels are compared without mismatch or noise.
+
+The figures below come from `signoff sim signoff/lepfold.toml model
+--corner C --samples 0` on commit 685cdb5, one run per corner. The noise
+is an estimate from .noise, integrated from 100 kHz to 20 GHz at the latch
+input, because ngspice has no periodic noise analysis. CPU time is that of
+the whole command, both simulations included.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| transition_error_lsb, model against extracted core | 0.098 | 0.131 | 0.119 |
+| enob_95mhz_bits, worst of ten mismatch draws | 4.98 (draw 4) | 4.90 (draw 0) | 4.53 (draw 0) |
+| ENOB without mismatch, with noise and settling | 5.61 | 5.26 | 5.54 |
+| ENOB without mismatch, noise or settling | 5.97 | 5.85 | 5.89 |
+| share of a full-scale step left at the strobe, rising / falling | 0.0274 / 0.0287 | 0.0543 / 0.0550 | 0.0200 / 0.0209 |
+| delay spread between fine paths, ps rms | 13.9 | 44.2 | 10.9 |
+| comparator noise at the latch input, mV rms | 3.69 | 3.94 | 3.05 |
+| latch input per fine current, kohm | 10.56 | 12.54 | 8.35 |
+| CPU time / wall time, s | 422 / 336 | 431 / 344 | 406 / 322 |
+
+The model meets model_agreement at every corner and misses the ENOB row at
+every corner, mostly through mismatch. Each source's sigma comes from the
+kit's mismatch coefficients (sg13g2_moslv_mismatch.lib and the rppd entry
+of resistors_mod_mismatch.lib) and the device sizes, turned into current
+through the gm/Id and degeneration of bench devices at their own currents
+in the DC deck. The table below gives the spread of the 63 transition
+levels that each source causes alone, over the same ten draws.
+
+| Source | tt (LSB) | slow (LSB) | fast (LSB) |
+|---|---|---|---|
+| quad cell pairs | 0.089 | 0.083 | 0.116 |
+| level-shift strings and their sources | 0.039 | 0.037 | 0.045 |
+| quad cell tails | 0.069 | 0.059 | 0.094 |
+| folder sinks | 0.249 | 0.237 | 0.342 |
+| mirror inputs | 0.084 | 0.065 | 0.151 |
+| mirror output units | 0.099 | 0.077 | 0.178 |
+| front-end loads and preamplifier pair | 0.039 | 0.032 | 0.067 |
+| latch | 0.081 | 0.064 | 0.156 |
+
+The folder sinks dominate, as in section 1.3, where the dnl bench measured
+3.2 µA between the two sinks of one folder. The latch share refers the
+regenerating pairs to the input pair by the square root of their W/L
+ratio, which gives 7.9 mV, against the 4.85 mV that the dnl bench's
+bisection measured, so that share errs high. The share of a step left at
+the strobe grows with the distance of the step target from a path's
+crossing, so part of the delay spread, most at slow, is that effect rather
+than the paths themselves (doc/failures.rst 2.25).
+
+The model leaves out clock jitter beyond the bench's ideal clock, substrate
+and supply coupling, the StrongARM's own noise, which the preamplifier's gain
+of about 90 mV per LSB at tt makes small, errors of the coarse and range
+comparators, noise shared by neighbouring fine paths, and settling memory
+beyond the previous sample.
+
 ## 2. Ports
 
 The ports of the top cell `lepfold` (cells/lepfold.spice) are listed below.
@@ -314,7 +400,8 @@ corners, outside CI.
 | cells/ | one hand-written SPICE subcircuit a block, and the top `lepfold` |
 | rtl/ | the encoder and its d_cosim wrapper |
 | benches/ | ngspice decks and their post scripts |
-| lepfold/measure.py | transitions, DNL, code error, wake, settling time and step residual |
+| lepfold/measure.py | transitions, DNL, code error, wake, settling time and step residual, sine-fit ENOB, transition agreement |
+| lepfold/model.py | the error-and-noise model |
 | scripts/ | the fi_core layout script, its extraction and merged netlist, its picture, encoder synthesis, run times |
 | tests/ | unit tests, encoder benches, planted faults |
 | signoff/ | locked limits, the configurations of the converter and the drawn core, crossed corners, and the pending list |
