@@ -170,3 +170,37 @@ def test_model_transitions_of_ideal_folders():
     assert np.max(np.abs(error[inner[phase % 2 == 0]])) < 0.01
     assert error[inner[phase == 1]] == pytest.approx(-0.162, abs=0.01)
     assert error[inner[phase == 3]] == pytest.approx(0.162, abs=0.01)
+
+
+# -----------------------------------------------------------------------------
+# Kit coefficients and current-source sigma
+# -----------------------------------------------------------------------------
+
+def write_kit(folder, pmos_delvto="0.0022"):
+    (folder / "sg13g2_moslv_mismatch.lib").write_text(
+        ".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n.param sg13g2_lv_nmos_factuo_mm  = 0.005\n"
+        f".param sg13g2_lv_pmos_delvto_mm  = {pmos_delvto}\n.param sg13g2_lv_pmos_factuo_mm  = 0.0033\n")
+    (folder / "resistors_mod_mismatch.lib").write_text(
+        ".subckt rsil 1 2 bn\n+smm_rsh=1.2\n.ends rsil\n.subckt rppd 1 2 bn\n+smm_rsh=1.5 ; relative [%]\n.ends rppd\n")
+
+
+def test_kit_coefficients_and_source_sigma(tmp_path):
+    write_kit(tmp_path)
+    kit = model.kit_coefficients(tmp_path)
+    assert kit["pmos_delvto"] == pytest.approx(0.0022)
+    assert kit["rppd"] == pytest.approx(0.015)
+    assert model.threshold_sigma(kit, "nmos", 4, 1) == pytest.approx(0.00195)
+
+    # 2.2 mV at gm/Id 20 is 4.4 %, with 0.33 % of current factor beside it
+    assert model.source_sigma(kit, "pmos", 1, 1, 20) == pytest.approx(0.04412, rel=1e-3)
+    # degeneration of gm R = 1 halves both, and adds half the resistor's 1.5 %
+    halved = np.sqrt(0.02206 ** 2 + 0.0075 ** 2)
+    assert model.source_sigma(kit, "pmos", 1, 1, 20, 1.0, (1, 1)) == pytest.approx(halved, rel=1e-3)
+
+
+def test_kit_coefficients_reject_a_missing_entry(tmp_path):
+    write_kit(tmp_path, pmos_delvto="")
+    with pytest.raises(ValueError):
+        model.kit_coefficients(tmp_path)
+    with pytest.raises(FileNotFoundError):
+        model.kit_coefficients(tmp_path / "nokit")

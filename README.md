@@ -57,6 +57,7 @@ below (doc/failures.rst 1.29). The wake figure at slow is set by PD falling
 a 40 ns power-down takes as long as the first. At slow every wake case
 printed 12 to 15 steps back of the Icarus shim, of at most 9.1 ps each
 (doc/failures.rst 2.19). Both planted faults of lepfold.toml were caught.
+The third, interpolation_unit, came later (section 1.7).
 The rows not met are on the pending list (signoff/pending) with their
 reasons, and CI prints that list.
 
@@ -346,6 +347,17 @@ the strobe grows with the distance of the step target from a path's
 crossing, so part of the delay spread, most at slow, is that effect rather
 than the paths themselves (doc/failures.rst 2.25).
 
+The planted fault interpolation_unit (tests/faults/interpolation_unit.patch)
+gives the own group of fine output 4f+3 two mirror units instead of one, so
+that output takes the weights 2:3 instead of 1:3. It was planted in a copy
+of the project holding the code of commit 98695bc, the layout was remade,
+and `signoff sim signoff/lepfold.toml model --corner tt --samples 0` gave
+transition_error_lsb = 0.725 against 0.098 without it, so the
+model_agreement row fails. The step deck then took its operating point from
+the transient fallback (doc/failures.rst 2.26), and the run took 501
+CPU-seconds. The fault has not yet been run through the faults check of
+`signoff run`.
+
 The model leaves out clock jitter beyond the bench's ideal clock, substrate
 and supply coupling, the StrongARM's own noise, which the preamplifier's gain
 of about 90 mV per LSB at tt makes small, errors of the coarse and range
@@ -391,7 +403,9 @@ the encoder's Icarus bench and reset test):
 `signoff run` on every configuration in signoff/ (core.toml for the drawn
 fi_core, lepfold.toml for the converter), and prints the run times and the
 pending list. `make crossed` runs the shortest benches at the crossed
-corners, outside CI.
+corners, outside CI. `make model-sine` runs the whole converter on 32
+samples of a 95 MHz sine at the slow corner and compares its codes with
+the model's for the same samples, also outside CI.
 
 ## 4. Files
 
