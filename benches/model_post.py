@@ -45,8 +45,7 @@ NOISE_SEED = 2000
 # Fine grid for the model's transition levels
 GRID = np.arange(-0.46, 0.46 + 1e-9, 0.2e-3)
 
-# Noise path and its input level (transition 4)
-NOISE_PATH = 4
+# The DC deck runs .noise on fine path 4 with the input at its transition 4
 NOISE_LEVEL = measure.ideal_level(4)
 
 

@@ -23,6 +23,8 @@ SAMPLE_OFFSET = staircase_post.SAMPLE_OFFSET
 FREQUENCY = 487 / 1024 / PERIOD
 AMPLITUDE = model_post.SINE_AMPLITUDE
 PHASE_DEGREES = 17.0
+HELD_AFTER = 1e-9
+STEEP_SHARE = 0.7
 
 
 def sine(time):
@@ -30,11 +32,12 @@ def sine(time):
 
 
 def track_ends(path, vdd, cycles):
-    """Time at which the track pulse of each cycle falls through half the supply."""
+    """Time at which the track pulse of each cycle falls through half the
+    supply, and the held differential level 1 ns later."""
     table = np.loadtxt(path, ndmin=2)
-    if table.shape[1] != 2:
-        raise SystemExit(f"model_sine: {path} has {table.shape[1]} columns, expected 2")
-    time, pulse = table[:, 0], table[:, 1]
+    if table.shape[1] != 4:
+        raise SystemExit(f"model_sine: {path} has {table.shape[1]} columns, expected 4")
+    time, pulse, held = table[:, 0], table[:, 1], table[:, 3]
     high = pulse > vdd / 2
     falling = np.flatnonzero(high[:-1] & ~high[1:])
     share = (pulse[falling] - vdd / 2) / (pulse[falling] - pulse[falling + 1])
@@ -46,7 +49,23 @@ def track_ends(path, vdd, cycles):
         if found.size != 1:
             raise SystemExit(f"model_sine: {found.size} track pulses end in cycle {cycle}")
         ends.append(found[0])
-    return np.array(ends)
+    ends = np.array(ends)
+    return ends, np.interp(ends + HELD_AFTER, time, held)
+
+
+def aperture_delay(ends, held):
+    """Mean time from the sample that each hold capacitor pair holds to the
+    end of its track pulse, over samples on the steep part of the sine."""
+    delays = []
+    for end, level in zip(ends, held):
+        times = end - np.linspace(0.0, 1e-9, 10001)
+        error = np.abs(sine(times) - level)
+        steep = abs(level) < STEEP_SHARE * AMPLITUDE
+        if steep and np.min(error) < 5e-3:
+            delays.append(end - times[np.argmin(error)])
+    if len(delays) < CONVERSIONS // 4:
+        raise SystemExit(f"model_sine: only {len(delays)} samples give an aperture delay")
+    return float(np.mean(delays))
 
 
 def main():
@@ -68,8 +87,15 @@ def main():
     text = cosim.corner_deck(cosim.ROOT / "benches" / "model_sine.sp", replacements, "sine")
     place = cosim.simulate(folder / "sine", text, "model_sine")
 
-    ends = track_ends(place / "model_sine_track.txt", vdd, cycles)
-    samples = sine(ends)
+    # The switch opens before its track pulse falls through half the supply,
+    # and the hold capacitors lag the input while they track. The sample
+    # time is therefore the end of the track pulse less the mean delay that
+    # the held levels show, since a uniform delay costs no SNDR and the
+    # model carries only the share of the previous step.
+    ends, held = track_ends(place / "model_sine_track.txt", vdd, cycles)
+    delay = aperture_delay(ends[1:], held[1:])
+    samples = sine(ends - delay)
+    at_track_end = converter.convert(sine(ends[1:]), sine(ends[0]))
     time, codes, valid, defined = staircase_post.read_codes(place / "staircase_codes.txt", vdd)
     circuit = []
     for cycle in cycles[1:]:
@@ -80,6 +106,8 @@ def main():
 
     predicted = converter.convert(samples[1:], samples[0])
     difference = np.array(circuit) - predicted
+    print(f"aperture_delay_ps = {delay * 1e12:.1f}")
+    print(f"sine_code_difference_at_track_end_max_lsb = {measure.code_error(at_track_end, circuit)}")
     print(f"sine_conversions = {len(circuit)}")
     print(f"sine_code_difference_max_lsb = {measure.code_error(predicted, circuit)}")
     print(f"sine_codes_differing = {np.count_nonzero(difference)}")

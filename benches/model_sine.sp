@@ -4,7 +4,8 @@ lepfold model_sine: the whole converter on a 95 MHz sine
 * ============================================================================
 * The staircase deck with a sine in place of the steps. model_sine.py writes
 * the sine and compares each code with the model's code for the same sample,
-* taken at the end of the track pulse.
+* taken at the end of the track pulse less the aperture delay that the hold
+* capacitors show.
 
 .include $ROOT/cells/lepfold.spice
 .include $ROOT/benches/encoder_cosim.spice
@@ -65,9 +66,9 @@ CVAL  valid 0 20f
 
 .control
 set num_threads=1
-save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(valid) v(inp) v(inn) v(xadc.phit)
+save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(valid) v(inp) v(inn) v(xadc.phit) v(xadc.xshp.hold) v(xadc.xshn.hold)
 tran 5n $STOP 0 40p
-wrdata model_sine_track.txt v(xadc.phit)
+wrdata model_sine_track.txt v(xadc.phit) v(xadc.xshp.hold,xadc.xshn.hold)
 linearize v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(valid)
 wrdata staircase_codes.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(valid)
 .endc
