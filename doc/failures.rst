@@ -768,6 +768,32 @@ the fault planted. It leaves the hold nodes near 0 V instead of their
 initial levels, and the six warm-up cycles charge them. The unfaulted deck
 converges in the ordinary way at all three corners.
 
+2.27 Sine comparison sampled at the end of the track pulse
+----------------------------------------------------------
+Cause: the first run of make model-sine (commit df9f45e) gave the model each
+sample at the time its track pulse fell through half the supply, 2.93 ns
+after the clock edge at slow. 28 of the 32 codes differed from the
+transistors' by up to 5 LSB, with the sign alternating from sample to
+sample and the size following the slope of the sine, which is the mark of
+a timing offset. Shifting every sample time by -300 ps brought the largest
+difference to 2 LSB, because the switch opens before its pulse falls
+through half the supply and the hold capacitors lag the input while they
+track. The model carries only the share of the previous step, since a
+uniform delay costs no SNDR.
+
+Fix: the sine deck also writes the held differential level of the hold
+capacitors, and model_sine.py takes the mean delay from each held level back
+to the time at which the sine had that level, over the samples on the steep
+part of the sine. The model's samples are taken at the end of the track
+pulse less that delay, and the difference at the end of the track pulse is
+printed as well.
+
+Not fixed: on commit 52492f0 the hold capacitors show an aperture delay of
+158.5 ps, and 22 of the 32 codes still differ, by up to 3 LSB, against the
+aim of 1 LSB. The differences keep the alternating sign, so about another
+150 ps of uniform delay, or a larger share of the previous step at slow
+than the full-scale steps give, is still missing from the model's samples.
+
 3. Layout
 =========
 

@@ -358,6 +358,26 @@ the transient fallback (doc/failures.rst 2.26), and the run took 501
 CPU-seconds. The fault has not yet been run through the faults check of
 `signoff run`.
 
+`make model-sine` (`signoff sim signoff/lepfold.toml model_sine --corner
+slow --samples 0`) runs the whole converter, with the encoder in d_cosim,
+on 32 samples of the same 95.117 MHz sine at the slow corner, and converts
+the same samples with the model at that corner, without mismatch or noise.
+On commit 52492f0 it took 970 CPU-seconds. The codes are listed below.
+The model's samples are taken at the end of each track pulse less the
+aperture delay that the hold capacitors show (158.5 ps). 22 of the 32 codes
+differ, by up to 3 LSB, so the aim of 1 LSB is not met. At the end of the
+track pulse itself the difference is up to 5 LSB (doc/failures.rst 2.27).
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| transistors | 55 | 6 | 59 | 4 | 60 | 4 | 58 | 7 | 54 | 12 | 48 | 19 | 41 | 26 | 33 | 36 |
+| model | 54 | 6 | 58 | 4 | 60 | 4 | 58 | 6 | 55 | 10 | 49 | 17 | 42 | 25 | 33 | 34 |
+
+| Sample | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 | 31 | 32 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| transistors | 22 | 45 | 14 | 52 | 9 | 56 | 5 | 59 | 4 | 59 | 5 | 57 | 8 | 53 | 14 | 46 |
+| model | 25 | 42 | 16 | 50 | 10 | 56 | 5 | 59 | 4 | 60 | 4 | 58 | 7 | 54 | 12 | 47 |
+
 The model leaves out clock jitter beyond the bench's ideal clock, substrate
 and supply coupling, the StrongARM's own noise, which the preamplifier's gain
 of about 90 mV per LSB at tt makes small, errors of the coarse and range
