@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/lepfold.toml
 CORNER ?= tt
 
-.PHONY: help all build test sim staircase signoff crossed plots clean
+.PHONY: help all build test sim staircase signoff crossed plots model-sine clean
 
 # ----------------------------------------------------------------------------
 # Help
@@ -22,6 +22,7 @@ help:
 	@echo "make flow                          encoder through the OpenROAD flow, slow and fast"
 	@echo "make layout-picture                PNG of the drawn core for doc/"
 	@echo "make plots RUN=DIR PLOTS=dnl,wake  datasheet curves from a signoff run's spec folder"
+	@echo "make model-sine                    32 transistor conversions of a 95 MHz sine at slow against the model"
 	@echo "make clean                         remove build/"
 
 all: build
@@ -79,6 +80,11 @@ RUN   ?= build/signoff/lepfold/spec
 PLOTS ?= dnl,transfer,wake,enob
 plots:
 	$(PYTHON) scripts/datasheet_plots.py $(RUN) --only $(PLOTS)
+
+# Transistor codes of a 95 MHz sine at the slow corner against the model's,
+# outside CI
+model-sine: build
+	signoff sim $(CONFIG) model_sine --corner slow --samples 0
 
 clean:
 	rm -rf build

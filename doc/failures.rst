@@ -812,6 +812,89 @@ run on the cells of 373975f, whose staircase converges with the default.
 As in 3.8, these benches have little margin here, and a small change to the
 netlist can move a failure.
 
+2.25 Step bench operating point
+-------------------------------
+Cause: the step bench, which runs the whole analog converter, had no path
+to ground on the floating nodes of the off line buffers, and on commit
+0a82831 its operating point failed at tt ("timestep too small" with trouble
+at node ibias), so it gave no figure.
+
+Fix: the deck gives every node 1 Tohm to ground, as the staircase deck and
+the DC fixture do (2.21). The model's own step deck carries the same line
+and reaches its operating point at tt, slow and fast.
+
+2.26 Noise analysis under KLU and at a transition
+-------------------------------------------------
+Cause: .noise fails under the KLU solver that the configuration selects for
+every deck. With the sparse solver the analysis then stopped with "Too many
+iterations without convergence", because its operating point, with the
+input at transition 4, failed every stepping method, as the midpoint does
+in 2.22.
+
+Fix: the model's DC deck sets .option sparse, and the noise analysis takes
+its operating point from a 2 us transient from zero with the sources held
+(optran with no stepping), which costs about 50 s of the deck's 100 s.
+
+2.27 Step residuals far from a crossing
+---------------------------------------
+Cause: the model refers each latch input at the strobe back to the input
+through the DC transfer of the same path. For outputs whose step target lay
+near a fold peak of their transfer, the first cut read shares of the step of
+-0.04 to +0.04, against 0.02 to 0.04 near a crossing, and the spread of
+these shares gave a delay spread of 40 ps rms at tt and an ENOB of 5.22
+without mismatch.
+
+Fix: a path's residual is read only at targets where its DC slope is at
+least half its steepest, as the step bench does, so each share is taken
+where the latch decides. The share still grows with the distance of the
+target from the crossing (0.027 to 0.069 over six outputs of one step at
+slow), so each path keeps, in each direction, the step whose target lies
+nearest to one of its own crossings. The delay spread at tt is then 13.9 ps
+rms, and 44.2 ps at slow, where part of it is this distance effect rather
+than the paths themselves (commit 685cdb5).
+
+2.28 Step deck operating point with the planted mirror fault
+------------------------------------------------------------
+Cause: with the interpolation_unit fault planted (tests/faults), the model's
+step deck lost its operating point at tt. Gmin and source stepping failed
+with a singular matrix at the load switch node of a fine comparator
+(xadc.xf9.xinp.low), and the transient fallback stopped with the timestep
+too small, so the bench gave no figure at all rather than a moved one.
+
+Fix: when the ordinary operating point of the step deck fails, model_post.py
+reruns the deck with its operating point from a 2 us transient from zero
+(optran with no stepping), keeps the first log as first_run.log, and prints
+step_operating_point_from_transient = 1. That operating point converged with
+the fault planted. It leaves the hold nodes near 0 V instead of their
+initial levels, and the six warm-up cycles charge them. The unfaulted deck
+converges in the ordinary way at all three corners.
+
+2.29 Sine comparison sampled at the end of the track pulse
+----------------------------------------------------------
+Cause: the first run of make model-sine (commit df9f45e) gave the model each
+sample at the time its track pulse fell through half the supply, 2.93 ns
+after the clock edge at slow. 28 of the 32 codes differed from the
+transistors' by up to 5 LSB, with the sign alternating from sample to
+sample and the size following the slope of the sine, which is the mark of
+a timing offset. Shifting every sample time by -300 ps brought the largest
+difference to 2 LSB, because the switch opens before its pulse falls
+through half the supply and the hold capacitors lag the input while they
+track. The model carries only the share of the previous step, since a
+uniform delay costs no SNDR.
+
+Fix: the sine deck also writes the held differential level of the hold
+capacitors, and model_sine.py takes the mean delay from each held level back
+to the time at which the sine had that level, over the samples on the steep
+part of the sine. The model's samples are taken at the end of the track
+pulse less that delay, and the difference at the end of the track pulse is
+printed as well.
+
+Not fixed: on commit 52492f0 the hold capacitors show an aperture delay of
+158.5 ps, and 22 of the 32 codes still differ, by up to 3 LSB, against the
+aim of 1 LSB. The differences keep the alternating sign, so about another
+150 ps of uniform delay, or a larger share of the previous step at slow
+than the full-scale steps give, is still missing from the model's samples.
+
 3. Layout
 =========
 
