@@ -425,14 +425,18 @@ comparator offsets and the comparator noise from block simulations at the
 same corner, and computes the ENOB over fixed-seed mismatch draws. The noise
 comes from .noise and is an estimate, because ngspice has no periodic noise
 analysis and its devices are silent in transient. The same bench compares
-the model's 63 transition levels with those of the transistors at tt.
+the model's 63 transition levels with those of the transistors at tt. The
+figures below come from ``signoff sim signoff/lepfold.toml model --corner C
+--samples 0`` on commit 685cdb5, and the ENOB is the worst of ten
+fixed-seed mismatch draws.
 
 =============================================== ========== ========== ========== ========== =========== ===================
 Figure                                          Limit      tt         slow       fast       Source      Status
 =============================================== ========== ========== ========== ========== =========== ===================
-enob_95mhz_bits, worst corner                   5.2 bits                                    model       not yet measured
-enob_95mhz_bits, stretch                        5.5 bits                                    model       not yet measured
-transition_error_lsb, against transistors       0.25 LSB                                    model       not yet measured
+enob_95mhz_bits, worst of ten draws             ≥ 5.2 bits 4.98       4.90       4.53       model       not met
+enob_95mhz_bits, stretch                        ≥ 5.5 bits 4.98       4.90       4.53       model       not met
+enob_95mhz_bits, no mismatch                               5.61       5.26       5.54       model       for reference
+transition_error_lsb, against transistors       ≤ 0.25 LSB 0.098      0.131      0.119      model       met at tt
 =============================================== ========== ========== ========== ========== =========== ===================
 
 6.3 Encoder flow
