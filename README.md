@@ -28,12 +28,10 @@ their runs and the power-down behaviour.
 
 ## 1. Results
 
-The table below holds the figures of the clean-clone run of commit 0a82831
+The table below holds the figures of the clean-clone run of commit 0466c2a
 (`.ci/run`, with `signoff run` on signoff/core.toml and
-signoff/lepfold.toml), except the two function rows, whose staircase bench
-ran into sign-off's time-out in that run on a loaded machine
-(doc/failures.rst 2.23) and whose figures come from the clean-clone run of
-commit 298ce50 on the same cells. fi_core is simulated from its drawn layout in every
+signoff/lepfold.toml), except the model rows, which come from the model
+bench added after it (section 1.8). fi_core is simulated from its drawn layout in every
 bench that holds it, through the project's own extraction (capacitance
 only, fingers merged, build/pex/fi_core.spice), marked "extracted"; the
 other blocks are the hand-written netlists with junction areas and
@@ -54,7 +52,7 @@ wake benches and kit-cell transistors in the power and power-down benches.
 | encoder_bench / encoder_reset | 0 / 0 | 0 / 0 | | | RTL | met |
 | enob, enob_95mhz_bits (worst of ten mismatch draws) | ≥ 5.2 bit | 4.98 | 4.90 | 4.53 | model | open (section 1.8) |
 | model_agreement, transition_error_lsb | ≤ 0.25 LSB | 0.098 | | | model against extracted | met (section 1.8) |
-| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.887, 0.122 | | | routed kit cells | met, worst of slow and fast (section 1.7, `signoff sim` on 7bbe0fb) |
+| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.887, 0.122 | | | routed kit cells | met, worst of slow and fast (section 1.7) |
 
 The enob and model_agreement rows come from the model bench on commit
 685cdb5 (section 1.8), not from that run. At slow the staircase's codes after a large jump lean towards the previous
@@ -226,8 +224,27 @@ supply across the device, listed below in nA/µm.
 Each bench run is single-threaded. The staircase's four runs and the wake's
 four cases go side by side, so their times are the wall time of the
 slowest. The times below, taken by scripts/bench_times.py from the run
-folders of the clean-clone run of commit 298ce50, are wall times on eight
+folders of the clean-clone run of commit 0466c2a, are wall times on eight
 cores shared by both configurations, with up to 26 simulations at once.
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| core.toml dnl | 401 s | 379 s | 371 s |
+| dnl | 405 s | 369 s | 374 s |
+| dnl, each of 10 mismatch samples at tt | 387 to 619 s | | |
+| staircase, four runs of 21 steps | 1546 s | 1453 s | 1491 s |
+| wake, four cases | 1412 s | 1418 s | 1383 s |
+| power | 1610 s | | |
+| pd | | | 710 s |
+| flow (its own slow and fast corners) | 293 s | | |
+| loop | 21 s | 18 s | 31 s |
+
+signoff/core.toml took 447 s and signoff/lepfold.toml 2839 s, side by
+side, and the whole `.ci/run` about 48 minutes against the aim of about
+30. The staircase, wake and power benches hold the whole converter and set
+that time. The model bench of section 1.8 adds about 6 minutes a corner,
+run beside them. The clean-clone run of commit 298ce50 took about 50
+minutes, with the times below.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
@@ -238,9 +255,7 @@ cores shared by both configurations, with up to 26 simulations at once.
 | power | 1454 s | | |
 | pd | | | 459 s |
 
-signoff/core.toml took 295 s and signoff/lepfold.toml 2538 s, side by
-side, so the whole `.ci/run` took about 50 minutes against the aim of about
-30. The clean-clone run of commit 8738a4a, on Magic's netlist of the core,
+The clean-clone run of commit 8738a4a, on Magic's netlist of the core,
 took 84 minutes; its times follow.
 
 | Bench | tt | slow | fast |
