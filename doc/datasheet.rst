@@ -366,7 +366,7 @@ within 1 LSB of the settled code. Its figures are given in section 6.
 
 The power at 200 MS/s and the power-down current are listed below. Both
 come from the extracted core with the other blocks as schematics, and the
-encoder as kit-cell transistors, in the clean-clone run of commit 298ce50.
+encoder as kit-cell transistors, in the clean-clone run of commit 0466c2a.
 
 =================================== ========= ========= ====== ===========
 Figure                              Limit     Corner    Value  Status
@@ -385,7 +385,7 @@ breaks it down by block.
 6.1 Main figures
 ----------------
 
-The figures below come from the clean-clone run of commit 298ce50
+The figures below come from the clean-clone run of commit 0466c2a
 (``.ci/run``, which calls ``signoff run`` on signoff/core.toml and
 signoff/lepfold.toml). "Extracted" means fi_core simulated from its drawn
 layout through the project's own extraction (capacitance only, fingers
@@ -398,7 +398,7 @@ Figure                                          Limit      tt         slow      
 =============================================== ========== ========== ========== ========== =========== ===============
 dnl_max_lsb, core with comparators (core.toml)  0.7 LSB    0.144      0.133      0.255      extracted   met
 dnl_max_lsb, converter (lepfold.toml)           0.7 LSB    0.144      0.133      0.255      extracted   met
-dnl_max_lsb, 10 mismatch samples at tt          0.7 LSB    0.42-0.54  \-         \-         extracted   open
+dnl_max_lsb, 10 mismatch samples at tt          0.7 LSB    0.30-0.60  \-         \-         extracted   met
 missing_codes                                   0          0          0          0          extracted   met
 code_error_max_lsb, staircase                   1 LSB      1          3          1          extracted   open at slow
 wake_ns                                         50 ns      37.6       47.6       37.6       extracted   met
@@ -406,9 +406,8 @@ phase_margin_deg, worst loop                    45°        53.6       54.3     
 encoder bench failures, reset test unknowns     0, 0       0, 0       \-         \-         RTL         met
 =============================================== ========== ========== ========== ========== =========== ===============
 
-Six of the ten mismatch samples gave a figure, from 0.42 to 0.54 LSB, and
-the other four lost their operating point at the input's midpoint, so the
-row stays open. No measured sample has a missing code. At slow the staircase
+All ten mismatch samples gave a figure, from 0.30 to 0.60 LSB, and none
+has a missing code. At slow the staircase
 reads codes that lean towards the previous sample by up to 3 LSB after a
 large jump, which is the step residual at the strobe (lepfold design
 failures, section 1.29). The wake figure at slow is set by PD falling 150 ps
@@ -554,7 +553,7 @@ fi_core is the drawn block. A klayout.db script places each quad cell as a
 common-centroid array with dummies and the mirror units with their
 degeneration resistors as interdigitated rows with dummies, and it routes
 every fine output with the same track length. The core measures
-232.6 µm × 457.8 µm. The clean-clone run of 298ce50 found no DRC error and
+232.6 µm × 457.8 µm. The clean-clone run of 0466c2a found no DRC error and
 an LVS match, and caught the planted layout fault. The extraction that the
 benches simulate holds 266 transistors and 202 resistor strips with
 6,206 fF of wiring.
