@@ -84,6 +84,7 @@ given in the table below.
 |    |                                            |          | resistance 50 ohm at most. The benches     | wake drive the references through 50 ohm.    |
 |    |                                            |          | drive them through 50 ohm.                 |                                              |
 +----+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+
 3. Review of the power-down change
 ==================================
 
