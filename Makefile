@@ -77,7 +77,9 @@ crossed: build
 # The PNGs are committed, so they are remade on request only, from the spec
 # folder of a signoff run of $(CONFIG).
 RUN   ?= build/signoff/lepfold/spec
-PLOTS ?= dnl,transfer,wake,enob
+# The ENOB plot needs a frequency sweep from the model bench, which it does
+# not write yet, so it is made only when asked for (PLOTS=enob).
+PLOTS ?= dnl,transfer,wake
 plots:
 	$(PYTHON) scripts/datasheet_plots.py $(RUN) --only $(PLOTS)
 
