@@ -286,7 +286,10 @@ VALID rises.
 3. Operating conditions
 =======================
 
-The converter is specified and verified over the conditions below.
+The converter is specified over the conditions below. The benches run at
+the typical, slow (ss, 1.08 V, 0 °C) and fast (ff, 1.32 V, 110 °C) corners,
+and the shortest block benches also at three crossed corners, so the ranges
+are covered at their ends rather than in full.
 
 ==================================== ====================================
 Condition                            Value
