@@ -242,8 +242,10 @@ cores shared by both configurations, with up to 26 simulations at once.
 signoff/core.toml took 447 s and signoff/lepfold.toml 2839 s, side by
 side, and the whole `.ci/run` about 48 minutes against the aim of about
 30. The staircase, wake and power benches hold the whole converter and set
-that time. The model bench of section 1.8 adds about 6 minutes a corner,
-run beside them. The clean-clone run of commit 298ce50 took about 50
+that time. The clean-clone run of commit a3a0ac3, which added the model
+bench of section 1.8 (927 to 953 s a corner, run beside them) and the third
+planted fault, also exited 0, in about 51 minutes (core.toml 311 s,
+lepfold.toml 2758 s). The clean-clone run of commit 298ce50 took about 50
 minutes, with the times below.
 
 | Bench | tt | slow | fast |
