@@ -221,14 +221,18 @@ def settling_ns(time, trace, t_start, tolerance):
 # Worst of several cases
 # -----------------------------------------------------------------------------
 
-def worst_case(figures):
-    """Name and value of the largest figure among named cases."""
+def _pick_case(figures, pick):
     if not isinstance(figures, dict) or not figures:
         raise ValueError("figures must be a non-empty mapping of case names to values")
     names = list(figures)
     values = _finite([figures[name] for name in names], "figures")
-    index = int(np.argmax(values))
+    index = int(pick(values))
     return names[index], float(values[index])
+
+
+def worst_case(figures):
+    """Name and value of the largest figure among named cases."""
+    return _pick_case(figures, np.argmax)
 
 
 # -----------------------------------------------------------------------------
@@ -320,12 +324,7 @@ def worst_signed(values):
 
 def lowest_case(figures):
     """Name and value of the smallest figure among named cases."""
-    if not isinstance(figures, dict) or not figures:
-        raise ValueError("figures must be a non-empty mapping of case names to values")
-    names = list(figures)
-    values = _finite([figures[name] for name in names], "figures")
-    index = int(np.argmin(values))
-    return names[index], float(values[index])
+    return _pick_case(figures, np.argmin)
 
 
 # -----------------------------------------------------------------------------
