@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 IMAGE = ROOT / "build" / "encoder" / "encoder_cosim.vvp"
-FAILED = re.compile(r"(?im)^\s*error|simulation interrupted|timestep too small")
+FAILED = re.compile(r"(?im)^\s*error|simulation interrupted|timestep too small|aborted")
 
 # Icarus can not go back when ngspice rejects a step that it has already
 # been given, and says so on a line of its own. A step back of up to 20 ps
@@ -30,6 +30,15 @@ def corner_deck(template, replacements, name):
         body = body.replace(key, value)
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     return f"{title} ({name})\n.include \"{header}\"\n.include \"{netlist}\"\n{body}"
+
+
+def run_plain(place, text):
+    """Runs one deck with no encoder image in its folder; returns the exit code and the log."""
+    place.mkdir(parents=True, exist_ok=True)
+    (place / "run.sp").write_text(text)
+    with open(place / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
+    return done.returncode, (place / "run.log").read_text(errors="replace")
 
 
 def simulate(place, text, bench):

@@ -4,7 +4,6 @@
 # ============================================================================
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,7 +17,6 @@ import cosim  # noqa: E402
 
 LSB = measure.LSB
 PERIOD = model.CLOCK_PERIOD
-FAILED = re.compile(r"(?im)^\s*error|simulation interrupted|timestep too small|aborted")
 OPERATING_POINT_FAILED = "The operating point could not be simulated successfully"
 
 # Step schedule: each target follows a settled end of the range. The targets
@@ -54,12 +52,8 @@ NOISE_LEVEL = measure.ideal_level(4)
 # ----------------------------------------------------------------------------
 
 def run_deck(place, text, name):
-    place.mkdir(parents=True, exist_ok=True)
-    (place / "run.sp").write_text(text)
-    with open(place / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
-    log = (place / "run.log").read_text(errors="replace")
-    if done.returncode or FAILED.search(log):
+    code, log = cosim.run_plain(place, text)
+    if code or cosim.FAILED.search(log):
         if name == "step" and OPERATING_POINT_FAILED in log:
             return run_step_from_transient(place, text)
         raise SystemExit(f"model_post: the {name} deck failed, see {place / 'run.log'}")

@@ -4,7 +4,6 @@
 # ============================================================================
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -76,11 +75,8 @@ def main():
     place.mkdir(parents=True, exist_ok=True)
     top, meters = metered_top()
     (place / "top.spice").write_text(top)
-    (place / "run.sp").write_text(deck(place / "top.spice", meters))
-    with open(place / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
-    text = (place / "run.log").read_text()
-    if done.returncode or cosim.FAILED.search(text):
+    code, text = cosim.run_plain(place, deck(place / "top.spice", meters))
+    if code or cosim.FAILED.search(text):
         raise SystemExit(f"pd_split: failed, see {place / 'run.log'}")
 
     totals = {}
