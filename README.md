@@ -413,8 +413,8 @@ and `signoff sim signoff/lepfold.toml model --corner tt --samples 0` gave
 transition_error_lsb = 0.725 against 0.098 without it, so the
 model_agreement row fails. The step deck then took its operating point from
 the transient fallback (doc/failures.rst 2.28), and the run took 501
-CPU-seconds. The fault has not yet been run through the faults check of
-`signoff run`.
+CPU-seconds. In the clean-clone run of commit a3a0ac3 the faults check of
+`signoff run` caught it, with the other two planted faults.
 
 `make model-sine` (`signoff sim signoff/lepfold.toml model_sine --corner
 slow --samples 0`) runs the whole converter, with the encoder in d_cosim,
