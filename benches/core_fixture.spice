@@ -23,15 +23,15 @@ VRFN  srfn 0 0.7
 RRFP  srfp rfp 50
 RRFN  srfn rfn 50
 
-* follower stand-ins, sized as in sample_hold
-XFP   vdda inp vsp 0 sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u
-XFN   vdda inn vsn 0 sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u
-XFRP  vdda rfp vrp 0 sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u
-XFRN  vdda rfn vrn 0 sg13_lv_nmos w=18u l=0.3u ng=4 as=3.2p ad=3.2p ps=24u pd=24u
-XSP   vsp vbnh 0 0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
-XSN   vsn vbnh 0 0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
-XRP   vrp vbnh 0 0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
-XRN   vrn vbnh 0 0 sg13_lv_nmos w=150u l=1u ng=75 as=45p ad=45p ps=240u pd=240u
+* follower stand-ins, sized as in sample_hold (replicas at a quarter)
+XFP   vdda inp vsp 0 sg13_lv_nmos w=22.8u l=0.3u ng=4 as=4.1p ad=4.1p ps=30.3u pd=30.3u
+XFN   vdda inn vsn 0 sg13_lv_nmos w=22.8u l=0.3u ng=4 as=4.1p ad=4.1p ps=30.3u pd=30.3u
+XFRP  vdda rfp vrp 0 sg13_lv_nmos w=5.7u l=0.3u as=1.03p ad=1.03p ps=7.6u pd=7.6u
+XFRN  vdda rfn vrn 0 sg13_lv_nmos w=5.7u l=0.3u as=1.03p ad=1.03p ps=7.6u pd=7.6u
+XSP   vsp vbnh 0 0 sg13_lv_nmos w=176u l=1u ng=88 as=52.8p ad=52.8p ps=281.6u pd=281.6u
+XSN   vsn vbnh 0 0 sg13_lv_nmos w=176u l=1u ng=88 as=52.8p ad=52.8p ps=281.6u pd=281.6u
+XRP   vrp vbnh 0 0 sg13_lv_nmos w=44u l=1u ng=22 as=13.2p ad=13.2p ps=70.4u pd=70.4u
+XRN   vrn vbnh 0 0 sg13_lv_nmos w=44u l=1u ng=22 as=13.2p ad=13.2p ps=70.4u pd=70.4u
 
 * ----------------------------------------------------------------------------
 * Bias, ladder, core

@@ -46,18 +46,18 @@ RSRCRN srcrn vrefn 50
 * ----------------------------------------------------------------------------
 XSHP   vinp  voutp  phit phitb 0 ibias vdda 0 sample_hold
 XSHN   vinn  voutn  phit phitb 0 ibias vdda 0 sample_hold
-XSHRP  vrefp voutrp phit phitb 0 ibias vdda 0 sample_hold
-XSHRN  vrefn voutrn phit phitb 0 ibias vdda 0 sample_hold
+XSHRP  vrefp voutrp phit phitb 0 ibias vdda 0 sample_hold scale=0.25
+XSHRN  vrefn voutrn phit phitb 0 ibias vdda 0 sample_hold scale=0.25
 
 * folder and comparator gates, level-shift string current (about 0.25 mA)
 CLOADP  voutp  0 0.4p
 RLOADP  vdda voutp  3.2k
 CLOADN  voutn  0 0.4p
 RLOADN  vdda voutn  3.2k
-CLOADRP voutrp 0 0.4p
-RLOADRP vdda voutrp 3.2k
-CLOADRN voutrn 0 0.4p
-RLOADRN vdda voutrn 3.2k
+CLOADRP voutrp 0 0.1p
+RLOADRP vdda voutrp 12.8k
+CLOADRN voutrn 0 0.1p
+RLOADRN vdda voutrn 12.8k
 
 .ic v(xshp.hold)=0.9 v(xshn.hold)=0.9 v(xshrp.hold)=1.1 v(xshrn.hold)=0.7
 

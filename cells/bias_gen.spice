@@ -108,7 +108,7 @@ XFPU vbf  PDB  VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* VBNH: sample-and-hold sinks, 300 units of 2/1 um at 10 uA
+* VBNH: sample-and-hold sinks, 220 units of 2/1 um at 10 uA
 * ----------------------------------------------------------------------------
 XHF  VBNH vbf  VDDA VDDA sg13_lv_pmos w=32u l=0.5u ng=16 as=11p ad=11p ps=68u pd=68u ; 160 uA
 XHD  VBNH VBNH VSSA VSSA sg13_lv_nmos w=32u l=1u ng=16 as=11p ad=11p ps=68u pd=68u   ; 16 sink units, line settles by 40 ns at ss after the boost

@@ -46,26 +46,28 @@ CENC    ENCCLK VSSD  10f                                                        
 * Track pulse
 * ----------------------------------------------------------------------------
 
-* start delay behind the strobe
+* ramp arming
 XIT1    gclk  armb  VDDD VSSD clock_gen_inv wn=0.5u wp=1u
-XIT2    armb  arm   VDDD VSSD clock_gen_inv wn=1u   wp=2u
 
 * pulse length
 * Only the rising edge of ramp passes the resistor, so the length is set by rppd and MIM
-* values (about 10 % over corners) rather than by gate delays. The fall resets it at once.
+* values rather than by gate delays. The fall resets it at once.
 XMRP    rtop  armb  VDDD VDDD sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u      ; ramp charge, small beside the resistor
-XRRAMP  rtop  ramp  VSSD rppd w=0.5u l=18.5u                                                      ; ramp resistor, with XCRAMP sets the track pulse, 2.0 ns at ss
+XRRAMP  rtop  ramp  VSSD rppd w=0.5u l=7.5u                                                       ; ramp resistor, with XCRAMP sets the track pulse, 1.3 ns at ss and 0.6 ns at ff
 XMRN    ramp  armb  VSSD VSSD sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; ramp reset
-XCRAMP  ramp  VSSD  cap_cmim w=10u l=10u                                                     ; ramp capacitor, 2.0 ns track pulse at ss with XRRAMP
+XCRAMP  ramp  VSSD  cap_cmim w=10u l=10u                                                     ; ramp capacitor, 0.15 pF
 XID1    ramp  endb  VDDD VSSD clock_gen_inv wn=0.5u wp=1u
 XID2    endb  endd  VDDD VSSD clock_gen_inv wn=0.5u wp=1u
 XID3    endd  stopb VDDD VSSD clock_gen_inv wn=1u   wp=2u
 
-* track while arm is high and stopb has not yet fallen
-XMTP1   trkb  arm   VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-up
+* track while gclk is high and stopb has not yet fallen
+* The pulse starts from gclk with no delay behind the strobe, because at ss
+* every ns of settling counts. PHIT rises about 0.1 ns after PHIL, and the
+* new sample reaches a latch input only after the latches have decided.
+XMTP1   trkb  gclk  VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-up
 XMTP2   trkb  stopb VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-up
 XMTN1   trkb  stopb tmid VSSD sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-down
-XMTN2   tmid  arm   VSSD VSSD sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-down
+XMTN2   tmid  gclk  VSSD VSSD sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; pulse gate pull-down
 
 * ----------------------------------------------------------------------------
 * Switch drivers

@@ -27,13 +27,15 @@ coutn OUTN VSSA 3f                                   ; wire estimate to latch, 1
 * and the front end gives only 33 mV per LSB, so the latch alone cost
 * 0.15 LSB a transition. A gain of about 2.5 ahead of it cuts that share.
 * Each pair device drives the opposite output, so OUTP still rises with IINP.
+* The pair gates load the 4 kohm front-end output, and a 16/0.5 um pair made
+* them the slowest pole of a full-scale step at ss.
 .subckt fine_comparator_preamp INP INN OUTP OUTN PDB VBP VDDA VSSA
 
-xtail tail VBP  VDDA VDDA sg13_lv_pmos w=20u l=1u ng=2 as=3.4p ad=3.4p ps=21.4u pd=21.4u ; 50 uA, five VBP units
-xpp   OUTN INP  tail tail sg13_lv_pmos w=16u l=0.5u ng=2 as=2.72p ad=2.72p ps=18.7u pd=18.7u ; WL 8 um2, 0.8 mV sigma
-xpn   OUTP INN  tail tail sg13_lv_pmos w=16u l=0.5u ng=2 as=2.72p ad=2.72p ps=18.7u pd=18.7u ; WL 8 um2, 0.8 mV sigma
-xldp  OUTP lowp VSSA rppd w=1u l=32.7u                                    ; 8.47 kohm, 8.8 kohm with the switch, 0.22 V common mode for the latch
-xldn  OUTN lown VSSA rppd w=1u l=32.7u                                    ; 8.47 kohm, 8.8 kohm with the switch, 0.22 V common mode for the latch
+xtail tail VBP  VDDA VDDA sg13_lv_pmos w=28u l=1u ng=4 as=4.76p ad=4.76p ps=30.4u pd=30.4u ; 70 uA, seven VBP units
+xpp   OUTN INP  tail tail sg13_lv_pmos w=10u l=0.25u ng=2 as=1.7p ad=1.7p ps=12.7u pd=12.7u ; WL 2.5 um2, a third of the 16/0.5 um gate load, 1.4 mV sigma
+xpn   OUTP INN  tail tail sg13_lv_pmos w=10u l=0.25u ng=2 as=1.7p ad=1.7p ps=12.7u pd=12.7u ; WL 2.5 um2, a third of the 16/0.5 um gate load, 1.4 mV sigma
+xldp  OUTP lowp VSSA rppd w=1u l=23.4u                                    ; 6.07 kohm, 6.4 kohm with the switch, 0.22 V common mode for the latch
+xldn  OUTN lown VSSA rppd w=1u l=23.4u                                    ; 6.07 kohm, 6.4 kohm with the switch, 0.22 V common mode for the latch
 
 * power-down
 * The loads are switched at their low ends and pulled up there, so the

@@ -19,8 +19,8 @@ XCLK  CLK PD PHIL PHIT PHITB ENCCLK VDDD VSSD clock_gen
 * ----------------------------------------------------------------------------
 XSHP  VINP  VSP  PHIT PHITB PDA VBNH VDDA VSSA sample_hold
 XSHN  VINN  VSN  PHIT PHITB PDA VBNH VDDA VSSA sample_hold
-XSHRP VREFP VRP  PHIT PHITB PDA VBNH VDDA VSSA sample_hold
-XSHRN VREFN VRN  PHIT PHITB PDA VBNH VDDA VSSA sample_hold
+XSHRP VREFP VRP  PHIT PHITB PDA VBNH VDDA VSSA sample_hold scale=0.25
+XSHRN VREFN VRN  PHIT PHITB PDA VBNH VDDA VSSA sample_hold scale=0.25
 
 * ----------------------------------------------------------------------------
 * Ladder and core

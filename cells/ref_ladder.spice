@@ -91,11 +91,11 @@ CVBS VBS  VSSA 100f
 * ----------------------------------------------------------------------------
 * Add-back
 * ----------------------------------------------------------------------------
-* The signal followers each take eight ladder currents from their string.
-* VRP gets nine (it also feeds the ladder) and VRN six (it also sinks the
-* ladder and its copy), so all four followers run at the same current.
-XBP  VRP  VBS  VDDA VSSA ref_source units=9
-XBN  VRN  VBS  VDDA VSSA ref_source units=6
+* The signal followers each take eight ladder currents from their string,
+* so the quarter-scale replicas must take two. VRP gets three (it also feeds
+* the ladder) and VRN none (it also sinks the ladder and its copy), so all
+* four followers run at the same density.
+XBP  VRP  VBS  VDDA VSSA ref_source units=3
 .ends ref_ladder_core
 
 * ----------------------------------------------------------------------------
