@@ -35,6 +35,14 @@ def read_codes(path, vdd):
     return table[:, 0], codes, bits[:, 6], defined
 
 
+def process_limit(default):
+    """Simulations at once, from LEPFOLD_PROCESSES or the default."""
+    text = os.environ.get("LEPFOLD_PROCESSES", "").strip() or str(default)
+    if not text.isdigit() or int(text) < 1:
+        raise SystemExit(f"LEPFOLD_PROCESSES must be a whole number of 1 or more, not {text!r}")
+    return int(text)
+
+
 def run_part(folder, number, first, last):
     plus, minus = staircase_steps.stimulus(first, last)
     replacements = {
@@ -47,43 +55,75 @@ def run_part(folder, number, first, last):
     return cosim.simulate(folder / name, text, "staircase_post")
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    period = staircase_steps.PERIOD
+def read_steps(places, parts, vdd):
+    """Code read for every step, from the runs' code files in step order."""
     table = staircase_steps.steps()
-
-    parts = staircase_steps.parts()
-    with ThreadPoolExecutor(len(parts)) as pool:
-        places = list(pool.map(lambda item: run_part(folder, item[0], *item[1]), enumerate(parts)))
-
-    inside, outside, near_edge = [], [], []
+    period = staircase_steps.PERIOD
+    got = []
     for place, (first, last) in zip(places, parts):
         time, codes, valid, defined = read_codes(place / "staircase_codes.txt", vdd)
         for index in range(first, last):
-            level, expected = table[index]
             cycle = staircase_steps.WARMUP_CYCLES + index - first
             sample = np.flatnonzero(np.isclose(time, (cycle + SAMPLE_OFFSET) * period, atol=period / 100))
             if sample.size != 1:
                 raise SystemExit(f"staircase_post: no sample for step {index}")
             if not defined[sample[0]]:
                 raise SystemExit(f"staircase_post: an output is undefined at step {index}")
-            got = int(codes[sample[0]])
             if not valid[sample[0]]:
                 raise SystemExit(f"staircase_post: VALID low at step {index}")
-            in_range = not isinstance(level, str) and abs(level) < 0.4
-            (inside if in_range else outside).append((expected, got))
-            if in_range and abs((level + 0.4) / measure.LSB - expected - 0.5) > 0.25:
-                near_edge.append((expected, got))
+            got.append(int(codes[sample[0]]))
+    if len(got) != len(table):
+        raise SystemExit(f"staircase_post: {len(got)} steps read of {len(table)}")
+    return got
 
-    expected, got = zip(*inside)
-    error = measure.code_error(list(expected), list(got))
-    wrong = sum(1 for want, have in outside if want != have)
-    print(f"code_error_max_lsb = {error}")
-    if near_edge:
-        print(f"edge_code_error_max_lsb = {measure.code_error(*map(list, zip(*near_edge)))}")
-    print(f"beyond_full_scale_wrong = {wrong}")
-    print("codes: " + " ".join(str(have) for _, have in inside + outside))
+
+def differential(level, vdd):
+    if level == "rail+":
+        return vdd
+    if level == "rail-":
+        return -vdd
+    return level
+
+
+def figures(table, got, vdd):
+    """Code error over every step, and the error of each kind of step."""
+    expected = [code for _, code in table]
+    inputs = [differential(level, vdd) for level, _ in table]
+    low = staircase_steps.LOW_END
+    beyond = [index for index, volts in enumerate(inputs) if abs(volts) >= -low]
+    recovery = [index + 1 for index in beyond if index + 1 < len(inputs) and index + 1 not in beyond]
+    near_edge = [index for index, volts in enumerate(inputs) if index not in beyond
+                 and abs((volts - low) / measure.LSB - expected[index] - 0.5) > 0.25]
+
+    worst = measure.worst_step(expected, got)
+    result = {
+        "code_error_max_lsb": measure.code_error(expected, got),
+        "code_levels_scored": len(expected),
+        "code_error_worst_step": worst,
+        "code_error_worst_input_v": round(inputs[worst], 6),
+        "code_error_worst_expected": expected[worst],
+        "code_error_worst_code": got[worst],
+    }
+    for name, chosen in (("edge_code_error_max_lsb", near_edge), ("overload_recovery_error_max_lsb", recovery)):
+        if chosen:
+            result[name] = measure.code_error([expected[index] for index in chosen], [got[index] for index in chosen])
+    result["beyond_full_scale_wrong"] = sum(1 for index in beyond if got[index] != expected[index])
+    return result
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    table = staircase_steps.steps()
+    parts = staircase_steps.parts()
+
+    with ThreadPoolExecutor(process_limit(len(parts))) as pool:
+        places = list(pool.map(lambda item: run_part(folder, item[0], *item[1]), enumerate(parts)))
+
+    got = read_steps(places, parts, vdd)
+    for name, value in figures(table, got, vdd).items():
+        print(f"{name} = {value}")
+    print("codes: " + " ".join(str(code) for code in got))
 
 
 if __name__ == "__main__":

@@ -11,48 +11,101 @@ EDGE = 100e-12
 COMMON_MODE = 0.9
 SEED = 2026
 LSB = 0.0125
+LOW_END = -0.4
+CODES = 64
 
-# The steps are split over runs that go side by side, each with its own
+# The steps are split over runs of 24 that go side by side, each with its own
 # warm-up, so one corner takes about a quarter of the wall time.
 PARTS = 4
 
-BEYOND = [0.45, -0.45, 0.52, -0.52, 0.6, -0.6]
+# Overload levels, each placed before an in-range level of the other sign
+OVERLOADS = [0.45, -0.52, 0.6, "rail-", -0.45, 0.52, -0.6, "rail+"]
 
 # Levels near a code's edges, each reached by a jump of more than half the range
 FRACTIONS = (0.15, 0.85)
-EDGE_LEVELS = 12
+EDGE_LEVELS = 24
+END_CODES = 8
+END_LEVELS = 4
 JUMP = 0.4
-SPACING = 5
 
 # The input changes 1.4 ns before a clock edge, after the track pulse of the
 # slow corner (about 2.9 ns after the edge) has ended, so no sample sees two levels.
 CHANGE_AFTER_EDGE = 3.6e-9
 
+# A run stops 1 ns after the grid point of its last code.
+STOP_MARGIN = 1e-9
+
+# ----------------------------------------------------------------------------
+# Step table
+# ----------------------------------------------------------------------------
+
+def level_in_code(code, fraction):
+    return LOW_END + (code + fraction) * LSB
+
+
+def far_centres(level):
+    """Codes whose centre lies more than JUMP from level."""
+    return [code for code in range(CODES) if abs(level_in_code(code, 0.5) - level) > JUMP]
+
+
+def edge_codes(generator):
+    """Edge levels as (code, fraction), the two full-range jumps first."""
+    low = generator.choice(np.arange(1, END_CODES), END_LEVELS - 1, replace=False)
+    high = generator.choice(np.arange(CODES - END_CODES, CODES - 1), END_LEVELS - 1, replace=False)
+
+    # Codes near mid-scale lie less than half the range from all but a few
+    # centres, so a middle code needs four far centres at both fractions.
+    middle = [code for code in range(END_CODES, CODES - END_CODES)
+              if min(len(far_centres(level_in_code(code, fraction))) for fraction in FRACTIONS) >= 4]
+    middle = generator.choice(middle, EDGE_LEVELS - 2 * END_LEVELS, replace=False)
+
+    others = generator.permutation(np.concatenate((low, high, middle)))
+    chosen = [(0, FRACTIONS[1]), (CODES - 1, FRACTIONS[0])]
+    chosen += [(int(code), FRACTIONS[index % 2]) for index, code in enumerate(others)]
+    return chosen
+
+
+def nearest(places, target):
+    return min(places, key=lambda place: (abs(place - target), place))
+
 
 def steps():
     """Input steps as (differential volts or 'rail+'/'rail-', expected code)."""
     generator = np.random.default_rng(SEED)
-    order = generator.permutation(64)
-    table = [(-0.4 + (code + 0.5) * LSB, int(code)) for code in order]
+    rows = [(level_in_code(code, 0.5), int(code), "centre") for code in generator.permutation(CODES)]
+    row_of = {code: row for row, (_, code, _) in enumerate(rows)}
 
-    # codes 31 and 32 lie less than half the range from every centre
-    candidates = [code for code in range(64) if code not in (31, 32)]
-    position = 0
-    inserted = set()
-    for index, code in enumerate(generator.choice(candidates, EDGE_LEVELS, replace=False)):
-        level = -0.4 + (code + FRACTIONS[index % 2]) * LSB
-        free = [row for row in range(len(table)) if row not in inserted and row + 1 not in inserted]
-        far = [row for row in free if abs(table[row][0] - level) > JUMP]
-        after = [row for row in far if row >= position] or far
-        row = after[0] + 1
-        inserted = {other + (other >= row) for other in inserted} | {row}
-        table.insert(row, (level, int(code)))
-        position = row + SPACING
+    # Edge levels, each straight after a far centre. Both full-range jumps
+    # follow the centre at the other end. The levels with the fewest far
+    # centres are placed first, each as near its share of the table as it can.
+    edges = edge_codes(generator)
+    options = [[row_of[CODES - 1 - code]] if number < 2 else
+               [row_of[far] for far in far_centres(level_in_code(code, fraction))]
+               for number, (code, fraction) in enumerate(edges)]
+    after = {}
+    for number in sorted(range(len(edges)), key=lambda number: (len(options[number]), number)):
+        free = [row for row in options[number] if row not in after]
+        if not free:
+            raise ValueError(f"no free centre more than {JUMP} V from edge level {edges[number]}")
+        after[nearest(free, (number + 0.5) * len(rows) / len(edges))] = edges[number]
+    for row in sorted(after, reverse=True):
+        code, fraction = after[row]
+        rows.insert(row + 1, (level_in_code(code, fraction), code, "edge"))
 
-    table += [(level, 63 if level > 0 else 0) for level in BEYOND]
-    table += [("rail+", 63), ("rail-", 0)]
-    return table
+    # Overloads, spread evenly, each before a centre of the other sign
+    for number, level in enumerate(OVERLOADS):
+        sign = 1 if level == "rail+" or (not isinstance(level, str) and level > 0) else -1
+        places = [row for row in range(1, len(rows)) if rows[row][2] == "centre"
+                  and np.sign(rows[row][0]) == -sign and rows[row - 1][2] != "overload"]
+        row = nearest(places, (number + 0.5) * len(rows) / len(OVERLOADS))
+        rows.insert(row, (level, CODES - 1 if sign > 0 else 0, "overload"))
 
+    return [(level, code) for level, code, _ in rows]
+
+
+# ----------------------------------------------------------------------------
+# Input of one run
+# ----------------------------------------------------------------------------
 
 def side_levels(level):
     if level == "rail+":
@@ -95,4 +148,5 @@ def stimulus(first, last):
 
 
 def stop_time(first, last):
-    return CLOCK_DELAY + (WARMUP_CYCLES + last - first + LATENCY_CYCLES + 1) * PERIOD
+    """End of a run, just past the code of its last step on the 5 ns grid."""
+    return (WARMUP_CYCLES + last - first + LATENCY_CYCLES) * PERIOD + STOP_MARGIN

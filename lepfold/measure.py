@@ -145,6 +145,16 @@ def code_error(expected, measured):
     return int(np.max(np.abs(measured - expected)))
 
 
+def worst_step(expected, measured):
+    """Index of the largest absolute difference between two code sequences,
+    the first of equal ones."""
+    expected = _codes(expected, "expected")
+    measured = _codes(measured, "measured")
+    if expected.size != measured.size:
+        raise ValueError(f"expected and measured differ in length ({expected.size} and {measured.size})")
+    return int(np.argmax(np.abs(measured - expected)))
+
+
 # -----------------------------------------------------------------------------
 # Wake from power-down
 # -----------------------------------------------------------------------------
@@ -217,6 +227,28 @@ def settling_ns(time, trace, t_start, tolerance):
     return (time[outside[-1] + 1] - t_start) * 1e9
 
 
+def last_outside_ns(time, trace, t_start, band):
+    """Time in ns from t_start to the last sample more than band from the
+    trace's last value, or 0 when none lies outside."""
+    time = _finite(time, "time")
+    trace = _finite(trace, "trace")
+    if time.size != trace.size:
+        raise ValueError("time and trace differ in length")
+    if time.size < 2:
+        raise ValueError("a trace needs at least two samples")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase")
+    if not band > 0:
+        raise ValueError("band must be positive")
+    if not time[0] <= t_start < time[-1]:
+        raise ValueError("t_start lies outside the trace")
+
+    outside = np.flatnonzero((time >= t_start) & (np.abs(trace - trace[-1]) > band))
+    if outside.size == 0:
+        return 0.0
+    return (time[outside[-1]] - t_start) * 1e9
+
+
 # -----------------------------------------------------------------------------
 # Worst of several cases
 # -----------------------------------------------------------------------------
@@ -233,6 +265,17 @@ def _pick_case(figures, pick):
 def worst_case(figures):
     """Name and value of the largest figure among named cases."""
     return _pick_case(figures, np.argmax)
+
+
+def worst_or_missing(figures):
+    """Name and value of the worst of named cases, where a case without a
+    figure (None) is worse than any figure and gives a value of None."""
+    if not isinstance(figures, dict) or not figures:
+        raise ValueError("figures must be a non-empty mapping of case names to values")
+    missing = [name for name, value in figures.items() if value is None]
+    if missing:
+        return missing[0], None
+    return worst_case(figures)
 
 
 # -----------------------------------------------------------------------------
