@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/lepfold.toml
 CORNER ?= tt
 
-.PHONY: help all build test sim staircase signoff crossed plots model-sine clean
+.PHONY: help all build test sim staircase signoff crossed plots model-sine pd-phase clean
 
 # ----------------------------------------------------------------------------
 # Help
@@ -23,6 +23,7 @@ help:
 	@echo "make layout-picture                PNG of the drawn core for doc/"
 	@echo "make plots RUN=DIR PLOTS=dnl,wake  datasheet curves from a signoff run's spec folder"
 	@echo "make model-sine                    32 transistor conversions of a 95 MHz sine at slow against the model"
+	@echo "make pd-phase                      wake at eight phases of PD's fall at slow, then the worst at other inputs"
 	@echo "make clean                         remove build/"
 
 all: build
@@ -87,6 +88,12 @@ plots:
 # outside CI
 model-sine: build
 	signoff sim $(CONFIG) model_sine --corner slow --samples 0
+
+# Wake against the phase of PD's fall at the slow corner, outside CI.
+# PD_PHASES sets the number of phases and LEPFOLD_PROCESSES the simulations
+# at once (4).
+pd-phase: build
+	signoff sim $(CONFIG) pd_phase --corner slow --samples 0
 
 clean:
 	rm -rf build

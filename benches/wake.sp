@@ -16,7 +16,7 @@ lepfold wake: power-down to valid codes from the power-down steady state
 * Case
 * ----------------------------------------------------------------------------
 * PD falls at fall1. A case with a second wake raises PD at rise1 and drops
-* it again at fall2, 40 ns later.
+* it again at fall2, a whole number of cycles later.
 .param $CASE
 
 * ----------------------------------------------------------------------------

@@ -2,9 +2,11 @@
 # ============================================================================
 # wake_post.py   wake cases from the power-down steady state
 # ============================================================================
+import math
 import os
-from concurrent.futures import ThreadPoolExecutor
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -14,47 +16,105 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from lepfold import measure  # noqa: E402
 import cosim  # noqa: E402
+from staircase_post import process_limit  # noqa: E402
 
 PERIOD = 5e-9
-CODE_4 = -0.4 + 4.5 * measure.LSB
-CODE_59 = -0.4 + 59.5 * measure.LSB
+CLOCK_EDGE = 2.55e-9
 LINES = ["vbs", "vbpt", "vbns", "vcn", "vcp", "vbnh", "vbp", "ibias", "vsp", "vsn", "vrp", "vrn", "t4", "t12"]
 TAPS = ["vrp", "vrn", "t4", "t12"]
 
-# Rising clock edges cross half the supply at 2.55 ns + k 5 ns. PD falls
-# 150 ps before or after one, and each case runs 75 or 80 ns past it, which
-# leaves several codes after the slowest corner's wake-up. The last three
-# codes must agree, and the last is taken as settled. The last case powers
-# down again for 40 ns and wakes a second time.
+# Rising clock edges cross half the supply at CLOCK_EDGE + k PERIOD, and the
+# codes are read 2.45 ns after each. A case runs a whole number of cycles
+# past PD's fall, to the code read 14 cycles after the first rising edge
+# that follows it, which leaves several codes after the slowest corner's
+# wake-up. The last three codes must agree, and the last is taken as settled.
+LAST_READ = 14 * PERIOD + 2.45e-9
+SETTLED_CODES = 3
+
+# A line counts as settled within 1 mV of its last value. One LSB is 10.4 mV
+# at the folder gates, so a tap inside the band moves a threshold by about a
+# tenth of an LSB, and every bias line is held to the same band.
+LINE_BAND = 1e-3
+
+
+def code_centre(code):
+    return measure.LOW_END + (code + 0.5) * measure.LSB
+
+
+@dataclass(frozen=True)
+class Case:
+    """One wake case: PD falls at fall with a DC input of vin volts, and a
+    case with a power_down wakes again after that much power-down."""
+    name: str
+    vin: float
+    fall: float
+    power_down: float = 0.0
+
+    def __post_init__(self):
+        cycles = self.power_down / PERIOD
+        if self.power_down < 0 or abs(cycles - round(cycles)) > 1e-6:
+            raise ValueError(f"case {self.name}: the power-down must be a whole number of cycles")
+
+    @property
+    def awake(self):
+        first_edge = CLOCK_EDGE + math.ceil((self.fall - CLOCK_EDGE) / PERIOD - 1e-9) * PERIOD
+        return math.ceil((first_edge + LAST_READ - self.fall) / PERIOD - 1e-9) * PERIOD
+
+    @property
+    def falls(self):
+        if not self.power_down:
+            return [self.fall]
+        return [self.fall, self.fall + self.awake + self.power_down]
+
+    def params(self):
+        """Deck parameters and stop time. A case with one wake raises PD after its stop."""
+        if self.power_down:
+            rise1, fall2 = self.fall + self.awake, self.falls[1]
+        else:
+            rise1, fall2 = 1e-6, 1.1e-6
+        return {"vin": self.vin, "fall1": self.fall, "rise1": rise1, "fall2": fall2}, self.falls[-1] + self.awake
+
+
+# PD falls 150 ps before or after the rising edge at 7.55 ns. Each case is
+# one line, and the PD time may lie anywhere in a cycle.
 BEFORE = 7.4e-9
 AFTER = 7.7e-9
-AWAKE = {BEFORE: 75e-9, AFTER: 80e-9}
-SHORT_POWER_DOWN = 40e-9
-SETTLED_CODES = 3
 CASES = [
-    ("lo_before", CODE_4, [BEFORE]),
-    ("lo_after", CODE_4, [AFTER]),
-    ("hi_before", CODE_59, [BEFORE]),
-    ("hi_after", CODE_59, [AFTER, AFTER + AWAKE[AFTER] + SHORT_POWER_DOWN]),
+    Case("lo_before", code_centre(4), BEFORE),
+    Case("lo_after", code_centre(4), AFTER),
+    Case("hi_before", code_centre(59), BEFORE),
+    Case("hi_after", code_centre(59), AFTER, 40e-9),
 ]
+
+
+class NoWake(Exception):
+    """A wake that gives no figure, with the reason."""
+
 
 # ----------------------------------------------------------------------------
 # Case decks
 # ----------------------------------------------------------------------------
 
-def wake_params(vin, falls):
-    rise1, fall2 = (falls[0] + AWAKE[falls[0]], falls[1]) if len(falls) > 1 else (1e-6, 1.1e-6)
-    params = {"vin": vin, "fall1": falls[0], "rise1": rise1, "fall2": fall2}
-    return params, falls[-1] + AWAKE[falls[0]]
-
-
-def simulate(folder, case, params, stop):
+def simulate(folder, case):
+    params, stop = case.params()
     replacements = {
         "$CASE": " ".join(f"{name}={value:.6g}" for name, value in params.items()),
         "$STOP": f"{stop:.4e}",
     }
-    text = cosim.corner_deck(ROOT / "benches" / "wake.sp", replacements, case)
-    return cosim.simulate(folder / case, text, "wake_post")
+    text = cosim.corner_deck(ROOT / "benches" / "wake.sp", replacements, case.name)
+    return cosim.simulate(folder / case.name, text, "wake_post")
+
+
+def run_cases(folder, cases, processes):
+    """Runs the cases side by side; each result is a folder or the SystemExit of a failed run."""
+    def run(case):
+        try:
+            return simulate(folder, case)
+        except SystemExit as failure:
+            return failure
+
+    with ThreadPoolExecutor(processes) as pool:
+        return list(pool.map(run, cases))
 
 
 # ----------------------------------------------------------------------------
@@ -76,54 +136,82 @@ def codes_on_grid(path, vdd):
     return grid, sampled[:, :6] @ (1 << np.arange(6)), sampled[:, 6].astype(float)
 
 
-def wake_figures(place, case, vin, falls, vdd):
+def wake_names(case):
+    return [case.name] + [f"{case.name}_again"] * (len(case.falls) - 1)
+
+
+def wake_time(grid, codes, valid, vin, fall, end):
+    """Wake time in ns and settled code of one wake, or NoWake with the reason."""
+    span = (grid > fall - PERIOD) & (grid <= end + 1e-12)
+    if not np.any(valid[span] == 1):
+        raise NoWake("VALID never rises")
+    last = codes[span][-SETTLED_CODES:]
+    if last.size < SETTLED_CODES or np.any(last != last[-1]):
+        raise NoWake(f"not settled, last codes {list(last)}")
+    settled = int(last[-1])
+    expected = measure.ideal_code(vin)
+    if abs(settled - expected) > 1:
+        raise NoWake(f"settles at code {settled}, not near {expected}")
+    try:
+        return measure.wake_ns(grid[span], codes[span], valid[span], fall, settled), settled
+    except ValueError as error:
+        raise NoWake(str(error)) from None
+
+
+def case_wakes(place, case, vdd):
+    """Wake time or NoWake of each wake of a case, by name, and the code grid."""
     grid, codes, valid = codes_on_grid(place / "wake_codes.txt", vdd)
+    wakes = {}
+    for name, fall in zip(wake_names(case), case.falls):
+        try:
+            wakes[name] = wake_time(grid, codes, valid, case.vin, fall, fall + case.awake)
+        except NoWake as reason:
+            wakes[name] = reason
+    return wakes, (grid, valid)
+
+
+def line_figures(place, case, grid, valid):
+    """Settling time of every line and tap error at VALID's rise, for each wake."""
     time, lines = load(place / "wake_lines.txt", len(LINES))
     figures = {}
-    ends = [fall + AWAKE[falls[0]] for fall in falls]
-    for number, (fall, end) in enumerate(zip(falls, ends)):
-        name = case if number == 0 else f"{case}_again"
-        span = (grid > fall - PERIOD) & (grid <= end + 1e-12)
-        last = codes[span][-SETTLED_CODES:]
-        if np.any(last != last[-1]):
-            raise SystemExit(f"wake_post: case {name} has not settled, last codes {list(last)}")
-        settled = int(last[-1])
-        expected = round((vin + 0.4) / measure.LSB - 0.5)
-        if abs(settled - expected) > 1:
-            raise SystemExit(f"wake_post: case {name} settles at code {settled}, not near {expected}")
-        wake = measure.wake_ns(grid[span], codes[span], valid[span], fall, settled)
-        figures[name] = wake
-        print(f"wake_ns_{name} = {wake:.2f}")
-        print(f"last_code_{name} = {settled}")
+    for name, fall in zip(wake_names(case), case.falls):
+        span = (grid > fall - PERIOD) & (grid <= fall + case.awake + 1e-12)
 
         # Lines ripple with the clock, so they are read at one phase of it,
         # on the same grid as the codes.
         at_phase = {line: np.interp(grid[span], time, trace) for line, trace in zip(LINES, lines.T)}
         for line, trace in at_phase.items():
-            try:
-                print(f"settle_ns_{line}_{name} = {measure.settling_ns(grid[span], trace, fall, 1e-3):.2f}")
-            except ValueError as error:
-                if "never settles" not in str(error):
-                    raise
-                print(f"settle_{line}_{name}: not within 1 mV before the case ends")
+            figures[f"line_settle_ns_{line}_{name}"] = measure.last_outside_ns(grid[span], trace, fall, LINE_BAND)
 
         # tap error when VALID first rises, against the taps' values at the end
-        rise = np.argmax(valid[span])
-        for line in TAPS:
-            print(f"tap_error_mv_{line}_{name} = {(at_phase[line][rise] - at_phase[line][-1]) * 1e3:.3f}")
+        if np.any(valid[span] == 1):
+            rise = np.argmax(valid[span])
+            for line in TAPS:
+                figures[f"tap_error_mv_{line}_{name}"] = (at_phase[line][rise] - at_phase[line][-1]) * 1e3
     return figures
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    figures = {}
 
-    # The cases are independent processes, so they run side by side.
-    with ThreadPoolExecutor(len(CASES)) as pool:
-        places = list(pool.map(lambda item: simulate(folder, item[0], *wake_params(item[1], item[2])), CASES))
-    for (case, vin, falls), place in zip(CASES, places):
-        figures.update(wake_figures(place, case, vin, falls, vdd))
+    places = run_cases(folder, CASES, process_limit(len(CASES)))
+    for place in places:
+        if isinstance(place, SystemExit):
+            raise place
+
+    figures = {}
+    for case, place in zip(CASES, places):
+        wakes, (grid, valid) = case_wakes(place, case, vdd)
+        for name, result in wakes.items():
+            if isinstance(result, NoWake):
+                raise SystemExit(f"wake_post: case {name} gives no wake time: {result}")
+            figures[name] = result[0]
+            print(f"wake_ns_{name} = {result[0]:.2f}")
+            print(f"last_code_{name} = {result[1]}")
+        for name, value in line_figures(place, case, grid, valid).items():
+            print(f"{name} = {value:.2f}" if name.startswith("line") else f"{name} = {value:.3f}")
+
     name, worst = measure.worst_case(figures)
     print(f"wake_worst_case = {list(figures).index(name)}")
     print(f"wake_ns = {worst:.2f}")

@@ -346,3 +346,106 @@ def test_worst_case_in_both_orders(first, second, worst):
 def test_worst_case_rejects_garbled_input(figures):
     with pytest.raises(ValueError):
         measure.worst_case(figures)
+
+
+# -----------------------------------------------------------------------------
+# worst_step
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("measured, index", [([10, 22, 27, 40], 2), ([10, 17, 32, 40], 1), ([13, 20, 30, 37], 0)])
+def test_worst_step_picks_largest_in_either_order(measured, index):
+    assert measure.worst_step([10, 20, 30, 40], measured) == index
+
+
+def test_worst_step_first_of_equal_errors():
+    assert measure.worst_step([5, 5, 5], [5, 7, 3]) == 1
+    assert measure.worst_step([5, 5, 5], [5, 3, 7]) == 1
+
+
+@pytest.mark.parametrize("expected, measured", [([1, 2, 3], [1, 2]), ([], []), ([1, 2, 3], [1, np.nan, 3]),
+                                                ([1, 2, 3], [1, 2.5, 3])])
+def test_worst_step_rejects_garbled_input(expected, measured):
+    with pytest.raises(ValueError):
+        measure.worst_step(expected, measured)
+
+
+# -----------------------------------------------------------------------------
+# last_outside_ns
+# -----------------------------------------------------------------------------
+
+def test_last_outside_of_an_exponential():
+    # 0.1 V decaying with 5 ns leaves the 1 mV band 5 ns * ln(100) = 23.03 ns after 20 ns
+    time, trace = exponential(5e-9)
+    assert measure.last_outside_ns(time, trace, 20e-9, 1e-3) == pytest.approx(23.02, abs=0.02)
+
+
+def test_last_outside_doubles_with_tau():
+    time, fast = exponential(4e-9)
+    _, slow = exponential(8e-9)
+    ratio = measure.last_outside_ns(time, slow, 20e-9, 1e-3) / measure.last_outside_ns(time, fast, 20e-9, 1e-3)
+    assert ratio == pytest.approx(2.0, abs=0.01)
+
+
+def test_last_outside_of_both_signs_agree():
+    time, rising = exponential(5e-9, step=-0.1)
+    _, falling = exponential(5e-9, step=0.1)
+    assert measure.last_outside_ns(time, rising, 20e-9, 1e-3) == pytest.approx(
+        measure.last_outside_ns(time, falling, 20e-9, 1e-3))
+
+
+def test_last_outside_counts_a_late_kick():
+    time, trace = exponential(5e-9)
+    trace = trace.copy()
+    trace[(time > 80e-9) & (time < 81e-9)] += 2e-3
+    assert measure.last_outside_ns(time, trace, 20e-9, 1e-3) == pytest.approx(61.0, abs=0.02)
+
+
+def test_last_outside_ignores_samples_before_the_start():
+    time = np.linspace(0, 10e-9, 11)
+    trace = np.where(time < 3e-9, 1.0, 0.3)
+    assert measure.last_outside_ns(time, trace, 4e-9, 1e-3) == 0.0
+
+
+@pytest.mark.parametrize("change", ["empty", "single", "short", "nan", "order", "start", "band"])
+def test_last_outside_rejects_garbled_input(change):
+    time, trace = exponential(5e-9)
+    start, band = 20e-9, 1e-3
+    if change == "empty":
+        time, trace = [], []
+    elif change == "single":
+        time, trace = [1e-9], [0.5]
+        start = 1e-9
+    elif change == "short":
+        trace = trace[:-1]
+    elif change == "nan":
+        trace = trace.copy()
+        trace[50] = np.nan
+    elif change == "order":
+        time = time[::-1]
+    elif change == "start":
+        start = 200e-9
+    elif change == "band":
+        band = -1e-3
+    with pytest.raises(ValueError):
+        measure.last_outside_ns(time, trace, start, band)
+
+
+# -----------------------------------------------------------------------------
+# worst_or_missing
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, second, worst", [(38.0, 46.0, "b"), (46.0, 38.0, "a")])
+def test_worst_or_missing_in_both_orders(first, second, worst):
+    assert measure.worst_or_missing({"a": first, "b": second}) == (worst, 46.0)
+
+
+@pytest.mark.parametrize("figures, worst", [({"a": None, "b": 60.0}, "a"), ({"a": 60.0, "b": None}, "b"),
+                                            ({"a": 30.0, "b": None, "c": None}, "b")])
+def test_worst_or_missing_puts_a_missing_figure_first(figures, worst):
+    assert measure.worst_or_missing(figures) == (worst, None)
+
+
+@pytest.mark.parametrize("figures", [{}, None, [41.0, None], {"a": 40.0, "b": np.nan}, {"a": "slow"}])
+def test_worst_or_missing_rejects_garbled_input(figures):
+    with pytest.raises(ValueError):
+        measure.worst_or_missing(figures)
