@@ -74,8 +74,10 @@ def describe(name, case, result):
 
 
 def figures_of(found):
-    """Wake figures by name, None where a wake has none."""
-    return {name: None if isinstance(result, NoWake) else result[0] for name, (_, result) in found.items()}
+    """Wake figures by name, None where a wake has none. They are rounded to
+    the picosecond, so equal wakes stay equal and the first of them is worst."""
+    return {name: None if isinstance(result, NoWake) else round(float(result[0]), 3)
+            for name, (_, result) in found.items()}
 
 
 def main():

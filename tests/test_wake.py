@@ -274,3 +274,43 @@ def test_failed_run_fails_the_sweep(monkeypatch, tmp_path, capsys):
     status, out = run_sweep(monkeypatch, tmp_path, capsys, lambda case: 36e-9, failed=("phase2",))
     assert status == 1
     assert "phase2: phase 2.500 ns" in out and "none (run failed" in out
+
+
+def test_equal_wakes_name_the_first(monkeypatch, tmp_path, capsys):
+    # the second pass repeats the slowest phase, and its wakes take as long
+    slow_fall = pd_phase.sweep_cases(4)[0].fall
+    status, out = run_sweep(monkeypatch, tmp_path, capsys,
+                            lambda case: 44e-9 if abs(case.fall - slow_fall) < 1e-12 else 36e-9)
+    assert status == 0
+    worst = [line for line in out.splitlines() if line.startswith("worst: ")]
+    assert worst[0].startswith("worst: phase0:")
+
+
+# ----------------------------------------------------------------------------
+# CI wake bench
+# ----------------------------------------------------------------------------
+
+def run_wake_bench(monkeypatch, tmp_path, capsys, delays):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("LEPFOLD_PROCESSES", "2")
+    monkeypatch.setattr(wake_post, "run_cases", fake_runs(delays))
+    wake_post.main()
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_wake_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
+    figures = run_wake_bench(monkeypatch, tmp_path, capsys,
+                             lambda case: 44e-9 if case.name == "lo_after" else 36e-9)
+    names = ["lo_before", "lo_after", "hi_before", "hi_after", "hi_after_again"]
+    for name in names:
+        assert f"wake_ns_{name}" in figures
+        for line in wake_post.LINES:
+            assert f"line_settle_ns_{line}_{name}" in figures
+    assert float(figures["wake_ns"]) == pytest.approx(50 - 7.7 + 5)
+    assert figures["wake_worst_case"] == "1"
+
+
+def test_wake_bench_fails_on_a_case_without_a_wake(monkeypatch, tmp_path, capsys):
+    with pytest.raises(SystemExit, match="hi_before"):
+        run_wake_bench(monkeypatch, tmp_path, capsys, lambda case: None if case.name == "hi_before" else 36e-9)
