@@ -26,11 +26,8 @@ CPDB PDB VSSA 200f
 * ----------------------------------------------------------------------------
 * The ramp node is held at VSSA in power-down and charges through rppd
 * once PD falls. The boost pulse lasts until ramp crosses the inverter
-* threshold, about 0.69 RC, 19 ns at tt. Nothing here moves with CLK.
-* At ss a boost of 13 ns at tt ended with VBPT still 40 to 70 mV past its
-* replica, and the lines relaxing on their main diodes moved the codes
-* near the ends by 2 LSB 42 to 46 ns after PD fell.
-XRP  rtop ramp VSSA rppd w=0.5u l=90u                                                 ; 47 kohm
+* threshold, about 0.69 RC, 13 ns at tt. Nothing here moves with CLK.
+XRP  rtop ramp VSSA rppd w=0.5u l=60u                                                 ; 31 kohm
 XRS  rtop PDA  VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 XRN  ramp PDA  VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 XRC  ramp VSSA cap_cmim w=20u l=20u                                                   ; 0.6 pF
