@@ -121,15 +121,17 @@ XHB  VBNH VBNH rh bbn bufon bufonb VDDA VSSA line_buffer_n units=8 ratio=10
 CVBNH VBNH VSSA 200f
 
 * ----------------------------------------------------------------------------
-* VBNS: degenerated folder sinks, 1/4 scale
+* VBNS: degenerated folder sinks, 5/8 scale
 * ----------------------------------------------------------------------------
 * The mirror input current is the small difference between a sink and five
 * tails, so the sink copies five tails through a VBPT replica and adds the
-* 70 uA mirror current on top.
-XSP  VBNS VBPT VDDA VDDA sg13_lv_pmos w=100u l=0.5u ng=10 as=20p ad=20p ps=120u pd=120u ; 5/4 of a tail, 62.5 uA
-XSM  VBNS vbf  VDDA VDDA sg13_lv_pmos w=3.5u l=0.5u ng=2 as=1.2p ad=1.2p ps=8u pd=8u    ; 70 uA / 4 for the mirror
-XSD  VBNS VBNS ks2  VSSA sg13_lv_nmos w=20u l=0.5u ng=2 as=4p ad=4p ps=25u pd=25u      ; 1/4 of the sink
-XSR  ks2  VSSA VSSA rppd w=8u l=17.6u                                                ; 4 x 155 ohm
+* 70 uA mirror current on top. The folders carry no signal until the sinks
+* lead the tails, so the diode runs at 5/8 of a sink for the gm that brings
+* VBNS back with VBPT after the boost.
+XSP  VBNS VBPT VDDA VDDA sg13_lv_pmos w=250u l=0.5u ng=25 as=50p ad=50p ps=300u pd=300u ; 25/8 of a tail, 156 uA
+XSM  VBNS vbf  VDDA VDDA sg13_lv_pmos w=8.75u l=0.5u ng=5 as=3p ad=3p ps=20u pd=20u    ; 70 uA x 5/8 for the mirror
+XSD  VBNS VBNS ks2  VSSA sg13_lv_nmos w=50u l=0.5u ng=5 as=10p ad=10p ps=62u pd=62u    ; 5/8 of the sink
+XSR  ks2  VSSA VSSA rppd w=20u l=17.6u                                               ; 8/5 x 155 ohm
 XSPD VBNS PDA  VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 * replica at 1/8
 XSRP rs   VBPT VDDA VDDA sg13_lv_pmos w=50u l=0.5u ng=5 as=10p ad=10p ps=62u pd=62u
@@ -137,7 +139,7 @@ XSRM rs   vbf  VDDA VDDA sg13_lv_pmos w=1.75u l=0.5u as=0.6p ad=0.6p ps=4.2u pd=
 XSRD rs   rs   ks3  VSSA sg13_lv_nmos w=10u l=0.5u as=2p ad=2p ps=12u pd=12u
 XSRR ks3  VSSA VSSA rppd w=4u l=17.6u                                                ; 8 x 155 ohm
 XSRO rs   PDA  VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XSB  VBNS VBNS rs bbn bufon bufonb VDDA VSSA line_buffer_n units=6 ratio=10
+XSB  VBNS VBNS rs bbn bufon bufonb VDDA VSSA line_buffer_n units=12 ratio=10
 CVBNS VBNS VSSA 200f
 
 * ----------------------------------------------------------------------------
@@ -171,10 +173,13 @@ XPB  VBP  VBP  rp BBP bufon bufonb VDDA VSSA line_buffer_p units=6 ratio=10
 CVBP VBP VSSA 300f
 
 * ----------------------------------------------------------------------------
-* VBPT: quad-cell tails, diode at 4/5 of a 50 uA tail
+* VBPT: quad-cell tails, diode at 3.2 tails of 50 uA
 * ----------------------------------------------------------------------------
-XTN  VBPT vbi  vbis VSSA sg13_lv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=17u pd=17u    ; 40 uA
-XTD  VBPT VBPT VDDA VDDA sg13_lv_pmos w=64u l=0.5u ng=8 as=12p ad=12p ps=80u pd=80u    ; four fifths of a tail
+* The diode alone holds about 20 pF of tail gates once the boost ends, so
+* it carries 3.2 tails: at 0.8 of a tail VBPT was still 10 mV off 20 ns after
+* the boost at ss and moved the codes near the ends by 2 LSB.
+XTN  VBPT vbi  vbis VSSA sg13_lv_nmos w=32u l=1u ng=16 as=10.8p ad=10.8p ps=68u pd=68u ; 160 uA
+XTD  VBPT VBPT VDDA VDDA sg13_lv_pmos w=256u l=0.5u ng=32 as=48p ad=48p ps=320u pd=320u ; 3.2 tails
 XTPU VBPT PDB  VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
 XTRN rt   vbi  vbis VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 XTR  rt   rt   VDDA VDDA sg13_lv_pmos w=16u l=0.5u ng=2 as=3p ad=3p ps=20u pd=20u

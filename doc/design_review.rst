@@ -201,3 +201,29 @@ and the run that covers it.
 | 8    | The dnl, folders and op_slow benches     | low      | Fixed. The three decks include             | the three benches.                         |
 |      | repeated one fixture.                    |          | benches/core_fixture.spice.                |                                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+
+5. Review of the settling, matching and leakage change
+======================================================
+
+The first complete converter missed the function row at the slow corner,
+the ENOB row and the power-down row. The plan was changed (quarter-scale
+reference replicas, the track pulse from the gated clock, a faster
+preamplifier, four-fold folder sinks, a footer under the sinks, a header
+on the encoder's supply and a PD-phase sweep), and a review of that change
+reported six faults. The table below keeps each with its status. Q2, Q5
+and part of Q3 belong to the matching and model work, and Q1 to the
+power-down work, which are not built yet.
+
++------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| #    | Failing case                             | Severity | Fix or status                              | Covered by                                 |
++======+==========================================+==========+============================================+============================================+
+| Q1   | The fi_core footer and the encoder       | high     | To come. The power-down current is split   | pd and pd_split benches at fast after a    |
+|      | header alone leave 8.7 uA in the bias    |          | by block in the architecture's budget, and | long power-down with a full-scale input,   |
+|      | generator, coarse comparators, latches   |          | the rise of the bias generator and coarse  | every pin metered, to come.                |
+|      | and ladder, 2.9 times the analog budget. |          | comparators at a full-scale input is to be |                                            |
+|      |                                          |          | traced first.                              |                                            |
++------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| Q2   | Four-fold sinks put about 16 pF on VBNS; | high     | To come with the four-fold sinks: VBNS     | wake bench at slow with VBNS settling      |
+|      | the present buffer needs 8 ns to slew it |          | buffer of 3 mA slew and a main diode of    | printed, and the PD-phase sweep, to come.  |
+|      | and its diode relaxes with 23 ns.        |          | about 2.5 times the gm.                    |                                            |
++------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
