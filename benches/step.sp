@@ -4,9 +4,10 @@ lepfold step: latch inputs at the strobe after full-scale steps
 * ============================================================================
 * The whole analog converter runs from CLK through clock_gen, with a stub
 * that loads the latch outputs in place of the encoder. Each target level
-* follows a settled end of the range, changes at a strobe, and is held for
-* four cycles and then raised by half an LSB for two, so step_post.py finds
-* the step response, the settled value and the slope of every latch input.
+* follows a settled level a full range away, changes at a strobe, and is held
+* for four cycles and then raised by half an LSB for two, so step_post.py
+* finds the step response, the settled value and the slope of every latch
+* input.
 
 .include $ROOT/cells/lepfold.spice
 
@@ -44,19 +45,25 @@ C21 clk vssd 10f
 * ----------------------------------------------------------------------------
 VDDA  vdda  0 {vdd}
 VDDD  vddd  0 {vddd}
-IBIAS vdda  ibias 20u
 VPD   pd    0 0
+
+* IBIAS from a PMOS mirror on the bench's supply, as the chip's reference
+IREF  ibref 0 20u
+XMR1  ibref ibref vdda vdda sg13_lv_pmos w=8u l=1u as=2.7p ad=2.7p ps=17u pd=17u
+XMR2  ibias ibref vdda vdda sg13_lv_pmos w=8u l=1u as=2.7p ad=2.7p ps=17u pd=17u
+
 VSCLK sclk  0 PULSE(0 {vddd} 2.5n 100p 100p 2.4n 5n)
 RCLK  sclk  clk 50
 
 * ----------------------------------------------------------------------------
 * Input and references
 * ----------------------------------------------------------------------------
-* Targets at codes 50.3, 2.6, 55.8, 7.4, 60.6 and 12.7, each reached from
-* the far end of the range, put every fine output within 2.5 LSB of one of
-* its crossings in each direction.
-VSINP sinp 0 PWL(0.00n 0.700000 52.55n 0.700000 52.65n 1.014375 72.55n 1.014375 72.65n 1.017500 82.55n 1.017500 82.65n 1.100000 92.55n 1.100000 92.65n 0.716250 112.55n 0.716250 112.65n 0.719375 122.55n 0.719375 122.65n 0.700000 132.55n 0.700000 132.65n 1.048750 152.55n 1.048750 152.65n 1.051875 162.55n 1.051875 162.65n 1.100000 172.55n 1.100000 172.65n 0.746250 192.55n 0.746250 192.65n 0.749375 202.55n 0.749375 202.65n 0.700000 212.55n 0.700000 212.65n 1.078750 232.55n 1.078750 232.65n 1.081875 242.55n 1.081875 242.65n 1.100000 252.55n 1.100000 252.65n 0.779375 272.55n 0.779375 272.65n 0.782500 282.55n 0.782500 282.65n 0.700000)
-VSINN sinn 0 PWL(0.00n 1.100000 52.55n 1.100000 52.65n 0.785625 72.55n 0.785625 72.65n 0.782500 82.55n 0.782500 82.65n 0.700000 92.55n 0.700000 92.65n 1.083750 112.55n 1.083750 112.65n 1.080625 122.55n 1.080625 122.65n 1.100000 132.55n 1.100000 132.65n 0.751250 152.55n 0.751250 152.65n 0.748125 162.55n 0.748125 162.65n 0.700000 172.55n 0.700000 172.65n 1.053750 192.55n 1.053750 192.65n 1.050625 202.55n 1.050625 202.65n 1.100000 212.55n 1.100000 212.65n 0.721250 232.55n 0.721250 232.65n 0.718125 242.55n 0.718125 242.65n 0.700000 252.55n 0.700000 252.65n 1.020625 272.55n 1.020625 272.65n 1.017500 282.55n 1.017500 282.65n 1.100000)
+* Targets at codes 50.3, 2.6, 55.8, 7.4, 60.6 and 12.7 put every fine
+* output within 2.5 LSB of one of its crossings in each direction. Each is
+* reached by a step of the full range, 0.8 V, from a level held for two
+* cycles up to 0.17 V beyond the far end of the range.
+VSINP sinp 0 PWL(0.00n 0.614375 52.55n 0.614375 52.65n 1.014375 72.55n 1.014375 72.65n 1.017500 82.55n 1.017500 82.65n 1.116250 92.55n 1.116250 92.65n 0.716250 112.55n 0.716250 112.65n 0.719375 122.55n 0.719375 122.65n 0.648750 132.55n 0.648750 132.65n 1.048750 152.55n 1.048750 152.65n 1.051875 162.55n 1.051875 162.65n 1.146250 172.55n 1.146250 172.65n 0.746250 192.55n 0.746250 192.65n 0.749375 202.55n 0.749375 202.65n 0.678750 212.55n 0.678750 212.65n 1.078750 232.55n 1.078750 232.65n 1.081875 242.55n 1.081875 242.65n 1.179375 252.55n 1.179375 252.65n 0.779375 272.55n 0.779375 272.65n 0.782500 282.55n 0.782500 282.65n 0.700000)
+VSINN sinn 0 PWL(0.00n 1.185625 52.55n 1.185625 52.65n 0.785625 72.55n 0.785625 72.65n 0.782500 82.55n 0.782500 82.65n 0.683750 92.55n 0.683750 92.65n 1.083750 112.55n 1.083750 112.65n 1.080625 122.55n 1.080625 122.65n 1.151250 132.55n 1.151250 132.65n 0.751250 152.55n 0.751250 152.65n 0.748125 162.55n 0.748125 162.65n 0.653750 172.55n 0.653750 172.65n 1.053750 192.55n 1.053750 192.65n 1.050625 202.55n 1.050625 202.65n 1.121250 212.55n 1.121250 212.65n 0.721250 232.55n 0.721250 232.65n 0.718125 242.55n 0.718125 242.65n 0.620625 252.55n 0.620625 252.65n 1.020625 272.55n 1.020625 272.65n 1.017500 282.55n 1.017500 282.65n 1.100000)
 RINP  sinp  inp 50
 RINN  sinn  inn 50
 VSRP  srefp 0 1.1
@@ -72,10 +79,12 @@ XADC  vdda 0 vddd 0 inp inn refp refn ibias clk pd
 
 * The operating point of the bias generator with its wake one-shot and line
 * buffers fails gmin stepping on the off tails' floating nodes, as in the DC
-* fixture, so every node gets 1 Tohm to ground.
-.option rshunt=1e12
+* fixture, so every node gets 1 Tohm to ground. With the track pulse from
+* the gated clock and the small preamplifier pair, gmin stepping at slow ran
+* into NaN when gmin fell tenfold a step, so it falls twofold.
+.option rshunt=1e12 gminfactor=2
 
-.ic v(xadc.xshp.hold)=0.7 v(xadc.xshn.hold)=1.1 v(xadc.xshrp.hold)=1.1 v(xadc.xshrn.hold)=0.7
+.ic v(xadc.xshp.hold)=0.614 v(xadc.xshn.hold)=1.186 v(xadc.xshrp.hold)=1.1 v(xadc.xshrn.hold)=0.7
 
 .control
 set num_threads=1
