@@ -295,14 +295,14 @@ echo "output_offset_max_mv = $&offset_max"
 * Each held level after a step is compared with the same side's held level
 * at the same input late in the first or second burst (cycles 4 and 10), so
 * the pedestal cancels. Cycles 18 to 21 hold the rails and are not judged,
-* cycle 22 comes from one.
+* and cycle 22, which comes from a rail, is printed on its own.
 let step_p_rise = 0
 let step_p_fall = 0
 let step_n_rise = 0
 let step_n_fall = 0
 let cycle = 12
 while cycle < cycles - 1
-  if (cycle < 18) | (cycle > 21)
+  if (cycle < 18) | (cycle > 22)
     if held_p[cycle] > held_n[cycle]
       let error_p = 1e3 * (held_p[cycle] - held_p[4])
       let error_n = 1e3 * (held_n[cycle] - held_n[4])
@@ -332,14 +332,22 @@ echo "step_error_mv_n_fall = $&step_n_fall"
 let step_max = max(max(abs(step_p_rise), abs(step_p_fall)), max(abs(step_n_rise), abs(step_n_fall)))
 echo "step_error_max_mv = $&step_max"
 
+* VINP falls from VDDA to 0.7 V at cycle 22
+let error_p = 1e3 * (held_p[22] - held_p[10])
+let error_n = 1e3 * (held_n[22] - held_n[10])
+echo "step_error_mv_p_from_rail = $&error_p"
+echo "step_error_mv_n_from_rail = $&error_n"
+
 * ----------------------------------------------------------------------------
 * Ladder taps at the strobe
 * ----------------------------------------------------------------------------
 * The replicas hold the same references throughout, so a tap's settled
 * value is the same at every strobe. Strobes up to the twelfth are judged
 * against the first gap and later ones against the second. The first two
-* come before the replicas have held a sample.
+* come before the replicas have held a sample, and strobes 20 to 23 decide
+* the rails, whose worst is printed on its own.
 let worst = vector(5) * 0
+let worst_rails = 0
 let strobe = 3
 while strobe <= cycles
   let strobe_time = missing
@@ -361,8 +369,14 @@ while strobe <= cycles
       quit 1
     end
     let error = 1e3 * (value - static[base + index])
-    if abs(error) > abs(worst[index])
-      let worst[index] = error
+    if (strobe >= 20) & (strobe <= 23)
+      if abs(error) > abs(worst_rails)
+        let worst_rails = error
+      end
+    else
+      if abs(error) > abs(worst[index])
+        let worst[index] = error
+      end
     end
     let index = index + 1
   end
@@ -376,6 +390,7 @@ foreach tap vrp vrn t4 t8 t12
   let index = index + 1
 end
 echo "tap_error_max_mv = $&tap_max"
+echo "tap_error_mv_at_rails = $&worst_rails"
 .endc
 
 .end
