@@ -526,6 +526,113 @@ pair, or both) is not known. A row that had a figure lost it, so the
 converter keeps the cells and benches of 373975f, and the function row
 still reads 3 LSB at slow.
 
+1.36 Quarter-scale replicas held below the signal path
+------------------------------------------------------
+Cause: with every device of a reference replica at a quarter of the signal
+path's width (commit 3a7dcd2), the replicas held 2.47 mV (VRP) and 1.28 mV
+(VRN) below the signal side at the same input at slow, 1.94 and 0.61 mV at
+tt, and -0.53 and +0.57 mV at fast (sample_hold bench of commit 41ccfa5 on
+the cell of 3a7dcd2). Two effects add. A replica device of one narrow
+finger is not a quarter of a wider finger, because threshold and junctions
+depend on finger width: at ss, four fingers of 0.5 um carry 27 % less than
+one finger of 2 um in an op of the kit model. And as the switch opens, the
+bootstrap pulls the bottom plate of its capacitor from the input through
+XMLIFT while the switch channel pushes charge into it, so the input of the
+signal path, four times a replica's current through the same 50 ohm, dips
+by 11 mV at ss against 2.4 mV at a replica. The devices held at 0.15 um
+(a quarter would be 0.125 um) and the perimeter of the smaller MIM
+capacitors moved the difference by less than 0.01 and 0.2 mV.
+
+Tried, in ngspice decks outside the benches with a signal side and a
+replica at the same DC input and resistive loads: every signal device in
+four fingers of the replica's width (ng=4) left the replica 4.7 mV below
+at slow, because the kit's junctions do not scale with ng as with separate
+devices (4.0 fF at the source of one four-finger device against 4.9 fF for
+four single fingers). Four separate copies of the replica as the signal
+path matched exactly with 200 ohm in front of the replica, but gave +0.7
+and +1.1 mV at slow and +3.7 and +4.9 mV at fast with 50 ohm. With the
+bootstrap fed from the ideal source, the switch charge alone still gave
+1.5 and 1.9 mV at fast.
+
+Fix (commit b89c20f): every device of the sample-and-hold is drawn as
+slices of one size, m=4 in the signal path and m=1 in a replica, and the
+kit's mismatch takes the area of all four. A replica's input passes 158 ohm
+of rppd, so that with the 50 ohm of a reference it sees four times the
+50 ohm and the 2 ohm strap that drive the signal path (2.30). The switch
+slice is 3.5 um (14 um in all, against 10 um in two fingers before),
+because at 2.5 um the narrow fingers acquired more slowly (full-scale step
+error 2.98 mV at tt and 11.5 mV at fast against 2.58 and 10.2 mV with the
+old cell, recovery from a rail included). The sample_hold bench on commit
+cc4aaf3 (`signoff sim signoff/lepfold.toml sample_hold --corner C
+--samples 0`) gives:
+
+==========================================  =======  =======  =======
+Figure                                      tt       slow     fast
+==========================================  =======  =======  =======
+replica_offset_max_mv, hold nodes           0.175    0.179    0.241
+output_offset_max_mv, follower outputs      0.546    0.481    0.980
+step_error_max_mv, full-scale steps         2.375    0.937    5.637
+step_error_mv_p_from_rail                   -2.073   0.098    -10.068
+boost_min_v                                 0.900    0.828    0.927
+follower_current_ua_signal_p_high           755.9    655.5    843.7
+follower_current_ua_signal_p_low            577.9    466.9    668.2
+follower_current_ua_replica_p               188.4    163.4    209.8
+follower_current_ua_replica_n               144.0    116.1    167.0
+==========================================  =======  =======  =======
+
+The old cell in the same bench gave full-scale step errors, recovery from
+a rail included, of 2.58, 0.89 and 10.24 mV, against 2.38, 0.94 and 10.07
+mV with the new one. With a reference of 0 ohm instead of 50 ohm the
+replicas hold 0.44 to 0.64 mV above the signal path at tt and 1.14 to 1.52
+mV at fast (deck outside the benches, 150 ohm and 2.5 um slices), so the
+match holds only for a reference source near 50 ohm.
+
+1.37 Acquisition after full-scale steps at fast
+-----------------------------------------------
+Cause: the held level after a full-scale step overshoots its settled value
+by 4.2 mV on a rising side and 5.6 mV on a falling side at fast, against
+the 2 mV of the hold rule, and by 2.4 mV at tt (sample_hold bench, commit
+cc4aaf3). A side that falls from VDDA to 0.7 V holds 10.1 mV low at fast.
+The follower output is still moving into its load when the 0.6 ns track
+pulse ends, and its gate-source capacitance carries that into the hold
+node, as in 1.35. The figures are larger than those of the earlier bench
+(3.99 mV at fast on commit 269ff48) because the bench now loads the
+followers with the level-shift strings as current sources, the five coarse
+and range comparators and the wires of the top, and compares each side with
+itself rather than with a replica.
+
+Not fixed. The figure rests on 0.4 pF for the folder gates on each
+follower output, which the extracted core was not used to check.
+
+1.38 Ladder taps at the strobe
+------------------------------
+Cause: at each strobe the ladder taps are still off their settled values by
+up to 5.9 mV (T8) at tt, 5.8 mV at slow and 6.4 mV at fast, and VRP and VRN
+by up to 2.0, 2.2 and 2.4 mV, over full-scale steps at both ends of the
+range. While the input sits at a rail the taps are up to 10.8, 9.2 and 14.7
+mV off (sample_hold bench, commit cc4aaf3). The latch reset at the fall of
+PHIL pulls the taps down by up to 49 mV through the coarse and range
+comparators, and they overshoot by about 9 mV and settle with a time
+constant near 1.5 ns, so about 5 mV is left 2.5 ns later (waveforms of the
+bench deck at tt). The replicas themselves settle to about 1.2 mV.
+
+Not fixed. The coarse decisions are corrected by the fine code, so the
+figure was not weighed against a limit.
+
+1.39 Step residual at the strobe, present cells
+-----------------------------------------------
+Cause: as in 1.29 and 1.35, the latch inputs still lag after a full-scale
+step. With steps of exactly 0.8 V, up to 0.17 V beyond the far end of the
+range, the step bench on commit cd88154 with the cells of b89c20f gives a
+largest residual of 2.31 LSB at slow (path 6, falling), between 1.17 and
+2.20 LSB on rising steps and 1.24 and 2.31 LSB on falling steps (`signoff
+sim signoff/lepfold.toml step --corner slow --samples 0`, fi_core
+extracted), against the 0.1 LSB of design-review R5.
+
+Not fixed. The bench's operating point at slow converged with the settings
+of 2.24 (IBIAS from a PMOS mirror, gmin falling twofold), which were added
+before a run without them.
+
 2. Benches and tools
 ====================
 
@@ -894,6 +1001,60 @@ Not fixed: on commit 52492f0 the hold capacitors show an aperture delay of
 aim of 1 LSB. The differences keep the alternating sign, so about another
 150 ps of uniform delay, or a larger share of the previous step at slow
 than the full-scale steps give, is still missing from the model's samples.
+
+2.30 Conditionals and subcircuit multipliers in the cell netlists
+-----------------------------------------------------------------
+Cause: a first slice-based sample-and-hold chose four slices or one with an
+.if block on scale. The netlist that sign-off writes from a cell moved the
+.if, .else and .endif lines ahead of the instances they held, so both
+branches were instantiated and ngspice stopped with "device already
+exists". The next version multiplied one slice subcircuit with m={4*scale}.
+ngspice passed m to the kit's MOS, which take m, but not to cap_cmim when
+the slice was defined ahead of the sample-and-hold, as the sign-off netlist
+orders them, so the signal path kept the capacitors of one slice and its
+switch gate reached only 1.45 V at tt.
+
+Fix: each device and capacitor of the sample-and-hold carries m={slices}
+itself, and the input resistor's width and length follow scale, so that
+one netlist serves the signal path and the replicas.
+
+2.31 sample_hold bench stopped at its first time point
+------------------------------------------------------
+Cause: with the ladder, the comparators and bias_gen in the deck, the
+transient stopped at its first time point ("timestep too small", trouble
+with node ibref) after the operating point had converged, with gear
+integration and with the default alike.
+
+Fix: the maximum step is 25 ps, as in the other benches of the whole
+converter. The bench takes 1.5 minutes at tt.
+
+2.32 Static figures read while the follower outputs moved
+----------------------------------------------------------
+Cause: the first sample_hold bench read follower currents and replica
+offsets 1.3 ns before a clock edge, which is 1.1 ns after the latch reset.
+The follower outputs were still recovering from the reset kick through the
+coarse comparators, and about 15 uA flowed into each signal output through
+the comparators' gate capacitance, so the signal followers read 1.4 % below
+four times the replicas and the outputs 1.5 to 1.9 mV apart at tt.
+
+Fix: the clock stops twice for 11 ns, and the static figures and the
+settled taps are read at the end of each gap. The followers then carry 4.0
+times a replica's current within 0.6 % and the outputs agree within 0.55 mV
+at tt.
+
+2.33 Power averaged over half a period of the input
+---------------------------------------------------
+Cause: the power bench averaged over 50 ns of a 9.4 MHz sine, less than
+half a period, so the codes below about 24 were never visited, and it
+printed only the two supply currents.
+
+Fix: a 12.5 MHz full-scale sine, one period in 16 clock cycles, is averaged
+over exactly that period after six cycles. The deck holds the top with a
+meter in each block's supply as pd_split.py writes it, and a test keeps the
+two alike. It prints each block's current and checks that VDDA gives only
+the bench's 20 uA of IBIAS outside the meters. On commit 2476b05 it reads
+12.98 mW at tt (`signoff sim signoff/lepfold.toml power --corner tt
+--samples 0`, 10 minutes).
 
 3. Layout
 =========
