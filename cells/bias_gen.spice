@@ -163,8 +163,8 @@ CVCN VCN VSSA 200f
 * ----------------------------------------------------------------------------
 * VBP: comparator and ladder amplifier sources, unit 4/1 um at 10 uA
 * ----------------------------------------------------------------------------
-XPN  VBP  vbi  vbis VSSA sg13_lv_nmos w=4u l=1u ng=2 as=1.4p ad=1.4p ps=8.7u pd=8.7u   ; 20 uA
-XPD  VBP  VBP  VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2 as=2.7p ad=2.7p ps=17u pd=17u    ; two units, 20 uA
+XPN  VBP  vbi  vbis VSSA sg13_lv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=17u pd=17u   ; 40 uA
+XPD  VBP  VBP  VDDA VDDA sg13_lv_pmos w=16u l=1u ng=4 as=5.4p ad=5.4p ps=34u pd=34u   ; four units, 40 uA, for the 4.5 pF of comparator and ladder sources
 XPPU VBP  PDB  VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 XPRN rp   vbi  vbis VSSA sg13_lv_nmos w=2u l=1u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 XPR  rp   rp   VDDA VDDA sg13_lv_pmos w=4u l=1u as=1.4p ad=1.4p ps=8.7u pd=8.7u
@@ -191,9 +191,13 @@ CVBPT VBPT VSSA 200f
 * ----------------------------------------------------------------------------
 * VCP: wide-swing mirror cascodes
 * ----------------------------------------------------------------------------
-XVN  VCP  vbi  vbis VSSA sg13_lv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=17u pd=17u    ; 40 uA
-XVR  VDDA kv2  VSSA rppd w=2u l=9.6u                                                 ; 1.25 kohm, unit's degeneration drop
-XVD  VCP  VCP  kv2  VDDA sg13_lv_pmos w=4u l=0.5u as=1.4p ad=1.4p ps=8.7u pd=8.7u    ; quarter density, leaves 0.15 V on the mains
+* The cascode gates of 160 units follow the mirror drains as the currents
+* come up, and at 40 uA the diode left VCP 50 mV high at the end of the
+* boost at ss, relaxing with 13 ns, which moved the codes near the ends by
+* 2 LSB. At 160 uA it relaxes four times faster.
+XVN  VCP  vbi  vbis VSSA sg13_lv_nmos w=32u l=1u ng=16 as=10.8p ad=10.8p ps=68u pd=68u ; 160 uA
+XVR  VDDA kv2  VSSA rppd w=8u l=9.6u                                                 ; 312 ohm, unit's degeneration drop
+XVD  VCP  VCP  kv2  VDDA sg13_lv_pmos w=16u l=0.5u ng=4 as=5.6p ad=5.6p ps=34.8u pd=34.8u ; quarter density, leaves 0.15 V on the mains
 XVPU VCP  PDB  VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 XVRN rv   vbi  vbis VSSA sg13_lv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=17u pd=17u
 XVRR VDDA kv3  VSSA rppd w=2u l=9.6u
