@@ -54,12 +54,12 @@ xpun  lown PDB  VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd
 * ---------------------------------------------------------------------------
 
 * VB sits one replica Vgs above 10 uA times the rppd reference, so the input
-* nodes settle near 0.46 V and track the sheet resistance of the load resistors.
+* level tracks the sheet resistance of the load resistors.
 .subckt fine_comparator_bias VB VBP VDDA VSSA
 
-xsrc  VB    VBP  VDDA VDDA sg13_lv_pmos w=4u  l=1u    as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 10 uA from VBP
-xrep  VB    VB   ref  VSSA sg13_lv_nmos w=4u  l=0.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u ; replica of the common-gate device
-xref  ref   VSSA VSSA rppd w=0.5u l=104u                                                    ; 54 kohm, sets the input level
+xsrc  VB    VBP  VDDA VDDA sg13_lv_pmos w=4u  l=1u    as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; 10 uA from VBP
+xrep  VB    VB   ref  VSSA sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; replica of the common-gate device
+xref  ref   VSSA VSSA rppd w=0.5u l=125u                                                       ; 65 kohm, sets the input level
 
 .ends fine_comparator_bias
 
@@ -69,13 +69,18 @@ xref  ref   VSSA VSSA rppd w=0.5u l=104u                                        
 
 * DRIVE and GATE are the two ends of one net, kept apart so that a testbench
 * can open the regulation loop there. fine_comparator ties them together.
+*
+* At 120 uA the shunt device must keep its drain above the load, while DRIVE
+* and VB stay under their VBP sources, which need 0.21 V at ss. That sets
+* the 3.3 kohm load and the wide 0.5 um shunt. At 20 uA the common-gate
+* device is in triode and the input follows DRIVE, down to 0.31 V at ff.
 .subckt fine_comparator_input IIN OUT DRIVE GATE VB PD PDB VBP VDDA VSSA
 
 xsrc  DRIVE VBP  VDDA VDDA sg13_lv_pmos w=4u  l=1u    as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; 10 uA from VBP
-xcg   DRIVE VB   IIN  VSSA sg13_lv_nmos w=4u  l=0.5u  as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; common gate, senses the input
-xsh   IIN   GATE OUT  VSSA sg13_lv_nmos w=16u l=0.3u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; shunt device, carries the input
-xload OUT   low  VSSA rppd w=2u l=28.4u                                                        ; 3.7 kohm, 4 kohm with the switch
-xcc   DRIVE IIN  cap_cmim w=5u l=5u                                                            ; 37 fF Miller compensation
+xcg   DRIVE VB   IIN  VSSA sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; common gate, senses the input
+xsh   IIN   GATE OUT  VSSA sg13_lv_nmos w=40u l=0.5u ng=5 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; shunt device, carries the input
+xload OUT   low  VSSA rppd w=2u l=23u                                                          ; 3.0 kohm, 3.3 kohm with the switch
+xcc   DRIVE IIN  cap_cmim w=4u l=4u                                                            ; 24 fF Miller compensation
 
 * power-down
 * The load switch opens the only path from the input to VSSA, so the
