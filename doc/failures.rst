@@ -526,6 +526,95 @@ pair, or both) is not known. A row that had a figure lost it, so the
 converter keeps the cells and benches of 373975f, and the function row
 still reads 3 LSB at slow.
 
+1.36 Fine comparator input unregulated at 120 uA
+-------------------------------------------------
+Cause: the loop bench held a mirror stand-in of half a unit at 70 uA. With
+the mirror output units of fi_core at 120 uA a side (loop bench of commit
+969d465), the front-end output rose to about 0.5 V, so the shunt device kept
+only 48, 62 and 53 mV between drain and source at tt, slow and fast, and
+DRIVE rose to 1.06 V at tt and slow, where its VBP source leaves
+saturation. The bench stops on its operating-point check at every corner.
+With that check and the crossing check taken out of the deck that signoff
+wrote, ngspice gives a DC loop gain at 120 uA of -0.3 dB at tt, -10.2 dB at
+slow and 10.9 dB at fast, against 25.2, 36.0 and 22.0 dB at 20 uA. This is
+also why the front end clipped above 100 uA (1.12).
+
+At ss the 4/1 um VBP sources need 0.21 V of Vds, so DRIVE and VB must stay
+below 0.87 V, and with VB there the input can not rise much above 0.56 V.
+The shunt needs its drain above the load and about 0.45 V of Vgs, so at
+120 uA the top of the load must stay near 0.42 V, where the old load sat
+at 0.50 V. On the old load, wider and longer shunts, a 16 um common-gate
+device, a higher level reference and 5 or 15 uA of common-gate current were
+tried in ngspice decks outside the benches. Only a 96/0.5 um shunt with a
+5 uA source reached 20 dB at slow (20.2 and 21.0 dB). Its DRIVE node then
+slews at half the current, the unity-gain frequency at 20 uA fell from 185
+to 250 MHz to about 70 MHz, and the front-end output took up to 8.5 ns to
+settle to 2 % of a 50 uA step ending at 70 uA, against 5.8 ns before. With
+10 or 15 uA no variant on the old load reached 16 dB at slow.
+
+Fix, in part (commit c578930): a 3.3 kohm load (rppd 2/23 um with its
+switch), a 40/0.5 um shunt, a 16/0.5 um common-gate device and replica, a
+65 kohm level reference and a 24 fF Miller capacitor. The currents are as
+before, so the front end draws no more power. The loop figures below come
+from `signoff sim signoff/lepfold.toml loop --corner C --samples 0` on
+commit c578930.
+
+=====================================  ======  ======  ======
+Comparator loop                        tt      slow    fast
+=====================================  ======  ======  ======
+DC loop gain at 20 uA, dB              24.6    25.8    22.4
+DC loop gain at 120 uA, dB             38.1    22.3    33.9
+phase margin at 20 uA, degrees         86.3    85.7    85.8
+phase margin at 120 uA, degrees        55.9    61.0    60.3
+unity gain at 20 uA, MHz               122     119     118
+unity gain at 120 uA, MHz              225     178     203
+input at 20 uA, V                      0.393   0.450   0.307
+input at 120 uA, V                     0.630   0.560   0.644
+mirror cascode Vsd at 120 uA, V        0.332   0.330   0.372
+=====================================  ======  ======  ======
+
+At 20 uA the common-gate device is in triode and the input follows DRIVE,
+so it sits lower than at 120 uA. The bench's fixed lower bound of 0.35 V on
+the input is replaced by a 0.1 V bound on the shunt's drain-source voltage
+(0.12 V at slow and 120 uA). In a transient of one front end fed by the
+mirror units (ngspice deck outside the benches), the output settles to 2 %
+of a 50 uA step ending at 70 uA within 2.1 to 4.9 ns over the three
+corners, against 3.0 to 5.8 ns before. Only the up step at tt is slower,
+4.2 ns against 3.8 ns.
+
+Not fixed: the transresistance at 70 uA falls from 3.75, 3.90 and 3.60
+kohm to 3.09, 3.29 and 2.98 kohm at tt, slow and fast (operating points at
+65 and 75 uA in an ngspice deck outside the benches), 17 % less, so the
+front end gives about 27 mV per LSB instead of 33. The latch and
+preamplifier offsets (2.45 mV at the front-end output, 1.29) then cost
+0.090 LSB a transition instead of 0.074. Without mismatch the DNL is
+unchanged: `signoff sim signoff/lepfold.toml dnl --corner tt --samples 0`
+gives 0.1475 LSB with no missing code on c578930, and the nominal run of
+the command below 0.1466 LSB on commit 3a7dcd2. Under mismatch it is not:
+`signoff sim signoff/lepfold.toml dnl --corner tt --samples 10 -j 1` gives
+the dnl_max_lsb figures below. Sample 2 on
+c578930 and samples 3 and 5 on 3a7dcd2 lost their operating point (2.22).
+
+======  =======  =======
+Sample  3a7dcd2  c578930
+======  =======  =======
+1       0.286    0.287
+2       0.547    none
+3       none     0.557
+4       0.623    0.694
+5       none     0.699
+6       0.607    0.639
+7       0.567    0.635
+8       0.409    0.428
+9       0.456    0.506
+10      0.458    0.502
+======  =======  =======
+
+On the seven samples measured on both, c578930 adds 0.00 to 0.07 LSB, and
+its worst sample reaches 0.699 LSB against the limit of 0.7. The lower load
+is therefore not safe on its own. The gain would have to come back ahead of
+the latch, for example with about a fifth more gain in the preamplifier.
+
 2. Benches and tools
 ====================
 
@@ -894,6 +983,21 @@ Not fixed: on commit 52492f0 the hold capacitors show an aperture delay of
 aim of 1 LSB. The differences keep the alternating sign, so about another
 150 ps of uniform delay, or a larger share of the previous step at slow
 than the full-scale steps give, is still missing from the model's samples.
+
+2.30 Loop probes driven together
+--------------------------------
+Cause: with the real mirror units, the comparator loop and the mirror input
+loop of each mirror current share one circuit, and every loop shares the
+bias lines. Driven together in shared AC runs, as the bench drove every
+probe before, the probes moved the mirror and VCP margins by up to 1.1
+degrees against probes driven one at a time (ngspice on the loop deck of the working tree on
+commit 3a7dcd2).
+
+Fix: each probe is driven on its own, in a voltage run and a current run.
+Each of the 26 AC runs solves its operating point again, which took about
+10 s with dynamic gmin stepping, so the deck skips gmin stepping and source
+stepping solves it in under 2 s. On commit c578930 the bench took 76, 90
+and 55 s of wall time at tt, slow and fast, beside one other simulation.
 
 3. Layout
 =========
