@@ -24,18 +24,18 @@ coutn OUTN VSSA 3f                                   ; wire estimate to latch, 1
 * ---------------------------------------------------------------------------
 
 * The StrongARM's own offset is about 4.9 mV sigma, mostly its input pair,
-* and the front end gives only 33 mV per LSB, so the latch alone cost
-* 0.15 LSB a transition. A gain of about 2.5 ahead of it cuts that share.
+* and the front end gives only 27 mV per LSB, so the latch alone would cost
+* 0.18 LSB a transition. A gain of about 2.9 ahead of it cuts that share.
 * Each pair device drives the opposite output, so OUTP still rises with IINP.
-* The pair gates load the 4 kohm front-end output, and a 16/0.5 um pair made
-* them the slowest pole of a full-scale step at ss.
+* The pair gates load the 3.3 kohm front-end output, and a 16/0.5 um pair
+* made them the slowest pole of a full-scale step at ss.
 .subckt fine_comparator_preamp INP INN OUTP OUTN PDB VBP VDDA VSSA
 
 xtail tail VBP  VDDA VDDA sg13_lv_pmos w=28u l=1u ng=4 as=4.76p ad=4.76p ps=30.4u pd=30.4u ; 70 uA, seven VBP units
 xpp   OUTN INP  tail tail sg13_lv_pmos w=10u l=0.25u ng=2 as=1.7p ad=1.7p ps=12.7u pd=12.7u ; WL 2.5 um2, a third of the 16/0.5 um gate load, 1.4 mV sigma
 xpn   OUTP INN  tail tail sg13_lv_pmos w=10u l=0.25u ng=2 as=1.7p ad=1.7p ps=12.7u pd=12.7u ; WL 2.5 um2, a third of the 16/0.5 um gate load, 1.4 mV sigma
-xldp  OUTP lowp VSSA rppd w=1u l=23.4u                                    ; 6.07 kohm, 6.4 kohm with the switch, 0.22 V common mode for the latch
-xldn  OUTN lown VSSA rppd w=1u l=23.4u                                    ; 6.07 kohm, 6.4 kohm with the switch, 0.22 V common mode for the latch
+xldp  OUTP lowp VSSA rppd w=1u l=28.5u                                    ; 7.37 kohm, 7.7 kohm with the switch, 0.27 V common mode for the latch
+xldn  OUTN lown VSSA rppd w=1u l=28.5u                                    ; 7.37 kohm, 7.7 kohm with the switch, 0.27 V common mode for the latch
 
 * power-down
 * The loads are switched at their low ends and pulled up there, so the
