@@ -181,20 +181,20 @@ vtd   tdr  0    dc {vdd-0.25}
 vnd   ndr  0    dc 0.3
 
 * VBPT: 40 quad-cell tails, folder-sink feeds
-xtd   lt   lt   vdda vdda sg13_lv_pmos w=64u l=0.5u ng=8 as=12p ad=12p ps=80u pd=80u
-itd   lt   0    dc 40u
+xtd   lt   lt   vdda vdda sg13_lv_pmos w=256u l=0.5u ng=32 as=48p ad=48p ps=320u pd=320u
+itd   lt   0    dc 160u
 xtr   rt   rt   vdda vdda sg13_lv_pmos w=16u l=0.5u ng=2 as=3p ad=3p ps=20u pd=20u
 itr   rt   0    dc 10u
 xtl   tdr  lt   vdda vdda sg13_lv_pmos w=80u l=0.5u ng=8 m=40 as=16p ad=16p ps=100u pd=100u
-xts   ndr  lt   vdda vdda sg13_lv_pmos w=150u l=0.5u ng=15 as=30p ad=30p ps=180u pd=180u
+xts   ndr  lt   vdda vdda sg13_lv_pmos w=300u l=0.5u ng=30 as=60p ad=60p ps=360u pd=360u
 ctw   lt   0    200f
 xtb   lt   s_vbpt   rt   bbp vdda 0 vdda 0 line_buffer_p units=16 ratio=10
 vp_vbpt s_vbpt lt dc 0 ac 0
 ip_vbpt 0  s_vbpt dc 0 ac 0
 
 * VBP: fine and coarse comparator sources, ladder amplifier tail, 188 units
-xpd   lp   lp   vdda vdda sg13_lv_pmos w=8u l=1u ng=2 as=2.7p ad=2.7p ps=17u pd=17u
-ipd   lp   0    dc 20u
+xpd   lp   lp   vdda vdda sg13_lv_pmos w=16u l=1u ng=4 as=5.4p ad=5.4p ps=34u pd=34u
+ipd   lp   0    dc 40u
 xpr   rp   rp   vdda vdda sg13_lv_pmos w=4u l=1u as=1.4p ad=1.4p ps=8.7u pd=8.7u
 ipr   rp   0    dc 10u
 xpl   tdr  lp   vdda vdda sg13_lv_pmos w=4u l=1u m=180 as=1.4p ad=1.4p ps=8.7u pd=8.7u
@@ -205,9 +205,9 @@ vp_vbp s_vbp lp dc 0 ac 0
 ip_vbp 0  s_vbp dc 0 ac 0
 
 * VCP: 160 mirror cascode units
-xvr   vdda kv   0    rppd w=2u l=9.6u
-xvd   lc   lc   kv   vdda sg13_lv_pmos w=4u l=0.5u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-ivd   lc   0    dc 40u
+xvr   vdda kv   0    rppd w=8u l=9.6u
+xvd   lc   lc   kv   vdda sg13_lv_pmos w=16u l=0.5u ng=4 as=5.6p ad=5.6p ps=34.8u pd=34.8u
+ivd   lc   0    dc 160u
 xvrr  vdda kvr  0    rppd w=2u l=9.6u
 xvrd  rc   rc   kvr  vdda sg13_lv_pmos w=4u l=0.5u as=1.4p ad=1.4p ps=8.7u pd=8.7u
 ivr   rc   0    dc 40u
@@ -231,16 +231,16 @@ vp_vbnh s_vbnh lh dc 0 ac 0
 ip_vbnh 0  s_vbnh dc 0 ac 0
 
 * VBNS: eight degenerated folder sinks
-xsd   ls   ls   ks   0    sg13_lv_nmos w=20u l=0.5u ng=2 as=4p ad=4p ps=25u pd=25u
-xsr   ks   0    0    rppd w=8u l=17.6u
-isd   vdda ls   dc 80u
+xsd   ls   ls   ks   0    sg13_lv_nmos w=50u l=0.5u ng=5 as=10p ad=10p ps=62u pd=62u
+xsr   ks   0    0    rppd w=20u l=17.6u
+isd   vdda ls   dc 200u
 xsrd  rs   rs   ksr  0    sg13_lv_nmos w=10u l=0.5u as=2p ad=2p ps=12u pd=12u
 xsrr  ksr  0    0    rppd w=4u l=17.6u
 isr   vdda rs   dc 40u
 xsl   ndr  ls   ksl  0    sg13_lv_nmos w=80u l=0.5u ng=8 m=8 as=16p ad=16p ps=100u pd=100u
 xslr  ksl  0    0    rppd w=32u l=2.2u
 csw   ls   0    200f
-xsb   ls   s_vbns   rs   bbn vdda 0 vdda 0 line_buffer_n units=6 ratio=10
+xsb   ls   s_vbns   rs   bbn vdda 0 vdda 0 line_buffer_n units=12 ratio=10
 vp_vbns s_vbns ls dc 0 ac 0
 ip_vbns 0  s_vbns dc 0 ac 0
 
