@@ -57,8 +57,10 @@ CVAL  valid 0 20f
 
 * The operating point of the bias generator with its wake one-shot and line
 * buffers fails gmin stepping on the off tails' floating nodes, as in the DC
-* fixture, so every node gets 1 Tohm to ground.
-.option rshunt=1e12
+* fixture, so every node gets 1 Tohm to ground. Dynamic gmin stepping
+* takes smaller steps than by default, because at ss it ran into NaN with a
+* longer track pulse and lost every later method.
+.option rshunt=1e12 gminfactor=2
 
 * The hold capacitors have no DC path while their switches are open, so
 * the initial solution takes their voltages from .ic.
