@@ -51,9 +51,11 @@ XIT1    gclk  armb  VDDD VSSD clock_gen_inv wn=0.5u wp=1u
 
 * pulse length
 * Only the rising edge of ramp passes the resistor, so the length is set by rppd and MIM
-* values rather than by gate delays. The fall resets it at once.
+* values rather than by gate delays. The fall resets it at once. A pulse of
+* 0.6 ns at ff left 5.6 mV of a full-scale step on the hold node, because
+* the follower output was still settling into the level-shift strings.
 XMRP    rtop  armb  VDDD VDDD sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u      ; ramp charge, small beside the resistor
-XRRAMP  rtop  ramp  VSSD rppd w=0.5u l=10u                                                        ; ramp resistor, with XCRAMP sets the track pulse; 7.5 um left 5.6 mV of a full-scale step on the hold node at ff
+XRRAMP  rtop  ramp  VSSD rppd w=0.5u l=10u                                                        ; ramp resistor, with XCRAMP sets the track pulse, 1.5 ns at ss and 0.77 ns at ff
 XMRN    ramp  armb  VSSD VSSD sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; ramp reset
 XCRAMP  ramp  VSSD  cap_cmim w=10u l=10u                                                     ; ramp capacitor, 0.15 pF
 XID1    ramp  endb  VDDD VSSD clock_gen_inv wn=0.5u wp=1u
