@@ -723,6 +723,64 @@ its worst sample reaches 0.699 LSB against the limit of 0.7. The lower load
 is therefore not safe on its own. The gain would have to come back ahead of
 the latch, for example with about a fifth more gain in the preamplifier.
 
+1.41 Lines relaxing after the wake boost at ss
+---------------------------------------------
+Cause: with the quarter-scale replicas, the track pulse from the gated
+clock and the 70 uA preamplifier (commit 3a7dcd2), the wake bench at slow
+gave 47.6 ns, and a sweep of PD's fall over one cycle in eight steps at
+code 59 gave 36.4 to 48.9 ns (wake decks of `signoff sim
+signoff/lepfold.toml wake --corner slow` with only the fall time changed).
+In every phase the codes read 60 when VALID rose, then 58 or 59 between 41
+and 46 ns after PD fell, then 60 again. Saving the lines and their replica
+diodes showed why. The boost ended about 19 ns after PD fell with VBPT
+still 40 to 70 mV below its replica, after an overshoot of its buffer, and
+on its own diode of 0.8 tails (40 uA on about 20 pF) it came back with a
+time constant near 20 ns. VBNS, whose diode copies five tails from VBPT,
+followed it, and VCP sat up to 39 mV above its replica until 38 ns and
+relaxed with about 13 ns on its 40 uA diode. At code 4 the folders carried
+no signal at all until about 27 ns after PD fell, because the sinks lagged
+the tails and the folded cascodes were cut off.
+
+Tried: a boost one and a half times longer (47 kohm ramp resistor). The
+dip at code 59 was gone in the three worst phases, but at code 4 the
+folders stayed without signal until the buffers let go, and the wake took
+52.6 ns (commit 34aa9c5, reverted). A VBPT diode of 3.2 tails alone took
+the worst phase at code 59 from 48.9 to 38.9 ns and left code 4 at 47.6 ns.
+
+Fix: the VBPT diode carries 3.2 tails (160 uA), the VBNS diode 5/8 of a
+sink with its buffer doubled to 12 units, the VCP diode 160 uA and the
+VBP diode four units, 0.41 mA in all (power bench, bias_gen 1.15 mA
+against 0.74 mA). Every line is then within 1 mV of its final value 37 to
+42 ns after PD falls at slow, except VBP, which creeps by 1.4 mV more, and
+the wake cases at slow give 37.3 to 47.6 ns (`signoff sim
+signoff/lepfold.toml wake --corner slow --samples 0`, commit df9c4df).
+
+Not fixed: at code 4 the output still steps between 3, 4 and 5, holding
+each for two or three cycles, between 42 and 75 ns after PD falls at
+slow, while every saved line and the latch inputs just before each strobe
+stand still (path 4 at +9 to +11 mV, the others beyond 95 mV). Bit 3 of
+the fine code would have to fall for a code of 3, so the latches or the
+encoder's sampling of them are suspected, but the cause was not found. The
+wake figure at slow is 47.6 ns with it.
+
+1.42 Function at fast with the shortest track pulse
+---------------------------------------------------
+Cause: with the track pulse from the gated clock and a 7.5 um ramp
+resistor, the pulse lasted 0.6 ns at ff, and a full-scale step left 5.6 mV
+on the hold node (1.37). With the present cells the staircase at fast read
+2 LSB off at step 6, code 12 after the overload level of +0.45 V, in the
+direction of the step (`signoff sim signoff/lepfold.toml staircase --corner
+fast --samples 0`, commit df9c4df), while slow met the row (1 LSB).
+
+Fix: a 10 um ramp resistor, which gives track pulses of 1.51, 1.02 and 0.77
+ns at ss, tt and ff (clock_dev bench of the crossed configuration at the
+locked corners). The full-scale step leaves 2.18 mV at fast (sample_hold
+bench), and the staircase reads 1 LSB at fast and at slow (commit df9c4df
+with only the resistor and the gmin setting changed, before the comparator
+front end of 1.40 and the preamplifier loads of da75773). At ss the operating point of
+the staircase then failed in all four runs with the default gmin steps and
+converged with steps of 2 (.option gminfactor=2), as in 2.24.
+
 2. Benches and tools
 ====================
 
