@@ -227,3 +227,27 @@ power-down work, which are not built yet.
 |      | the present buffer needs 8 ns to slew it |          | buffer of 3 mA slew and a main diode of    | printed, and the PD-phase sweep, to come.  |
 |      | and its diode relaxes with 23 ns.        |          | about 2.5 times the gm.                    |                                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| Q3   | At 95 MHz every conversion is a step of  | high     | Built in part. The track pulse starts from | step bench at every latch input, both      |
+|      | up to the full range, and three nodes of |          | the gated clock, the preamplifier is a     | directions: 2.31 LSB at slow (commit       |
+|      | 0.8 ns leave 0.57 LSB at the strobe.     |          | 10/0.25 um pair on 70 uA, and the fine     | cd88154, doc/failures.rst 1.39), against   |
+|      |                                          |          | comparator input is regulated over the     | 0.1 LSB; on the pending list. Staircase    |
+|      |                                          |          | mirror's range. The 0.55 ns node budget is | with full-range jumps and edge levels:     |
+|      |                                          |          | not met at the slow corner. The model's    | function row (README, section 1). Model    |
+|      |                                          |          | end-of-track ramps are to come.            | ramps, to come.                            |
++------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| Q4   | A 2 mV hold rule at a 0.6 ns track at ff | high     | Built. Followers at 0.63 mA, a quarter     | sample_hold bench at every corner: 2.18 mV |
+|      | needs about 32 % more follower gm than   |          | more gm at the same density, and a track   | at fast with the 10 um ramp resistor       |
+|      | the power table held.                    |          | pulse of 0.77 ns at ff (1.51 ns at ss).    | (doc/failures.rst 1.42), 5.6 mV with 0.6   |
+|      |                                          |          | I_T stays at 50 uA.                        | ns. Power bench at tt (README, section 1). |
++------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| Q5   | Four-fold sinks halve sigma only in      | medium   | To come with the four-fold sinks; ENOB is  | dnl bench under ten samples with the sink  |
+|      | theory (1.8 uA likelier than 1.3 uA), so |          | the row most at risk.                      | difference printed; model ENOB with each   |
+|      | the worst draw uses 0.40 of the 0.41 LSB |          |                                            | source's share, to come.                   |
+|      | ENOB budget.                             |          |                                            |                                            |
++------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| Q6   | At a quarter scale the full-scale        | high     | Built. Three ladder currents at VRP, none  | sample_hold bench at every corner: replica |
+|      | add-back counts (nine and six) cut both  |          | at VRN. Each replica is one slice of the   | followers 188 and 144 uA at tt, replicas   |
+|      | replica followers off.                   |          | signal path's four, behind four times its  | within 0.25 mV of the signal path (doc/    |
+|      |                                          |          | source resistance (doc/failures.rst 1.36). | failures.rst 1.36); loop bench, ladder     |
+|      |                                          |          |                                            | loop; power bench replica currents.        |
++------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
