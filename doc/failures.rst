@@ -566,8 +566,7 @@ old cell, recovery from a rail included). The sample_hold bench on commit
 cc4aaf3 (`signoff sim signoff/lepfold.toml sample_hold --corner C
 --samples 0`) gives:
 
-==========================================  =======  =======  
-
+==========================================  =======  =======  =======
 Figure                                      tt       slow     fast
 ==========================================  =======  =======  =======
 replica_offset_max_mv, hold nodes           0.175    0.179    0.241
@@ -633,7 +632,7 @@ extracted), against the 0.1 LSB of design-review R5.
 Not fixed. The bench's operating point at slow converged with the settings
 of 2.24 (IBIAS from a PMOS mirror, gmin falling twofold), which were added
 before a run without them.
-=======
+
 1.40 Fine comparator input unregulated at 120 uA
 -------------------------------------------------
 Cause: the loop bench held a mirror stand-in of half a unit at 70 uA. With
@@ -724,7 +723,7 @@ is therefore not safe on its own. The gain would have to come back ahead of
 the latch, for example with about a fifth more gain in the preamplifier.
 
 1.41 Lines relaxing after the wake boost at ss
----------------------------------------------
+----------------------------------------------
 Cause: with the quarter-scale replicas, the track pulse from the gated
 clock and the 70 uA preamplifier (commit 3a7dcd2), the wake bench at slow
 gave 47.6 ns, and a sweep of PD's fall over one cycle in eight steps at
