@@ -722,6 +722,12 @@ its worst sample reaches 0.699 LSB against the limit of 0.7. The lower load
 is therefore not safe on its own. The gain would have to come back ahead of
 the latch, for example with about a fifth more gain in the preamplifier.
 
+Fix of the gain (commit da75773): the preamplifier loads are 7.7 kohm
+instead of 6.4 kohm, which gives back the fifth and raises the latch
+common mode from 0.22 to 0.27 V, below the 0.32 V that the coarse
+comparators already give the same latch. The ten mismatch samples of the
+dnl bench with it are those of the clean-clone run in README section 1.
+
 1.41 Lines relaxing after the wake boost at ss
 ----------------------------------------------
 Cause: with the quarter-scale replicas, the track pulse from the gated
