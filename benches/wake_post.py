@@ -75,15 +75,18 @@ class Case:
         return {"vin": self.vin, "fall1": self.fall, "rise1": rise1, "fall2": fall2}, self.falls[-1] + self.awake
 
 
-# PD falls 150 ps before or after the rising edge at 7.55 ns. Each case is
-# one line, and the PD time may lie anywhere in a cycle.
+# PD falls 150 ps before or after the rising edge at 7.55 ns, and at the
+# worst phase of the PD-phase sweep at slow, 1.875 ns after that edge at
+# code 59. Each case is one line, and the PD time may lie anywhere in a cycle.
 BEFORE = 7.4e-9
 AFTER = 7.7e-9
+WORST_PHASE = 7.55e-9 + 1.875e-9
 CASES = [
     Case("lo_before", code_centre(4), BEFORE),
     Case("lo_after", code_centre(4), AFTER),
     Case("hi_before", code_centre(59), BEFORE),
     Case("hi_after", code_centre(59), AFTER, 40e-9),
+    Case("hi_phase", code_centre(59), WORST_PHASE),
 ]
 
 
