@@ -20,8 +20,8 @@ comparators read the ladder taps. Every comparator ends in a StrongARM latch
 with a hold latch. The encoder turns the cyclic thermometer code into Gray and
 then into a 6-bit offset binary code, with coarse-fine bit synchronization.
 
-The reference pins pass through replicas of the signal sample-and-hold into
-a 16-segment rppd ladder. A matched copy of the ladder sets the current of
+The reference pins pass through quarter-scale replicas of the signal
+sample-and-hold into a 16-segment rppd ladder. A matched copy of the ladder sets the current of
 the level-shift strings in the core, so every fold threshold is a fixed
 fraction of the reference span. The clock generator derives the latch
 strobe, the track pulse and the encoder clock from CLK. The bias generator
@@ -106,7 +106,7 @@ VOUT    output    follower output (VSP, VSN, VRP, VRN)       0.11 V lowest, at t
 PHIT    input     track pulse, switch on while high          CMOS on VDDD
 PHITB   input     inverse of PHIT                            CMOS on VDDD
 PD      input     PDA, holds the hold node at VSSA           high in power-down
-VBN     input     follower sink line VBNH                    0.75 mA a follower, 75 units of 10 µA
+VBN     input     follower sink line VBNH                    0.88 mA a follower, 88 units of 10 µA
 VDDA    supply    analog supply                              1.08 to 1.32 V
 VSSA    supply    analog ground                              0 V
 ======= ========= ========================================== =====================================================
@@ -161,14 +161,14 @@ VSSA         supply    analog ground                                  0 V
 -------------------
 
 Each of the sixteen ``fine_comparator`` instances has a regulated current
-input and a preamplifier of gain 2.5 ahead of its latch. Its ports are
+input and a preamplifier of gain 2.9 ahead of its latch. Its ports are
 listed below.
 
 ========== ========= ============================================ ==============================================
 Port       Direction Meaning                                      Level
 ========== ========= ============================================ ==============================================
-IINP, IINN input     mirror output currents, low-impedance input  0.43 to 0.57 V over the crossed corners
-OUTP, OUTN output    preamplifier outputs to the latch            common mode 0.22 V, VDDA in power-down
+IINP, IINN input     mirror output currents, low-impedance input  0.31 to 0.64 V from 20 to 120 µA a side
+OUTP, OUTN output    preamplifier outputs to the latch            common mode 0.27 V, VDDA in power-down
 PD         input     PDA, holds the shunt devices off             high in power-down
 PDB        input     inverse of PD, opens the load switches       low in power-down
 VBN        input     not used, kept for a uniform port list
@@ -322,8 +322,9 @@ fast   ff         1.32 V     110 °C       best case
 --------------
 
 PHIL rises with CLK and strobes all 21 latches. The track pulse PHIT starts
-after the strobe, so the sample-and-hold tracks only once the latches have
-decided, and the input is sampled when PHIT falls. The hold latches keep
+from the same gated clock 0.03 to 0.1 ns after the strobe, and the new
+sample reaches the latch inputs only after the latches have decided. The
+input is sampled when PHIT falls. The hold latches keep
 their decisions for a full cycle. The encoder takes them on the falling edge
 of CLK, registers the Gray position and the coarse count on the next rising
 edge, and DOUT on the rising edge after that.
@@ -338,14 +339,15 @@ Figure                                           Value
 Input sampled                                    at the end of the track pulse after rising edge k
 Strobe that decides it                           rising edge k + 1
 DOUT registered                                  rising edge k + 3, two cycles after the strobe
-Track pulse, crossed corners (clock_dev bench)   1.21 to 1.60 ns
-Hold, crossed corners (clock_dev bench)          3.40 to 3.79 ns
-Track pulse at ss, 1.08 V, 0 °C                  2.0 ns, starting 0.34 ns after PHIL
+Track pulse at tt, ss and ff                     1.02, 1.51 and 0.77 ns
+Hold at tt, ss and ff                            3.98, 3.49 and 4.23 ns
+Track pulse start after PHIL at ss               0.10 ns
 ================================================ =================================================
 
-The track pulse at ss comes from the step bench of commit 0bcf1d3 (lepfold
-design failures, section 1.29). The track pulse and hold at the three
-locked corners were not measured on their own.
+The track pulse and hold come from the clock_dev bench of the crossed
+configuration run at the three locked corners (``signoff sim
+signoff/crossed/crossed.toml clock_dev --corner C --samples 0``, commit
+80adba9).
 
 4.2 Power-down and wake-up
 --------------------------
@@ -360,7 +362,8 @@ edge of CLK after PD falls.
 The wake bench starts every case from the power-down steady state, with
 every line at its off rail and every hold node discharged. It drops PD
 150 ps before and 150 ps after a rising edge of CLK, at DC inputs of codes 4
-and 59, and wakes a second time after a 40 ns power-down. The wake time is
+and 59, wakes a second time after a 40 ns power-down, and holds the worst
+phase of the PD-phase sweep (1.875 ns after an edge, code 59). The wake time is
 the time from PD falling until VALID is high and every later code lies
 within 1 LSB of the settled code. Its figures are given in section 6.
 

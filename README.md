@@ -28,67 +28,69 @@ their runs and the power-down behaviour.
 
 ## 1. Results
 
-The table below holds the figures of the clean-clone run of commit 0466c2a
-(`.ci/run`, with `signoff run` on signoff/core.toml and
-signoff/lepfold.toml), except the model rows, which come from the model
-bench added after it (section 1.8). fi_core is simulated from its drawn layout in every
-bench that holds it, through the project's own extraction (capacitance
-only, fingers merged, build/pex/fi_core.spice), marked "extracted"; the
-other blocks are the hand-written netlists with junction areas and
-estimated wire loads. The encoder is RTL in d_cosim in the staircase and
-wake benches and kit-cell transistors in the power and power-down benches.
+The table below holds the figures of the clean-clone run of commit
+{CI_COMMIT} (`.ci/run` with an empty HOME, with `signoff run` on
+signoff/core.toml and signoff/lepfold.toml). fi_core is simulated from its
+drawn layout in every bench that holds it, through the project's own
+extraction (capacitance only, fingers merged, build/pex/fi_core.spice),
+marked "extracted"; the other blocks are the hand-written netlists with
+junction areas and estimated wire loads. The encoder is RTL in d_cosim in
+the staircase and wake benches and kit-cell transistors in the power and
+power-down benches.
 
-| Row | Limit | tt | slow | fast | Netlist | Status |
-|---|---|---|---|---|---|---|
-| core dnl (core.toml) | ≤ 0.7 LSB | 0.144 | 0.133 | 0.255 | extracted | met, with DRC 0, LVS match and the layout fault caught |
-| dnl, dnl_max_lsb | ≤ 0.7 LSB | 0.144 | 0.133 | 0.255 | extracted | met |
-| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.30 to 0.60 | | | extracted | met (section 1.3) |
-| missing_codes | 0 | 0 | 0 | 0 | extracted | met; none in the ten samples either |
-| function_typical, function | ≤ 1 LSB | 1 | 3 | 1 | extracted | open at slow, four attempts |
-| wake, wake_ns | ≤ 50 ns | 37.6 | 47.6 | 37.6 | extracted | met |
-| power, power_mw | ≤ 14 mW | 13.57 | | | extracted | met |
-| pd_current, idd_pd_ua | ≤ 5 µA | | | 17.80 | extracted | open, three attempts |
-| loop_stability, phase_margin_deg | ≥ 45° | 53.6 | 54.3 | 56.4 | schematic | met |
-| encoder_bench / encoder_reset | 0 / 0 | 0 / 0 | | | RTL | met |
-| enob, enob_95mhz_bits (worst of ten mismatch draws) | ≥ 5.2 bit | 4.98 | 4.90 | 4.53 | model | open (section 1.8) |
-| model_agreement, transition_error_lsb | ≤ 0.25 LSB | 0.098 | | | model against extracted | met (section 1.8) |
-| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.887, 0.122 | | | routed kit cells | met, worst of slow and fast (section 1.7) |
+{ROW_TABLE}
 
-The enob and model_agreement rows come from the model bench on commit
-685cdb5 (section 1.8), not from that run. At slow the staircase's codes after a large jump lean towards the previous
-sample by up to 3 LSB, which is the step residual of the development table
-below (doc/failures.rst 1.29). The wake figure at slow is set by PD falling
-150 ps after a clock edge, which costs one cycle, and the second wake after
-a 40 ns power-down takes as long as the first. At slow every wake case
-printed 12 to 15 steps back of the Icarus shim, of at most 9.1 ps each
-(doc/failures.rst 2.19). Both planted faults of lepfold.toml were caught.
-The third, interpolation_unit, came later (section 1.8).
+{ROW_NOTES}
 The rows not met are on the pending list (signoff/pending) with their
 reasons, and CI prints that list.
 
 ### 1.1 Development benches
 
-The benches below have no row of their own. Their figures come from runs of
-`signoff sim signoff/lepfold.toml BENCH --corner C` on the commit named in
-each row. The step and folders figures of 0bcf1d3 are on the extracted
-core, those of 9596805 on the schematic core before the cold wake. The
-sample-and-hold is unchanged since 9596805 apart from its power-down
-pull-down on the hold node (f8d7f02, 0.931 V of boost at tt).
+The benches below have no row of their own. Their figures come from runs
+of `signoff sim signoff/lepfold.toml BENCH --corner C --samples 0` on the
+commit named in each row, with fi_core extracted.
 
-| Bench | Figure | tt | slow | fast | Commit |
-|---|---|---|---|---|---|
-| sample_hold | smallest gate boost over 27 track pulses | 0.889 V | 0.748 V | 0.973 V | 9596805 |
-| sample_hold | held level against the replica, largest | 0.40 mV | 0.27 mV | 0.52 mV | 9596805 |
-| step | step_residual_max_lsb, full-scale steps both ways | 3.02 | 6.65 | 2.34 | 0bcf1d3 |
-| folders | end_crossing_error_max_lsb | 0.358 | 0.776 | 0.549 | 0bcf1d3 |
-| op_slow | smallest Vds − Vdsat of tails, folder sinks, follower sinks | | 31.1, 64.0, −45.8 mV | | 0bcf1d3, `--schematic` |
+The sample_hold bench drives the signal pair and both quarter-scale
+replicas through 50 ohm, with the real ladder, the five coarse and range
+comparators and their latches on the replica outputs. Its figures on
+commit {SH_COMMIT} are listed below. A replica's offset is its held level
+less the signal path's at the same input, the step error is the held level
+after a full-scale step less the same path's held level when it was not
+stepped, and a tap error is the tap at the strobe less its settled value.
 
-The step residual misses the 0.1 LSB of design-review R5 at every corner,
-and the follower sinks miss the 30 mV of R1 at the slow corner. Both are on
-the pending list with the trial that came closest (doc/failures.rst 1.29
-and 1.30). The end crossings at slow are 0.78 LSB off on the extracted core,
-against 0.40 on the schematic core. The op_slow bench probes schematic
-device names, so it is run with `--schematic` once the core is drawn.
+{SH_TABLE}
+
+The step bench applies full-scale steps of exactly 0.8 V in both directions
+through the whole analog converter and reads every latch input at the
+strobe. On commit cd88154, whose cells differ from the present ones in the
+track pulse (0.6 instead of 0.77 ns at ff), the fine comparator front end
+and the bias lines, the largest residual at slow was 2.31 LSB (path 6,
+falling), against the 0.1 LSB of design-review R5. It was not run again on
+the present cells.
+
+The power bench averages one whole period of a full-scale 12.5 MHz sine
+(16 clock cycles) at tt. The table below gives each block's current on
+commit e222e02, 13.43 mW in all with the cells of df9c4df
+(power_mw 13.4305), and the figure of the clean-clone run.
+
+{POWER_TABLE}
+
+The loop bench opens every feedback loop with a Tian probe. The table below
+gives the worst loop and the fine comparator input at both ends of the
+mirror's range with the real mirror output units (commit e403543).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| phase_margin_deg, worst loop (ladder with its boost tail) | 48.97 | 54.56 | 49.06 |
+| comparator input loop at 20 uA, margin, DC gain | 86.3°, 24.6 dB | 85.8°, 25.8 dB | 85.8°, 22.4 dB |
+| comparator input loop at 120 uA, margin, DC gain | 55.9°, 38.1 dB | 61.1°, 22.5 dB | 60.3°, 33.9 dB |
+| IBIAS diode loop through its transmission gate | 90.6° | 82.3° | 91.7° |
+| mirror input cascode at 20 and 120 uA | 85.9°, 87.4° | 86.1°, 88.6° | 89.8°, 87.5° |
+
+The folders and op_slow benches were not run on the present cells. Their
+last figures (end crossings 0.36, 0.78 and 0.55 LSB at tt, slow and fast,
+and the follower sinks 45.8 mV into triode at slow, commit 0bcf1d3) stand
+on the pending list.
 
 ### 1.2 Crossed corners
 
@@ -442,6 +444,44 @@ of about 90 mV per LSB at tt makes small, errors of the coarse and range
 comparators, noise shared by neighbouring fine paths, and settling memory
 beyond the previous sample.
 
+### 1.9 Wake against the phase of PD
+
+PD is asynchronous, so `make pd-phase` (`signoff sim signoff/lepfold.toml
+pd_phase --corner slow --samples 0`, outside CI) lets PD fall at eight
+equal steps over one clock cycle after a rising CLK edge at the slow
+corner with a DC input at code 59, then runs the worst phase at codes 0,
+31 and 63, at +0.45 V, and after a second power-down of 10 ns. The table
+below gives its figures on commit e222e02, whose cells are those of the
+clean-clone run. The CI wake bench holds the worst phase, 1.875 ns after
+the edge at code 59, as its case hi_phase.
+
+| Case | PD after the CLK edge | Input | wake_ns |
+|---|---|---|---|
+| phase 0 | 0.000 ns | code 59 | 37.45 |
+| phase 1 | 0.625 ns | code 59 | 36.83 |
+| phase 2 | 1.250 ns | code 59 | 36.20 |
+| phase 3 | 1.875 ns | code 59 | 40.57 |
+| phase 4 | 2.500 ns | code 59 | 39.95 |
+| phase 5 | 3.125 ns | code 59 | 39.32 |
+| phase 6 | 3.750 ns | code 59 | 38.70 |
+| phase 7 | 4.375 ns | code 59 | 38.08 |
+| worst phase | 1.875 ns | code 0 | 35.57 |
+| worst phase | 1.875 ns | code 31 | 35.57 |
+| worst phase | 1.875 ns | code 63 | 35.57 |
+| worst phase | 1.875 ns | +0.45 V | 35.57 |
+| worst phase, first wake | 1.875 ns | code 59 | 40.57 |
+| worst phase, after 10 ns of power-down | 1.875 ns | code 59 | 35.58 |
+
+A wake figure is the time from PD falling to VALID rising, or later to the
+sample after the last code with VALID high that lies more than 1 LSB from
+the settled code. At code 59 the codes read 58 about 41 ns after PD falls
+in every phase, 1 LSB below the settled 59, so no phase reaches 50 ns.
+Before the bias-line diodes were strengthened, the same sweep on commit
+3a7dcd2 gave 36.4 to 48.9 ns, with the codes 2 LSB off between 41 and 46
+ns (doc/failures.rst 1.41). The sweep was run at the slow corner only. At
+code 4, which the sweep does not hold, the wake bench's cases before and
+after an edge give the wake row's figure at slow (section 1).
+
 ## 2. Ports
 
 The ports of the top cell `lepfold` (cells/lepfold.spice) are listed below.
@@ -494,7 +534,9 @@ pending list. `make crossed` runs the shortest benches at the crossed
 corners, outside CI, and `make flow` takes the encoder through the
 OpenROAD flow into build/flow. `make model-sine` runs the whole converter on
 32 samples of a 95 MHz sine at the slow corner and compares its codes with
-the model's for the same samples, also outside CI.
+the model's for the same samples, also outside CI. `make pd-phase` sweeps
+the phase of PD's fall over a clock cycle at the slow corner (section 1.9),
+outside CI as well.
 
 ## 4. Files
 
@@ -522,19 +564,20 @@ results are used.
 | Bench | Device under test | Analysis | Printed figures | In CI |
 |---|---|---|---|---|
 | dnl.sp, dnl_post.py | fi_core, fine comparators, latches (DC fixture) | latch offsets by bisection in one transient, dc sweep of the input | latch offsets, dnl_max_lsb, inl_max_lsb, missing_codes | yes, both configurations, mismatch at tt |
-| staircase.sp, staircase_post.py | whole converter with the encoder RTL | four transients of 21 steps each | code_error_max_lsb, edge_code_error_max_lsb, beyond_full_scale_wrong | yes |
-| wake.sp, wake_post.py | whole converter with the encoder RTL | one transient a wake case, from the power-down steady state | wake_ns and each case's figures | yes |
-| power.sp | whole converter, encoder as kit cells | transient at 200 MS/s | power_mw and supply currents | yes |
+| staircase.sp, staircase_steps.py, staircase_post.py | whole converter with the encoder RTL | four transients of 24 steps each: 64 code centres, 24 levels near code edges after jumps of over 0.4 V, both full-range jumps, eight overload levels each followed by an in-range level | code_error_max_lsb over every level, the worst level, edge_code_error_max_lsb, overload_recovery_error_max_lsb, beyond_full_scale_wrong | yes |
+| wake.sp, wake_post.py | whole converter with the encoder RTL | one transient a wake case, from the power-down steady state: codes 4 and 59 with PD 150 ps before and after a CLK edge, a second wake after 40 ns, and the worst phase of pd_phase | wake_ns, each case's wake, line_settle_ns of every bias line, tap errors | yes |
+| power.sp | whole converter, encoder as kit cells | transient over one period of a full-scale sine at 200 MS/s | power_mw, each block's current, the follower and add-back currents | yes |
 | pd.sp | whole converter, encoder as kit cells | transient in power-down | idd_pd_ua and each pin's current | yes |
-| loop.sp | bias_gen, ref_ladder, fine comparator input and latch | ac with each loop opened | phase_margin_deg and each loop's margin | yes |
+| loop.sp | bias_gen, ref_ladder, fine comparator with the real mirror units at 20 and 120 uA, latch | ac with each loop opened on its own | phase_margin_deg and each loop's margin, unity gain and DC gain | yes |
 | encoder_bench.py | encoder RTL in Icarus | self-checking bench, reset test | failures, unknown_outputs | yes |
 | scripts/encoder_flow.py (bench flow) | encoder RTL to routed kit cells | stock OpenROAD flow, slow and fast Liberty corners | route_violations, setup_slack_ns, hold_slack_ns | yes |
 | folders.sp, folders_post.py | fi_core (DC fixture) | dc sweep | crossing errors of each folder, end crossings | no |
 | op_slow.sp | fi_core (DC fixture) | operating points at the input extremes | tail, sink and follower-sink margins | no |
-| sample_hold.sp | sample_hold | transient over full-scale steps | boost_min_v, step_error_max_mv | no |
-| step.sp, step_post.py | whole converter, latch inputs probed | transient of full-scale steps | step_residual_max_lsb and each output's residual | no |
+| sample_hold.sp | signal pair and quarter-scale replicas with the ladder, coarse and range comparators and latches | transient over full-scale steps at both ends of the range and from the rails | boost_min_v, follower currents, replica_offset_max_mv, step_error_max_mv, tap_error_max_mv | no |
+| step.sp, step_post.py | whole converter, latch inputs probed | transient of 0.8 V steps in both directions | step_residual_max_lsb and the residual of every path and direction | no |
 | device_chart.sp | main device sizes | operating points | gm/Id, Vdsat, Vgs | no |
 | pd_split.py | whole converter | the pd deck with a meter in each block's supply | power-down current of each block | no |
+| pd_phase.py | whole converter with the encoder RTL | the wake deck with PD falling at eight phases of a cycle at slow, then the worst phase at other inputs and after 10 ns of power-down | wake_ns of every case and the worst | no, make pd-phase |
 | clock_dev.sp | clock_gen | transient and power-down | track pulse, hold, clock delays, power-down current | no, crossed corners |
 | comparator_dev.sp | fine and coarse comparators | transient ramps | offsets and decision delays | no, crossed corners |
 | leakage.sp | single devices | operating points | off-state leakage per um | no |
