@@ -235,10 +235,11 @@ power-down work, which are not built yet.
 |      |                                          |          | not met at the slow corner. The model's    | function row (README, section 1). Model    |
 |      |                                          |          | end-of-track ramps are to come.            | ramps, to come.                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
-| Q4   | A 2 mV hold rule at a 0.6 ns track at ff | high     | Built. Followers at 0.63 mA, a quarter     | sample_hold bench at every corner: 2.18 mV |
+| Q4   | A 2 mV hold rule at a 0.6 ns track at ff | high     | In part. Followers at 0.63 mA, a quarter   | sample_hold bench at every corner: 2.18 mV |
 |      | needs about 32 % more follower gm than   |          | more gm at the same density, and a track   | at fast with the 10 um ramp resistor       |
 |      | the power table held.                    |          | pulse of 0.77 ns at ff (1.51 ns at ss).    | (doc/failures.rst 1.42), 5.6 mV with 0.6   |
-|      |                                          |          | I_T stays at 50 uA.                        | ns. Power bench at tt (README, section 1). |
+|      |                                          |          | I_T stays at 50 uA. 2.18 mV is left at ff, | ns; on the pending list. Power bench at tt |
+|      |                                          |          | against the 2 mV of the rule.              | (README, section 1).                       |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | Q5   | Four-fold sinks halve sigma only in      | medium   | To come with the four-fold sinks; ENOB is  | dnl bench under ten samples with the sink  |
 |      | theory (1.8 uA likelier than 1.3 uA), so |          | the row most at risk.                      | difference printed; model ENOB with each   |
