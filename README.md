@@ -53,12 +53,29 @@ commit named in each row, with fi_core extracted.
 The sample_hold bench drives the signal pair and both quarter-scale
 replicas through 50 ohm, with the real ladder, the five coarse and range
 comparators and their latches on the replica outputs. Its figures on
-commit {SH_COMMIT} are listed below. A replica's offset is its held level
+commit c29cdeb are listed below. A replica's offset is its held level
 less the signal path's at the same input, the step error is the held level
 after a full-scale step less the same path's held level when it was not
 stepped, and a tap error is the tap at the strobe less its settled value.
 
-{SH_TABLE}
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| boost_min_v, smallest gate boost | 0.892 V | 0.828 V | 0.943 V |
+| replica_offset_max_mv, hold nodes | 0.127 | 0.131 | 0.365 |
+| output_offset_max_mv, follower outputs | 0.505 | 0.478 | 1.089 |
+| step_error_max_mv, full-scale steps | 0.509 | 0.140 | 2.182 |
+| step error from a rail, P and N side, mV | 0.30, 0.63 | 0.57, 0.08 | −3.25, 2.56 |
+| tap error at the strobe, VRP, VRN, T4, T8, T12, mV | 2.07, 1.85, 4.89, 5.99, 5.01 | 2.30, 1.70, 4.68, 5.89, 5.11 | 2.59, 2.11, 5.29, 6.52, 5.52 |
+| tap error while the input sits at a rail, mV | 10.8 | 9.4 | 14.5 |
+| signal follower current at 1.1 V and 0.7 V, µA | 753, 577 | 652, 465 | 841, 666 |
+| replica follower current, VRP and VRN, µA | 187.7, 143.7 | 162.5, 115.6 | 209.1, 166.4 |
+
+The replicas hold within 0.37 mV of the signal path at every corner. A
+full-scale step settles within 2 mV of its held level at tt and slow, and
+leaves 2.18 mV at fast with the 0.77 ns track pulse (doc/failures.rst 1.37
+and 1.42). The latch reset kicks the ladder taps through the coarse and
+range comparators, and they are still up to 6.5 mV off at the next strobe
+(doc/failures.rst 1.38). Both stand on the pending list.
 
 The step bench applies full-scale steps of exactly 0.8 V in both directions
 through the whole analog converter and reads every latch input at the
@@ -70,10 +87,31 @@ the present cells.
 
 The power bench averages one whole period of a full-scale 12.5 MHz sine
 (16 clock cycles) at tt. The table below gives each block's current on
-commit e222e02, 13.43 mW in all with the cells of df9c4df
-(power_mw 13.4305), and the figure of the clean-clone run.
+commit df9c4df (power_mw 13.4305), against the budget of architecture
+section 5. The fine comparator front end and preamplifier loads changed
+after it without changing any current, and the clean-clone run's figure is
+in section 1.
 
-{POWER_TABLE}
+| Block | Current (mA) | Budget (mA) |
+|---|---|---|
+| signal followers | 1.427 | 1.8, with the strings |
+| reference replicas with the add-back | 0.427 | 0.4 |
+| fi_core, with the two level-shift string sources (about 0.44 mA) | 4.934 | 4.8 with the tails and mirrors |
+| fine comparators | 1.634 | 1.6 |
+| coarse and range comparators | 0.208 | 0.3 with the ladder amplifier |
+| ladder amplifier | 0.087 | |
+| bias generator | 1.146 | 0.7 |
+| latches | 0.688 | 1.2 with the clock generator and encoder |
+| clock generator (VDDD) | 0.326 | |
+| encoder (VDDD) | 0.289 | |
+| VDDA and VDDD in all | 10.57 and 0.614 | 10.9 |
+
+The signal followers carry 676 µA each averaged over the sine, the VRP and
+VRN replicas 186 and 144 µA, and the add-back 79 µA. The bias generator is
+0.45 mA over its budget, because its VBPT, VBNS, VCP and VBP diodes were
+strengthened so that the lines settle after the wake boost
+(doc/failures.rst 1.41), and the power still leaves 0.57 mW under the
+limit.
 
 The loop bench opens every feedback loop with a Tian probe. The table below
 gives the worst loop and the fine comparator input at both ends of the
