@@ -225,6 +225,11 @@ VM_XL20_VDDA VDDA VDDA_XL20 0
 VM_XENC_VDDD VDDD VDDD_XENC 0
 .ends lepfold
 
+* The whole converter's operating point fails gmin stepping on the off
+* tails' floating nodes, as in the staircase deck, so every node gets 1 Tohm
+* to ground and dynamic gmin stepping takes steps of 2.
+.option rshunt=1e12 gminfactor=2
+
 .control
 set num_threads=1
 save i(vdda) i(vddd) i(vsrp) i(vsrn) v(vdda) v(vddd) v(dout0) v(valid)
@@ -244,6 +249,10 @@ save i(vdda) i(vddd) i(vsrp) i(vsrn) v(vdda) v(vddd) v(dout0) v(valid)
 + @n.xadc.xshp.xmfol.nsg13_lv_nmos[ids] @n.xadc.xshn.xmfol.nsg13_lv_nmos[ids]
 + @n.xadc.xshrp.xmfol.nsg13_lv_nmos[ids] @n.xadc.xshrn.xmfol.nsg13_lv_nmos[ids]
 + @n.xadc.xlad.xcore.xbp.xm.nsg13_lv_pmos[ids]
+* Gmin and source stepping fail on the whole converter here, and the
+* fallback starts from the failed state, so the operating point comes from
+* a 2 us transient from zero with the sources held.
+optran 0 0 0 1n 2u 0
 tran 0.1n 112.5n 0 20p
 
 * ----------------------------------------------------------------------------
