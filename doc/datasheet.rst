@@ -371,14 +371,18 @@ within 1 LSB of the settled code. Its figures are given in section 6.
 ========
 
 The power at 200 MS/s and the power-down current are listed below. Both
-come from the extracted core with the other blocks as schematics, and the
-encoder as kit-cell transistors, in the clean-clone run of commit 0466c2a.
+come from the extracted core with the other blocks as schematics and the
+encoder as kit-cell transistors. The power figure comes from the power
+bench on commit 9e25b31, whose deck takes its operating point from a
+held-source transient, because in the clean-clone run of commit c29cdeb
+the deck lost its operating point. The power-down current is that of the
+clean-clone run.
 
 =================================== ========= ========= ====== ===========
 Figure                              Limit     Corner    Value  Status
 =================================== ========= ========= ====== ===========
-Power at 200 MS/s (power_mw)        14 mW     tt        13.57  met
-Power-down current (idd_pd_ua)      5 µA      fast      17.80  not met
+Power at 200 MS/s (power_mw)        14 mW     tt        13.41  met
+Power-down current (idd_pd_ua)      5 µA      fast      16.48  not met
 =================================== ========= ========= ====== ===========
 
 The power-down current is not met after three recorded attempts, and the
@@ -391,7 +395,7 @@ breaks it down by block.
 6.1 Main figures
 ----------------
 
-The figures below come from the clean-clone run of commit 0466c2a
+The figures below come from the clean-clone run of commit c29cdeb
 (``.ci/run``, which calls ``signoff run`` on signoff/core.toml and
 signoff/lepfold.toml). "Extracted" means fi_core simulated from its drawn
 layout through the project's own extraction (capacitance only, fingers
@@ -402,24 +406,22 @@ netlist.
 =============================================== ========== ========== ========== ========== =========== ===============
 Figure                                          Limit      tt         slow       fast       Source      Status
 =============================================== ========== ========== ========== ========== =========== ===============
-dnl_max_lsb, core with comparators (core.toml)  0.7 LSB    0.144      0.133      0.255      extracted   met
-dnl_max_lsb, converter (lepfold.toml)           0.7 LSB    0.144      0.133      0.255      extracted   met
-dnl_max_lsb, 10 mismatch samples at tt          0.7 LSB    0.30-0.60  \-         \-         extracted   met
+dnl_max_lsb, core with comparators (core.toml)  0.7 LSB    0.149      0.141      0.236      extracted   met
+dnl_max_lsb, converter (lepfold.toml)           0.7 LSB    0.149      0.141      0.236      extracted   met
+dnl_max_lsb, 10 mismatch samples at tt          0.7 LSB    see text   \-         \-         extracted   no figure
 missing_codes                                   0          0          0          0          extracted   met
-code_error_max_lsb, staircase                   1 LSB      1          3          1          extracted   open at slow
-wake_ns                                         50 ns      37.6       47.6       37.6       extracted   met
-phase_margin_deg, worst loop                    45°        53.6       54.3       56.4       schematic   met
+code_error_max_lsb, staircase                   1 LSB      1          2          1          extracted   open at slow
+wake_ns                                         50 ns      42.6       42.3       42.6       extracted   met
+phase_margin_deg, worst loop                    45°        48.97      54.56      49.06      schematic   met
 encoder bench failures, reset test unknowns     0, 0       0, 0       \-         \-         RTL         met
 =============================================== ========== ========== ========== ========== =========== ===============
 
-All ten mismatch samples gave a figure, from 0.30 to 0.60 LSB, and none
-has a missing code. At slow the staircase
-reads codes that lean towards the previous sample by up to 3 LSB after a
-large jump, which is the step residual at the strobe (lepfold design
-failures, section 1.29). The wake figure at slow is set by PD falling 150 ps
-after a clock edge, which costs one cycle. The phase margin at tt
-was read again on the cells of commit 26f3a0d and is unchanged at
-53.6 degrees (``signoff sim signoff/lepfold.toml loop --corner tt --samples 0``).
+Nine of the ten mismatch samples give 0.298 to 0.631 LSB with no missing
+code, and sample 9 lost its operating point at the start of the input
+sweep, so the row has no figure. At slow the staircase reads code 60 as 58
+right after the overload level of −0.52 V, a jump of 0.88 V, which is the
+step residual at the strobe (lepfold design failures, section 1.39). The
+wake figures include the worst PD phase of the sweep at slow (section 4.2).
 
 6.2 Dynamic performance
 -----------------------

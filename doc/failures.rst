@@ -786,6 +786,32 @@ front end of 1.40 and the preamplifier loads of da75773). At ss the operating po
 the staircase then failed in all four runs with the default gmin steps and
 converged with steps of 2 (.option gminfactor=2), as in 2.24.
 
+1.43 Regressions of the clean-clone run of c29cdeb
+--------------------------------------------------
+Cause: the clean-clone run of commit c29cdeb, the first on the present
+cells, met the wake, loop, dnl, function_typical, model_agreement, encoder
+and flow rows, but five rows lost their figure or their limit. The
+staircase read 2 LSB at slow (code 60 read 58 right after the overload
+level of −0.52 V), against 1 LSB on commit df9c4df with the 10 um ramp
+resistor, before the fine comparator front end of 1.40 and the 7.7 kohm
+preamplifier loads, which slow the chain at the strobe. In the dnl bench
+under mismatch, sample 9 lost its operating point at the start of the
+sweep (2.22), while nine samples gave 0.298 to 0.631 LSB. The power deck
+lost its operating point at tt, although the same deck gave 13.43 mW on
+commit df9c4df. The model bench stopped at slow on the strobes of its step
+deck with the shorter track pulse, and at fast its DC deck printed no pair
+gm/Id.
+
+Tried: the power deck with 1 Tohm at every node and gmin steps of 2, as the
+staircase has, lost the same operating point. With its operating point
+from a held-source transient (optran) it gives 13.41 mW (commit 9e25b31),
+and the deck keeps that.
+
+Not fixed: the function, dnl_mismatch, missing_codes_mismatch and enob
+rows stand on the pending list with these figures. The
+comparator front end was kept, because without it the fine comparator input
+is not regulated at 120 uA a side at slow (1.40).
+
 2. Benches and tools
 ====================
 

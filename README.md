@@ -29,7 +29,7 @@ their runs and the power-down behaviour.
 ## 1. Results
 
 The table below holds the figures of the clean-clone run of commit
-{CI_COMMIT} (`.ci/run` with an empty HOME, with `signoff run` on
+c29cdeb (`.ci/run` with an empty HOME, with `signoff run` on
 signoff/core.toml and signoff/lepfold.toml). fi_core is simulated from its
 drawn layout in every bench that holds it, through the project's own
 extraction (capacitance only, fingers merged, build/pex/fi_core.spice),
@@ -38,9 +38,38 @@ junction areas and estimated wire loads. The encoder is RTL in d_cosim in
 the staircase and wake benches and kit-cell transistors in the power and
 power-down benches.
 
-{ROW_TABLE}
+| Row | Limit | tt | slow | fast | Netlist | Status |
+|---|---|---|---|---|---|---|
+| core dnl (core.toml) | ≤ 0.7 LSB | 0.149 | 0.141 | 0.236 | extracted | met, with DRC 0, LVS match and the layout fault caught |
+| dnl, dnl_max_lsb | ≤ 0.7 LSB | 0.149 | 0.141 | 0.236 | extracted | met |
+| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.298 to 0.631, sample 9 none | | | extracted | no figure: sample 9 lost its operating point |
+| missing_codes | 0 | 0 | 0 | 0 | extracted | met; none in the nine samples with a figure |
+| function_typical, function | ≤ 1 LSB | 1 | 2 | 1 | extracted | met at tt and fast, open at slow |
+| wake, wake_ns | ≤ 50 ns | 42.6 | 42.3 | 42.6 | extracted | met |
+| power, power_mw | ≤ 14 mW | 13.41 | | | extracted | met, on commit 9e25b31 (see below) |
+| pd_current, idd_pd_ua | ≤ 5 µA | | | 16.48 | extracted | open, three attempts |
+| loop_stability, phase_margin_deg | ≥ 45° | 48.97 | 54.56 | 49.06 | schematic | met |
+| encoder_bench / encoder_reset | 0 / 0 | 0 / 0 | | | RTL | met |
+| enob, enob_95mhz_bits (worst of ten mismatch draws) | ≥ 5.2 bit | 4.80 | none | none | model | open |
+| model_agreement, transition_error_lsb | ≤ 0.25 LSB | 0.085 | | | model against extracted | met |
+| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.887, 0.122 | | | routed kit cells | met, worst of slow and fast (section 1.7) |
 
-{ROW_NOTES}
+The staircase at slow reads code 60 as 58 right after the overload level
+of −0.52 V, a jump of 0.88 V, which is the step residual of section 1.1;
+every other level of the 96 is within 1 LSB. The same staircase read 1 LSB
+at slow on the cells before the fine comparator front end of
+doc/failures.rst 1.40 and the 7.7 kohm preamplifier loads. In the dnl
+bench under mismatch, sample 9 lost its operating point at the start of
+the input sweep (doc/failures.rst 2.22), so the two mismatch rows have no
+figure; the nine others give 0.298 to 0.631 LSB with no missing code. The
+model bench stopped at slow on the step deck's strobes with the shorter
+track pulse and at fast on its DC deck, so the ENOB row has a figure at tt
+only. The wake cases give 37.3 to 42.6 ns at every corner, the worst phase
+of section 1.9 included. The power deck lost its operating point in that
+run. With its operating point from a held-source transient it gives
+13.41 mW on commit 9e25b31 (`signoff sim signoff/lepfold.toml power --corner
+tt --samples 0`), 0.59 mW under the limit, and the clean-clone run of that
+commit was not made.
 The rows not met are on the pending list (signoff/pending) with their
 reasons, and CI prints that list.
 
