@@ -55,8 +55,8 @@ power-down benches.
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.887, 0.122 | | | routed kit cells | met, worst of slow and fast (section 1.7) |
 
 The staircase at slow reads code 60 as 58 right after the overload level
-of −0.52 V, a jump of 0.88 V, which is the step residual of section 1.1;
-every other level of the 96 is within 1 LSB. The same staircase read 1 LSB
+of −0.52 V, a jump of 0.88 V, which is the step residual of section 1.1.
+The bench prints the worst level only. The same staircase read 1 LSB
 at slow on the cells before the fine comparator front end of
 doc/failures.rst 1.40 and the 7.7 kohm preamplifier loads. In the dnl
 bench under mismatch, sample 9 lost its operating point at the start of
