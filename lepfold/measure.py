@@ -204,21 +204,26 @@ def wake_ns(time, codes, valid, t_pd_fall, settled):
 # Settling of a bias line or tap
 # -----------------------------------------------------------------------------
 
-def settling_ns(time, trace, t_start, tolerance):
-    """Time in ns from t_start until trace stays within tolerance of its last value."""
+def _outside(time, trace, t_start, band, name):
+    """Samples from t_start on that lie more than band from the trace's last value."""
     time = _finite(time, "time")
     trace = _finite(trace, "trace")
     if time.size != trace.size:
         raise ValueError("time and trace differ in length")
+    if time.size < 2:
+        raise ValueError("a trace needs at least two samples")
     if np.any(np.diff(time) <= 0):
         raise ValueError("time must increase")
-    if not tolerance > 0:
-        raise ValueError("tolerance must be positive")
+    if not band > 0:
+        raise ValueError(f"{name} must be positive")
     if not time[0] <= t_start < time[-1]:
         raise ValueError("t_start lies outside the trace")
+    return time, np.flatnonzero((time >= t_start) & (np.abs(trace - trace[-1]) > band))
 
-    after = time >= t_start
-    outside = np.flatnonzero(after & (np.abs(trace - trace[-1]) > tolerance))
+
+def settling_ns(time, trace, t_start, tolerance):
+    """Time in ns from t_start until trace stays within tolerance of its last value."""
+    time, outside = _outside(time, trace, t_start, tolerance, "tolerance")
     if outside.size == 0:
         return 0.0
     # settled only at the last sample is no proof of settling
@@ -230,20 +235,7 @@ def settling_ns(time, trace, t_start, tolerance):
 def last_outside_ns(time, trace, t_start, band):
     """Time in ns from t_start to the last sample more than band from the
     trace's last value, or 0 when none lies outside."""
-    time = _finite(time, "time")
-    trace = _finite(trace, "trace")
-    if time.size != trace.size:
-        raise ValueError("time and trace differ in length")
-    if time.size < 2:
-        raise ValueError("a trace needs at least two samples")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must increase")
-    if not band > 0:
-        raise ValueError("band must be positive")
-    if not time[0] <= t_start < time[-1]:
-        raise ValueError("t_start lies outside the trace")
-
-    outside = np.flatnonzero((time >= t_start) & (np.abs(trace - trace[-1]) > band))
+    time, outside = _outside(time, trace, t_start, band, "band")
     if outside.size == 0:
         return 0.0
     return (time[outside[-1]] - t_start) * 1e9

@@ -278,24 +278,30 @@ def exponential(tau, step=0.1):
     return time, trace
 
 
-def test_settling_of_an_exponential():
+# settling_ns returns the first sample back inside the band, last_outside_ns
+# the last sample outside it, 10 ps apart on this grid.
+BAND_TIMES = [(measure.settling_ns, 23.03, 0.05), (measure.last_outside_ns, 23.02, 0.02)]
+
+
+@pytest.mark.parametrize("figure, expected, tolerance", BAND_TIMES)
+def test_band_time_of_an_exponential(figure, expected, tolerance):
     # 0.1 V decaying with 5 ns to within 1 mV: 5 ns * ln(100) = 23.0 ns
     time, trace = exponential(5e-9)
-    assert measure.settling_ns(time, trace, 20e-9, 1e-3) == pytest.approx(23.03, abs=0.05)
+    assert figure(time, trace, 20e-9, 1e-3) == pytest.approx(expected, abs=tolerance)
 
 
-def test_settling_doubles_with_tau():
+@pytest.mark.parametrize("figure", [measure.settling_ns, measure.last_outside_ns])
+def test_band_time_doubles_with_tau(figure):
     time, fast = exponential(4e-9)
     _, slow = exponential(8e-9)
-    ratio = measure.settling_ns(time, slow, 20e-9, 1e-3) / measure.settling_ns(time, fast, 20e-9, 1e-3)
-    assert ratio == pytest.approx(2.0, abs=0.01)
+    assert figure(time, slow, 20e-9, 1e-3) / figure(time, fast, 20e-9, 1e-3) == pytest.approx(2.0, abs=0.01)
 
 
-def test_settling_of_a_falling_step_matches_a_rising_one():
+@pytest.mark.parametrize("figure", [measure.settling_ns, measure.last_outside_ns])
+def test_band_time_of_both_signs_agree(figure):
     time, rising = exponential(5e-9, step=-0.1)
     _, falling = exponential(5e-9, step=0.1)
-    assert measure.settling_ns(time, rising, 20e-9, 1e-3) == pytest.approx(
-        measure.settling_ns(time, falling, 20e-9, 1e-3))
+    assert figure(time, rising, 20e-9, 1e-3) == pytest.approx(figure(time, falling, 20e-9, 1e-3))
 
 
 def test_settling_of_a_flat_trace_is_zero():
@@ -372,26 +378,6 @@ def test_worst_step_rejects_garbled_input(expected, measured):
 # -----------------------------------------------------------------------------
 # last_outside_ns
 # -----------------------------------------------------------------------------
-
-def test_last_outside_of_an_exponential():
-    # 0.1 V decaying with 5 ns leaves the 1 mV band 5 ns * ln(100) = 23.03 ns after 20 ns
-    time, trace = exponential(5e-9)
-    assert measure.last_outside_ns(time, trace, 20e-9, 1e-3) == pytest.approx(23.02, abs=0.02)
-
-
-def test_last_outside_doubles_with_tau():
-    time, fast = exponential(4e-9)
-    _, slow = exponential(8e-9)
-    ratio = measure.last_outside_ns(time, slow, 20e-9, 1e-3) / measure.last_outside_ns(time, fast, 20e-9, 1e-3)
-    assert ratio == pytest.approx(2.0, abs=0.01)
-
-
-def test_last_outside_of_both_signs_agree():
-    time, rising = exponential(5e-9, step=-0.1)
-    _, falling = exponential(5e-9, step=0.1)
-    assert measure.last_outside_ns(time, rising, 20e-9, 1e-3) == pytest.approx(
-        measure.last_outside_ns(time, falling, 20e-9, 1e-3))
-
 
 def test_last_outside_counts_a_late_kick():
     time, trace = exponential(5e-9)
