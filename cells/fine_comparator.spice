@@ -77,8 +77,8 @@ xref  ref   VSSA VSSA rppd w=0.5u l=125u                                        
 .subckt fine_comparator_input IIN OUT DRIVE GATE VB PD PDB VBP VDDA VSSA
 
 xsrc  DRIVE VBP  VDDA VDDA sg13_lv_pmos w=4u  l=1u    as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; 10 uA from VBP
-xcg   DRIVE VB   IIN  VSSA sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; common gate, senses the input
-xsh   IIN   GATE OUT  VSSA sg13_lv_nmos w=40u l=0.5u ng=5 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; shunt device, carries the input
+xcg   DRIVE VB   IIN  VSSA sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; common gate, senses the input, 16/0.5 um for 20 dB of loop gain at 120 uA at ss
+xsh   IIN   GATE OUT  VSSA sg13_lv_nmos w=40u l=0.5u ng=5 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; shunt device, carries the input, 40/0.5 um keeps 0.12 V of Vds at 120 uA at ss
 xload OUT   low  VSSA rppd w=2u l=23u                                                          ; 3.0 kohm, 3.3 kohm with the switch
 xcc   DRIVE IIN  cap_cmim w=4u l=4u                                                            ; 24 fF Miller compensation
 
