@@ -78,19 +78,23 @@ VDDA        supply    analog supply                                 1.08 to 1.32
 VSSA        supply    analog ground                                 0 V
 VDDD        supply    clock generator and encoder supply            1.08 to 1.32 V, at the VDDA level in every bench
 VSSD        supply    digital ground                                0 V
-VINP, VINN  input     differential input                            common mode 0.90 V, each side 0.70 to 1.10 V at full scale
+VINP, VINN  input     differential input                            common mode 0.90 V, each side 0.70 to 1.10 V at full scale,
+                                                                    source resistance 50 Ω a side, as in every bench
 VREFP       input     upper reference, a switched sampler load      1.10 V, source resistance 50 Ω at most
 VREFN       input     lower reference, a switched sampler load      0.70 V, source resistance 50 Ω at most
 IBIAS       input     bias current into an NMOS diode               20 µA while PD is low, opened in power-down
 CLK         input     sampling clock, keeps running in power-down   200 MHz CMOS, 50 % duty
 PD          input     power-down, active high, asynchronous         CMOS on VDDD
 DOUT0-DOUT5 output    offset binary code, DOUT5 is the MSB          CMOS on VDDD, registered on the rising edge of CLK
-VALID       output    low in power-down, high once codes are valid  CMOS on VDDD
+VALID       output    low in power-down, high from the eighth       CMOS on VDDD
+                      rising edge of CLK after PD falls, or the
+                      seventh (section 4.2)
 =========== ========= ============================================= ==============================================
 
-The references each load their pin with about 12 µA on average at
-200 MS/s. The IBIAS pin sees under 0.3 pF, and in power-down it draws
-leakage only, so the chip's source rests at its own compliance (up to VDDA).
+Each reference is the switched load of a quarter-scale replica of the
+signal sample-and-hold (section 2.2). The IBIAS pin sees under 0.3 pF, and
+in power-down it draws leakage only, so the chip's source rests at its own
+compliance (up to VDDA).
 
 2.2 Sample-and-hold
 -------------------
@@ -276,12 +280,13 @@ coarse[2:0]    input     C0-C2            coarse latch outputs
 range_lo       input     RL               below the lower ladder end
 range_hi       input     RH               above the upper ladder end
 dout[5:0]      output    DOUT0-DOUT5      offset binary code
-valid          output    VALID            codes valid
+valid          output    VALID            set after WAKE_CYCLES edges
 ============== ========= ================ ================================================
 
 The kit-cell netlist adds VDDD and VSSD at the end of the port list. The
 parameter WAKE_CYCLES (8) sets the rising edge of CLK after PD falls at which
-VALID rises.
+VALID rises, the eighth, or the seventh when PD falls while CLK is high,
+because the gated clock then rises as PD falls.
 
 3. Operating conditions
 =======================
@@ -301,6 +306,7 @@ Full scale                           0.8 V differential
 LSB                                  12.5 mV
 Input common mode                    0.90 V
 IBIAS                                20 µA
+VINP, VINN source resistance         50 Ω a side, as in every bench
 VREFP, VREFN                         1.10 V and 0.70 V through 50 Ω
 ==================================== ====================================
 
@@ -357,7 +363,11 @@ clock generator holds its outputs low, and PD holds the encoder in reset
 with DOUT at 0 and VALID low. When PD falls, the bias generator's one-shot
 boosts the heavy lines for about 13 ns at tt, and the encoder's release from
 reset is retimed to CLK through two flops. VALID rises on the eighth rising
-edge of CLK after PD falls.
+edge of CLK after PD falls, or on the seventh when PD falls while CLK is
+high, because the gated clock then rises as PD falls. VALID counts clock
+edges and does not wait for the codes, so the codes can still lie more than
+1 LSB from their settled value after VALID rises, until the wake time of
+section 6.
 
 The wake bench starts every case from the power-down steady state, with
 every line at its off rail and every hold node discharged. It drops PD
@@ -408,7 +418,7 @@ Figure                                          Limit      tt         slow      
 =============================================== ========== ========== ========== ========== =========== ===============
 dnl_max_lsb, core with comparators (core.toml)  0.7 LSB    0.149      0.141      0.236      extracted   met
 dnl_max_lsb, converter (lepfold.toml)           0.7 LSB    0.149      0.141      0.236      extracted   met
-dnl_max_lsb, 10 mismatch samples at tt          0.7 LSB    see text   \-         \-         extracted   no figure
+dnl_max_lsb, 10 mismatch samples at tt          0.7 LSB    see text   \-         \-         extracted   not met
 missing_codes                                   0          0          0          0          extracted   met
 code_error_max_lsb, staircase                   1 LSB      1          2          1          extracted   open at slow
 wake_ns                                         50 ns      42.6       42.3       42.6       extracted   met
@@ -416,9 +426,11 @@ phase_margin_deg, worst loop                    45°        48.97      54.56    
 encoder bench failures, reset test unknowns     0, 0       0, 0       \-         \-         RTL         met
 =============================================== ========== ========== ========== ========== =========== ===============
 
-Nine of the ten mismatch samples give 0.298 to 0.631 LSB with no missing
-code, and sample 9 lost its operating point at the start of the input
-sweep, so the row has no figure. At slow the staircase reads code 60 as 58
+The dnl_mismatch row is not met. Nine of the ten mismatch samples give
+0.298 to 0.631 LSB with no missing code, and sample 9 lost its operating
+point at the start of the input sweep, so it has no figure. The largest of
+the nine leaves 0.07 LSB to the limit, and no draws beyond the ten fixed
+seeds were run. At slow the staircase reads code 60 as 58
 right after the overload level of −0.52 V, a jump of 0.88 V, which is the
 step residual at the strobe (lepfold design failures, section 1.39). The
 wake figures include the worst PD phase of the sweep at slow (section 4.2).

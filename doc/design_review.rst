@@ -79,10 +79,10 @@ given in the table below.
 |    | that flows into IBIAS.                     |          | IBIAS. Still open in the design: IBIAS is  | The row is on the pending list.              |
 |    |                                            |          | 20 uA by the port table.                   |                                              |
 +----+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
-| 5  | VREFP and VREFN drive bootstrapped         | medium   | Fixed in the port description: a switched  | sample_hold development bench (about 11 uA   |
-|    | samplers, not gate loads.                  |          | load of about 12 uA at 200 MS/s, source    | at tt, 66 ohm for 0.5 mV); staircase and     |
-|    |                                            |          | resistance 50 ohm at most. The benches     | wake drive the references through 50 ohm.    |
-|    |                                            |          | drive them through 50 ohm.                 |                                              |
+| 5  | VREFP and VREFN drive bootstrapped         | medium   | Fixed in the port description: the         | sample_hold development bench; staircase and |
+|    | samplers, not gate loads.                  |          | switched load of a quarter-scale replica   | wake drive the references through 50 ohm.    |
+|    |                                            |          | sampler, source resistance 50 ohm at most. |                                              |
+|    |                                            |          | The benches drive them through 50 ohm.     |                                              |
 +----+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 
 3. Review of the power-down change

@@ -42,7 +42,7 @@ power-down benches.
 |---|---|---|---|---|---|---|
 | core dnl (core.toml) | ≤ 0.7 LSB | 0.149 | 0.141 | 0.236 | extracted | met, with DRC 0, LVS match and the layout fault caught |
 | dnl, dnl_max_lsb | ≤ 0.7 LSB | 0.149 | 0.141 | 0.236 | extracted | met |
-| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.298 to 0.631, sample 9 none | | | extracted | no figure: sample 9 lost its operating point |
+| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.298 to 0.631, sample 9 none | | | extracted | not met: sample 9 lost its operating point |
 | missing_codes | 0 | 0 | 0 | 0 | extracted | met; none in the nine samples with a figure |
 | function_typical, function | ≤ 1 LSB | 1 | 2 | 1 | extracted | met at tt and fast, open at slow |
 | wake, wake_ns | ≤ 50 ns | 42.6 | 42.3 | 42.6 | extracted | met |
@@ -58,10 +58,13 @@ The staircase at slow reads code 60 as 58 right after the overload level
 of −0.52 V, a jump of 0.88 V, which is the step residual of section 1.1.
 The bench prints the worst level only. The same staircase read 1 LSB
 at slow on the cells before the fine comparator front end of
-doc/failures.rst 1.40 and the 7.7 kohm preamplifier loads. In the dnl
-bench under mismatch, sample 9 lost its operating point at the start of
-the input sweep (doc/failures.rst 2.22), so the two mismatch rows have no
-figure; the nine others give 0.298 to 0.631 LSB with no missing code. The
+doc/failures.rst 1.40 and the 7.7 kohm preamplifier loads. The dnl_mismatch
+row is not met. In the dnl bench under mismatch, sample 9 lost its
+operating point at the start of the input sweep (lepfold design failures,
+section 2.22),
+and the nine others give 0.298 to 0.631 LSB with no missing code, 0.07 LSB
+inside the limit at the largest. No draws beyond the ten fixed seeds were
+run. The
 model bench stopped at slow on the step deck's strobes with the shorter
 track pulse and at fast on its DC deck, so the ENOB row has a figure at tt
 only. The wake cases give 37.3 to 42.6 ns at every corner, the worst phase
@@ -557,13 +560,13 @@ The ports of the top cell `lepfold` (cells/lepfold.spice) are listed below.
 |---|---|---|
 | VDDA, VSSA | supply | analog supply and ground |
 | VDDD, VSSD | supply | clock generator and encoder supply |
-| VINP, VINN | input | differential input, common mode 0.90 V, each side 0.70 to 1.10 V at full scale |
-| VREFP, VREFN | input | 1.10 V and 0.70 V, each a switched load of a bootstrapped sampler: about 12 µA average at 200 MS/s, source resistance 50 Ω at most |
+| VINP, VINN | input | differential input, common mode 0.90 V, each side 0.70 to 1.10 V at full scale, source resistance 50 Ω a side, as in every bench |
+| VREFP, VREFN | input | 1.10 V and 0.70 V, each the switched load of a quarter-scale replica of the signal sample-and-hold, source resistance 50 Ω at most |
 | IBIAS | input | 20 µA into an NMOS diode while PD is low. In power-down the input is opened and draws leakage only, so the chip's source rests at its compliance (up to VDDA) |
 | CLK | input | 200 MHz CMOS clock, 50 % duty, keeps running in power-down |
 | PD | input | power-down, active high, asynchronous |
 | DOUT[5:0] | output | offset binary, registered on the rising edge of CLK, two cycles after the strobe that decides it |
-| VALID | output | low in power-down, high from the eighth rising edge after PD falls |
+| VALID | output | low in power-down, high from the eighth rising edge of CLK after PD falls, or from the seventh when PD falls while CLK is high, because the gated clock then rises as PD falls. VALID counts edges and does not wait for the codes (datasheet, section 4.2) |
 
 ## 3. Setup and use
 
