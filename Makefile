@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/lepfold.toml
 CORNER ?= tt
 
-.PHONY: help all build test sim staircase signoff crossed plots model-sine pd-phase clean
+.PHONY: help all build test sim staircase signoff crossed slow-hot plots model-sine pd-phase clean
 
 # ----------------------------------------------------------------------------
 # Help
@@ -19,6 +19,7 @@ help:
 	@echo "make staircase                     the whole converter at tt"
 	@echo "make signoff                       signoff run on $(CONFIG)"
 	@echo "make crossed                       shortest block benches at the crossed corners"
+	@echo "make slow-hot                      end codes and DC transitions at ss, 1.08 V, 110 C"
 	@echo "make flow                          encoder through the OpenROAD flow, slow and fast"
 	@echo "make layout-picture                PNG of the drawn core for doc/"
 	@echo "make plots RUN=DIR PLOTS=dnl,wake  datasheet curves from a signoff run's spec folder"
@@ -70,6 +71,15 @@ crossed: build
 	        signoff sim $(CROSSED) $$bench --corner $$corner --samples 0 || status=1; \
 	    done; \
 	done; \
+	exit $$status
+
+# End codes of the whole converter held to the function row's limit, and the
+# DC transitions of the core, at the crossed corner that puts slow devices at
+# 110 C, outside CI
+slow-hot: build
+	status=0; \
+	signoff sim $(CROSSED) staircase_ends --corner slow_hot --samples 0 || status=1; \
+	signoff sim $(CROSSED) dnl --corner slow_hot --samples 0 || status=1; \
 	exit $$status
 
 # ----------------------------------------------------------------------------

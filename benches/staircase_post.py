@@ -43,8 +43,8 @@ def process_limit(default):
     return int(text)
 
 
-def run_part(folder, number, first, last):
-    plus, minus = staircase_steps.stimulus(first, last)
+def run_part(folder, number, first, last, name):
+    plus, minus = staircase_steps.stimulus(first, last, name)
     replacements = {
         "$INPUT_PLUS": plus,
         "$INPUT_MINUS": minus,
@@ -55,9 +55,9 @@ def run_part(folder, number, first, last):
     return cosim.simulate(folder / name, text, "staircase_post")
 
 
-def read_steps(places, parts, vdd):
+def read_steps(places, parts, vdd, table=None):
     """Code read for every step, from the runs' code files in step order."""
-    table = staircase_steps.steps()
+    table = staircase_steps.steps() if table is None else table
     period = staircase_steps.PERIOD
     got = []
     for place, (first, last) in zip(places, parts):
@@ -104,7 +104,13 @@ def figures(table, got, vdd):
         "code_error_worst_expected": expected[worst],
         "code_error_worst_code": got[worst],
     }
-    for name, chosen in (("edge_code_error_max_lsb", near_edge), ("overload_recovery_error_max_lsb", recovery)):
+    # a level that repeats the one before shows the settled code
+    held = [index for index in range(1, len(inputs)) if inputs[index] == inputs[index - 1]]
+    jumped = [index for index in range(len(inputs)) if index not in held]
+    chosen_sets = [("edge_code_error_max_lsb", near_edge), ("overload_recovery_error_max_lsb", recovery)]
+    if held:
+        chosen_sets += [("held_code_error_max_lsb", held), ("jump_code_error_max_lsb", jumped)]
+    for name, chosen in chosen_sets:
         if chosen:
             result[name] = measure.code_error([expected[index] for index in chosen], [got[index] for index in chosen])
     result["beyond_full_scale_wrong"] = sum(1 for index in beyond if got[index] != expected[index])
@@ -114,13 +120,14 @@ def figures(table, got, vdd):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    table = staircase_steps.steps()
-    parts = staircase_steps.parts()
+    name = sys.argv[1] if len(sys.argv) > 1 else "full"
+    table = staircase_steps.table_of(name)
+    parts = staircase_steps.parts(name)
 
     with ThreadPoolExecutor(process_limit(len(parts))) as pool:
-        places = list(pool.map(lambda item: run_part(folder, item[0], *item[1]), enumerate(parts)))
+        places = list(pool.map(lambda item: run_part(folder, item[0], *item[1], name), enumerate(parts)))
 
-    got = read_steps(places, parts, vdd)
+    got = read_steps(places, parts, vdd, table)
     for name, value in figures(table, got, vdd).items():
         print(f"{name} = {value}")
     print("codes: " + " ".join(str(code) for code in got))

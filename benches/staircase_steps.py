@@ -21,6 +21,12 @@ PARTS = 4
 # Overload levels, each placed before an in-range level of the other sign
 OVERLOADS = [0.45, -0.52, 0.6, "rail-", -0.45, 0.52, -0.6, "rail+"]
 
+# Code centres of the end table: the codes whose transitions belong to the
+# folders' outermost cells
+END_TABLE_CODES = list(range(1, 13)) + list(range(51, 63))
+END_TABLE_PARTS = 4
+END_TABLE_HOLD = 2
+
 # Levels near a code's edges, each reached by a jump of more than half the range
 FRACTIONS = (0.15, 0.85)
 EDGE_LEVELS = 24
@@ -103,6 +109,29 @@ def steps():
     return [(level, code) for level, code, _ in rows]
 
 
+def end_steps():
+    """Code centres near both ends, high and low alternating, so every level
+    follows a jump of at least 0.48 V, and each is held for a second sample.
+    The table opens with the outermost codes, a full-range jump down and one
+    up."""
+    generator = np.random.default_rng(SEED)
+    low = [code for code in END_TABLE_CODES if code < CODES // 2]
+    high = [code for code in END_TABLE_CODES if code >= CODES // 2]
+    low = [low[0]] + list(generator.permutation(low[1:]))
+    high = high[:-3:-1] + list(generator.permutation(high[:-2]))
+    order = [int(code) for pair in zip(high, low) for code in pair]
+    return [(level_in_code(code, 0.5), code) for code in order for _ in range(END_TABLE_HOLD)]
+
+
+TABLES = {"full": (steps, PARTS), "ends": (end_steps, END_TABLE_PARTS)}
+
+
+def table_of(name):
+    if name not in TABLES:
+        raise ValueError(f"unknown step table {name!r}; known: {', '.join(TABLES)}")
+    return TABLES[name][0]()
+
+
 # ----------------------------------------------------------------------------
 # Input of one run
 # ----------------------------------------------------------------------------
@@ -120,20 +149,21 @@ def pwl(points):
     return f"PWL({body})"
 
 
-def parts():
+def parts(name="full"):
     """Scored steps of each run as (first, last) index ranges."""
-    count = len(steps())
-    bounds = np.linspace(0, count, PARTS + 1).round().astype(int)
+    count = len(table_of(name))
+    runs = TABLES[name][1]
+    bounds = np.linspace(0, count, runs + 1).round().astype(int)
     return [(int(first), int(last)) for first, last in zip(bounds[:-1], bounds[1:])]
 
 
-def stimulus(first, last):
+def stimulus(first, last, name="full"):
     """Input of one run, with the step before the first one as its last warm-up cycle.
 
     Each level is applied in the hold of the cycle before the one that tracks
     it, so step first is tracked in cycle WARMUP_CYCLES of every run.
     """
-    table = steps()
+    table = table_of(name)
     levels = [level for level, _ in table[max(first - 1, 0):last]]
     start = WARMUP_CYCLES - (1 if first > 0 else 0)
     plus = [(0.0, f"{COMMON_MODE}")]

@@ -246,3 +246,74 @@ def test_process_limit_default_and_value(monkeypatch):
     assert staircase_post.process_limit(4) == 4
     monkeypatch.setenv("LEPFOLD_PROCESSES", "2")
     assert staircase_post.process_limit(4) == 2
+
+
+# ----------------------------------------------------------------------------
+# End table
+# ----------------------------------------------------------------------------
+
+END_TABLE = staircase_steps.table_of("ends")
+
+
+def test_end_table_holds_the_centres_of_codes_1_to_12_and_51_to_62_twice():
+    assert sorted(code for _, code in END_TABLE[::2]) == list(range(1, 13)) + list(range(51, 63))
+    assert END_TABLE[::2] == END_TABLE[1::2]
+    assert all(share(level, code) == pytest.approx(0.5) for level, code in END_TABLE)
+
+
+def test_end_table_jumps_between_the_ends():
+    first = END_TABLE[::2]
+    jumps = [after[0] - before[0] for before, after in zip(first[:-1], first[1:])]
+    assert min(abs(jump) for jump in jumps) > 0.48
+    assert max(jumps) >= 0.75 - 1e-9 and min(jumps) <= -0.75
+
+
+def test_end_table_runs_cover_it():
+    parts = staircase_steps.parts("ends")
+    assert parts[0][0] == 0 and parts[-1][1] == len(END_TABLE)
+    assert all(first == last for (_, last), (first, _) in zip(parts[:-1], parts[1:]))
+
+
+def test_end_table_run_starts_from_the_step_before_it():
+    first, last = staircase_steps.parts("ends")[1]
+    plus, _ = staircase_steps.stimulus(first, last, "ends")
+    before = END_TABLE[first - 1][0]
+    assert f" {0.9 + before / 2:.6f} " in plus
+    earlier = next(level for level, _ in END_TABLE[first - 2::-1] if level != before)
+    assert f" {0.9 + earlier / 2:.6f} " not in plus
+
+
+def end_codes():
+    return [code for _, code in END_TABLE]
+
+
+def test_end_table_splits_held_and_jump_errors():
+    got = end_codes()
+    got[4] += 2     # first sample after a jump
+    got[7] -= 1     # held sample
+    result = staircase_post.figures(END_TABLE, got, 1.08)
+    assert result["code_error_max_lsb"] == 2
+    assert result["jump_code_error_max_lsb"] == 2
+    assert result["held_code_error_max_lsb"] == 1
+    assert result["code_error_worst_step"] == 4
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_end_table_worst_in_both_orders(order):
+    got = end_codes()
+    got[5] += 3 * order
+    got[6] -= 1 * order
+    result = staircase_post.figures(END_TABLE, got, 1.08)
+    assert result["held_code_error_max_lsb"] == 3
+    assert result["jump_code_error_max_lsb"] == 1
+    assert result["code_error_worst_step"] == 5
+
+
+def test_full_table_has_no_held_figure():
+    result = staircase_post.figures(TABLE, expected_codes(), 1.2)
+    assert "held_code_error_max_lsb" not in result
+
+
+def test_unknown_table_fails():
+    with pytest.raises(ValueError):
+        staircase_steps.table_of("nokit")
