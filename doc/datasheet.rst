@@ -293,8 +293,9 @@ because the gated clock then rises as PD falls.
 
 The converter is specified over the conditions below. The benches run at
 the typical, slow (ss, 1.08 V, 0 °C) and fast (ff, 1.32 V, 110 °C) corners,
-and the shortest block benches also at three crossed corners, so the ranges
-are covered at their ends rather than in full.
+the shortest block benches also at three crossed corners, and the end
+codes of the whole converter at ss, 1.08 V and 110 °C, so the ranges are
+covered at their ends rather than in full.
 
 ==================================== ====================================
 Condition                            Value
@@ -430,10 +431,14 @@ The dnl_mismatch row is not met. Nine of the ten mismatch samples give
 0.298 to 0.631 LSB with no missing code, and sample 9 lost its operating
 point at the start of the input sweep, so it has no figure. The largest of
 the nine leaves 0.07 LSB to the limit, and no draws beyond the ten fixed
-seeds were run. At slow the staircase reads code 60 as 58
-right after the overload level of −0.52 V, a jump of 0.88 V, which is the
-step residual at the strobe (lepfold design failures, section 1.39). The
-wake figures include the worst PD phase of the sweep at slow (section 4.2).
+seeds were run. At slow the staircase reads code 60 as 58 right after the
+overload level of −0.52 V, a jump of 0.88 V, which is the step residual at
+the strobe (lepfold design failures, section 1.39). At ss, 1.08 V and
+110 °C, a crossed corner outside CI, the centres of codes 1 to 12 and 51 to
+62 read up to 2 LSB off when held and within 2 LSB right after jumps of
+0.49 V or more, against the 1 LSB of the function row (lepfold design
+failures, section 1.44). The wake figures include the worst PD phase of the
+sweep at slow (section 4.2).
 
 6.2 Dynamic performance
 -----------------------

@@ -812,6 +812,84 @@ rows stand on the pending list with these figures. The
 comparator front end was kept, because without it the fine comparator input
 is not regulated at 120 uA a side at slow (1.40).
 
+1.44 End codes at slow devices, 1.08 V and 110 C
+------------------------------------------------
+Cause: no locked corner puts slow devices at 110 C, where the folders' end
+cells have the widest linear range. At that corner (slow_hot of the crossed
+configuration, with the slow corner's passives) the dnl bench puts
+transitions 1 to 12 1.38 to 1.70 LSB above their ideal levels and
+transitions 52 to 63 as far below (inl 1.71 LSB, DNL 0.31 LSB, no missing
+code, extracted core, cells of commit 5658ddc). The end staircase of
+function_ends reads the held samples of codes 1 to 12 up to 2 LSB low and
+of codes 51 to 62 up to 2 LSB high. At 21 of the 24 codes the first sample
+after the jump lies 3 to 4 LSB from the held one towards the level before
+the jump, and it reads within 2 LSB only because the two errors have
+opposite signs (commit 04f731f). The step bench gives residuals of up to 6.92 LSB at the latch
+inputs at slow_hot and 4.86 LSB at slow. A transient of its first step on
+the schematic core at slow leaves the follower outputs within 3.6 mV, the
+folder nodes within 1.4 mV and the mirror gates within 4.7 mV of their
+settled levels at the deciding strobe, while the fine comparator input
+overshoots by 100 mV and the latch inputs are still 151 mV (about 1.8 LSB)
+away, so the step residual is in the fine comparator.
+
+The folders bench (schematic core) gives the end crossings below, in LSB
+towards the middle, with the string correction of note 1.28 in place. Its
+runs are `signoff sim signoff/lepfold.toml folders --corner C --samples 0
+--schematic`, and the crossed configuration for slow_hot.
+
+============================================ ======== ======== ======== ========
+Core                                         tt       slow     fast     slow_hot
+============================================ ======== ======== ======== ========
+present cells, cell 0                        0.33     0.77     0.46     1.67
+present cells, cells 4 to 12                 -0.01    0.31     0.19     1.38
+                                             to 0.07  to 0.52  to 0.32  to 1.46
+trial 3, cell 0                              0.19     0.66     0.01     1.20
+trial 3, largest crossing of any cell        0.20     0.66     0.34     1.20
+trial 4, shift of cell 0                     -1.05    -1.38    -1.99    -2.59
+============================================ ======== ======== ======== ========
+
+Tried, each on the schematic core with the folders bench at the four
+corners. None was kept, so none was drawn beyond trial 3.
+
+1. A half cell (one pair of a quad cell and its tail) 16 LSB beyond each end
+   of each folder, on taps 9 to 12 of strings extended to twelve units. In
+   folders 1 to 3 both half cells add their current to the side that the
+   held cell fed, so they replaced it, and an off load cell kept the drain
+   load; folder 0's sinks rose to 370 uA. The end crossings came within
+   0.62 LSB, but cell 16 moved to 0.44, 0.68, 0.31 and 1.10 LSB. The half
+   cells conduct through VSN and VSP, whose tails sit about 0.17 V higher
+   than the held cell's tails on VRN, so the pair carried 2.5 uA less than
+   the held cell at tt (tail output resistance) and shifted the crossings
+   of folders 1 to 3 by 0.33 LSB, alternately. Folder 0's half cells feed
+   opposite sides through opposite inputs, so their difference grew with
+   the input, 2.7 uA at 0.36 V. The twelve-unit string's top source ran out
+   of headroom at slow_hot (160 of 183 uA).
+2. Folder 0's neighbours as quad cells with the saturated drain on VSSA, so
+   only the residue reaches the folder (0.2 mA more), and half-cell tails
+   2.2 % wider. Cell 0 moved by 0.03 LSB at tt and 0.38 LSB at slow_hot.
+3. Taps 9 to 12 on units four times longer that carry two of the eight
+   string currents from a source of their own, so the main source keeps
+   its headroom, and half-cell tails 3.2 % wider. The spread of the end
+   crossings over the corners fell only from 1.34 to 1.20 LSB. The nine
+   fingers of the half-cell tail failed DRC rule V1.c1 at the strap, while
+   LVS matched.
+4. Full quad cells at both ends of every folder, the held cells of folders
+   1 to 3 reversed and every sink at 420 uA, 0.8 mA more in all (about
+   14.4 mW). Cell 0 moved by nearly the whole pull at tt, slow and slow_hot,
+   so the missing neighbour is the main cause, but the interior crossings
+   moved by up to 1.65 LSB through the tails' output resistance, and the
+   power is over its limit.
+5. Tails of 320/2 um instead of 80/0.5 um, about four times the output
+   resistance: the end crossings at slow_hot stayed at 1.48 to 1.72 LSB, so
+   the tails' output resistance does not set the end pull.
+
+Not fixed: the cells are unchanged, and function_ends stays on the pending
+list at 2 LSB. A neighbour that gives back the whole residue needs about
+0.5 to 0.8 mA, which the power row does not leave, and its saturated
+current must reach the folder without a difference that follows the input.
+With the end error removed, the first sample after each jump would read 3
+to 4 LSB off, so the row also needs the fine comparator to settle.
+
 2. Benches and tools
 ====================
 

@@ -114,8 +114,13 @@ through the whole analog converter and reads every latch input at the
 strobe. On commit cd88154, whose cells differ from the present ones in the
 track pulse (0.6 instead of 0.77 ns at ff), the fine comparator front end
 and the bias lines, the largest residual at slow was 2.31 LSB (path 6,
-falling), against the 0.1 LSB of design-review R5. It was not run again on
-the present cells.
+falling), against the 0.1 LSB of design-review R5. On the cells of commit
+5658ddc it gives 4.86 LSB at slow (`signoff sim signoff/lepfold.toml step
+--corner slow --samples 0`) and 6.92 LSB at slow_hot (section 1.2). In the
+first step at slow on the schematic core, the follower outputs, folder
+nodes and mirror gates lie within 5 mV of their settled levels at the
+deciding strobe, while the fine comparator input overshoots by 100 mV and
+its latch inputs are still about 1.8 LSB away.
 
 The power bench averages one whole period of a full-scale 12.5 MHz sine
 (16 clock cycles) at tt. The table below gives each block's current on
@@ -203,9 +208,41 @@ deck drives the signal side through 200 Ω and the threshold side through
 both sides the offset is 2.5 mV at fast, within the deck's ramp step. The
 coarse decisions are corrected by the fine code, and the staircase at fast
 reads a code error of 1 LSB (section 1). No missing code was found at any
-of the three crossed corners. The wake, pd and staircase benches, which
-hold the whole converter rather than one block, were not run at the
-crossed corners.
+of the three crossed corners. The wake and pd benches and the full
+staircase, which hold the whole converter rather than one block, were not
+run at the crossed corners.
+
+The corner slow_hot, ss at 1.08 V and 110 °C with slow passives, holds the
+converter's end codes, because no locked corner puts slow devices at
+110 °C, where the folders' end cells have the widest linear range. `make
+slow-hot` runs the staircase_ends bench there, held to the limit of the
+function row by the row function_ends of the crossed configuration, and the
+dnl bench. The staircase_ends bench applies the centres of codes 1 to 12
+and 51 to 62, alternating between the ends, so every level follows a jump
+of 0.49 V or more, and holds each level for a second sample. Its figures
+on commit 04f731f (`make slow-hot`, which exits 1 while the row is
+missed) are listed below with those of the
+step and sample_hold benches at the same corner on the cells of commit
+5658ddc, which are the same.
+
+| Bench | Figure | slow_hot | Netlist |
+|---|---|---|---|
+| staircase_ends | code_error_max_lsb, row function_ends (limit 1 LSB) | 2, not met | extracted |
+| staircase_ends | held_code_error_max_lsb, second sample of each level | 2 | extracted |
+| staircase_ends | jump_code_error_max_lsb, first sample after a jump | 2 | extracted |
+| dnl | dnl_max_lsb, missing_codes | 0.307, 0 | extracted |
+| dnl | inl_max_lsb | 1.707 | extracted |
+| step | step_residual_max_lsb (4.86 at slow) | 6.92 | extracted |
+| sample_hold | held level against the replica, largest | 0.13 mV | schematic |
+| sample_hold | step error on the hold node, largest | 0.61 mV | schematic |
+
+The held samples read codes 1 to 12 up to 2 LSB low and codes 51 to 62 up
+to 2 LSB high, because transitions 1 to 12 lie 1.38 to 1.70 LSB above their
+ideal levels and transitions 52 to 63 as far below. At 21 of the 24 codes
+the first sample after a jump lies 3 to 4 LSB from the held one, towards
+the level before the jump, which is the step residual of section 1.1.
+Both stand on the pending list, and the trials on the end cells are in
+lepfold design failures, section 1.44.
 
 ### 1.3 Offsets under mismatch
 
@@ -601,7 +638,8 @@ whose input is missing fails with the file it needs:
 `signoff run` on every configuration in signoff/ (core.toml for the drawn
 fi_core, lepfold.toml for the converter), and prints the run times and the
 pending list. `make crossed` runs the shortest benches at the crossed
-corners, outside CI, and `make flow` takes the encoder through the
+corners, outside CI, `make slow-hot` the end codes of the whole converter
+and the dnl bench at ss, 1.08 V, 110 °C (section 1.2), and `make flow` takes the encoder through the
 OpenROAD flow into build/flow. `make model-sine` runs the whole converter on
 32 samples of a 95 MHz sine at the slow corner and compares its codes with
 the model's for the same samples, also outside CI. `make pd-phase` sweeps
@@ -635,6 +673,7 @@ results are used.
 |---|---|---|---|---|
 | dnl.sp, dnl_post.py | fi_core, fine comparators, latches (DC fixture) | latch offsets by bisection in one transient, dc sweep of the input | latch offsets, dnl_max_lsb, inl_max_lsb, missing_codes | yes, both configurations, mismatch at tt |
 | staircase.sp, staircase_steps.py, staircase_post.py | whole converter with the encoder RTL | four transients of 24 steps each: 64 code centres, 24 levels near code edges after jumps of over 0.4 V, both full-range jumps, eight overload levels each followed by an in-range level | code_error_max_lsb over every level, the worst level, edge_code_error_max_lsb, overload_recovery_error_max_lsb, beyond_full_scale_wrong | yes |
+| staircase_post.py ends | whole converter with the encoder RTL | four transients of 12 steps each: the centres of codes 1 to 12 and 51 to 62 alternating between the ends, each held for a second sample | code_error_max_lsb, held_code_error_max_lsb, jump_code_error_max_lsb | no, make slow-hot |
 | wake.sp, wake_post.py | whole converter with the encoder RTL | one transient a wake case, from the power-down steady state: codes 4 and 59 with PD 150 ps before and after a CLK edge, a second wake after 40 ns, and the worst phase of pd_phase | wake_ns, each case's wake, line_settle_ns of every bias line, tap errors | yes |
 | power.sp | whole converter, encoder as kit cells | transient over one period of a full-scale sine at 200 MS/s | power_mw, each block's current, the follower and add-back currents | yes |
 | pd.sp | whole converter, encoder as kit cells | transient in power-down | idd_pd_ua and each pin's current | yes |
