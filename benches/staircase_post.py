@@ -43,8 +43,8 @@ def process_limit(default):
     return int(text)
 
 
-def run_part(folder, number, first, last, name):
-    plus, minus = staircase_steps.stimulus(first, last, name)
+def run_part(folder, number, first, last, table_name):
+    plus, minus = staircase_steps.stimulus(first, last, table_name)
     replacements = {
         "$INPUT_PLUS": plus,
         "$INPUT_MINUS": minus,
@@ -120,12 +120,12 @@ def figures(table, got, vdd):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    name = sys.argv[1] if len(sys.argv) > 1 else "full"
-    table = staircase_steps.table_of(name)
-    parts = staircase_steps.parts(name)
+    table_name = sys.argv[1] if len(sys.argv) > 1 else "full"
+    table = staircase_steps.table_of(table_name)
+    parts = staircase_steps.parts(table_name)
 
     with ThreadPoolExecutor(process_limit(len(parts))) as pool:
-        places = list(pool.map(lambda item: run_part(folder, item[0], *item[1], name), enumerate(parts)))
+        places = list(pool.map(lambda item: run_part(folder, item[0], *item[1], table_name), enumerate(parts)))
 
     got = read_steps(places, parts, vdd, table)
     for name, value in figures(table, got, vdd).items():

@@ -436,7 +436,7 @@ overload level of −0.52 V, a jump of 0.88 V, which is the step residual at
 the strobe (lepfold design failures, section 1.39). At ss, 1.08 V and
 110 °C, a crossed corner outside CI, the centres of codes 1 to 12 and 51 to
 62 read up to 2 LSB off when held and within 2 LSB right after jumps of
-0.49 V or more, against the 1 LSB of the function row (lepfold design
+0.48 V or more, against the 1 LSB of the function row (lepfold design
 failures, section 1.44). The wake figures include the worst PD phase of the
 sweep at slow (section 4.2).
 

@@ -219,7 +219,7 @@ slow-hot` runs the staircase_ends bench there, held to the limit of the
 function row by the row function_ends of the crossed configuration, and the
 dnl bench. The staircase_ends bench applies the centres of codes 1 to 12
 and 51 to 62, alternating between the ends, so every level follows a jump
-of 0.49 V or more, and holds each level for a second sample. Its figures
+of 0.48 V or more, and holds each level for a second sample. Its figures
 on commit 04f731f (`make slow-hot`, which exits 1 while the row is
 missed) are listed below with those of the
 step and sample_hold benches at the same corner on the cells of commit
