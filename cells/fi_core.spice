@@ -73,8 +73,10 @@ XC   MI   VCN  X    VSSA sg13_lv_nmos w=20u l=0.18u ng=2 as=4p ad=4p ps=24u pd=2
 * The fifth unit of each string is 0.23 unit longer, which moves the cells
 * within 16 LSB of either end outwards by 1 LSB, and the last unit 0.08
 * unit shorter, which moves the outermost cell back by 0.3 LSB. An end cell
-* has a neighbour on one side only, and that pulled its crossing inwards by
-* 0.6 to 1.3 LSB over the corners.
+* has a neighbour on one side only, which pulls its crossing inwards by about
+* 1.0 LSB at tt, 1.2 to 1.5 LSB at slow and fast and 2.4 LSB with slow
+* devices at 1.08 V and 110 C, so the fixed correction leaves up to 0.8 LSB
+* at the locked corners and 1.7 LSB there.
 XSP1 VSP SP1 VSSA rppd w=4u l=2.6u
 XSP2 SP1 SP2 VSSA rppd w=4u l=2.6u
 XSP3 SP2 SP3 VSSA rppd w=4u l=2.6u
