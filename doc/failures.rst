@@ -1450,6 +1450,19 @@ although dynamic gmin stepping still fails twice at slow and once at fast,
 which it did not at slow on Magic's netlist. As in note 2.18 the bench has
 little margin here, so a small change to the netlist can move a failure.
 
+3.9 Planted layout faults built side by side
+--------------------------------------------
+Cause: in the clean-clone run of commit 1a5e9a4 the build of the planted
+fault interpolation_weights failed in the kit's PCell library, which could
+not find /tmp/bondpad_code_pre.py. The library writes each preprocessed
+module into the temporary folder under a fixed name and removes it after
+loading, and the planted faults build their layouts side by side, so one
+KLayout run removed the file that the other was loading.
+
+Fix: every KLayout run of the layout targets gets a temporary folder of its
+own (TMPDIR from mktemp). Three layout builds started together then all
+passed.
+
 4. Encoder flow
 ===============
 

@@ -13,9 +13,15 @@ MAGIC_TECH   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech
 # simulated netlist as well as the GDS.
 layout: $(LAYOUT_BUILD)/fi_core.gds $(PEX_BUILD)/fi_core.spice
 
+# The kit's PCell library writes a preprocessed module into the temporary
+# folder and removes it after loading, under a fixed name. Two KLayout runs
+# that start together (the planted faults build side by side) then remove
+# each other's file, so each run gets a temporary folder of its own.
+KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_ENV) klayout -zz -r
+
 $(LAYOUT_BUILD)/fi_core.gds: scripts/fi_core_layout.py cells/fi_core.spice
 	@mkdir -p $(LAYOUT_BUILD)
-	$(KLAYOUT_ENV) klayout -zz -r scripts/fi_core_layout.py -rd out=$@
+	$(KLAYOUT_RUN) scripts/fi_core_layout.py -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
 
 # Capacitance only, fingers unmerged
 $(PEX_BUILD)/fi_core.magic.spice: $(LAYOUT_BUILD)/fi_core.gds scripts/fi_core_extract.tcl
@@ -30,4 +36,4 @@ $(PEX_BUILD)/fi_core.spice: $(PEX_BUILD)/fi_core.magic.spice scripts/fi_core_net
 
 # The picture is committed, so it is remade on request only.
 layout-picture: $(LAYOUT_BUILD)/fi_core.gds
-	$(KLAYOUT_ENV) klayout -zz -r scripts/fi_core_picture.py -rd gds=$< -rd png=doc/fi_core.png
+	$(KLAYOUT_RUN) scripts/fi_core_picture.py -rd gds=$< -rd png=doc/fi_core.png; status=$$?; rm -rf $$tmp; exit $$status
