@@ -383,11 +383,11 @@ within 1 LSB of the settled code. Its figures are given in section 6.
 
 The power at 200 MS/s and the power-down current are listed below. Both
 come from the extracted core with the other blocks as schematics and the
-encoder as kit-cell transistors. The power figure comes from the power
-bench on commit 9e25b31, whose deck takes its operating point from a
-held-source transient, because in the clean-clone run of commit c29cdeb
-the deck lost its operating point. The power-down current is that of the
-clean-clone run.
+encoder as kit-cell transistors. The power figure comes from the
+clean-clone run of commit f0cbb8f, whose power deck takes its operating
+point from a held-source transient, because in the clean-clone run of
+commit c29cdeb the deck lost its operating point. The power-down current,
+16.48 µA, is the same in both runs.
 
 =================================== ========= ========= ====== ===========
 Figure                              Limit     Corner    Value  Status

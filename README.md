@@ -46,7 +46,7 @@ power-down benches.
 | missing_codes | 0 | 0 | 0 | 0 | extracted | met; none in the nine samples with a figure |
 | function_typical, function | ≤ 1 LSB | 1 | 2 | 1 | extracted | met at tt and fast, open at slow |
 | wake, wake_ns | ≤ 50 ns | 42.6 | 42.3 | 42.6 | extracted | met |
-| power, power_mw | ≤ 14 mW | 13.41 | | | extracted | met, on commit 9e25b31 (see below) |
+| power, power_mw | ≤ 14 mW | 13.41 | | | extracted | met, in the clean-clone run of f0cbb8f (see below) |
 | pd_current, idd_pd_ua | ≤ 5 µA | | | 16.48 | extracted | open, three attempts |
 | loop_stability, phase_margin_deg | ≥ 45° | 48.97 | 54.56 | 49.06 | schematic | met |
 | encoder_bench / encoder_reset | 0 / 0 | 0 / 0 | | | RTL | met |
@@ -70,9 +70,10 @@ track pulse and at fast on its DC deck, so the ENOB row has a figure at tt
 only. The wake cases give 37.3 to 42.6 ns at every corner, the worst phase
 of section 1.9 included. The power deck lost its operating point in that
 run. With its operating point from a held-source transient it gives
-13.41 mW on commit 9e25b31 (`signoff sim signoff/lepfold.toml power --corner
-tt --samples 0`), 0.59 mW under the limit, and the clean-clone run of that
-commit was not made.
+13.415 mW, 0.59 mW under the limit, in the clean-clone run of commit
+f0cbb8f (`.ci/run` with an empty HOME, 68 minutes), whose other figures
+equal those of the table and whose verdicts are SIGNOFF PASS for
+core.toml and SIGNOFF OPEN for lepfold.toml, every failing row pending.
 The rows not met are on the pending list (signoff/pending) with their
 reasons, and CI prints that list.
 
