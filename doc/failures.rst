@@ -1452,7 +1452,7 @@ little margin here, so a small change to the netlist can move a failure.
 
 3.9 Planted layout faults built side by side
 --------------------------------------------
-Cause: in the clean-clone run of commit 1a5e9a4 the build of the planted
+Cause: in the clean-clone run of commit 155ab15 the build of the planted
 fault interpolation_weights failed in the kit's PCell library, which could
 not find /tmp/bondpad_code_pre.py. The library writes each preprocessed
 module into the temporary folder under a fixed name and removes it after
