@@ -17,11 +17,12 @@ layout: $(LAYOUT_BUILD)/fi_core.gds $(PEX_BUILD)/fi_core.spice
 # folder and removes it after loading, under a fixed name. Two KLayout runs
 # that start together (the planted faults build side by side) then remove
 # each other's file, so each run gets a temporary folder of its own.
-KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_ENV) klayout -zz -r
+klayout_run = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_ENV) klayout -zz -r $(1); \
+    status=$$?; rm -rf $$tmp; exit $$status
 
 $(LAYOUT_BUILD)/fi_core.gds: scripts/fi_core_layout.py cells/fi_core.spice
 	@mkdir -p $(LAYOUT_BUILD)
-	$(KLAYOUT_RUN) scripts/fi_core_layout.py -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
+	$(call klayout_run,scripts/fi_core_layout.py -rd out=$@)
 
 # Capacitance only, fingers unmerged
 $(PEX_BUILD)/fi_core.magic.spice: $(LAYOUT_BUILD)/fi_core.gds scripts/fi_core_extract.tcl
@@ -36,4 +37,4 @@ $(PEX_BUILD)/fi_core.spice: $(PEX_BUILD)/fi_core.magic.spice scripts/fi_core_net
 
 # The picture is committed, so it is remade on request only.
 layout-picture: $(LAYOUT_BUILD)/fi_core.gds
-	$(KLAYOUT_RUN) scripts/fi_core_picture.py -rd gds=$< -rd png=doc/fi_core.png; status=$$?; rm -rf $$tmp; exit $$status
+	$(call klayout_run,scripts/fi_core_picture.py -rd gds=$< -rd png=doc/fi_core.png)
