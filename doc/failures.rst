@@ -848,8 +848,8 @@ trial 3, largest crossing of any cell        0.20     0.66     0.34     1.20
 trial 4, shift of cell 0                     -1.05    -1.38    -1.99    -2.59
 ============================================ ======== ======== ======== ========
 
-Tried, each on the schematic core with the folders bench at the four
-corners. None was kept, so none was drawn beyond trial 3.
+Tried, trials 1 to 5 on the schematic core with the folders bench at the
+four corners. None was kept, so none was drawn beyond trial 3.
 
 1. A half cell (one pair of a quad cell and its tail) 16 LSB beyond each end
    of each folder, on taps 9 to 12 of strings extended to twelve units. In
@@ -866,7 +866,8 @@ corners. None was kept, so none was drawn beyond trial 3.
    of headroom at slow_hot (160 of 183 uA).
 2. Folder 0's neighbours as quad cells with the saturated drain on VSSA, so
    only the residue reaches the folder (0.2 mA more), and half-cell tails
-   2.2 % wider. Cell 0 moved by 0.03 LSB at tt and 0.38 LSB at slow_hot.
+   2.2 % wider. Cell 0 moved by 0.03 LSB at tt and 0.38 LSB at slow_hot;
+   the figures at slow and fast of this trial were not read.
 3. Taps 9 to 12 on units four times longer that carry two of the eight
    string currents from a source of their own, so the main source keeps
    its headroom, and half-cell tails 3.2 % wider. The spread of the end
@@ -882,6 +883,11 @@ corners. None was kept, so none was drawn beyond trial 3.
 5. Tails of 320/2 um instead of 80/0.5 um, about four times the output
    resistance: the end crossings at slow_hot stayed at 1.48 to 1.72 LSB, so
    the tails' output resistance does not set the end pull.
+6. For the step residual, the fine comparator input with twice the DRIVE
+   current, and with half the Miller capacitor, each on the step deck at
+   slow on the schematic core: both lost the deck's operating point
+   (timestep too small at PHIL) and gave no figure, so neither was taken
+   further.
 
 Not fixed: the cells are unchanged, and function_ends stays on the pending
 list at 2 LSB. A neighbour that gives back the whole residue needs about
