@@ -93,6 +93,11 @@ save v(sinp) v(sinn) v(xadc.phil)
 + v(xadc.ap4)  v(xadc.an4)  v(xadc.ap5)  v(xadc.an5)  v(xadc.ap6)  v(xadc.an6)  v(xadc.ap7)  v(xadc.an7)
 + v(xadc.ap8)  v(xadc.an8)  v(xadc.ap9)  v(xadc.an9)  v(xadc.ap10) v(xadc.an10) v(xadc.ap11) v(xadc.an11)
 + v(xadc.ap12) v(xadc.an12) v(xadc.ap13) v(xadc.an13) v(xadc.ap14) v(xadc.an14) v(xadc.ap15) v(xadc.an15)
+* gmin and source stepping fail on this deck at slow, and the transient
+* fallback that follows them starts from their failed state, where it ran
+* into NaN with other comparator load lengths; the operating point is
+* therefore a transient from zero, as in the dnl and power benches.
+optran 0 0 0 1n 2u 0
 tran 0.1n 293n 0 25p
 wrdata step_wave.txt v(sinp,sinn) v(xadc.phil)
 + v(xadc.ap0,xadc.an0)   v(xadc.ap1,xadc.an1)   v(xadc.ap2,xadc.an2)   v(xadc.ap3,xadc.an3)

@@ -24,18 +24,18 @@ coutn OUTN VSSA 3f                                   ; wire estimate to latch, 1
 * ---------------------------------------------------------------------------
 
 * The StrongARM's own offset is about 4.9 mV sigma, mostly its input pair,
-* and the front end gives only 27 mV per LSB, so the latch alone would cost
-* 0.18 LSB a transition. A gain of about 2.9 ahead of it cuts that share.
+* and the front end gives only about 25 mV per LSB, so the latch alone would
+* cost 0.2 LSB a transition. A gain of about 3.2 ahead of it cuts that share.
 * Each pair device drives the opposite output, so OUTP still rises with IINP.
-* The pair gates load the 3.3 kohm front-end output, and a 16/0.5 um pair
+* The pair gates load the 3.0 kohm front-end output, and a 16/0.5 um pair
 * made them the slowest pole of a full-scale step at ss.
 .subckt fine_comparator_preamp INP INN OUTP OUTN PDB VBP VDDA VSSA
 
 xtail tail VBP  VDDA VDDA sg13_lv_pmos w=28u l=1u ng=4 as=4.76p ad=4.76p ps=30.4u pd=30.4u ; 70 uA, seven VBP units
 xpp   OUTN INP  tail tail sg13_lv_pmos w=10u l=0.25u ng=2 as=1.7p ad=1.7p ps=12.7u pd=12.7u ; WL 2.5 um2, a third of the 16/0.5 um gate load, 1.4 mV sigma
 xpn   OUTP INN  tail tail sg13_lv_pmos w=10u l=0.25u ng=2 as=1.7p ad=1.7p ps=12.7u pd=12.7u ; WL 2.5 um2, a third of the 16/0.5 um gate load, 1.4 mV sigma
-xldp  OUTP lowp VSSA rppd w=1u l=28.5u                                    ; 7.37 kohm, 7.7 kohm with the switch, 0.27 V common mode for the latch
-xldn  OUTN lown VSSA rppd w=1u l=28.5u                                    ; 7.37 kohm, 7.7 kohm with the switch, 0.27 V common mode for the latch
+xldp  OUTP lowp VSSA rppd w=1u l=31.5u                                    ; 8.1 kohm, 8.5 kohm with the switch, 0.30 V common mode for the latch
+xldn  OUTN lown VSSA rppd w=1u l=31.5u                                    ; 8.1 kohm, 8.5 kohm with the switch, 0.30 V common mode for the latch
 
 * power-down
 * The loads are switched at their low ends and pulled up there, so the
@@ -70,16 +70,23 @@ xref  ref   VSSA VSSA rppd w=0.5u l=125u                                        
 * DRIVE and GATE are the two ends of one net, kept apart so that a testbench
 * can open the regulation loop there. fine_comparator ties them together.
 *
-* At 120 uA the shunt device must keep its drain above the load, while DRIVE
-* and VB stay under their VBP sources, which need 0.21 V at ss. That sets
-* the 3.3 kohm load and the wide 0.5 um shunt. At 20 uA the common-gate
-* device is in triode and the input follows DRIVE, down to 0.31 V at ff.
+* The shunt is a source follower onto the load, so DRIVE must follow the
+* whole output swing plus the shunt's Vgs, and after a full-scale step the
+* 10 uA source and the common-gate device move DRIVE across the shunt's gate
+* capacitance. The shunt's gate area therefore sets how long the output lags
+* the mirror current. At 120 uA the shunt must keep its drain above the
+* load, while DRIVE stays under its VBP source, which needs 0.21 V at ss.
+* The small shunt needs more Vgs, so the load is 3.0 kohm; even so DRIVE
+* comes within 0.1 V of VDDA at 120 uA at ss and 0 C, where the source
+* leaves saturation and the loop gain falls to about 18 dB. At 20 uA the
+* common-gate device is in triode and the input follows DRIVE, down to
+* 0.36 V at ff.
 .subckt fine_comparator_input IIN OUT DRIVE GATE VB PD PDB VBP VDDA VSSA
 
 xsrc  DRIVE VBP  VDDA VDDA sg13_lv_pmos w=4u  l=1u    as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; 10 uA from VBP
 xcg   DRIVE VB   IIN  VSSA sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; common gate, senses the input, 16/0.5 um for 20 dB of loop gain at 120 uA at ss
-xsh   IIN   GATE OUT  VSSA sg13_lv_nmos w=40u l=0.5u ng=5 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; shunt device, carries the input, 40/0.5 um keeps 0.12 V of Vds at 120 uA at ss
-xload OUT   low  VSSA rppd w=2u l=23u                                                          ; 3.0 kohm, 3.3 kohm with the switch
+xsh   IIN   GATE OUT  VSSA sg13_lv_nmos w=20u l=0.25u ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; shunt device, carries the input; a quarter of the 40/0.5 um gate area, so DRIVE swings a smaller load
+xload OUT   low  VSSA rppd w=2u l=20.5u                                                        ; 2.67 kohm, 3.0 kohm with the switch, keeps DRIVE 0.1 V under VDDA at 120 uA at ss
 xcc   DRIVE IIN  cap_cmim w=4u l=4u                                                            ; 24 fF Miller compensation
 
 * power-down
