@@ -25,7 +25,8 @@ coutn OUTN VSSA 3f                                   ; wire estimate to latch, 1
 
 * The StrongARM's own offset is about 4.9 mV sigma, mostly its input pair,
 * and the front end gives only about 25 mV per LSB, so the latch alone would
-* cost 0.2 LSB a transition. A gain of about 3.2 ahead of it cuts that share.
+* cost 0.2 LSB a transition. A gain of 2.5 to 3.4 ahead of it (ff to ss)
+* cuts that share.
 * Each pair device drives the opposite output, so OUTP still rises with IINP.
 * The pair gates load the 3.0 kohm front-end output, and a 16/0.5 um pair
 * made them the slowest pole of a full-scale step at ss.
@@ -34,8 +35,8 @@ coutn OUTN VSSA 3f                                   ; wire estimate to latch, 1
 xtail tail VBP  VDDA VDDA sg13_lv_pmos w=28u l=1u ng=4 as=4.76p ad=4.76p ps=30.4u pd=30.4u ; 70 uA, seven VBP units
 xpp   OUTN INP  tail tail sg13_lv_pmos w=10u l=0.25u ng=2 as=1.7p ad=1.7p ps=12.7u pd=12.7u ; WL 2.5 um2, a third of the 16/0.5 um gate load, 1.4 mV sigma
 xpn   OUTP INN  tail tail sg13_lv_pmos w=10u l=0.25u ng=2 as=1.7p ad=1.7p ps=12.7u pd=12.7u ; WL 2.5 um2, a third of the 16/0.5 um gate load, 1.4 mV sigma
-xldp  OUTP lowp VSSA rppd w=1u l=31.5u                                    ; 8.1 kohm, 8.5 kohm with the switch, 0.30 V common mode for the latch
-xldn  OUTN lown VSSA rppd w=1u l=31.5u                                    ; 8.1 kohm, 8.5 kohm with the switch, 0.30 V common mode for the latch
+xldp  OUTP lowp VSSA rppd w=1u l=31.5u                                    ; 8.1 kohm, 8.5 kohm with the switch, 0.27 to 0.30 V common mode for the latch
+xldn  OUTN lown VSSA rppd w=1u l=31.5u                                    ; 8.1 kohm, 8.5 kohm with the switch, 0.27 to 0.30 V common mode for the latch
 
 * power-down
 * The loads are switched at their low ends and pulled up there, so the

@@ -165,14 +165,14 @@ VSSA         supply    analog ground                                  0 V
 -------------------
 
 Each of the sixteen ``fine_comparator`` instances has a regulated current
-input and a preamplifier of gain 2.9 ahead of its latch. Its ports are
+input and a preamplifier of gain 2.5 to 3.4 ahead of its latch. Its ports are
 listed below.
 
 ========== ========= ============================================ ==============================================
 Port       Direction Meaning                                      Level
 ========== ========= ============================================ ==============================================
-IINP, IINN input     mirror output currents, low-impedance input  0.31 to 0.64 V from 20 to 120 µA a side
-OUTP, OUTN output    preamplifier outputs to the latch            common mode 0.27 V, VDDA in power-down
+IINP, IINN input     mirror output currents, low-impedance input  0.36 to 0.65 V from 20 to 120 µA a side
+OUTP, OUTN output    preamplifier outputs to the latch            common mode 0.27 to 0.30 V, VDDA in power-down
 PD         input     PDA, holds the shunt devices off             high in power-down
 PDB        input     inverse of PD, opens the load switches       low in power-down
 VBN        input     not used, kept for a uniform port list
@@ -408,7 +408,10 @@ breaks it down by block.
 
 The figures below come from the clean-clone run of commit c29cdeb
 (``.ci/run``, which calls ``signoff run`` on signoff/core.toml and
-signoff/lepfold.toml). "Extracted" means fi_core simulated from its drawn
+signoff/lepfold.toml), except the rows of the converter marked a2f31b7,
+which come from ``signoff sim signoff/lepfold.toml BENCH --corner C``
+on the cells of commit a2f31b7, whose fine comparator has a smaller shunt
+device and new loads (lepfold design failures, section 1.45). "Extracted" means fi_core simulated from its drawn
 layout through the project's own extraction (capacitance only, fingers
 merged) with the other blocks as hand-written netlists, which carry junction
 areas and estimated wire loads. "Schematic" means every block from its
@@ -418,27 +421,26 @@ netlist.
 Figure                                          Limit      tt         slow       fast       Source      Status
 =============================================== ========== ========== ========== ========== =========== ===============
 dnl_max_lsb, core with comparators (core.toml)  0.7 LSB    0.149      0.141      0.236      extracted   met
-dnl_max_lsb, converter (lepfold.toml)           0.7 LSB    0.149      0.141      0.236      extracted   met
-dnl_max_lsb, 10 mismatch samples at tt          0.7 LSB    see text   \-         \-         extracted   not met
+dnl_max_lsb, converter, a2f31b7                 0.7 LSB    0.149      0.141      0.234      extracted   met
+dnl_max_lsb, 10 mismatch samples at tt, a2f31b7 0.7 LSB    0.631      \-         \-         extracted   met
 missing_codes                                   0          0          0          0          extracted   met
-code_error_max_lsb, staircase                   1 LSB      1          2          1          extracted   open at slow
-wake_ns                                         50 ns      42.6       42.3       42.6       extracted   met
-phase_margin_deg, worst loop                    45°        48.97      54.56      49.06      schematic   met
+code_error_max_lsb, staircase, a2f31b7          1 LSB      1          1          1          extracted   met
+wake_ns, a2f31b7                                50 ns      42.6       42.3       42.6       extracted   met
+phase_margin_deg, worst loop, a2f31b7           45°        48.97      54.56      49.06      schematic   met
 encoder bench failures, reset test unknowns     0, 0       0, 0       \-         \-         RTL         met
 =============================================== ========== ========== ========== ========== =========== ===============
 
-The dnl_mismatch row is not met. Nine of the ten mismatch samples give
-0.298 to 0.631 LSB with no missing code, and sample 9 lost its operating
-point at the start of the input sweep, so it has no figure. The largest of
-the nine leaves 0.07 LSB to the limit, and no draws beyond the ten fixed
-seeds were run. At slow the staircase reads code 60 as 58 right after the
-overload level of −0.52 V, a jump of 0.88 V, which is the step residual at
-the strobe (lepfold design failures, section 1.39). At ss, 1.08 V and
-110 °C, a crossed corner outside CI, the centres of codes 1 to 12 and 51 to
-62 read up to 2 LSB off when held and within 2 LSB right after jumps of
-0.48 V or more, against the 1 LSB of the function row (lepfold design
-failures, section 1.44). The wake figures include the worst PD phase of the
-sweep at slow (section 4.2).
+On the cells of a2f31b7 the ten mismatch samples give 0.297 to 0.631 LSB
+with no missing code, 0.07 LSB inside the limit at the largest, and no
+draws beyond the ten fixed seeds were run; in the run of c29cdeb sample 9
+lost its operating point. The staircase reads within 1 LSB at every corner,
+after the overload levels beyond the rails too; before a2f31b7 it read code
+60 as 58 at slow right after the overload level of −0.52 V, a jump of
+0.88 V. At ss, 1.08 V and 110 °C, a crossed corner outside CI, the centres
+of codes 1 to 12 and 51 to 62 read up to 2 LSB off when held and within
+1 LSB right after jumps of 0.48 V or more, against the 1 LSB of the
+function row (lepfold design failures, section 1.44). The wake figures
+include the worst PD phase of the sweep at slow (section 4.2).
 
 6.2 Dynamic performance
 -----------------------

@@ -157,19 +157,20 @@ and the run that covers it.
 |      |                                          |          |                                            | fast (README, section 1.1); function row   |
 |      |                                          |          |                                            | at slow (README, section 1).               |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
-| 4    | Settling from one sample to the next was | high     | In part. The staircase runs its 84 steps   | step, folders and staircase benches        |
-|      | incomplete, and an end crossing at 110 C |          | as four runs side by side, with levels at  | (README, sections 1 and 1.1), on the       |
-|      | was off by more than 1 LSB.              |          | 0.15 and 0.85 of a code after large jumps. | pending list.                              |
+| 4    | Settling from one sample to the next was | high     | In part. The staircase runs its 84 steps   | step, folders, staircase and               |
+|      | incomplete, and an end crossing at 110 C |          | as four runs side by side, with levels at  | staircase_ends benches (README, sections   |
+|      | was off by more than 1 LSB.              |          | 0.15 and 0.85 of a code after large jumps. | 1, 1.1 and 1.2), on the pending list.      |
 |      |                                          |          | End cells moved out by the string units,   |                                            |
 |      |                                          |          | mirror units and folder cascodes resized.  |                                            |
-|      |                                          |          | Open: the step residual at the strobe      |                                            |
-|      |                                          |          | (3.02, 6.65, 2.34 LSB on the extracted     |                                            |
-|      |                                          |          | core), which puts the staircase 3 LSB off  |                                            |
-|      |                                          |          | at slow, and the end crossings at slow     |                                            |
-|      |                                          |          | (0.78 LSB on the extracted core). A trial  |                                            |
-|      |                                          |          | with earlier track timing and a faster     |                                            |
-|      |                                          |          | preamplifier was not kept for the power    |                                            |
-|      |                                          |          | budget (doc/failures.rst 1.29).            |                                            |
+|      |                                          |          | The fine comparator's shunt has a quarter  |                                            |
+|      |                                          |          | of its gate area, so its output follows    |                                            |
+|      |                                          |          | the mirror current, and the staircase      |                                            |
+|      |                                          |          | reads 1 LSB at tt, slow and fast (lepfold  |                                            |
+|      |                                          |          | design failures, section 1.45). Open: the  |                                            |
+|      |                                          |          | step residual at the latch inputs (3.51    |                                            |
+|      |                                          |          | LSB at slow on the extracted core) and the |                                            |
+|      |                                          |          | end codes at ss, 1.08 V and 110 C, 2 LSB   |                                            |
+|      |                                          |          | off when held (section 1.44).              |                                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | 5    | Folder and follower sinks were 19 to 49  | medium   | In part. The folder sinks gained headroom  | op_slow bench at slow with --schematic:    |
 |      | mV into triode at the slow corner.       |          | from the wider cascodes and the removed    | tails +31.1 mV, folder sinks +64.0 mV,     |

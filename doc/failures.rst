@@ -896,6 +896,90 @@ current must reach the folder without a difference that follows the input.
 With the end error removed, the first sample after each jump would read 3
 to 4 LSB off, so the row also needs the fine comparator to settle.
 
+1.45 Fine comparator output lagging the mirror current
+-------------------------------------------------------
+Cause: after a full-scale step the front-end output followed the mirror
+current about 1 ns late. The shunt device is a source follower onto the
+load, so its gate DRIVE must follow the whole output swing plus its own
+Vgs, and the 40/0.5 um shunt put most of the capacitance on that node. In
+the step deck's first 115 ns at slow on the schematic core (commit
+c1f5ff3, ngspice on a copy of the deck that signoff wrote, with 0 V sources
+in series with the comparator inputs), the currents into the comparator
+nearest balance were 4.5 and 2.2 uA from their settled values at the
+deciding strobe after the rising and the falling step, 15 and 7 mV through
+the load, while its differential front-end output was 43 and 48 mV off. Those currents, replayed into one comparator alone,
+reproduced the deck's front-end error within 1 mV, and an ideal resistive
+transresistance fed with them left 15 to 22 mV, which is the core's own
+share.
+
+Tried, in that replay (errors of the comparator nearest balance after the
+rising and the falling step, and of a second comparator after the falling
+step, against the settled value at the same phase of the clock, which
+gives 49 and 54 mV for the deck's 43 and 48; 49, 54 and 38 mV with the
+cells of c1f5ff3): 20, 40 and 80 uA instead
+of 10 uA on DRIVE gave 40, 39 and 31 mV, 35, 34 and 29 mV, and 42, 42 and
+34 mV, because the common-gate current also flows through the load and
+lifts DRIVE towards VDDA, by 0.10 V at 40 uA and 0.23 V at 80 uA; half the
+Miller capacitor or none moved the three by 7 mV at most; shunts of
+10/0.13 and 20/0.13 um gave 21 to 27 mV, but at ss, 1.08 V, 0 C and 120 uA
+their DRIVE reached VDDA and the loop gain fell to 2 to 7 dB (operating
+point of one input in a deck outside the benches, 50 fF on the input). A
+20/0.25 um shunt, a quarter of the gate area, on a 3.0 kohm load gave 31,
+26 and 22 mV with DRIVE 0.10 V under VDDA at that point, against 0.13 V
+before, and a phase margin of 60.9 degrees or more at the six corners of
+that deck (ss at 0 and 110 C and 1.08 V, ss at 0 C and 1.32 V, tt, ff at 0
+and 110 C and 1.32 V), at 20, 70 and 120 uA.
+
+Fix (commit a2f31b7): the 20/0.25 um shunt, a 3.0 kohm load instead of 3.3
+kohm, and 8.5 kohm preamplifier loads instead of 7.7 kohm, which give back
+the transresistance; the preamplifier gain is 3.05 at tt, 3.40 at slow
+and 2.53 at fast (DC sweep of the preamplifier alone, outside the benches),
+and the latch common mode is 0.27 to 0.30 V instead of about 0.27 V.
+No current changed. The step deck's gmin and source stepping fail at
+slow, and the transient fallback that starts from their failed state ran
+into NaN with the new load lengths, so the step bench now takes its
+operating point from a transient from zero (optran), as the dnl and power
+benches do; on the old cells it gives the same 4.86 LSB as before. The
+figures below come from `signoff sim signoff/lepfold.toml BENCH --corner C
+--samples 0` (and the crossed configuration for slow_hot) on the cells of
+commit a2f31b7, fi_core extracted; the rows marked before
+come from the clean-clone run of c29cdeb (staircase), commit 04f731f
+(staircase_ends), commit 5658ddc (step) and the schematic deck of c1f5ff3
+(front end).
+
+=========================================  ======  ======  ======  ========
+Figure                                     tt      slow    fast    slow_hot
+=========================================  ======  ======  ======  ========
+staircase code_error_max_lsb, before       1       2       1
+staircase code_error_max_lsb               1       1       1
+staircase_ends held, first after a jump                            2, 1
+staircase_ends before                                              2, 2
+step_residual_max_lsb, before                      4.86            6.92
+step_residual_max_lsb                              3.51            5.34
+front end, schematic deck, mV, before              43, 48
+front end, schematic deck, mV                      24, 20
+=========================================  ======  ======  ======  ========
+
+The comparator loops of the loop bench (schematic) at 20 and 120 uA give
+phase margins of 92.1 and 57.1 degrees at tt, 86.8 and 67.7 at slow and
+92.8 and 59.2 at fast, unity gain at 120 uA of 356, 287 and 337 MHz
+against 225, 178 and 203 MHz before, and a DC loop gain at 120 uA of 37.0,
+18.1 and 35.6 dB against 38.1, 22.3 and 33.9 dB. The worst loop of the row
+is still the ladder's boost loop at tt, 48.97 degrees. The other rows
+hold: dnl 0.149, 0.141 and 0.234 LSB at tt, slow and fast, and under
+the ten mismatch samples at tt 0.297 to 0.631 LSB with no missing code,
+where sample 9 of the clean-clone run of c29cdeb had lost its operating
+point (all ten now give a figure); wake 42.6, 42.3 and 42.6 ns; power
+13.407 mW at tt; model_agreement 0.084 LSB at tt, with the ENOB of the
+worst draw at 4.90 bit against 4.80. At slow_hot the dnl bench gives the
+same 0.307 LSB DNL and 1.707 LSB INL as before, so the held end codes are
+unchanged.
+
+Not fixed: the step residual at the latch inputs is still 3.51 LSB at slow
+against the 0.1 LSB of design-review R5, and most of what is left at the
+front end is the core's own settling. The held end codes at slow_hot
+still read 2 LSB off (1.44).
+
 2. Benches and tools
 ====================
 

@@ -30,7 +30,11 @@ their runs and the power-down behaviour.
 
 The table below holds the figures of the clean-clone run of commit
 c29cdeb (`.ci/run` with an empty HOME, with `signoff run` on
-signoff/core.toml and signoff/lepfold.toml). fi_core is simulated from its
+signoff/core.toml and signoff/lepfold.toml), except the rows marked
+a2f31b7. Commit a2f31b7 changed the fine comparator's shunt and loads
+(lepfold design failures, section 1.45), and those rows come from `signoff
+sim signoff/lepfold.toml BENCH --corner C --samples 0` on its cells (with
+`--samples 10` for the mismatch rows). fi_core is simulated from its
 drawn layout in every bench that holds it, through the project's own
 extraction (capacitance only, fingers merged, build/pex/fi_core.spice),
 marked "extracted"; the other blocks are the hand-written netlists with
@@ -41,41 +45,42 @@ power-down benches.
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
 | core dnl (core.toml) | ≤ 0.7 LSB | 0.149 | 0.141 | 0.236 | extracted | met, with DRC 0, LVS match and the layout fault caught |
-| dnl, dnl_max_lsb | ≤ 0.7 LSB | 0.149 | 0.141 | 0.236 | extracted | met |
-| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.298 to 0.631, sample 9 none | | | extracted | not met: sample 9 lost its operating point |
-| missing_codes | 0 | 0 | 0 | 0 | extracted | met; none in the nine samples with a figure |
-| function_typical, function | ≤ 1 LSB | 1 | 2 | 1 | extracted | met at tt and fast, open at slow |
-| wake, wake_ns | ≤ 50 ns | 42.6 | 42.3 | 42.6 | extracted | met |
-| power, power_mw | ≤ 14 mW | 13.41 | | | extracted | met, in the clean-clone run of f0cbb8f (see below) |
+| dnl, dnl_max_lsb | ≤ 0.7 LSB | 0.149 | 0.141 | 0.234 | extracted | met, a2f31b7 |
+| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.297 to 0.631 | | | extracted | met, a2f31b7 |
+| missing_codes | 0 | 0 | 0 | 0 | extracted | met, and none in the ten samples, a2f31b7 |
+| function_typical, function | ≤ 1 LSB | 1 | 1 | 1 | extracted | met, a2f31b7 |
+| wake, wake_ns | ≤ 50 ns | 42.6 | 42.3 | 42.6 | extracted | met, a2f31b7 |
+| power, power_mw | ≤ 14 mW | 13.407 | | | extracted | met, a2f31b7 |
 | pd_current, idd_pd_ua | ≤ 5 µA | | | 16.48 | extracted | open, three attempts |
-| loop_stability, phase_margin_deg | ≥ 45° | 48.97 | 54.56 | 49.06 | schematic | met |
+| loop_stability, phase_margin_deg | ≥ 45° | 48.97 | 54.56 | 49.06 | schematic | met, a2f31b7 |
 | encoder_bench / encoder_reset | 0 / 0 | 0 / 0 | | | RTL | met |
-| enob, enob_95mhz_bits (worst of ten mismatch draws) | ≥ 5.2 bit | 4.80 | none | none | model | open |
-| model_agreement, transition_error_lsb | ≤ 0.25 LSB | 0.085 | | | model against extracted | met |
+| enob, enob_95mhz_bits (worst of ten mismatch draws) | ≥ 5.2 bit | 4.90 | none | none | model | open; tt from a2f31b7, slow and fast from c29cdeb |
+| model_agreement, transition_error_lsb | ≤ 0.25 LSB | 0.084 | | | model against extracted | met, a2f31b7 |
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.887, 0.122 | | | routed kit cells | met, worst of slow and fast (section 1.7) |
 
-The staircase at slow reads code 60 as 58 right after the overload level
-of −0.52 V, a jump of 0.88 V, which is the step residual of section 1.1.
-The bench prints the worst level only. The same staircase read 1 LSB
-at slow on the cells before the fine comparator front end of
-doc/failures.rst 1.40 and the 7.7 kohm preamplifier loads. The dnl_mismatch
-row is not met. In the dnl bench under mismatch, sample 9 lost its
-operating point at the start of the input sweep (lepfold design failures,
-section 2.22),
-and the nine others give 0.298 to 0.631 LSB with no missing code, 0.07 LSB
-inside the limit at the largest. No draws beyond the ten fixed seeds were
-run. The
+With the fine comparator of commit a2f31b7 the staircase reads 1 LSB at
+every corner, after the overload levels too (overload_recovery_error_max_lsb
+1 at tt, slow and fast). Before it, the staircase at slow read code 60 as 58
+right after the overload level of −0.52 V, a jump of 0.88 V (clean-clone run
+of c29cdeb), because the front-end output lagged the mirror current after a
+full-scale step (section 1.1). The bench prints the worst level only. In the
+dnl bench under mismatch all ten samples now give a figure, 0.297 to 0.631
+LSB with no missing code, 0.07 LSB inside the limit at the largest; in the
+clean-clone run of c29cdeb sample 9 had lost its operating point at the
+start of the input sweep (lepfold design failures, section 2.22). No draws
+beyond the ten fixed seeds were run. The
 model bench stopped at slow on the step deck's strobes with the shorter
-track pulse and at fast on its DC deck, so the ENOB row has a figure at tt
-only. The wake cases give 37.3 to 42.6 ns at every corner, the worst phase
-of section 1.9 included. The power deck lost its operating point in that
-run. With its operating point from a held-source transient it gives
-13.415 mW, 0.59 mW under the limit, in the clean-clone run of commit
-f0cbb8f (`.ci/run` with an empty HOME, 68 minutes), whose other figures
-equal those of the table and whose verdicts are SIGNOFF PASS for
-core.toml and SIGNOFF OPEN for lepfold.toml, every failing row pending.
-The rows not met are on the pending list (signoff/pending) with their
-reasons, and CI prints that list.
+track pulse and at fast on its DC deck in the run of c29cdeb, so the ENOB
+row has a figure at tt only. The wake cases give 35.6 to 42.6 ns at every
+corner on a2f31b7, the worst phase of section 1.9 included. The power deck
+lost its operating point in the run of c29cdeb. With its operating point
+from a held-source transient it gives 13.415 mW, 0.59 mW under the limit,
+in the clean-clone run of commit f0cbb8f (`.ci/run` with an empty HOME, 68
+minutes), whose other figures equal those of the table before a2f31b7 and
+whose verdicts are SIGNOFF PASS for core.toml and SIGNOFF OPEN for
+lepfold.toml, every failing row pending, and 13.407 mW on the cells of
+a2f31b7. The rows not met are on the pending list (signoff/pending) with
+their reasons, and CI prints that list.
 
 ### 1.1 Development benches
 
@@ -112,16 +117,17 @@ range comparators, and they are still up to 6.5 mV off at the next strobe
 
 The step bench applies full-scale steps of exactly 0.8 V in both directions
 through the whole analog converter and reads every latch input at the
-strobe. On commit cd88154, whose cells differ from the present ones in the
-track pulse (0.6 instead of 0.77 ns at ff), the fine comparator front end
-and the bias lines, the largest residual at slow was 2.31 LSB (path 6,
-falling), against the 0.1 LSB of design-review R5. On the cells of commit
-5658ddc it gives 4.86 LSB at slow (`signoff sim signoff/lepfold.toml step
---corner slow --samples 0`) and 6.92 LSB at slow_hot (section 1.2). In the
-first step at slow on the schematic core, the follower outputs, folder
-nodes and mirror gates lie within 5 mV of their settled levels at the
-deciding strobe, while the fine comparator input overshoots by 100 mV and
-its latch inputs are still about 1.8 LSB away.
+strobe. On the cells of commit a2f31b7 the largest residual is 3.51 LSB at
+slow (path 8, rising; `signoff sim signoff/lepfold.toml step --corner slow
+--samples 0`) and 5.34 LSB at slow_hot (section 1.2), against the 0.1 LSB
+of design-review R5; the cells of commit 5658ddc gave 4.86 and 6.92 LSB. In
+the first two steps at slow on the schematic core, the currents into the fine
+comparators lie within 4.5 uA of their settled values at the deciding
+strobe. The differential front-end output of the comparator nearest
+balance was 43 and 48 mV off after the rising and the falling step with
+the 40/0.5 um shunt, whose output lagged the current by about 1 ns, and is
+24 and 20 mV off with the 20/0.25 um shunt of a2f31b7; most of what is
+left is the core's own settling (lepfold design failures, section 1.45).
 
 The power bench averages one whole period of a full-scale 12.5 MHz sine
 (16 clock cycles) at tt. The table below gives each block's current on
@@ -221,29 +227,32 @@ function row by the row function_ends of the crossed configuration, and the
 dnl bench. The staircase_ends bench applies the centres of codes 1 to 12
 and 51 to 62, alternating between the ends, so every level follows a jump
 of 0.48 V or more, and holds each level for a second sample. Its figures
-on commit 04f731f (`make slow-hot`, which exits 1 while the row is
-missed) are listed below with those of the
-step and sample_hold benches at the same corner on the cells of commit
-5658ddc, which are the same.
+on the cells of commit a2f31b7 (`signoff sim signoff/crossed/crossed.toml
+BENCH --corner slow_hot --samples 0`, the benches of `make slow-hot`, which
+exits 1 while the row is missed, and the step bench) are listed below with
+those before it (commit 04f731f for staircase_ends and dnl, 5658ddc for
+step) and those of the sample_hold bench on the cells of commit 5658ddc,
+whose sample-and-hold, ladder and coarse comparators are the same.
 
-| Bench | Figure | slow_hot | Netlist |
-|---|---|---|---|
-| staircase_ends | code_error_max_lsb, row function_ends (limit 1 LSB) | 2, not met | extracted |
-| staircase_ends | held_code_error_max_lsb, second sample of each level | 2 | extracted |
-| staircase_ends | jump_code_error_max_lsb, first sample after a jump | 2 | extracted |
-| dnl | dnl_max_lsb, missing_codes | 0.307, 0 | extracted |
-| dnl | inl_max_lsb | 1.707 | extracted |
-| step | step_residual_max_lsb (4.86 at slow) | 6.92 | extracted |
-| sample_hold | held level against the replica, largest | 0.13 mV | schematic |
-| sample_hold | step error on the hold node, largest | 0.61 mV | schematic |
+| Bench | Figure | slow_hot | before a2f31b7 | Netlist |
+|---|---|---|---|---|
+| staircase_ends | code_error_max_lsb, row function_ends (limit 1 LSB) | 2, not met | 2 | extracted |
+| staircase_ends | held_code_error_max_lsb, second sample of each level | 2 | 2 | extracted |
+| staircase_ends | jump_code_error_max_lsb, first sample after a jump | 1 | 2 | extracted |
+| dnl | dnl_max_lsb, missing_codes | 0.307, 0 | 0.307, 0 | extracted |
+| dnl | inl_max_lsb | 1.707 | 1.707 | extracted |
+| step | step_residual_max_lsb (3.51 at slow) | 5.34 | 6.92 | extracted |
+| sample_hold | held level against the replica, largest | | 0.13 mV | schematic |
+| sample_hold | step error on the hold node, largest | | 0.61 mV | schematic |
 
 The held samples read codes 1 to 12 up to 2 LSB low and codes 51 to 62 up
 to 2 LSB high, because transitions 1 to 12 lie 1.38 to 1.70 LSB above their
-ideal levels and transitions 52 to 63 as far below. At 21 of the 24 codes
-the first sample after a jump lies 3 to 4 LSB from the held one, towards
-the level before the jump, which is the step residual of section 1.1.
-Both stand on the pending list, and the trials on the end cells are in
-lepfold design failures, section 1.44.
+ideal levels and transitions 52 to 63 as far below (dnl bench, commit
+04f731f; the dnl bench on a2f31b7 gives the same DNL and INL). The first
+sample after a jump now reads within 1 LSB; before a2f31b7 it lay 3 to 4
+LSB from the held one at 21 of the 24 codes, towards the level before the
+jump. The row stands on the pending list, and the trials on the end cells
+are in lepfold design failures, section 1.44.
 
 ### 1.3 Offsets under mismatch
 
@@ -273,8 +282,12 @@ with 1 Gohm
 nine gave a figure and sample 2 did not (commit 5eed4f7, since reverted,
 because the nominal run then lost its own). Since commit 54eea06 the bench
 reads its operating points at the midpoint from dc sweeps that start at the
-bottom of the range (doc/failures.rst 2.22), and all ten samples give a
-figure. No measured sample has a missing code.
+bottom of the range (doc/failures.rst 2.22), and all ten samples gave a
+figure in the clean-clone run of 0a82831. In the clean-clone run of c29cdeb
+sample 9 lost its operating point at the start of the input sweep, and on
+the cells of a2f31b7 all ten give a figure again (`signoff sim
+signoff/lepfold.toml dnl --corner tt --samples 10`). No measured sample has
+a missing code.
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -282,6 +295,7 @@ figure. No measured sample has a missing code.
 | merged extraction, 1 Gohm, 5eed4f7 | 0.44 | none | 0.52 | 0.42 | 0.60 | 0.54 | 0.59 | 0.30 | 0.47 | 0.53 |
 | merged extraction, 1 Tohm, clean-clone run of 298ce50 | none | 0.53 | 0.52 | 0.42 | none | 0.54 | none | none | 0.47 | 0.52 |
 | merged extraction, clean-clone run of 0a82831 | 0.44 | 0.53 | 0.52 | 0.42 | 0.60 | 0.54 | 0.59 | 0.30 | 0.47 | 0.52 |
+| merged extraction, cells of a2f31b7 | 0.30 | 0.54 | 0.54 | 0.59 | 0.63 | 0.53 | 0.59 | 0.44 | 0.45 | 0.48 |
 
 ### 1.4 Device chart
 
