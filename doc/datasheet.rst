@@ -383,11 +383,9 @@ within 1 LSB of the settled code. Its figures are given in section 6.
 
 The power at 200 MS/s and the power-down current are listed below. Both
 come from the extracted core with the other blocks as schematics and the
-encoder as kit-cell transistors. The power figure comes from the
-clean-clone run of commit f0cbb8f, whose power deck takes its operating
-point from a held-source transient, because in the clean-clone run of
-commit c29cdeb the deck lost its operating point. The power-down current,
-16.48 µA, is the same in both runs.
+encoder as kit-cell transistors. Both figures come from the clean-clone
+run of commit 981a4ec; the power deck takes its operating point from a
+held-source transient.
 
 =================================== ========= ========= ====== ===========
 Figure                              Limit     Corner    Value  Status
@@ -406,41 +404,39 @@ breaks it down by block.
 6.1 Main figures
 ----------------
 
-The figures below come from the clean-clone run of commit c29cdeb
+The figures below come from the clean-clone run of commit 981a4ec
 (``.ci/run``, which calls ``signoff run`` on signoff/core.toml and
-signoff/lepfold.toml), except the rows of the converter marked a2f31b7,
-which come from ``signoff sim signoff/lepfold.toml BENCH --corner C``
-on the cells of commit a2f31b7, whose fine comparator has a smaller shunt
-device and new loads (lepfold design failures, section 1.45). "Extracted" means fi_core simulated from its drawn
-layout through the project's own extraction (capacitance only, fingers
-merged) with the other blocks as hand-written netlists, which carry junction
-areas and estimated wire loads. "Schematic" means every block from its
-netlist.
+signoff/lepfold.toml), whose cells are those of commit a2f31b7 with the
+smaller fine comparator shunt (lepfold design failures, section 1.45).
+"Extracted" means fi_core simulated from its drawn layout through the
+project's own extraction (capacitance only, fingers merged) with the other
+blocks as hand-written netlists, which carry junction areas and estimated
+wire loads. "Schematic" means every block from its netlist.
 
 =============================================== ========== ========== ========== ========== =========== ===============
 Figure                                          Limit      tt         slow       fast       Source      Status
 =============================================== ========== ========== ========== ========== =========== ===============
-dnl_max_lsb, core with comparators (core.toml)  0.7 LSB    0.149      0.141      0.236      extracted   met
-dnl_max_lsb, converter, a2f31b7                 0.7 LSB    0.149      0.141      0.234      extracted   met
-dnl_max_lsb, 10 mismatch samples at tt, a2f31b7 0.7 LSB    0.631      \-         \-         extracted   met
+dnl_max_lsb, core with comparators (core.toml)  0.7 LSB    0.149      0.141      0.234      extracted   met
+dnl_max_lsb, converter (lepfold.toml)           0.7 LSB    0.149      0.141      0.234      extracted   met
+dnl_max_lsb, 10 mismatch samples at tt          0.7 LSB    0.631      \-         \-         extracted   met
 missing_codes                                   0          0          0          0          extracted   met
-code_error_max_lsb, staircase, a2f31b7          1 LSB      1          1          1          extracted   met
-wake_ns, a2f31b7                                50 ns      42.6       42.3       42.6       extracted   met
-phase_margin_deg, worst loop, a2f31b7           45°        48.97      54.56      49.06      schematic   met
+code_error_max_lsb, staircase                   1 LSB      1          1          1          extracted   met
+wake_ns                                         50 ns      42.6       42.3       42.6       extracted   met
+phase_margin_deg, worst loop                    45°        48.97      54.56      49.06      schematic   met
 encoder bench failures, reset test unknowns     0, 0       0, 0       \-         \-         RTL         met
 =============================================== ========== ========== ========== ========== =========== ===============
 
-On the cells of a2f31b7 the ten mismatch samples give 0.297 to 0.631 LSB
-with no missing code, 0.07 LSB inside the limit at the largest, and no
-draws beyond the ten fixed seeds were run; in the run of c29cdeb sample 9
-lost its operating point. The staircase reads within 1 LSB at every corner,
-after the overload levels beyond the rails too; before a2f31b7 it read code
-60 as 58 at slow right after the overload level of −0.52 V, a jump of
-0.88 V. At ss, 1.08 V and 110 °C, a crossed corner outside CI, the centres
-of codes 1 to 12 and 51 to 62 read up to 2 LSB off when held and within
-1 LSB right after jumps of 0.48 V or more, against the 1 LSB of the
-function row (lepfold design failures, section 1.44). The wake figures
-include the worst PD phase of the sweep at slow (section 4.2).
+The ten mismatch samples give 0.297 to 0.631 LSB with no missing code, 0.07
+LSB inside the limit at the largest, and no draws beyond the ten fixed
+seeds were run; in the run of c29cdeb sample 9 lost its operating point.
+The staircase reads within 1 LSB at every corner, after the overload levels
+beyond the rails too; before a2f31b7 it read code 60 as 58 at slow right
+after the overload level of −0.52 V, a jump of 0.88 V. At ss, 1.08 V and
+110 °C, a crossed corner outside CI, the centres of codes 1 to 12 and 51 to
+62 read up to 2 LSB off when held and within 1 LSB right after jumps of
+0.48 V or more, against the 1 LSB of the function row (lepfold design
+failures, section 1.44). The wake figures include the worst PD phase of the
+sweep at slow (section 4.2).
 
 6.2 Dynamic performance
 -----------------------

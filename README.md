@@ -29,13 +29,12 @@ their runs and the power-down behaviour.
 ## 1. Results
 
 The table below holds the figures of the clean-clone run of commit
-c29cdeb (`.ci/run` with an empty HOME, with `signoff run` on
-signoff/core.toml and signoff/lepfold.toml), except the rows marked
-a2f31b7. Commit a2f31b7 changed the fine comparator's shunt and loads
-(lepfold design failures, section 1.45), and those rows come from `signoff
-sim signoff/lepfold.toml BENCH --corner C --samples 0` on its cells (with
-`--samples 10` for the mismatch rows). fi_core is simulated from its
-drawn layout in every bench that holds it, through the project's own
+981a4ec (`.ci/run` with an empty HOME, 69 minutes, with `signoff run` on
+signoff/core.toml and signoff/lepfold.toml: SIGNOFF PASS for core.toml and
+SIGNOFF OPEN for lepfold.toml, every failing row pending). Its cells are
+those of commit a2f31b7, which changed the fine comparator's shunt and
+loads (lepfold design failures, section 1.45). fi_core is simulated from
+its drawn layout in every bench that holds it, through the project's own
 extraction (capacitance only, fingers merged, build/pex/fi_core.spice),
 marked "extracted"; the other blocks are the hand-written netlists with
 junction areas and estimated wire loads. The encoder is RTL in d_cosim in
@@ -44,42 +43,36 @@ power-down benches.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| core dnl (core.toml) | ≤ 0.7 LSB | 0.149 | 0.141 | 0.236 | extracted | met, with DRC 0, LVS match and the layout fault caught |
-| dnl, dnl_max_lsb | ≤ 0.7 LSB | 0.149 | 0.141 | 0.234 | extracted | met, a2f31b7 |
-| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.297 to 0.631 | | | extracted | met, a2f31b7 |
-| missing_codes | 0 | 0 | 0 | 0 | extracted | met, and none in the ten samples, a2f31b7 |
-| function_typical, function | ≤ 1 LSB | 1 | 1 | 1 | extracted | met, a2f31b7 |
-| wake, wake_ns | ≤ 50 ns | 42.6 | 42.3 | 42.6 | extracted | met, a2f31b7 |
-| power, power_mw | ≤ 14 mW | 13.407 | | | extracted | met, a2f31b7 |
+| core dnl (core.toml) | ≤ 0.7 LSB | 0.149 | 0.141 | 0.234 | extracted | met, with DRC 0, LVS match and the layout fault caught |
+| dnl, dnl_max_lsb | ≤ 0.7 LSB | 0.149 | 0.141 | 0.234 | extracted | met |
+| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.297 to 0.631 | | | extracted | met |
+| missing_codes | 0 | 0 | 0 | 0 | extracted | met, and none in the ten samples |
+| function_typical, function | ≤ 1 LSB | 1 | 1 | 1 | extracted | met |
+| wake, wake_ns | ≤ 50 ns | 42.6 | 42.3 | 42.6 | extracted | met |
+| power, power_mw | ≤ 14 mW | 13.407 | | | extracted | met |
 | pd_current, idd_pd_ua | ≤ 5 µA | | | 16.48 | extracted | open, three attempts |
-| loop_stability, phase_margin_deg | ≥ 45° | 48.97 | 54.56 | 49.06 | schematic | met, a2f31b7 |
+| loop_stability, phase_margin_deg | ≥ 45° | 48.97 | 54.56 | 49.06 | schematic | met |
 | encoder_bench / encoder_reset | 0 / 0 | 0 / 0 | | | RTL | met |
-| enob, enob_95mhz_bits (worst of ten mismatch draws) | ≥ 5.2 bit | 4.90 | none | none | model | open; tt from a2f31b7, slow and fast from c29cdeb |
-| model_agreement, transition_error_lsb | ≤ 0.25 LSB | 0.084 | | | model against extracted | met, a2f31b7 |
+| enob, enob_95mhz_bits (worst of ten mismatch draws) | ≥ 5.2 bit | 4.90 | none | 4.65 | model | open |
+| model_agreement, transition_error_lsb | ≤ 0.25 LSB | 0.084 | | | model against extracted | met |
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.887, 0.122 | | | routed kit cells | met, worst of slow and fast (section 1.7) |
 
-With the fine comparator of commit a2f31b7 the staircase reads 1 LSB at
-every corner, after the overload levels too (overload_recovery_error_max_lsb
-1 at tt, slow and fast). Before it, the staircase at slow read code 60 as 58
-right after the overload level of −0.52 V, a jump of 0.88 V (clean-clone run
-of c29cdeb), because the front-end output lagged the mirror current after a
-full-scale step (section 1.1). The bench prints the worst level only. In the
-dnl bench under mismatch all ten samples now give a figure, 0.297 to 0.631
-LSB with no missing code, 0.07 LSB inside the limit at the largest; in the
-clean-clone run of c29cdeb sample 9 had lost its operating point at the
-start of the input sweep (lepfold design failures, section 2.22). No draws
-beyond the ten fixed seeds were run. The
-model bench stopped at slow on the step deck's strobes with the shorter
-track pulse and at fast on its DC deck in the run of c29cdeb, so the ENOB
-row has a figure at tt only. The wake cases give 35.6 to 42.6 ns at every
-corner on a2f31b7, the worst phase of section 1.9 included. The power deck
-lost its operating point in the run of c29cdeb. With its operating point
-from a held-source transient it gives 13.415 mW, 0.59 mW under the limit,
-in the clean-clone run of commit f0cbb8f (`.ci/run` with an empty HOME, 68
-minutes), whose other figures equal those of the table before a2f31b7 and
-whose verdicts are SIGNOFF PASS for core.toml and SIGNOFF OPEN for
-lepfold.toml, every failing row pending, and 13.407 mW on the cells of
-a2f31b7. The rows not met are on the pending list (signoff/pending) with
+The staircase reads 1 LSB at every corner, after the overload levels too
+(overload_recovery_error_max_lsb 1 at tt, slow and fast). Before commit
+a2f31b7 the staircase at slow read code 60 as 58 right after the overload
+level of −0.52 V, a jump of 0.88 V (clean-clone run of c29cdeb), because
+the front-end output lagged the mirror current after a full-scale step
+(section 1.1). The bench prints the worst level only. In the dnl bench
+under mismatch all ten samples give a figure, 0.297 to 0.631 LSB with no
+missing code, 0.07 LSB inside the limit at the largest; in the clean-clone
+run of c29cdeb sample 9 had lost its operating point at the start of the
+input sweep (lepfold design failures, section 2.22). No draws beyond the
+ten fixed seeds were run. The model bench stops at slow on the step deck's
+strobes with the shorter track pulse ("the step at strobe 31 is held for
+too few strobes"), so the ENOB row has no figure there; at fast it now
+gives one, where the run of c29cdeb stopped on its DC deck. The wake cases
+give 35.6 to 42.6 ns at every corner, the worst phase of section 1.9
+included. The rows not met are on the pending list (signoff/pending) with
 their reasons, and CI prints that list.
 
 ### 1.1 Development benches
