@@ -85,7 +85,7 @@ xref  ref   VSSA VSSA rppd w=0.5u l=125u                                        
 .subckt fine_comparator_input IIN OUT DRIVE GATE VB PD PDB VBP VDDA VSSA
 
 xsrc  DRIVE VBP  VDDA VDDA sg13_lv_pmos w=4u  l=1u    as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; 10 uA from VBP
-xcg   DRIVE VB   IIN  VSSA sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; common gate, senses the input, 16/0.5 um for 20 dB of loop gain at 120 uA at ss
+xcg   DRIVE VB   IIN  VSSA sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; common gate, senses the input, 16/0.5 um for the loop gain at 120 uA, 18 dB at ss and 0 C
 xsh   IIN   GATE OUT  VSSA sg13_lv_nmos w=20u l=0.25u ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; shunt device, carries the input; a quarter of the 40/0.5 um gate area, so DRIVE swings a smaller load
 xload OUT   low  VSSA rppd w=2u l=20.5u                                                        ; 2.67 kohm, 3.0 kohm with the switch, keeps DRIVE 0.1 V under VDDA at 120 uA at ss
 xcc   DRIVE IIN  cap_cmim w=4u l=4u                                                            ; 24 fF Miller compensation

@@ -235,8 +235,8 @@ whose sample-and-hold, ladder and coarse comparators are the same.
 | dnl | dnl_max_lsb, missing_codes | 0.307, 0 | 0.307, 0 | extracted |
 | dnl | inl_max_lsb | 1.707 | 1.707 | extracted |
 | step | step_residual_max_lsb (3.51 at slow) | 5.34 | 6.92 | extracted |
-| sample_hold | held level against the replica, largest | | 0.13 mV | schematic |
-| sample_hold | step error on the hold node, largest | | 0.61 mV | schematic |
+| sample_hold | held level against the replica, largest (cells of 5658ddc) | 0.13 mV | | schematic |
+| sample_hold | step error on the hold node, largest (cells of 5658ddc) | 0.61 mV | | schematic |
 
 The held samples read codes 1 to 12 up to 2 LSB low and codes 51 to 62 up
 to 2 LSB high, because transitions 1 to 12 lie 1.38 to 1.70 LSB above their
