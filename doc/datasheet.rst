@@ -428,15 +428,13 @@ encoder bench failures, reset test unknowns     0, 0       0, 0       \-        
 
 The ten mismatch samples give 0.297 to 0.631 LSB with no missing code, 0.07
 LSB inside the limit at the largest, and no draws beyond the ten fixed
-seeds were run; in the run of c29cdeb sample 9 lost its operating point.
-The staircase reads within 1 LSB at every corner, after the overload levels
-beyond the rails too; before a2f31b7 it read code 60 as 58 at slow right
-after the overload level of −0.52 V, a jump of 0.88 V. At ss, 1.08 V and
-110 °C, a crossed corner outside CI, the centres of codes 1 to 12 and 51 to
-62 read up to 2 LSB off when held and within 1 LSB right after jumps of
-0.48 V or more, against the 1 LSB of the function row (lepfold design
-failures, section 1.44). The wake figures include the worst PD phase of the
-sweep at slow (section 4.2).
+seeds were run. The staircase reads within 1 LSB at every corner, after the
+overload levels beyond the rails too. At ss, 1.08 V and 110 °C, a crossed
+corner outside CI, the centres of codes 1 to 12 and 51 to 62 read up to 2
+LSB off when held and within 1 LSB right after jumps of 0.48 V or more,
+against the 1 LSB of the function row (lepfold design failures, section
+1.44). The wake figures include the worst PD phase of the sweep at slow
+(section 4.2).
 
 6.2 Dynamic performance
 -----------------------

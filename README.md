@@ -58,19 +58,13 @@ power-down benches.
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.887, 0.122 | | | routed kit cells | met, worst of slow and fast (section 1.7) |
 
 The staircase reads 1 LSB at every corner, after the overload levels too
-(overload_recovery_error_max_lsb 1 at tt, slow and fast). Before commit
-a2f31b7 the staircase at slow read code 60 as 58 right after the overload
-level of −0.52 V, a jump of 0.88 V (clean-clone run of c29cdeb), because
-the front-end output lagged the mirror current after a full-scale step
-(section 1.1). The bench prints the worst level only. In the dnl bench
-under mismatch all ten samples give a figure, 0.297 to 0.631 LSB with no
-missing code, 0.07 LSB inside the limit at the largest; in the clean-clone
-run of c29cdeb sample 9 had lost its operating point at the start of the
-input sweep (lepfold design failures, section 2.22). No draws beyond the
-ten fixed seeds were run. The model bench stops at slow on the step deck's
-strobes with the shorter track pulse ("the step at strobe 31 is held for
-too few strobes"), so the ENOB row has no figure there; at fast it now
-gives one, where the run of c29cdeb stopped on its DC deck. The wake cases
+(overload_recovery_error_max_lsb 1 at tt, slow and fast); the bench prints
+the worst level only. In the dnl bench under mismatch all ten samples give
+a figure, 0.297 to 0.631 LSB with no missing code, 0.07 LSB inside the
+limit at the largest. No draws beyond the ten fixed seeds were run. The
+model bench stops at slow on the step deck's strobes with the shorter
+track pulse ("the step at strobe 31 is held for too few strobes"), so the
+ENOB row has no figure there. The wake cases
 give 35.6 to 42.6 ns at every corner, the worst phase of section 1.9
 included. The rows not met are on the pending list (signoff/pending) with
 their reasons, and CI prints that list.
@@ -113,14 +107,12 @@ through the whole analog converter and reads every latch input at the
 strobe. On the cells of commit a2f31b7 the largest residual is 3.51 LSB at
 slow (path 8, rising; `signoff sim signoff/lepfold.toml step --corner slow
 --samples 0`) and 5.34 LSB at slow_hot (section 1.2), against the 0.1 LSB
-of design-review R5; the cells of commit 5658ddc gave 4.86 and 6.92 LSB. In
-the first two steps at slow on the schematic core, the currents into the fine
-comparators lie within 4.5 uA of their settled values at the deciding
-strobe. The differential front-end output of the comparator nearest
-balance was 43 and 48 mV off after the rising and the falling step with
-the 40/0.5 um shunt, whose output lagged the current by about 1 ns, and is
-24 and 20 mV off with the 20/0.25 um shunt of a2f31b7; most of what is
-left is the core's own settling (lepfold design failures, section 1.45).
+of design-review R5. In the first two steps at slow on the schematic
+core, the currents into the fine comparators lie within 4.5 uA of their
+settled values at the deciding strobe, and the differential front-end
+output of the comparator nearest balance is 24 and 20 mV off; most of that
+is the core's own settling (lepfold design failures, section 1.45, which
+also holds the figures of the earlier comparator).
 
 The power bench averages one whole period of a full-scale 12.5 MHz sine
 (16 clock cycles) at tt. The table below gives each block's current on
@@ -222,30 +214,28 @@ and 51 to 62, alternating between the ends, so every level follows a jump
 of 0.48 V or more, and holds each level for a second sample. Its figures
 on the cells of commit a2f31b7 (`signoff sim signoff/crossed/crossed.toml
 BENCH --corner slow_hot --samples 0`, the benches of `make slow-hot`, which
-exits 1 while the row is missed, and the step bench) are listed below with
-those before it (commit 04f731f for staircase_ends and dnl, 5658ddc for
-step) and those of the sample_hold bench on the cells of commit 5658ddc,
-whose sample-and-hold, ladder and coarse comparators are the same.
+exits 1 while the row is missed, and the step bench) are listed below
+with those of the sample_hold bench on the cells of commit 5658ddc, whose
+sample-and-hold, ladder and coarse comparators are the same.
 
-| Bench | Figure | slow_hot | before a2f31b7 | Netlist |
-|---|---|---|---|---|
-| staircase_ends | code_error_max_lsb, row function_ends (limit 1 LSB) | 2, not met | 2 | extracted |
-| staircase_ends | held_code_error_max_lsb, second sample of each level | 2 | 2 | extracted |
-| staircase_ends | jump_code_error_max_lsb, first sample after a jump | 1 | 2 | extracted |
-| dnl | dnl_max_lsb, missing_codes | 0.307, 0 | 0.307, 0 | extracted |
-| dnl | inl_max_lsb | 1.707 | 1.707 | extracted |
-| step | step_residual_max_lsb (3.51 at slow) | 5.34 | 6.92 | extracted |
-| sample_hold | held level against the replica, largest (cells of 5658ddc) | 0.13 mV | | schematic |
-| sample_hold | step error on the hold node, largest (cells of 5658ddc) | 0.61 mV | | schematic |
+| Bench | Figure | slow_hot | Netlist |
+|---|---|---|---|
+| staircase_ends | code_error_max_lsb, row function_ends (limit 1 LSB) | 2, not met | extracted |
+| staircase_ends | held_code_error_max_lsb, second sample of each level | 2 | extracted |
+| staircase_ends | jump_code_error_max_lsb, first sample after a jump | 1 | extracted |
+| dnl | dnl_max_lsb, missing_codes | 0.307, 0 | extracted |
+| dnl | inl_max_lsb | 1.707 | extracted |
+| step | step_residual_max_lsb (3.51 at slow) | 5.34 | extracted |
+| sample_hold | held level against the replica, largest (cells of 5658ddc) | 0.13 mV | schematic |
+| sample_hold | step error on the hold node, largest (cells of 5658ddc) | 0.61 mV | schematic |
 
 The held samples read codes 1 to 12 up to 2 LSB low and codes 51 to 62 up
 to 2 LSB high, because transitions 1 to 12 lie 1.38 to 1.70 LSB above their
 ideal levels and transitions 52 to 63 as far below (dnl bench, commit
-04f731f; the dnl bench on a2f31b7 gives the same DNL and INL). The first
-sample after a jump now reads within 1 LSB; before a2f31b7 it lay 3 to 4
-LSB from the held one at 21 of the 24 codes, towards the level before the
-jump. The row stands on the pending list, and the trials on the end cells
-are in lepfold design failures, section 1.44.
+04f731f, whose DNL and INL the dnl bench on a2f31b7 repeats). The first
+sample after a jump reads within 1 LSB. The row stands on the pending
+list, and the trials on the end cells are in lepfold design failures,
+section 1.44.
 
 ### 1.3 Offsets under mismatch
 
