@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/lepfold.toml
 CORNER ?= tt
 
-.PHONY: help all build test sim staircase signoff crossed slow-hot plots model-sine pd-phase clean
+.PHONY: help all build test sim staircase signoff crossed slow-hot mismatch-wide plots model-sine pd-phase clean
 
 # ----------------------------------------------------------------------------
 # Help
@@ -20,6 +20,7 @@ help:
 	@echo "make signoff                       signoff run on $(CONFIG)"
 	@echo "make crossed                       shortest block benches at the crossed corners"
 	@echo "make slow-hot                      end codes and DC transitions at ss, 1.08 V, 110 C"
+	@echo "make mismatch-wide                 DC transitions at tt under thirty fixed-seed mismatch samples"
 	@echo "make flow                          encoder through the OpenROAD flow, slow and fast"
 	@echo "make layout-picture                PNG of the drawn core for doc/"
 	@echo "make plots RUN=DIR PLOTS=dnl,wake  datasheet curves from a signoff run's spec folder"
@@ -81,6 +82,13 @@ slow-hot: build
 	signoff sim $(CROSSED) staircase_ends --corner slow_hot --samples 0 || status=1; \
 	signoff sim $(CROSSED) dnl --corner slow_hot --samples 0 || status=1; \
 	exit $$status
+
+# DC transitions of the core at tt under thirty fixed-seed mismatch samples
+# (seeds 1 to 30, the ten of the locked rows among them), held to the limits
+# of the dnl and missing-codes rows by the rows dnl_mismatch_wide and
+# missing_codes_mismatch_wide of the crossed configuration, outside CI
+mismatch-wide: build
+	signoff sim $(CROSSED) dnl --corner tt
 
 # ----------------------------------------------------------------------------
 # Datasheet plots

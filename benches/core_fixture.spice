@@ -8,8 +8,12 @@
 
 * The operating point of the bias generator with its wake one-shot and line
 * buffers fails gmin stepping on the off tails' floating nodes, so every node
-* gets 1 Tohm to ground, a leak of 1 pA/V.
-.option rshunt=1e12
+* gets 1 Gohm to ground, a leak of 1 nA/V, under 0.1 % of the 5 uA of one
+* LSB at a folder. With 1 Tohm, two of thirty mismatch samples at tt found
+* no operating point at all: gmin and source stepping left the low end of a
+* preamplifier load (fine comparator 9) singular, and the transient fallback
+* failed there too.
+.option rshunt=1e9
 
 * ----------------------------------------------------------------------------
 * Input and references through 50 ohm

@@ -78,7 +78,8 @@ set num_threads=1
 * The operating point at the midpoint fails gmin and source stepping in some
 * mismatch samples on the merged extraction of the core, but converges at
 * the bottom of the range. Each one read here is therefore the last point of
-* a dc sweep from the bottom.
+* a dc sweep from the bottom. Where stepping fails there too, a 10 us
+* transient from zero gives the first point, as for the input sweep below.
 setplot const
 let points = vector(2)*0
 let source = vector(16)*0
@@ -88,6 +89,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter r.xch{$k}.rbp = 1e12
   alter r.xch{$k}.rbn = 1e12
 end
+optran 1 1 1 100n 10u 0
 dc VDIN -0.46 0 0.002
 let points[0] = length(v(vdda))
 if points[0] < 231
