@@ -8,12 +8,11 @@
 
 * The operating point of the bias generator with its wake one-shot and line
 * buffers fails gmin stepping on the off tails' floating nodes, so every node
-* gets 1 Gohm to ground, a leak of 1 nA/V, under 0.1 % of the 5 uA of one
-* LSB at a folder. With 1 Tohm, two of thirty mismatch samples at tt found
-* no operating point at all: gmin and source stepping left the low end of a
-* preamplifier load (fine comparator 9) singular, and the transient fallback
-* failed there too.
-.option rshunt=1e9
+* gets 10 Gohm to ground, a leak of 0.1 nA/V. With 1 Tohm two of thirty
+* mismatch samples at tt found no operating point (the low end of one
+* preamplifier load left singular), and with 1 Gohm the runs at slow found
+* none.
+.option rshunt=1e10
 
 * ----------------------------------------------------------------------------
 * Input and references through 50 ohm

@@ -54,8 +54,8 @@ VPAIR dpair 0    0.3
 ITAIL gtail 0    50u
 XTAIL gtail gtail vdda vdda sg13_lv_pmos w=80u l=0.5u ng=8 as=16p ad=16p ps=100u pd=100u
 ISINK vdda  gsink 320u
-XSINK gsink gsink ksink 0 sg13_lv_nmos w=80u l=0.5u ng=8 as=16p ad=16p ps=100u pd=100u
-XRSINK ksink 0  0 rppd w=4u l=2.2u
+XSINK gsink gsink ksink 0 sg13_lv_nmos w=160u l=1u ng=16 as=32p ad=32p ps=200u pd=200u
+XRSINK ksink 0  0 rppd w=8u l=4.4u
 IUNIT gunit 0    15u
 XUNIT gunit gunit sunit vdda sg13_lv_pmos w=8u l=0.13u as=2.8p ad=2.8p ps=16.7u pd=16.7u
 XRUNIT vdda  sunit 0 rppd w=0.5u l=5.5u

@@ -228,8 +228,8 @@ def mismatch_sigmas(devices, gain, common, load, latch_gains):
     pair = np.hypot(model.threshold_sigma(kit, "pmos", 40, 0.13),
                     model.factor_sigma(kit, "pmos", 40, 0.13) / devices["pair_gm_id"])
     tail = model.source_sigma(kit, "pmos", 80, 0.5, devices["tail_gm_id"]) / np.sqrt(2)
-    sink = np.sqrt(2) * 320e-6 * model.source_sigma(kit, "nmos", 80, 0.5, devices["sink_gm_id"],
-                                                    devices["sink_gm_r"], (4, 2.2))
+    sink = np.sqrt(2) * 320e-6 * model.source_sigma(kit, "nmos", 160, 1, devices["sink_gm_id"],
+                                                    devices["sink_gm_r"], (8, 4.4))
     mirror_input = model.source_sigma(kit, "pmos", 32, 0.13, devices["unit_gm_id"], devices["unit_gm_r"], (2, 5.5))
     mirror_unit = model.source_sigma(kit, "pmos", 8, 0.13, devices["unit_gm_id"], devices["unit_gm_r"], (0.5, 5.5))
     string_unit = model.resistor_sigma(kit, 4, 2.6)
@@ -237,8 +237,8 @@ def mismatch_sigmas(devices, gain, common, load, latch_gains):
 
     # front end: the load resistors carry the side current, the preamplifier
     # pair adds its offset at the loads
-    loads = np.sqrt(2) * common * model.resistor_sigma(kit, 2, 28.4)
-    preamp = np.sqrt(2) * model.threshold_sigma(kit, "pmos", 16, 0.5) / load
+    loads = np.sqrt(2) * common * model.resistor_sigma(kit, 2, 20.5)
+    preamp = np.sqrt(2) * model.threshold_sigma(kit, "pmos", 20, 0.25) / load
     front_end = np.hypot(loads, preamp)
 
     # The regenerating pairs are referred to the input pair by the square root

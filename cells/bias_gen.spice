@@ -121,25 +121,31 @@ XHB  VBNH VBNH rh bbn bufon bufonb VDDA VSSA line_buffer_n units=8 ratio=10
 CVBNH VBNH VSSA 200f
 
 * ----------------------------------------------------------------------------
-* VBNS: degenerated folder sinks, 5/8 scale
+* VBNS: degenerated folder sinks, 5/4 scale
 * ----------------------------------------------------------------------------
 * The mirror input current is the small difference between a sink and five
-* tails, so the sink copies five tails through a VBPT replica and adds the
-* 70 uA mirror current on top. The folders carry no signal until the sinks
-* lead the tails, so the diode runs at 5/8 of a sink for the gm that brings
-* VBNS back with VBPT after the boost.
-XSP  VBNS VBPT VDDA VDDA sg13_lv_pmos w=250u l=0.5u ng=25 as=50p ad=50p ps=300u pd=300u ; 25/8 of a tail, 156 uA
-XSM  VBNS vbf  VDDA VDDA sg13_lv_pmos w=8.75u l=0.5u ng=5 as=3p ad=3p ps=20u pd=20u    ; 70 uA x 5/8 for the mirror
-XSD  VBNS VBNS ks2  VSSA sg13_lv_nmos w=50u l=0.5u ng=5 as=10p ad=10p ps=62u pd=62u    ; 5/8 of the sink
-XSR  ks2  VSSA VSSA rppd w=20u l=17.6u                                               ; 8/5 x 155 ohm
+* tails, so the sink copies five tails through a VBPT replica and adds a
+* mirror share on top. The folders carry no signal until the sinks lead the
+* tails, so the diode's gm must bring VBNS back with VBPT after the boost.
+* The eight 160/1 um sinks put about 16 pF of gate on the line: its buffer
+* slews 3.2 mA, and the diode runs at 5/4 of a sink, twice the gm of a 5/8
+* diode, which left a second wake after a short power-down at code 59
+* waiting for VBNS until 47.3 ns at ss, 1.08 V, 0 C. A sink runs at about
+* 0.2 V of Vds against the diode's Vgs and carries about 0.79 times the
+* diode's current, not 0.8, so the 49 uA share gives each mirror input
+* about 60 uA at tt.
+XSP  VBNS VBPT VDDA VDDA sg13_lv_pmos w=500u l=0.5u ng=50 as=100p ad=100p ps=600u pd=600u ; 25/4 of a tail, 312 uA
+XSM  VBNS vbf  VDDA VDDA sg13_lv_pmos w=12.25u l=0.5u ng=7 as=4.2p ad=4.2p ps=28u pd=28u ; 49 uA x 5/4 for the mirror
+XSD  VBNS VBNS ks2  VSSA sg13_lv_nmos w=200u l=1u ng=20 as=40p ad=40p ps=248u pd=248u   ; 5/4 of the sink
+XSR  ks2  VSSA VSSA rppd w=10u l=4.4u                                                 ; 4/5 x 155 ohm, the sink resistor's length
 XSPD VBNS PDA  VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 * replica at 1/8
 XSRP rs   VBPT VDDA VDDA sg13_lv_pmos w=50u l=0.5u ng=5 as=10p ad=10p ps=62u pd=62u
-XSRM rs   vbf  VDDA VDDA sg13_lv_pmos w=1.75u l=0.5u as=0.6p ad=0.6p ps=4.2u pd=4.2u
-XSRD rs   rs   ks3  VSSA sg13_lv_nmos w=10u l=0.5u as=2p ad=2p ps=12u pd=12u
+XSRM rs   vbf  VDDA VDDA sg13_lv_pmos w=1.4u l=0.5u as=0.5p ad=0.5p ps=3.5u pd=3.5u
+XSRD rs   rs   ks3  VSSA sg13_lv_nmos w=20u l=1u ng=2 as=4p ad=4p ps=24u pd=24u
 XSRR ks3  VSSA VSSA rppd w=4u l=17.6u                                                ; 8 x 155 ohm
 XSRO rs   PDA  VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XSB  VBNS VBNS rs bbn bufon bufonb VDDA VSSA line_buffer_n units=12 ratio=10
+XSB  VBNS VBNS rs bbn bufon bufonb VDDA VSSA line_buffer_n units=16 ratio=10
 CVBNS VBNS VSSA 200f
 
 * ----------------------------------------------------------------------------

@@ -52,10 +52,14 @@ XQ3  Q3 IN VCP VDDA VSSA fi_unit units=3
 * Folded-cascode node: degenerated sink, NMOS cascode
 * ----------------------------------------------------------------------------
 * No power-down switch: VBNS is held at VSSA in power-down, which turns the
-* sink off.
+* sink off. The sink carries a whole folder side, so its error moves all
+* four crossings of its folder; at 80/0.5 um it was the largest single share
+* of the transition shifts under mismatch at tt, and four times the area at
+* the same W/L halves its sigma. It leaves 78 mV of Vds above Vdsat at ss,
+* 1.08 V, 0 C with the input at +-0.4 V (op_slow bench).
 .subckt fi_fold X MI VBNS VCN VSSA
-XS   X    VBNS K    VSSA sg13_lv_nmos w=80u l=0.5u ng=8 as=16p ad=16p ps=100u pd=100u   ; 320 uA sink, wide for Vdsat near 0.12 V at ss
-XR   K    VSSA VSSA rppd w=4u l=2.2u                                                    ; 155 ohm, 50 mV degeneration
+XS   X    VBNS K    VSSA sg13_lv_nmos w=160u l=1u ng=16 as=32p ad=32p ps=200u pd=200u   ; 320 uA sink, 160 um2 for a quarter of the 80/0.5 um sink's Vth variance
+XR   K    VSSA VSSA rppd w=8u l=4.4u                                                    ; 155 ohm, 50 mV degeneration, four times the area of 4/2.2 um
 XC   MI   VCN  X    VSSA sg13_lv_nmos w=20u l=0.18u ng=2 as=4p ad=4p ps=24u pd=24u     ; cascode, 20 to 120 uA
 .ends fi_fold
 

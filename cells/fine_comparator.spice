@@ -25,16 +25,20 @@ coutn OUTN VSSA 3f                                   ; wire estimate to latch, 1
 
 * The StrongARM's own offset is about 4.9 mV sigma, mostly its input pair,
 * and the front end gives only about 25 mV per LSB, so the latch alone would
-* cost 0.2 LSB a transition. A gain of 2.5 to 3.4 ahead of it (ff to ss)
-* cuts that share.
+* cost 0.2 LSB a transition. A gain of 3.3 to 4.3 ahead of it (ff to ss,
+* at the balance of fine comparator 0 in the DC fixture) cuts that share.
 * Each pair device drives the opposite output, so OUTP still rises with IINP.
 * The pair gates load the 3.0 kohm front-end output, and a 16/0.5 um pair
-* made them the slowest pole of a full-scale step at ss.
+* made them the slowest pole of a full-scale step at ss. The pair's offset,
+* referred to the input through that 3.0 kohm, is the largest share of the
+* comparator's part of the DNL spread under mismatch, so the pair is 5 um2;
+* a 40/0.25 um pair raised the step bench's worst residual at slow by 40 %
+* against this one (lepfold design failures, section 1.46).
 .subckt fine_comparator_preamp INP INN OUTP OUTN PDB VBP VDDA VSSA
 
 xtail tail VBP  VDDA VDDA sg13_lv_pmos w=28u l=1u ng=4 as=4.76p ad=4.76p ps=30.4u pd=30.4u ; 70 uA, seven VBP units
-xpp   OUTN INP  tail tail sg13_lv_pmos w=10u l=0.25u ng=2 as=1.7p ad=1.7p ps=12.7u pd=12.7u ; WL 2.5 um2, a third of the 16/0.5 um gate load, 1.4 mV sigma
-xpn   OUTP INN  tail tail sg13_lv_pmos w=10u l=0.25u ng=2 as=1.7p ad=1.7p ps=12.7u pd=12.7u ; WL 2.5 um2, a third of the 16/0.5 um gate load, 1.4 mV sigma
+xpp   OUTN INP  tail tail sg13_lv_pmos w=20u l=0.25u ng=4 as=3.4p ad=3.4p ps=25.4u pd=25.4u ; WL 5 um2, 1.0 mV Vth sigma
+xpn   OUTP INN  tail tail sg13_lv_pmos w=20u l=0.25u ng=4 as=3.4p ad=3.4p ps=25.4u pd=25.4u ; WL 5 um2, 1.0 mV Vth sigma
 xldp  OUTP lowp VSSA rppd w=1u l=31.5u                                    ; 8.1 kohm, 8.5 kohm with the switch, 0.27 to 0.30 V common mode for the latch
 xldn  OUTN lown VSSA rppd w=1u l=31.5u                                    ; 8.1 kohm, 8.5 kohm with the switch, 0.27 to 0.30 V common mode for the latch
 
