@@ -165,7 +165,7 @@ VSSA         supply    analog ground                                  0 V
 -------------------
 
 Each of the sixteen ``fine_comparator`` instances has a regulated current
-input and a preamplifier of gain 2.5 to 3.4 ahead of its latch. Its ports are
+input and a preamplifier of gain 3.3 to 4.3 ahead of its latch. Its ports are
 listed below.
 
 ========== ========= ============================================ ==============================================
@@ -575,9 +575,11 @@ common-centroid array with dummies and the mirror units with their
 degeneration resistors as interdigitated rows with dummies, and it routes
 every fine output with the same track length. The core measures
 232.6 µm × 457.8 µm. The clean-clone run of 0466c2a found no DRC error and
-an LVS match, and caught the planted layout fault. The extraction that the
-benches simulate holds 266 transistors and 202 resistor strips with
-6,206 fF of wiring.
+an LVS match, and caught the planted layout fault; on the cells of commit
+1cc2cea, with the four-fold folder sinks, `signoff run signoff/core.toml`
+is to be read from the clean-clone run named in section 6.1. The
+extraction that the benches simulate holds 266 transistors and 202
+resistor strips with 6.45 pF of wiring.
 
 .. figure:: fi_core.png
 

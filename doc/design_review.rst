@@ -186,18 +186,9 @@ and the run that covers it.
 |      |                                          |          | (normal and boosted tail) and every line   |                                            |
 |      |                                          |          | buffer.                                    |                                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
-| 7    | DNL under mismatch was 0.81 LSB worst of | high     | In part. The latch offset from the dnl     | dnl bench under ten mismatch samples on    |
-|      | ten.                                     |          | bench's own bisection is 4.85 mV sigma,    | the extracted core, clean-clone run of     |
-|      |                                          |          | mostly its input pair, which was 0.147 LSB | 0a82831: 0.30 to 0.60 LSB, no missing      |
-|      |                                          |          | a transition at 33 mV per LSB. A           | code (README, sections 1 and 1.3). The     |
-|      |                                          |          | preamplifier of gain 2.5 in the fine       | row is met, the aim of 0.55 LSB is missed  |
-|      |                                          |          | comparator brings it to 0.057 LSB. The     | by samples 5 and 7.                        |
-|      |                                          |          | front end's own share is 0.03 LSB. The     |                                            |
-|      |                                          |          | rest is the core: a DNL sigma of 0.176 LSB |                                            |
-|      |                                          |          | from folder-level errors (folder sinks 3.2 |                                            |
-|      |                                          |          | uA and tails 1.6 uA sigma per folder,      |                                            |
-|      |                                          |          | against 8.4 uA per LSB) and from the       |                                            |
-|      |                                          |          | mirror output units.                       |                                            |
+| 7    | DNL under mismatch was 0.81 LSB worst of | high     | In part: four-fold folder sinks and a      | dnl bench, ten samples in CI, thirty by    |
+|      | ten; other seeds later gave 0.75 LSB.    |          | doubled preamplifier pair (lepfold design  | make mismatch-wide (README, section 1.3).  |
+|      |                                          |          | failures, section 1.46).                   |                                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | 8    | The dnl, folders and op_slow benches     | low      | Fixed. The three decks include             | the three benches.                         |
 |      | repeated one fixture.                    |          | benches/core_fixture.spice.                |                                            |
@@ -211,9 +202,9 @@ the ENOB row and the power-down row. The plan was changed (quarter-scale
 reference replicas, the track pulse from the gated clock, a faster
 preamplifier, four-fold folder sinks, a footer under the sinks, a header
 on the encoder's supply and a PD-phase sweep), and a review of that change
-reported six faults. The table below keeps each with its status. Q2, Q5
-and part of Q3 belong to the matching and model work, and Q1 to the
-power-down work, which are not built yet.
+reported six faults. The table below keeps each with its status. Part of
+Q3 belongs to the model work, and Q1 to the power-down work, which are not
+built yet.
 
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | #    | Failing case                             | Severity | Fix or status                              | Covered by                                 |
@@ -224,13 +215,14 @@ power-down work, which are not built yet.
 |      | and ladder, 2.9 times the analog budget. |          | comparators at a full-scale input is to be |                                            |
 |      |                                          |          | traced first.                              |                                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
-| Q2   | Four-fold sinks put about 16 pF on VBNS; | high     | To come with the four-fold sinks: VBNS     | wake bench at slow with VBNS settling      |
-|      | the present buffer needs 8 ns to slew it |          | buffer of 3 mA slew and a main diode of    | printed, and the PD-phase sweep, to come.  |
-|      | and its diode relaxes with 23 ns.        |          | about 2.5 times the gm.                    |                                            |
+| Q2   | Four-fold sinks put about 16 pF on VBNS; | high     | Built. VBNS buffer of 3.2 mA slew and a    | wake bench at slow with VBNS settling      |
+|      | the present buffer needs 8 ns to slew it |          | main diode at 5/4 of a sink, twice the gm  | printed: 42.6 ns (lepfold design failures, |
+|      | and its diode relaxes with 23 ns.        |          | of the 5/8 diode.                          | section 1.46). The PD-phase sweep was not  |
+|      |                                          |          |                                            | rerun.                                     |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | Q3   | At 95 MHz every conversion is a step of  | high     | Built in part. The track pulse starts from | step bench at every latch input, both      |
 |      | up to the full range, and three nodes of |          | the gated clock, the preamplifier is a     | directions: 2.31 LSB at slow (commit       |
-|      | 0.8 ns leave 0.57 LSB at the strobe.     |          | 10/0.25 um pair on 70 uA, and the fine     | cd88154, doc/failures.rst 1.39), against   |
+|      | 0.8 ns leave 0.57 LSB at the strobe.     |          | 20/0.25 um pair on 70 uA, and the fine     | cd88154, doc/failures.rst 1.39), against   |
 |      |                                          |          | comparator input is regulated over the     | 0.1 LSB; on the pending list. Staircase    |
 |      |                                          |          | mirror's range. The 0.55 ns node budget is | with full-range jumps and edge levels:     |
 |      |                                          |          | not met at the slow corner. The model's    | function row (README, section 1). Model    |
@@ -242,10 +234,10 @@ power-down work, which are not built yet.
 |      |                                          |          | I_T stays at 50 uA. 2.18 mV is left at ff, | ns; on the pending list. Power bench at tt |
 |      |                                          |          | against the 2 mV of the rule.              | (README, section 1).                       |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
-| Q5   | Four-fold sinks halve sigma only in      | medium   | To come with the four-fold sinks; ENOB is  | dnl bench under ten samples with the sink  |
-|      | theory (1.8 uA likelier than 1.3 uA), so |          | the row most at risk.                      | difference printed; model ENOB with each   |
-|      | the worst draw uses 0.40 of the 0.41 LSB |          |                                            | source's share, to come.                   |
-|      | ENOB budget.                             |          |                                            |                                            |
+| Q5   | Four-fold sinks halve sigma only in      | medium   | Built. 160/1 um sinks on 8/4.4 um rppd,    | dnl bench under ten and under thirty       |
+|      | theory (1.8 uA likelier than 1.3 uA), so |          | drawn side by side rather than common-     | mismatch samples (README, section 1.3);    |
+|      | the worst draw uses 0.40 of the 0.41 LSB |          | centroid (pending). ENOB is still the row  | model ENOB with each source's share.       |
+|      | ENOB budget.                             |          | most at risk.                              |                                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | Q6   | At a quarter scale the full-scale        | high     | Built. Three ladder currents at VRP, none  | sample_hold bench at every corner: replica |
 |      | add-back counts (nine and six) cut both  |          | at VRN. Each replica is one slice of the   | followers 188 and 144 uA at tt, replicas   |

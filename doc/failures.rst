@@ -980,6 +980,111 @@ against the 0.1 LSB of design-review R5, and most of what is left at the
 front end is the core's own settling. The held end codes at slow_hot
 still read 2 LSB off (1.44).
 
+1.46 DNL spread under mismatch at tt
+------------------------------------
+Cause: the issue on DNL under fixed-seed mismatch gave two of eight draws
+of its own deck at 0.748 and 0.734 LSB, against the 0.7 LSB of the dnl row,
+and named the folder sinks and the mirror input units, which move every
+crossing of one folder together. The project's dnl bench on seeds 1 to 30
+(rows dnl_mismatch_wide and missing_codes_mismatch_wide of the crossed
+configuration) did not reproduce it on the cells of commit a2f31b7: 0.297
+to 0.631 LSB, mean 0.520 LSB, no missing code. Samples 12 and 20 found no
+operating point with the fixture's leak at 1 Tohm (2.35); their figures,
+0.554 and 0.529 LSB, come from a run with 1 Gohm, the other 28 from the
+run with 1 Tohm. That mean leaves little room for draws beyond the
+thirty.
+
+The shares were taken apart on the schematic core with bias_gen, the
+ladder and the sixteen fine comparators (no latches), in ngspice decks
+outside the project that switch the kit's mismatch off (mm_ok = 0) on all
+devices but one group, seeds 1 to 30 at tt, each against the same seed with
+every group off. Figures are rms over the draws that converged (26 to 30):
+
+===========================================  ==============  ===============
+Group                                        DNL change rms  shift rms
+===========================================  ==============  ===============
+all groups                                   0.218           0.351
+mirror output devices (8/0.13 um units)      0.133           0.096
+preamplifier pair (10/0.25 um)               0.111           0.081
+folder sinks with their resistors            0.084           0.204
+comparator input stage                       0.054           0.038
+quad-cell pairs                              0.050           0.113
+quad-cell tails                              0.034           0.075
+mirror output resistors                      0.034           0.023
+mirror input units                           0.030           0.080
+===========================================  ==============  ===============
+
+The sinks are the largest share of the transition shifts (INL), as the
+issue found, but a folder offset reaches adjacent transitions through the
+interpolation weights at about a quarter of its size, so in DNL the mirror
+output devices and the preamplifier pair come first, the sinks third and
+the mirror inputs last.
+
+Tried, on the same decks (mean and largest DNL of the 19 seeds that
+converged in every trial), and the step bench at slow on the extracted core
+(`signoff sim signoff/lepfold.toml step --corner slow --samples 0`, worst
+residual at the latch inputs):
+
+==================================================  ============  =========
+Trial                                               DNL mean/max  step slow
+==================================================  ============  =========
+cells of a2f31b7                                    0.512/0.678   3.51
+C: sinks 160/1 um, 8/4.4 um rppd (four-fold area)   0.506/0.668   2.22
+A: preamplifier pair 20/0.25 um                     0.474/0.641   3.58
+B: mirror unit resistors 5.8 kohm (100 mV)          0.467/0.655   4.12
+A and B                                             0.420/0.569
+A, B and C                                          0.405/0.507   4.60
+A with a 40/0.25 um pair, and C                     0.446/0.630   4.34
+A, B at 4.3 kohm (75 mV), and C                     0.426/0.563   3.86
+A and C                                             0.465/0.646   3.11
+==================================================  ============  =========
+
+A, B and C read 2 LSB in the staircase at slow, against 1 LSB. The larger
+mirror resistors slow the mirror input node and at ss, 1.08 V, 0 C leave
+the mirror devices 76 mV into triode at the ends of the range, against
+12 mV. A and C kept the staircase at slow at 1 LSB, but the sinks at 1 um
+lose less current to their low Vds than at 0.5 um, so each mirror input
+rose from 59 to 73 uA at tt and the power bench read 14.067 mW at tt; and
+the wake at slow read 47.3 ns, because a second wake after a short
+power-down at code 59 waited for VBNS (line settled at 47.3 ns) with the
+diode that had held 4 pF now holding 16 pF. The step figure of A and C
+above is at the higher mirror current.
+
+Fix (commit 1cc2cea): A and C, with the VBNS line made for the larger
+sinks. The folder sinks are 160/1 um on 8/4.4 um rppd (design review Q5),
+the preamplifier pair 20/0.25 um, the VBNS buffer slews 3.2 mA instead of
+2.4 mA and the main diode runs at 5/4 of a sink instead of 5/8, twice the
+gm (design review Q2; with 2.4 times, 42.3 ns), and the diode's mirror share
+is 49 uA instead of 70 uA, which puts each mirror input back at about
+60 uA at tt (59 uA before). The model bench's mismatch table takes the new
+sink and pair sizes and the 2/20.5 um front-end load of commit a2f31b7,
+which it had missed. The figures below come from `signoff sim
+signoff/lepfold.toml BENCH --corner C --samples 0` (the crossed
+configuration for slow_hot and for the thirty samples) on these cells, fi_core extracted.
+
+=======================================================  ===========  ===========
+Figure                                                   a2f31b7      1cc2cea
+=======================================================  ===========  ===========
+dnl under seeds 1 to 30 at tt, largest, LSB              0.631        0.596
+dnl under seeds 1 to 30 at tt, mean, LSB                 0.520        0.484
+step_residual_max_lsb at slow                            3.51         3.81
+staircase code_error_max_lsb at slow                     1            1
+wake_ns at slow                                          42.6         42.6
+power_mw at tt                                           13.407       13.682
+idd_pd_ua at fast                                        16.48        16.92
+staircase_ends at slow_hot, held and first after a jump  2, 1         2, 2
+sink margin at slow, op_slow bench, mV                   76.3         78.5
+preamplifier gain at tt, slow, fast                      3.1/3.4/2.7  4.0/4.3/3.3
+=======================================================  ===========  ===========
+
+On the cells of 1cc2cea samples 11, 12, 14 and 16 of the thirty found no
+operating point (2.35), so the figures of that column are over the other
+26; over the same 26 seeds the cells of a2f31b7 gave 0.515 LSB mean and
+0.63 LSB at the largest. The preamplifier gain is taken at the balance of
+fine comparator 0 in the DC fixture (decks outside the benches), and the
+op_slow bench ran on the schematic core. The function_ends row at slow_hot still reads 2 LSB; its first
+sample after a jump now reads 2 LSB as well.
+
 2. Benches and tools
 ====================
 
@@ -1417,6 +1522,35 @@ Each of the 26 AC runs solves its operating point again, which took about
 10 s with dynamic gmin stepping, so the deck skips gmin stepping and source
 stepping solves it in under 2 s. On commit c578930 the bench took 76, 90
 and 55 s of wall time at tt, slow and fast, beside one other simulation.
+
+2.35 No operating point in two of thirty mismatch samples
+---------------------------------------------------------
+Cause: on the cells of commit a2f31b7 the dnl bench found no operating
+point at the bottom of the range in samples 12 and 20 of seeds 1 to 30 at
+tt. Gmin and source stepping failed, the matrix went singular at the low
+end of one preamplifier load (fine comparator 9, whose switch and pull-up
+leave that node a weak path to the rails while the power-down lines are
+stepped), and the transient fallback stopped with the timestep too small.
+A 10 us transient from zero before the first sweep alone did not help, nor
+did a larger gmin; with the fixture's leak at 1 Gohm both samples
+converged, but the nominal runs of the dnl and folders benches at slow then
+found no operating point, as a 1 Gohm leak had done before (README,
+section 1.3 of commit a65e431). With 100 Gohm sample 12 and the nominal run
+at slow both failed.
+
+Fix, in part: the fixture's leak is 10 Gohm at every node (0.1 nA/V), and
+the dnl bench's first sweep falls back to the 10 us transient from zero
+after failed stepping. On the cells of a2f31b7 sample 12 then gives 0.552
+LSB (0.554 with 1 Gohm) and the nominal run at slow 0.141 LSB, as with
+1 Tohm. On the cells of commit 1cc2cea the nominal runs of the dnl and
+folders benches at slow and fast converge, but samples 11, 12, 14 and 16
+find no operating point at the bottom of the range, singular at mirror
+devices of the core and at a preamplifier load of fine comparator 12. A
+transient fallback with the supplies ramped over 1 us gives them their
+first operating points, but the input sweep then starts from a state with
+every preamplifier output equal (all 62 codes missing), also with the ramp
+before that sweep. Open: the row dnl_mismatch_wide stands on the pending
+list with the 26 figures.
 
 3. Layout
 =========

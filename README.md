@@ -47,7 +47,7 @@ power-down benches.
 | dnl, dnl_max_lsb | ≤ 0.7 LSB | 0.149 | 0.141 | 0.234 | extracted | met |
 | dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.297 to 0.631 | | | extracted | met |
 | missing_codes | 0 | 0 | 0 | 0 | extracted | met, and none in the ten samples |
-| function_typical, function | ≤ 1 LSB | 1 | 1 | 1 | extracted | met |
+| function_typical, function | ≤ 1 LSB | 1 | 1 | 1 | extracted | met at tt, slow and fast; not met at ss, 1.08 V, 110 °C (2 LSB, section 1.2) |
 | wake, wake_ns | ≤ 50 ns | 42.6 | 42.3 | 42.6 | extracted | met |
 | power, power_mw | ≤ 14 mW | 13.407 | | | extracted | met |
 | pd_current, idd_pd_ua | ≤ 5 µA | | | 16.48 | extracted | open, three attempts |
@@ -57,11 +57,12 @@ power-down benches.
 | model_agreement, transition_error_lsb | ≤ 0.25 LSB | 0.084 | | | model against extracted | met |
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.887, 0.122 | | | routed kit cells | met, worst of slow and fast (section 1.7) |
 
-The staircase reads 1 LSB at every corner, after the overload levels too
-(overload_recovery_error_max_lsb 1 at tt, slow and fast); the bench prints
-the worst level only. In the dnl bench under mismatch all ten samples give
-a figure, 0.297 to 0.631 LSB with no missing code, 0.07 LSB inside the
-limit at the largest. No draws beyond the ten fixed seeds were run. The
+The staircase reads 1 LSB at tt, slow and fast, after the overload levels
+too (overload_recovery_error_max_lsb 1 at tt, slow and fast); the bench
+prints the worst level only. In the dnl bench under mismatch all ten
+samples give a figure with no missing code. Of seeds 1 to 30 (`make
+mismatch-wide`, section 1.3) 26 give 0.364 to 0.596 LSB on the cells of
+commit 1cc2cea and four find no operating point. The
 model bench stops at slow on the step deck's strobes with the shorter
 track pulse ("the step at strobe 31 is held for too few strobes"), so the
 ENOB row has no figure there. The wake cases
@@ -104,10 +105,10 @@ range comparators, and they are still up to 6.5 mV off at the next strobe
 
 The step bench applies full-scale steps of exactly 0.8 V in both directions
 through the whole analog converter and reads every latch input at the
-strobe. On the cells of commit a2f31b7 the largest residual is 3.51 LSB at
-slow (path 8, rising; `signoff sim signoff/lepfold.toml step --corner slow
---samples 0`) and 5.34 LSB at slow_hot (section 1.2), against the 0.1 LSB
-of design-review R5. In the first two steps at slow on the schematic
+strobe. On the cells of commit 1cc2cea the largest residual is 3.81 LSB at
+slow (path 11, falling; `signoff sim signoff/lepfold.toml step --corner slow
+--samples 0`), against the 0.1 LSB of design-review R5; at slow_hot it was
+5.34 LSB on the cells of commit a2f31b7 (section 1.2) and was not rerun. In the first two steps at slow on the schematic
 core, the currents into the fine comparators lie within 4.5 uA of their
 settled values at the deciding strobe, and the differential front-end
 output of the comparator nearest balance is 24 and 20 mV off; most of that
@@ -139,8 +140,11 @@ The signal followers carry 676 µA each averaged over the sine, the VRP and
 VRN replicas 186 and 144 µA, and the add-back 79 µA. The bias generator is
 0.45 mA over its budget, because its VBPT, VBNS, VCP and VBP diodes were
 strengthened so that the lines settle after the wake boost
-(doc/failures.rst 1.41), and the power still leaves 0.57 mW under the
-limit.
+(doc/failures.rst 1.41). On the cells of commit 1cc2cea the VBNS diode
+runs at twice that current for the four-fold folder sinks, and the power
+bench reads 13.682 mW at tt (`signoff sim signoff/lepfold.toml power
+--corner tt --samples 0`), 0.32 mW under the limit; the table above was
+not remade.
 
 The loop bench opens every feedback loop with a Tian probe. The table below
 gives the worst loop and the fine comparator input at both ends of the
@@ -154,10 +158,12 @@ mirror's range with the real mirror output units (commit e403543).
 | IBIAS diode loop through its transmission gate | 90.6° | 82.3° | 91.7° |
 | mirror input cascode at 20 and 120 uA | 85.9°, 87.4° | 86.1°, 88.6° | 89.8°, 87.5° |
 
-The folders and op_slow benches were not run on the present cells. Their
-last figures (end crossings 0.36, 0.78 and 0.55 LSB at tt, slow and fast,
-and the follower sinks 45.8 mV into triode at slow, commit 0bcf1d3) stand
-on the pending list.
+The op_slow bench on the cells of commit 1cc2cea (schematic core, slow)
+gives the folder sinks 78.5 mV above Vdsat, the quad-cell tails 22.5 mV and
+the follower sinks 39.3 mV into triode at ±0.4 V; the follower sinks stand
+on the pending list. The folders bench was not run on the present cells at
+tt; its last figures there (end crossings 0.36, 0.78 and 0.55 LSB at tt,
+slow and fast, commit 0bcf1d3) stand on the pending list.
 
 ### 1.2 Crossed corners
 
@@ -239,46 +245,55 @@ section 1.44.
 
 ### 1.3 Offsets under mismatch
 
-The latch offsets found by the dnl bench's own bisection, and the
-front-end and core transitions taken apart by their currents, give the
-shares below in LSB at the latch input (ten fixed-seed samples at tt, on
-the schematic core of commit 6f29a03 with the comparators of 20ab210).
+The shares below were taken apart on the schematic core of commit a2f31b7
+with bias_gen, the ladder and the sixteen fine comparators, without the
+latches, in ngspice decks outside the project that leave the kit's
+mismatch on in one device group at a time (seeds 1 to 30 at tt, each
+against the same seed with every group off; lepfold design failures,
+section 1.46). The figures are rms in LSB over the draws.
 
-| Source | Sigma | In LSB |
+| Group | DNL change | Transition shift |
 |---|---|---|
-| latch, before the preamplifier (33 mV per LSB) | 4.85 mV | 0.147 a transition |
-| latch, after the preamplifier (85 mV per LSB) | 4.83 mV | 0.057 a transition |
-| front end (load resistors, common-gate devices) | | 0.03 a transition |
-| folder sinks, difference of one folder's two sinks | 3.2 µA | 0.38 a folder (8.4 µA per LSB) |
-| quad-cell tails, each | 0.58 µA | 1.6 µA a folder, 0.2 |
-| core as a whole | | DNL sigma 0.176 |
+| all groups | 0.218 | 0.351 |
+| mirror output devices (8/0.13 µm units) | 0.133 | 0.096 |
+| preamplifier pair (10/0.25 µm then) | 0.111 | 0.081 |
+| folder sinks with their resistors (80/0.5 µm then) | 0.084 | 0.204 |
+| comparator input stage | 0.054 | 0.038 |
+| quad-cell pairs | 0.050 | 0.113 |
+| quad-cell tails | 0.034 | 0.075 |
+| mirror output resistors | 0.034 | 0.023 |
+| mirror input units | 0.030 | 0.080 |
 
-Folder-level errors move all crossings of one folder together, so they show
-mostly in INL. The mirror output units and the latch are the per-transition
-sources.
+Errors that belong to one folder (sinks, tails, mirror inputs) move its
+crossings together and show mostly in INL; the mirror output devices and
+the comparators are independent from one transition to the next and show
+in DNL. The latch's own offset, found by the dnl bench's bisection, comes
+on top.
 
-The ten samples of the dnl_mismatch row are listed below. On Magic's netlist
-of the core (clean-clone run of 8738a4a) nine gave a figure. On the merged
-extraction with the fixture's 1 Tohm at every node, four samples lose the
-operating point at the input's midpoint (commits e6bc460 and 298ce50), and
-with 1 Gohm
-nine gave a figure and sample 2 did not (commit 5eed4f7, since reverted,
-because the nominal run then lost its own). Since commit 54eea06 the bench
-reads its operating points at the midpoint from dc sweeps that start at the
-bottom of the range (doc/failures.rst 2.22), and all ten samples gave a
-figure in the clean-clone run of 0a82831. In the clean-clone run of c29cdeb
-sample 9 lost its operating point at the start of the input sweep, and on
-the cells of a2f31b7 all ten give a figure again (`signoff sim
-signoff/lepfold.toml dnl --corner tt --samples 10`). No measured sample has
-a missing code.
+The dnl bench under mismatch at tt runs ten fixed-seed samples in CI (rows
+dnl_mismatch and missing_codes_mismatch, seeds 1 to 10) and thirty by
+`make mismatch-wide` (rows dnl_mismatch_wide and
+missing_codes_mismatch_wide of the crossed configuration, seeds 1 to 30,
+the ten of CI among them). On the cells of commit 1cc2cea
+(`signoff sim signoff/crossed/crossed.toml dnl --corner tt`, extracted
+core) 26 samples give 0.364 to 0.596 LSB, mean 0.484 LSB, with no missing
+code, and samples 11, 12, 14 and 16 find no operating point at the bottom
+of the range (lepfold design failures, section 2.35), so the two rows are
+not measured and stand on the pending list. On the cells of commit
+a2f31b7 the thirty gave 0.297 to 0.631 LSB, mean 0.520 LSB, two of them
+with the fixture's leak at 1 Gohm.
 
-| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+| Samples | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Magic's netlist, 8738a4a | 0.52 | 0.52 | 0.42 | 0.43 | 0.41 | 0.66 | 0.44 | 0.55 | 0.44 | none |
-| merged extraction, 1 Gohm, 5eed4f7 | 0.44 | none | 0.52 | 0.42 | 0.60 | 0.54 | 0.59 | 0.30 | 0.47 | 0.53 |
-| merged extraction, 1 Tohm, clean-clone run of 298ce50 | none | 0.53 | 0.52 | 0.42 | none | 0.54 | none | none | 0.47 | 0.52 |
-| merged extraction, clean-clone run of 0a82831 | 0.44 | 0.53 | 0.52 | 0.42 | 0.60 | 0.54 | 0.59 | 0.30 | 0.47 | 0.52 |
-| merged extraction, cells of a2f31b7 | 0.30 | 0.54 | 0.54 | 0.59 | 0.63 | 0.53 | 0.59 | 0.44 | 0.45 | 0.48 |
+| dnl_max_lsb | 0.54 | 0.51 | 0.57 | 0.59 | 0.55 | 0.45 | 0.45 | 0.42 | 0.54 | 0.59 |
+
+| Samples | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| dnl_max_lsb | none | none | 0.39 | none | 0.49 | none | 0.60 | 0.47 | 0.44 | 0.47 |
+
+| Samples | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| dnl_max_lsb | 0.36 | 0.49 | 0.36 | 0.54 | 0.46 | 0.40 | 0.42 | 0.52 | 0.46 | 0.49 |
 
 ### 1.4 Device chart
 
@@ -637,7 +652,9 @@ whose input is missing fails with the file it needs:
 fi_core, lepfold.toml for the converter), and prints the run times and the
 pending list. `make crossed` runs the shortest benches at the crossed
 corners, outside CI, `make slow-hot` the end codes of the whole converter
-and the dnl bench at ss, 1.08 V, 110 °C (section 1.2), and `make flow` takes the encoder through the
+and the dnl bench at ss, 1.08 V, 110 °C (section 1.2), `make mismatch-wide`
+the dnl bench at tt under thirty fixed-seed mismatch samples (section 1.3),
+and `make flow` takes the encoder through the
 OpenROAD flow into build/flow. `make model-sine` runs the whole converter on
 32 samples of a 95 MHz sine at the slow corner and compares its codes with
 the model's for the same samples, also outside CI. `make pd-phase` sweeps
