@@ -418,22 +418,25 @@ Figure                                          Limit      tt         slow      
 =============================================== ========== ========== ========== ========== =========== ===============
 dnl_max_lsb, core with comparators (core.toml)  0.7 LSB    0.149      0.141      0.234      extracted   met
 dnl_max_lsb, converter (lepfold.toml)           0.7 LSB    0.149      0.141      0.234      extracted   met
-dnl_max_lsb, 10 mismatch samples at tt          0.7 LSB    0.631      \-         \-         extracted   met
+dnl_max_lsb, 10 mismatch samples at tt          0.7 LSB    0.631      \-         \-         extracted   met on the ten seeds of CI; on seeds 1 to 30 not measured (pending)
 missing_codes                                   0          0          0          0          extracted   met
-code_error_max_lsb, staircase                   1 LSB      1          1          1          extracted   met
+code_error_max_lsb, staircase                   1 LSB      1          1          1          extracted   met at tt, slow and fast; not met at ss, 1.08 V, 110 °C (2 LSB)
 wake_ns                                         50 ns      42.6       42.3       42.6       extracted   met
 phase_margin_deg, worst loop                    45°        48.97      54.56      49.06      schematic   met
 encoder bench failures, reset test unknowns     0, 0       0, 0       \-         \-         RTL         met
 =============================================== ========== ========== ========== ========== =========== ===============
 
-The ten mismatch samples give 0.297 to 0.631 LSB with no missing code, 0.07
-LSB inside the limit at the largest, and no draws beyond the ten fixed
-seeds were run. The staircase reads within 1 LSB at every corner, after the
-overload levels beyond the rails too. At ss, 1.08 V and 110 °C, a crossed
-corner outside CI, the centres of codes 1 to 12 and 51 to 62 read up to 2
-LSB off when held and within 1 LSB right after jumps of 0.48 V or more,
-against the 1 LSB of the function row (lepfold design failures, section
-1.44). The wake figures include the worst PD phase of the sweep at slow
+The ten mismatch samples give 0.297 to 0.631 LSB with no missing code. On
+seeds 1 to 30 (``make mismatch-wide``, outside CI) 26 samples give 0.364 to
+0.596 LSB on the cells of commit 1cc2cea and four find no operating point,
+so that wider set is not measured and stands on the pending list; draws of
+another deck gave up to 0.748 LSB on the cells of commit a2f31b7 (lepfold
+design failures, section 1.46). The staircase reads within 1 LSB at tt,
+slow and fast, after the overload levels beyond the rails too. At ss,
+1.08 V and 110 °C, a crossed corner outside CI, the centres of codes 1 to
+12 and 51 to 62 read up to 2 LSB off, held and right after jumps of 0.48 V
+or more, against the 1 LSB of the function row (lepfold design failures,
+sections 1.44 and 1.46). The wake figures include the worst PD phase of the sweep at slow
 (section 4.2).
 
 6.2 Dynamic performance

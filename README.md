@@ -45,7 +45,7 @@ power-down benches.
 |---|---|---|---|---|---|---|
 | core dnl (core.toml) | ≤ 0.7 LSB | 0.149 | 0.141 | 0.234 | extracted | met, with DRC 0, LVS match and the layout fault caught |
 | dnl, dnl_max_lsb | ≤ 0.7 LSB | 0.149 | 0.141 | 0.234 | extracted | met |
-| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.297 to 0.631 | | | extracted | met |
+| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.297 to 0.631 | | | extracted | met on the ten seeds of CI; on seeds 1 to 30 not measured, four samples without an operating point (pending, section 1.3) |
 | missing_codes | 0 | 0 | 0 | 0 | extracted | met, and none in the ten samples |
 | function_typical, function | ≤ 1 LSB | 1 | 1 | 1 | extracted | met at tt, slow and fast; not met at ss, 1.08 V, 110 °C (2 LSB, section 1.2) |
 | wake, wake_ns | ≤ 50 ns | 42.6 | 42.3 | 42.6 | extracted | met |
@@ -218,30 +218,30 @@ function row by the row function_ends of the crossed configuration, and the
 dnl bench. The staircase_ends bench applies the centres of codes 1 to 12
 and 51 to 62, alternating between the ends, so every level follows a jump
 of 0.48 V or more, and holds each level for a second sample. Its figures
-on the cells of commit a2f31b7 (`signoff sim signoff/crossed/crossed.toml
-BENCH --corner slow_hot --samples 0`, the benches of `make slow-hot`, which
-exits 1 while the row is missed, and the step bench) are listed below
-with those of the sample_hold bench on the cells of commit 5658ddc, whose
-sample-and-hold, ladder and coarse comparators are the same.
+and the dnl bench's on the cells of commit 1cc2cea (`signoff sim
+signoff/crossed/crossed.toml BENCH --corner slow_hot --samples 0`, the
+benches of `make slow-hot`, which exits 1 while the row is missed) are
+listed below with the step bench's on the cells of commit a2f31b7 and the
+sample_hold bench's on the cells of commit 5658ddc, whose sample-and-hold,
+ladder and coarse comparators are the same.
 
 | Bench | Figure | slow_hot | Netlist |
 |---|---|---|---|
 | staircase_ends | code_error_max_lsb, row function_ends (limit 1 LSB) | 2, not met | extracted |
 | staircase_ends | held_code_error_max_lsb, second sample of each level | 2 | extracted |
-| staircase_ends | jump_code_error_max_lsb, first sample after a jump | 1 | extracted |
+| staircase_ends | jump_code_error_max_lsb, first sample after a jump | 2 | extracted |
 | dnl | dnl_max_lsb, missing_codes | 0.307, 0 | extracted |
-| dnl | inl_max_lsb | 1.707 | extracted |
-| step | step_residual_max_lsb (3.51 at slow) | 5.34 | extracted |
+| dnl | inl_max_lsb | 1.702 | extracted |
+| step | step_residual_max_lsb, cells of a2f31b7 (3.51 at slow) | 5.34 | extracted |
 | sample_hold | held level against the replica, largest (cells of 5658ddc) | 0.13 mV | schematic |
 | sample_hold | step error on the hold node, largest (cells of 5658ddc) | 0.61 mV | schematic |
 
 The held samples read codes 1 to 12 up to 2 LSB low and codes 51 to 62 up
-to 2 LSB high, because transitions 1 to 12 lie 1.38 to 1.70 LSB above their
-ideal levels and transitions 52 to 63 as far below (dnl bench, commit
-04f731f, whose DNL and INL the dnl bench on a2f31b7 repeats). The first
-sample after a jump reads within 1 LSB. The row stands on the pending
-list, and the trials on the end cells are in lepfold design failures,
-section 1.44.
+to 2 LSB high, because the end transitions lie inwards where the folders'
+end cells lack a neighbour (transitions 1 to 12 lay 1.38 to 1.70 LSB above
+their ideal levels at commit 04f731f). The first sample after a jump reads
+up to 2 LSB off as well. The row stands on the pending list, and the
+trials on the end cells are in lepfold design failures, section 1.44.
 
 ### 1.3 Offsets under mismatch
 
