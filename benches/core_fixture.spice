@@ -8,11 +8,10 @@
 
 * The operating point of the bias generator with its wake one-shot and line
 * buffers fails gmin stepping on the off tails' floating nodes, so every node
-* gets 10 Gohm to ground, a leak of 0.1 nA/V. With 1 Tohm two of thirty
-* mismatch samples at tt found no operating point (the low end of one
-* preamplifier load left singular), and with 1 Gohm the runs at slow found
-* none.
-.option rshunt=1e10
+* gets 1 Tohm to ground, a leak of 1 pA/V. A larger leak (1 and 10 Gohm)
+* lost the operating points of other runs (lepfold design failures,
+* section 2.35).
+.option rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * Input and references through 50 ohm
