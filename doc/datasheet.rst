@@ -384,14 +384,14 @@ within 1 LSB of the settled code. Its figures are given in section 6.
 The power at 200 MS/s and the power-down current are listed below. Both
 come from the extracted core with the other blocks as schematics and the
 encoder as kit-cell transistors. Both figures come from the clean-clone
-run of commit 981a4ec; the power deck takes its operating point from a
+run of commit 3378259; the power deck takes its operating point from a
 held-source transient.
 
 =================================== ========= ========= ====== ===========
 Figure                              Limit     Corner    Value  Status
 =================================== ========= ========= ====== ===========
-Power at 200 MS/s (power_mw)        14 mW     tt        13.41  met
-Power-down current (idd_pd_ua)      5 µA      fast      16.48  not met
+Power at 200 MS/s (power_mw)        14 mW     tt        13.68  met
+Power-down current (idd_pd_ua)      5 µA      fast      16.92  not met
 =================================== ========= ========= ====== ===========
 
 The power-down current is not met after three recorded attempts, and the
@@ -404,10 +404,11 @@ breaks it down by block.
 6.1 Main figures
 ----------------
 
-The figures below come from the clean-clone run of commit 981a4ec
+The figures below come from the clean-clone run of commit 3378259
 (``.ci/run``, which calls ``signoff run`` on signoff/core.toml and
-signoff/lepfold.toml), whose cells are those of commit a2f31b7 with the
-smaller fine comparator shunt (lepfold design failures, section 1.45).
+signoff/lepfold.toml), whose cells are those of commit 1cc2cea with the
+four-fold folder sinks and the 20/0.25 µm preamplifier pair (lepfold design
+failures, section 1.46).
 "Extracted" means fi_core simulated from its drawn layout through the
 project's own extraction (capacitance only, fingers merged) with the other
 blocks as hand-written netlists, which carry junction areas and estimated
@@ -416,20 +417,21 @@ wire loads. "Schematic" means every block from its netlist.
 =============================================== ========== ========== ========== ========== =========== ===============
 Figure                                          Limit      tt         slow       fast       Source      Status
 =============================================== ========== ========== ========== ========== =========== ===============
-dnl_max_lsb, core with comparators (core.toml)  0.7 LSB    0.149      0.141      0.234      extracted   met
-dnl_max_lsb, converter (lepfold.toml)           0.7 LSB    0.149      0.141      0.234      extracted   met
-dnl_max_lsb, 10 mismatch samples at tt          0.7 LSB    0.631      \-         \-         extracted   met on the ten seeds of CI; on seeds 1 to 30 not measured (pending)
+dnl_max_lsb, core with comparators (core.toml)  0.7 LSB    0.149      0.141      0.236      extracted   met
+dnl_max_lsb, converter (lepfold.toml)           0.7 LSB    0.149      0.141      0.236      extracted   met
+dnl_max_lsb, 10 mismatch samples at tt          0.7 LSB    0.587      \-         \-         extracted   met on the ten seeds of CI; on seeds 1 to 30 not measured (pending)
 missing_codes                                   0          0          0          0          extracted   met
 code_error_max_lsb, staircase                   1 LSB      1          1          1          extracted   met at tt, slow and fast; not met at ss, 1.08 V, 110 °C (2 LSB)
-wake_ns                                         50 ns      42.6       42.3       42.6       extracted   met
+wake_ns                                         50 ns      42.3       42.6       42.6       extracted   met
 phase_margin_deg, worst loop                    45°        48.97      54.56      49.06      schematic   met
 encoder bench failures, reset test unknowns     0, 0       0, 0       \-         \-         RTL         met
 =============================================== ========== ========== ========== ========== =========== ===============
 
-The ten mismatch samples give 0.297 to 0.631 LSB with no missing code. On
-seeds 1 to 30 (``make mismatch-wide``, outside CI) 26 samples give 0.364 to
-0.596 LSB on the cells of commit 1cc2cea and four find no operating point,
-so that wider set is not measured and stands on the pending list; draws of
+The ten mismatch samples give 0.422 to 0.587 LSB with no missing code. On
+seeds 1 to 30 (``make mismatch-wide``, outside CI) 26 samples gave 0.364 to
+0.596 LSB on the cells of commit 1cc2cea, with the DC fixture's leak at
+10 Gohm, and four found no operating point, so that wider set is not
+measured and stands on the pending list; draws of
 another deck gave up to 0.748 LSB on the cells of commit a2f31b7 (lepfold
 design failures, section 1.46). The staircase reads within 1 LSB at tt,
 slow and fast, after the overload levels beyond the rails too. At ss,
@@ -451,7 +453,9 @@ analysis and its devices are silent in transient. The same bench compares
 the model's 63 transition levels with those of the transistors at tt. The
 figures below come from ``signoff sim signoff/lepfold.toml model --corner C
 --samples 0`` on commit 685cdb5, and the ENOB is the worst of ten
-fixed-seed mismatch draws.
+fixed-seed mismatch draws. In the clean-clone run of 3378259, on the cells
+of commit 1cc2cea, the worst draw gives 4.95 bit at tt and 4.80 bit at
+fast, and the bench stops at slow on the step deck's strobes.
 
 =============================================== ========== ========== ========== ========== =========== ===================
 Figure                                          Limit      tt         slow       fast       Source      Status
@@ -578,11 +582,10 @@ common-centroid array with dummies and the mirror units with their
 degeneration resistors as interdigitated rows with dummies, and it routes
 every fine output with the same track length. The core measures
 232.6 µm × 457.8 µm. The clean-clone run of 0466c2a found no DRC error and
-an LVS match, and caught the planted layout fault; on the cells of commit
-1cc2cea, with the four-fold folder sinks, `signoff run signoff/core.toml`
-is to be read from the clean-clone run named in section 6.1. The
-extraction that the benches simulate holds 266 transistors and 202
-resistor strips with 6.45 pF of wiring.
+an LVS match, and caught the planted layout fault; so did the clean-clone
+run of 3378259 on the cells of commit 1cc2cea, with the four-fold folder
+sinks in the same outline. The extraction that the benches simulate holds
+266 transistors and 202 resistor strips with 6.45 pF of wiring.
 
 .. figure:: fi_core.png
 

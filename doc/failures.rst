@@ -1077,9 +1077,9 @@ sink margin at slow, op_slow bench, mV                   76.3         78.5
 preamplifier gain at tt, slow, fast                      3.1/3.4/2.7  4.0/4.3/3.3
 =======================================================  ===========  ===========
 
-On the cells of 1cc2cea samples 11, 12, 14 and 16 of the thirty found no
-operating point (2.35), so the figures of that column are over the other
-26; over the same 26 seeds the cells of a2f31b7 gave 0.515 LSB mean and
+On the cells of 1cc2cea, with the fixture's leak at 10 Gohm, samples 11,
+12, 14 and 16 of the thirty found no operating point (2.35), so the
+figures of that column are over the other 26; over the same 26 seeds the cells of a2f31b7 gave 0.515 LSB mean and
 0.63 LSB at the largest. The preamplifier gain is taken at the balance of
 fine comparator 0 in the DC fixture (decks outside the benches), and the
 op_slow bench ran on the schematic core. The function_ends row at slow_hot still reads 2 LSB; its first
@@ -1538,19 +1538,28 @@ found no operating point, as a 1 Gohm leak had done before (README,
 section 1.3 of commit a65e431). With 100 Gohm sample 12 and the nominal run
 at slow both failed.
 
-Fix, in part: the fixture's leak is 10 Gohm at every node (0.1 nA/V), and
-the dnl bench's first sweep falls back to the 10 us transient from zero
-after failed stepping. On the cells of a2f31b7 sample 12 then gives 0.552
-LSB (0.554 with 1 Gohm) and the nominal run at slow 0.141 LSB, as with
-1 Tohm. On the cells of commit 1cc2cea the nominal runs of the dnl and
-folders benches at slow and fast converge, but samples 11, 12, 14 and 16
-find no operating point at the bottom of the range, singular at mirror
-devices of the core and at a preamplifier load of fine comparator 12. A
-transient fallback with the supplies ramped over 1 us gives them their
-first operating points, but the input sweep then starts from a state with
+Tried: the fixture's leak at 10 Gohm (0.1 nA/V) with the transient
+fallback before the first sweep. On the cells of a2f31b7 sample 12 then gave
+0.552 LSB (0.554 with 1 Gohm) and the nominal run at slow 0.141 LSB, as
+with 1 Tohm. On the cells of commit 1cc2cea the nominal runs of the dnl and
+folders benches at slow and fast converged, but samples 11, 12, 14 and 16
+found no operating point at the bottom of the range, singular at mirror
+devices of the core and at a preamplifier load of fine comparator 12, and
+in the clean-clone run of d5a1dee the planted fault interpolation_weights
+lost its operating point at slow, so the faults check failed. A transient
+fallback with the supplies ramped over 1 us gave the four samples their
+first operating points, but the input sweep then started from a state with
 every preamplifier output equal (all 62 codes missing), also with the ramp
-before that sweep. Open: the row dnl_mismatch_wide stands on the pending
-list with the 26 figures.
+before that sweep.
+
+Fix, in part: the fixture's leak is back at 1 Tohm, with which every CI
+run of the dnl bench on the cells of 1cc2cea and the planted fault at slow
+converge, and the dnl bench's first sweep keeps the 10 us transient
+fallback after failed stepping. Samples 1 to 10 then give the same
+figures within 0.001 LSB as with 10 Gohm; the thirty were not run to the
+end with 1 Tohm, so which of them lose their operating point there is not
+known. As in 2.22 and 3.8, a small change to the netlist can move a
+failure.
 
 3. Layout
 =========

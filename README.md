@@ -29,11 +29,12 @@ their runs and the power-down behaviour.
 ## 1. Results
 
 The table below holds the figures of the clean-clone run of commit
-981a4ec (`.ci/run` with an empty HOME, 69 minutes, with `signoff run` on
+3378259 (`.ci/run` with an empty HOME, 44 minutes, with `signoff run` on
 signoff/core.toml and signoff/lepfold.toml: SIGNOFF PASS for core.toml and
 SIGNOFF OPEN for lepfold.toml, every failing row pending). Its cells are
-those of commit a2f31b7, which changed the fine comparator's shunt and
-loads (lepfold design failures, section 1.45). fi_core is simulated from
+those of commit 1cc2cea, with the four-fold folder sinks and the
+20/0.25 µm preamplifier pair (lepfold design failures, section 1.46).
+fi_core is simulated from
 its drawn layout in every bench that holds it, through the project's own
 extraction (capacitance only, fingers merged, build/pex/fi_core.spice),
 marked "extracted"; the other blocks are the hand-written netlists with
@@ -43,26 +44,27 @@ power-down benches.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| core dnl (core.toml) | ≤ 0.7 LSB | 0.149 | 0.141 | 0.234 | extracted | met, with DRC 0, LVS match and the layout fault caught |
-| dnl, dnl_max_lsb | ≤ 0.7 LSB | 0.149 | 0.141 | 0.234 | extracted | met |
-| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.297 to 0.631 | | | extracted | met on the ten seeds of CI; on seeds 1 to 30 not measured, four samples without an operating point (pending, section 1.3) |
+| core dnl (core.toml) | ≤ 0.7 LSB | 0.149 | 0.141 | 0.236 | extracted | met, with DRC 0, LVS match and the layout fault caught |
+| dnl, dnl_max_lsb | ≤ 0.7 LSB | 0.149 | 0.141 | 0.236 | extracted | met |
+| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.422 to 0.587 | | | extracted | met on the ten seeds of CI; on seeds 1 to 30 not measured, four samples without an operating point (pending, section 1.3) |
 | missing_codes | 0 | 0 | 0 | 0 | extracted | met, and none in the ten samples |
 | function_typical, function | ≤ 1 LSB | 1 | 1 | 1 | extracted | met at tt, slow and fast; not met at ss, 1.08 V, 110 °C (2 LSB, section 1.2) |
-| wake, wake_ns | ≤ 50 ns | 42.6 | 42.3 | 42.6 | extracted | met |
-| power, power_mw | ≤ 14 mW | 13.407 | | | extracted | met |
-| pd_current, idd_pd_ua | ≤ 5 µA | | | 16.48 | extracted | open, three attempts |
+| wake, wake_ns | ≤ 50 ns | 42.3 | 42.6 | 42.6 | extracted | met |
+| power, power_mw | ≤ 14 mW | 13.682 | | | extracted | met |
+| pd_current, idd_pd_ua | ≤ 5 µA | | | 16.92 | extracted | open, three attempts |
 | loop_stability, phase_margin_deg | ≥ 45° | 48.97 | 54.56 | 49.06 | schematic | met |
 | encoder_bench / encoder_reset | 0 / 0 | 0 / 0 | | | RTL | met |
-| enob, enob_95mhz_bits (worst of ten mismatch draws) | ≥ 5.2 bit | 4.90 | none | 4.65 | model | open |
-| model_agreement, transition_error_lsb | ≤ 0.25 LSB | 0.084 | | | model against extracted | met |
-| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.887, 0.122 | | | routed kit cells | met, worst of slow and fast (section 1.7) |
+| enob, enob_95mhz_bits (worst of ten mismatch draws) | ≥ 5.2 bit | 4.95 | none | 4.80 | model | open |
+| model_agreement, transition_error_lsb | ≤ 0.25 LSB | 0.086 | | | model against extracted | met |
+| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.887, 0.121 | | | routed kit cells | met, worst of slow and fast (section 1.7) |
 
 The staircase reads 1 LSB at tt, slow and fast, after the overload levels
 too (overload_recovery_error_max_lsb 1 at tt, slow and fast); the bench
 prints the worst level only. In the dnl bench under mismatch all ten
 samples give a figure with no missing code. Of seeds 1 to 30 (`make
-mismatch-wide`, section 1.3) 26 give 0.364 to 0.596 LSB on the cells of
-commit 1cc2cea and four find no operating point. The
+mismatch-wide`, section 1.3) 26 gave 0.364 to 0.596 LSB on the cells of
+commit 1cc2cea with the fixture's leak at 10 Gohm, and four found no
+operating point. The
 model bench stops at slow on the step deck's strobes with the shorter
 track pulse ("the step at strobe 31 is held for too few strobes"), so the
 ENOB row has no figure there. The wake cases
@@ -274,12 +276,15 @@ The dnl bench under mismatch at tt runs ten fixed-seed samples in CI (rows
 dnl_mismatch and missing_codes_mismatch, seeds 1 to 10) and thirty by
 `make mismatch-wide` (rows dnl_mismatch_wide and
 missing_codes_mismatch_wide of the crossed configuration, seeds 1 to 30,
-the ten of CI among them). On the cells of commit 1cc2cea
-(`signoff sim signoff/crossed/crossed.toml dnl --corner tt`, extracted
-core) 26 samples give 0.364 to 0.596 LSB, mean 0.484 LSB, with no missing
-code, and samples 11, 12, 14 and 16 find no operating point at the bottom
-of the range (lepfold design failures, section 2.35), so the two rows are
-not measured and stand on the pending list. On the cells of commit
+the ten of CI among them). On the cells and bench of commit 1cc2cea, with
+the DC fixture's leak at 10 Gohm (`signoff sim signoff/crossed/crossed.toml
+dnl --corner tt`, extracted core), 26 samples give 0.364 to 0.596 LSB,
+mean 0.484 LSB, with no missing code, and samples 11, 12, 14 and 16 find
+no operating point at the bottom of the range (lepfold design failures,
+section 2.35), so the two rows are not measured and stand on the pending
+list. The leak is back at 1 Tohm since commit 3378259; with it samples 1
+to 10 give the same figures within 0.001 LSB, and the thirty were not run
+to the end. On the cells of commit
 a2f31b7 the thirty gave 0.297 to 0.631 LSB, mean 0.520 LSB, two of them
 with the fixture's leak at 1 Gohm.
 
@@ -518,8 +523,10 @@ levels that each source causes alone, over the same ten draws.
 | front-end loads and preamplifier pair | 0.039 | 0.032 | 0.067 |
 | latch | 0.081 | 0.064 | 0.156 |
 
-The folder sinks dominate, as in section 1.3, where the dnl bench measured
-3.2 µA between the two sinks of one folder. The latch share refers the
+The folder sinks dominate at that commit. With the four-fold sinks of
+commit 1cc2cea the model bench gives them 0.125 LSB at tt and 0.167 LSB at
+fast, and the front-end loads and preamplifier pair, now at their drawn
+sizes, 0.059 and 0.097 LSB (clean-clone run of 3378259). The latch share refers the
 regenerating pairs to the input pair by the square root of their W/L
 ratio, which gives 7.9 mV, against the 4.85 mV that the dnl bench's
 bisection measured, so that share errs high. The share of a step left at
