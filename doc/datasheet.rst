@@ -428,10 +428,9 @@ encoder bench failures, reset test unknowns     0, 0       0, 0       \-        
 =============================================== ========== ========== ========== ========== =========== ===============
 
 The ten mismatch samples give 0.422 to 0.587 LSB with no missing code. On
-seeds 1 to 30 (``make mismatch-wide``, outside CI) 26 samples gave 0.364 to
-0.596 LSB on the cells of commit 1cc2cea, with the DC fixture's leak at
-10 Gohm, and four found no operating point, so that wider set is not
-measured and stands on the pending list; draws of
+seeds 1 to 30 (``make mismatch-wide``, outside CI) 26 samples give 0.349 to
+0.595 LSB on commit 3378259 and four find no operating point, so that
+wider set is not measured and stands on the pending list; draws of
 another deck gave up to 0.748 LSB on the cells of commit a2f31b7 (lepfold
 design failures, section 1.46). The staircase reads within 1 LSB at tt,
 slow and fast, after the overload levels beyond the rails too. At ss,

@@ -1555,11 +1555,11 @@ before that sweep.
 Fix, in part: the fixture's leak is back at 1 Tohm, with which every CI
 run of the dnl bench on the cells of 1cc2cea and the planted fault at slow
 converge, and the dnl bench's first sweep keeps the 10 us transient
-fallback after failed stepping. Samples 1 to 10 then give the same
-figures within 0.001 LSB as with 10 Gohm; the thirty were not run to the
-end with 1 Tohm, so which of them lose their operating point there is not
-known. As in 2.22 and 3.8, a small change to the netlist can move a
-failure.
+fallback after failed stepping. On commit 3378259 the thirty samples then
+give 0.349 to 0.595 LSB (mean 0.492) in 26, and samples 18, 19, 23 and 27
+find no operating point, while 11, 12, 14 and 16 converge: which samples
+fail moves with the leak, and every one of the thirty has a figure under
+one of the two leaks, 0.596 LSB at the largest. Open, as in 2.22 and 3.8.
 
 3. Layout
 =========

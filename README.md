@@ -62,9 +62,8 @@ The staircase reads 1 LSB at tt, slow and fast, after the overload levels
 too (overload_recovery_error_max_lsb 1 at tt, slow and fast); the bench
 prints the worst level only. In the dnl bench under mismatch all ten
 samples give a figure with no missing code. Of seeds 1 to 30 (`make
-mismatch-wide`, section 1.3) 26 gave 0.364 to 0.596 LSB on the cells of
-commit 1cc2cea with the fixture's leak at 10 Gohm, and four found no
-operating point. The
+mismatch-wide`, section 1.3) 26 give 0.349 to 0.595 LSB on commit
+3378259 and four find no operating point. The
 model bench stops at slow on the step deck's strobes with the shorter
 track pulse ("the step at strobe 31 is held for too few strobes"), so the
 ENOB row has no figure there. The wake cases
@@ -276,15 +275,14 @@ The dnl bench under mismatch at tt runs ten fixed-seed samples in CI (rows
 dnl_mismatch and missing_codes_mismatch, seeds 1 to 10) and thirty by
 `make mismatch-wide` (rows dnl_mismatch_wide and
 missing_codes_mismatch_wide of the crossed configuration, seeds 1 to 30,
-the ten of CI among them). On the cells and bench of commit 1cc2cea, with
-the DC fixture's leak at 10 Gohm (`signoff sim signoff/crossed/crossed.toml
-dnl --corner tt`, extracted core), 26 samples give 0.364 to 0.596 LSB,
-mean 0.484 LSB, with no missing code, and samples 11, 12, 14 and 16 find
-no operating point at the bottom of the range (lepfold design failures,
-section 2.35), so the two rows are not measured and stand on the pending
-list. The leak is back at 1 Tohm since commit 3378259; with it samples 1
-to 10 give the same figures within 0.001 LSB, and the thirty were not run
-to the end. On the cells of commit
+the ten of CI among them). On commit 3378259 (`signoff sim
+signoff/crossed/crossed.toml dnl --corner tt`, extracted core) 26 samples
+give 0.349 to 0.595 LSB, mean 0.492 LSB, with no missing code (table
+below), and samples 18, 19, 23 and 27 find no operating point at the
+bottom of the range (lepfold design failures, section 2.35), so the two
+rows are not measured and stand on the pending list. With the DC
+fixture's leak at 10 Gohm (commit 1cc2cea) those four gave 0.47, 0.44,
+0.36 and 0.42 LSB and samples 11, 12, 14 and 16 had none. On the cells of commit
 a2f31b7 the thirty gave 0.297 to 0.631 LSB, mean 0.520 LSB, two of them
 with the fixture's leak at 1 Gohm.
 
@@ -294,11 +292,11 @@ with the fixture's leak at 1 Gohm.
 
 | Samples | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dnl_max_lsb | none | none | 0.39 | none | 0.49 | none | 0.60 | 0.47 | 0.44 | 0.47 |
+| dnl_max_lsb | 0.55 | 0.47 | 0.39 | 0.55 | 0.49 | 0.35 | 0.60 | none | none | 0.47 |
 
 | Samples | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dnl_max_lsb | 0.36 | 0.49 | 0.36 | 0.54 | 0.46 | 0.40 | 0.42 | 0.52 | 0.46 | 0.49 |
+| dnl_max_lsb | 0.36 | 0.49 | none | 0.54 | 0.46 | 0.40 | none | 0.52 | 0.46 | 0.49 |
 
 ### 1.4 Device chart
 
