@@ -141,7 +141,7 @@ XSR  ks2  VSSA VSSA rppd w=10u l=4.4u                                           
 XSPD VBNS PDA  VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.7p ad=0.7p ps=4.7u pd=4.7u
 * replica at 1/8
 XSRP rs   VBPT VDDA VDDA sg13_lv_pmos w=50u l=0.5u ng=5 as=10p ad=10p ps=62u pd=62u
-XSRM rs   vbf  VDDA VDDA sg13_lv_pmos w=1.4u l=0.5u as=0.5p ad=0.5p ps=3.5u pd=3.5u
+XSRM rs   vbf  VDDA VDDA sg13_lv_pmos w=1.4u l=0.5u as=0.5p ad=0.5p ps=3.5u pd=3.5u     ; 7 uA, a seventh of the 49 uA share rather than an eighth; the wake at slow (42.6 ns) was measured with it
 XSRD rs   rs   ks3  VSSA sg13_lv_nmos w=20u l=1u ng=2 as=4p ad=4p ps=24u pd=24u
 XSRR ks3  VSSA VSSA rppd w=4u l=17.6u                                                ; 8 x 155 ohm
 XSRO rs   PDA  VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
