@@ -65,6 +65,15 @@ XCH15  cp15 cn15 ap15 an15 phil b15 nb15 vdda dnl_channel
 .control
 set num_threads=1
 
+* Under mismatch the solver declared the matrix singular in some samples
+* with ngspice's default relative pivot threshold of 1e-3 (at the low end of
+* a preamplifier load and at mirror nodes of the extracted core), so gmin
+* stepping, source stepping and the transient fallback all stopped: samples
+* 18, 19, 23 and 27 of seeds 1 to 30 at tt on commit 3378259. With 1e-5
+* all thirty converge, and the other 26 give the same figures to four
+* digits (lepfold design failures, section 2.35).
+option pivrel=1e-5
+
 * ----------------------------------------------------------------------------
 * Latch offsets by bisection
 * ----------------------------------------------------------------------------
@@ -75,11 +84,12 @@ set num_threads=1
 * series sources then cancel what remains, so each latch sees only the
 * search value. One strobe a round, ten rounds from 20 mV down to 20 uV.
 *
-* The operating point at the midpoint fails gmin and source stepping in some
-* mismatch samples on the merged extraction of the core, but converges at
-* the bottom of the range. Each one read here is therefore the last point of
-* a dc sweep from the bottom. Where stepping fails there too, a 10 us
-* transient from zero gives the first point, as for the input sweep below.
+* The operating point at the midpoint itself failed in some mismatch samples
+* on the merged extraction of the core (12 and 15 of seeds 1 to 30 on commit
+* 3378259, with the default pivot threshold), so each one read here is the
+* last point of a dc sweep from the bottom. Where stepping fails, ngspice's
+* 10 us transient from zero gives the first point, as for the input sweep
+* below.
 setplot const
 let points = vector(2)*0
 let source = vector(16)*0
