@@ -419,7 +419,7 @@ Figure                                          Limit      tt         slow      
 =============================================== ========== ========== ========== ========== =========== ===============
 dnl_max_lsb, core with comparators (core.toml)  0.7 LSB    0.149      0.141      0.236      extracted   met
 dnl_max_lsb, converter (lepfold.toml)           0.7 LSB    0.149      0.141      0.236      extracted   met
-dnl_max_lsb, 10 mismatch samples at tt          0.7 LSB    0.587      \-         \-         extracted   met on the ten seeds of CI; on seeds 1 to 30 not measured (pending)
+dnl_max_lsb, 10 mismatch samples at tt          0.7 LSB    0.587      \-         \-         extracted   met on the ten seeds of CI, and on seeds 1 to 30 (0.595)
 missing_codes                                   0          0          0          0          extracted   met
 code_error_max_lsb, staircase                   1 LSB      1          1          1          extracted   met at tt, slow and fast; not met at ss, 1.08 V, 110 °C (2 LSB)
 wake_ns                                         50 ns      42.3       42.6       42.6       extracted   met
@@ -428,11 +428,10 @@ encoder bench failures, reset test unknowns     0, 0       0, 0       \-        
 =============================================== ========== ========== ========== ========== =========== ===============
 
 The ten mismatch samples give 0.422 to 0.587 LSB with no missing code. On
-seeds 1 to 30 (``make mismatch-wide``, outside CI) 26 samples give 0.349 to
-0.595 LSB on commit 3378259 and four find no operating point, so that
-wider set is not measured and stands on the pending list; draws of
-another deck gave up to 0.748 LSB on the cells of commit a2f31b7 (lepfold
-design failures, section 1.46). The staircase reads within 1 LSB at tt,
+seeds 1 to 30 (``make mismatch-wide``, outside CI) the thirty samples give
+0.349 to 0.595 LSB, mean 0.483 LSB, with no missing code on commit
+cb44e58; draws of another deck gave up to 0.748 LSB on the cells of commit
+a2f31b7 (lepfold design failures, section 1.46). The staircase reads within 1 LSB at tt,
 slow and fast, after the overload levels beyond the rails too. At ss,
 1.08 V and 110 °C, a crossed corner outside CI, the centres of codes 1 to
 12 and 51 to 62 read up to 2 LSB off, held and right after jumps of 0.48 V

@@ -186,9 +186,10 @@ and the run that covers it.
 |      |                                          |          | (normal and boosted tail) and every line   |                                            |
 |      |                                          |          | buffer.                                    |                                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
-| 7    | DNL under mismatch was 0.81 LSB worst of | high     | In part: four-fold folder sinks and a      | dnl bench, ten samples in CI, thirty by    |
-|      | ten; other seeds later gave 0.75 LSB.    |          | doubled preamplifier pair (lepfold design  | make mismatch-wide (README, section 1.3).  |
-|      |                                          |          | failures, section 1.46).                   |                                            |
+| 7    | Mismatch DNL reached 0.81 and 0.75 LSB.  | high     | Fixed: four-fold folder sinks, doubled     | dnl bench: ten seeds in CI, thirty by make |
+|      |                                          |          | preamplifier pair; 0.595 LSB worst of      | mismatch-wide (README, section 1.3).       |
+|      |                                          |          | thirty seeds (lepfold design failures,     |                                            |
+|      |                                          |          | section 1.46).                             |                                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | 8    | The dnl, folders and op_slow benches     | low      | Fixed. The three decks include             | the three benches.                         |
 |      | repeated one fixture.                    |          | benches/core_fixture.spice.                |                                            |

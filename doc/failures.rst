@@ -1080,7 +1080,9 @@ preamplifier gain at tt, slow, fast                      3.1/3.4/2.7  4.0/4.3/3.
 On the cells of 1cc2cea, with the fixture's leak at 10 Gohm, samples 11,
 12, 14 and 16 of the thirty found no operating point (2.35), so the
 figures of that column are over the other 26; over the same 26 seeds the cells of a2f31b7 gave 0.515 LSB mean and
-0.63 LSB at the largest. The preamplifier gain is taken at the balance of
+0.63 LSB at the largest. With the dnl bench's pivot threshold of 2.35,
+on commit cb44e58 (the same cells), all thirty give 0.595 LSB at the
+largest and 0.483 LSB mean. The preamplifier gain is taken at the balance of
 fine comparator 0 in the DC fixture (decks outside the benches), and the
 op_slow bench ran on the schematic core. The function_ends row at slow_hot still reads 2 LSB; its first
 sample after a jump now reads 2 LSB as well.
@@ -1523,8 +1525,8 @@ Each of the 26 AC runs solves its operating point again, which took about
 stepping solves it in under 2 s. On commit c578930 the bench took 76, 90
 and 55 s of wall time at tt, slow and fast, beside one other simulation.
 
-2.35 No operating point in two of thirty mismatch samples
----------------------------------------------------------
+2.35 No operating point in some of thirty mismatch samples
+----------------------------------------------------------
 Cause: on the cells of commit a2f31b7 the dnl bench found no operating
 point at the bottom of the range in samples 12 and 20 of seeds 1 to 30 at
 tt. Gmin and source stepping failed, the matrix went singular at the low
@@ -1536,30 +1538,34 @@ did a larger gmin; with the fixture's leak at 1 Gohm both samples
 converged, but the nominal runs of the dnl and folders benches at slow then
 found no operating point, as a 1 Gohm leak had done before (README,
 section 1.3 of commit a65e431). With 100 Gohm sample 12 and the nominal run
-at slow both failed.
+at slow both failed. Which samples fail moved with the leak: on the cells
+of commit 1cc2cea, with 10 Gohm, samples 11, 12, 14 and 16 failed and the
+planted fault interpolation_weights lost its operating point at slow in
+the clean-clone run of d5a1dee, so the faults check failed; with 1 Tohm
+(commit 3378259) samples 18, 19, 23 and 27 failed, two at the first sweep
+and two at the balanced one.
 
-Tried: the fixture's leak at 10 Gohm (0.1 nA/V) with the transient
-fallback before the first sweep. On the cells of a2f31b7 sample 12 then gave
-0.552 LSB (0.554 with 1 Gohm) and the nominal run at slow 0.141 LSB, as
-with 1 Tohm. On the cells of commit 1cc2cea the nominal runs of the dnl and
-folders benches at slow and fast converged, but samples 11, 12, 14 and 16
-found no operating point at the bottom of the range, singular at mirror
-devices of the core and at a preamplifier load of fine comparator 12, and
-in the clean-clone run of d5a1dee the planted fault interpolation_weights
-lost its operating point at slow, so the faults check failed. A transient
-fallback with the supplies ramped over 1 us gave the four samples their
-first operating points, but the input sweep then started from a state with
-every preamplifier output equal (all 62 codes missing), also with the ramp
-before that sweep.
+Tried: a transient fallback with the supplies ramped over 1 us gave
+samples their first operating points, but the input sweep then started
+from a state with every preamplifier output equal (all 62 codes missing).
+A sweep that restarts from the top of the range where the bottom fails
+(op alone at VDIN = -0.46, 0 and 0.46 V found every sample at one end at
+least) was run on all thirty samples of commit 3378259: signoff voids a run
+with any ngspice error, so the failed first attempt voided the four, and
+in them the bisection after it found every latch offset at the 40 mV end
+of its search, so the state after a failed operating point is not clean.
+A transient from zero without stepping gave the four samples their
+operating point in an op analysis but not as the first point of a dc
+sweep. Neither was kept.
 
-Fix, in part: the fixture's leak is back at 1 Tohm, with which every CI
-run of the dnl bench on the cells of 1cc2cea and the planted fault at slow
-converge, and the dnl bench's first sweep keeps the 10 us transient
-fallback after failed stepping. On commit 3378259 the thirty samples then
-give 0.349 to 0.595 LSB (mean 0.492) in 26, and samples 18, 19, 23 and 27
-find no operating point, while 11, 12, 14 and 16 converge: which samples
-fail moves with the leak, and every one of the thirty has a figure under
-one of the two leaks, 0.596 LSB at the largest. Open, as in 2.22 and 3.8.
+Fix: the relative pivot threshold of the dnl bench is 1e-5 instead of
+ngspice's 1e-3, with the fixture's leak at 1 Tohm. On commit cb44e58 all
+thirty samples converge and give 0.349 to 0.595 LSB, mean 0.483 LSB, no
+missing code; the 26 that converged before give the same figures to four
+digits, and samples 18, 19, 23 and 27 give 0.474, 0.439, 0.364 and 0.422
+LSB, as with the 10 Gohm leak. The nominal runs at slow and fast (0.141
+and 0.237 LSB) and the planted fault at tt, slow and fast (1.21, 1.09 and
+1.22 LSB, 16 missing codes) are as before (signoff sim, single runs).
 
 3. Layout
 =========

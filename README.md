@@ -46,7 +46,7 @@ power-down benches.
 |---|---|---|---|---|---|---|
 | core dnl (core.toml) | ≤ 0.7 LSB | 0.149 | 0.141 | 0.236 | extracted | met, with DRC 0, LVS match and the layout fault caught |
 | dnl, dnl_max_lsb | ≤ 0.7 LSB | 0.149 | 0.141 | 0.236 | extracted | met |
-| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.422 to 0.587 | | | extracted | met on the ten seeds of CI; on seeds 1 to 30 not measured, four samples without an operating point (pending, section 1.3) |
+| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.422 to 0.587 | | | extracted | met on the ten seeds of CI, and on seeds 1 to 30 outside CI (0.349 to 0.595, section 1.3) |
 | missing_codes | 0 | 0 | 0 | 0 | extracted | met, and none in the ten samples |
 | function_typical, function | ≤ 1 LSB | 1 | 1 | 1 | extracted | met at tt, slow and fast; not met at ss, 1.08 V, 110 °C (2 LSB, section 1.2) |
 | wake, wake_ns | ≤ 50 ns | 42.3 | 42.6 | 42.6 | extracted | met |
@@ -61,9 +61,9 @@ power-down benches.
 The staircase reads 1 LSB at tt, slow and fast, after the overload levels
 too (overload_recovery_error_max_lsb 1 at tt, slow and fast); the bench
 prints the worst level only. In the dnl bench under mismatch all ten
-samples give a figure with no missing code. Of seeds 1 to 30 (`make
-mismatch-wide`, section 1.3) 26 give 0.349 to 0.595 LSB on commit
-3378259 and four find no operating point. The
+samples give a figure with no missing code. Seeds 1 to 30 (`make
+mismatch-wide`, section 1.3) give 0.349 to 0.595 LSB with no missing code
+on commit cb44e58. The
 model bench stops at slow on the step deck's strobes with the shorter
 track pulse ("the step at strobe 31 is held for too few strobes"), so the
 ENOB row has no figure there. The wake cases
@@ -275,16 +275,13 @@ The dnl bench under mismatch at tt runs ten fixed-seed samples in CI (rows
 dnl_mismatch and missing_codes_mismatch, seeds 1 to 10) and thirty by
 `make mismatch-wide` (rows dnl_mismatch_wide and
 missing_codes_mismatch_wide of the crossed configuration, seeds 1 to 30,
-the ten of CI among them). On commit 3378259 (`signoff sim
-signoff/crossed/crossed.toml dnl --corner tt`, extracted core) 26 samples
-give 0.349 to 0.595 LSB, mean 0.492 LSB, with no missing code (table
-below), and samples 18, 19, 23 and 27 find no operating point at the
-bottom of the range (lepfold design failures, section 2.35), so the two
-rows are not measured and stand on the pending list. With the DC
-fixture's leak at 10 Gohm (commit 1cc2cea) those four gave 0.47, 0.44,
-0.36 and 0.42 LSB and samples 11, 12, 14 and 16 had none. On the cells of commit
-a2f31b7 the thirty gave 0.297 to 0.631 LSB, mean 0.520 LSB, two of them
-with the fixture's leak at 1 Gohm.
+the ten of CI among them). On commit cb44e58 (`signoff sim
+signoff/crossed/crossed.toml dnl --corner tt`, extracted core) the thirty
+samples give 0.349 to 0.595 LSB, mean 0.483 LSB, with no missing code
+(table below), so both rows are met. The dnl bench needs a relative pivot
+threshold of 1e-5 for samples 18, 19, 23 and 27 to find an operating point
+(lepfold design failures, section 2.35). On the cells of commit a2f31b7
+the thirty gave 0.297 to 0.631 LSB, mean 0.520 LSB.
 
 | Samples | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -292,11 +289,11 @@ with the fixture's leak at 1 Gohm.
 
 | Samples | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dnl_max_lsb | 0.55 | 0.47 | 0.39 | 0.55 | 0.49 | 0.35 | 0.60 | none | none | 0.47 |
+| dnl_max_lsb | 0.55 | 0.47 | 0.39 | 0.55 | 0.49 | 0.35 | 0.60 | 0.47 | 0.44 | 0.47 |
 
 | Samples | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dnl_max_lsb | 0.36 | 0.49 | none | 0.54 | 0.46 | 0.40 | none | 0.52 | 0.46 | 0.49 |
+| dnl_max_lsb | 0.36 | 0.49 | 0.36 | 0.54 | 0.46 | 0.40 | 0.42 | 0.52 | 0.46 | 0.49 |
 
 ### 1.4 Device chart
 
