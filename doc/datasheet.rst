@@ -430,8 +430,7 @@ encoder bench failures, reset test unknowns     0, 0       0, 0       \-        
 The ten mismatch samples give 0.422 to 0.587 LSB with no missing code. On
 seeds 1 to 30 (``make mismatch-wide``, outside CI) the thirty samples give
 0.349 to 0.595 LSB, mean 0.483 LSB, with no missing code on commit
-cb44e58; draws of another deck gave up to 0.748 LSB on the cells of commit
-a2f31b7 (lepfold design failures, section 1.46). The staircase reads within 1 LSB at tt,
+cb44e58. The staircase reads within 1 LSB at tt,
 slow and fast, after the overload levels beyond the rails too. At ss,
 1.08 V and 110 °C, a crossed corner outside CI, the centres of codes 1 to
 12 and 51 to 62 read up to 2 LSB off, held and right after jumps of 0.48 V

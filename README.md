@@ -280,8 +280,7 @@ signoff/crossed/crossed.toml dnl --corner tt`, extracted core) the thirty
 samples give 0.349 to 0.595 LSB, mean 0.483 LSB, with no missing code
 (table below), so both rows are met. The dnl bench needs a relative pivot
 threshold of 1e-5 for samples 18, 19, 23 and 27 to find an operating point
-(lepfold design failures, section 2.35). On the cells of commit a2f31b7
-the thirty gave 0.297 to 0.631 LSB, mean 0.520 LSB.
+(lepfold design failures, section 2.35).
 
 | Samples | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
