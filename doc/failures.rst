@@ -1080,9 +1080,9 @@ preamplifier gain at tt, slow, fast                      3.1/3.4/2.7  4.0/4.3/3.
 On the cells of 1cc2cea, with the fixture's leak at 10 Gohm, samples 11,
 12, 14 and 16 of the thirty found no operating point (2.35), so the
 figures of that column are over the other 26; over the same 26 seeds the cells of a2f31b7 gave 0.515 LSB mean and
-0.63 LSB at the largest. With the dnl bench's pivot threshold of 2.35,
-on commit cb44e58 (the same cells), all thirty give 0.595 LSB at the
-largest and 0.483 LSB mean. The preamplifier gain is taken at the balance of
+0.63 LSB at the largest. With the dnl bench's pivot threshold (2.35), on
+commit cb44e58 (the same cells), all thirty give 0.595 LSB at the largest
+and 0.483 LSB mean. The preamplifier gain is taken at the balance of
 fine comparator 0 in the DC fixture (decks outside the benches), and the
 op_slow bench ran on the schematic core. The function_ends row at slow_hot still reads 2 LSB; its first
 sample after a jump now reads 2 LSB as well.
@@ -1545,27 +1545,30 @@ the clean-clone run of d5a1dee, so the faults check failed; with 1 Tohm
 (commit 3378259) samples 18, 19, 23 and 27 failed, two at the first sweep
 and two at the balanced one.
 
-Tried: a transient fallback with the supplies ramped over 1 us gave
-samples their first operating points, but the input sweep then started
-from a state with every preamplifier output equal (all 62 codes missing).
-A sweep that restarts from the top of the range where the bottom fails
-(op alone at VDIN = -0.46, 0 and 0.46 V found every sample at one end at
-least) was run on all thirty samples of commit 3378259: signoff voids a run
-with any ngspice error, so the failed first attempt voided the four, and
-in them the bisection after it found every latch offset at the 40 mV end
-of its search, so the state after a failed operating point is not clean.
-A transient from zero without stepping gave the four samples their
-operating point in an op analysis but not as the first point of a dc
-sweep. Neither was kept.
+Tried: a transient fallback with the supplies ramped over 1 us gave samples
+their first operating points, but the input sweep then started from a state
+with every preamplifier output equal (all 62 codes missing). A sweep that
+restarts from the top of the range where the bottom fails (op alone at VDIN
+= -0.46, 0 and 0.46 V found every sample at one end at least) was run on
+the thirty samples with the cells of commit 3378259: signoff voids a run
+with any ngspice error, so the failed first attempt voided the four, and in
+them the bisection after it found every latch offset at the 40 mV end of
+its search, so the state after a failed operating point is not clean. A
+transient from zero without stepping gave the four samples their operating
+point in an op analysis but not as the first point of a dc sweep. None of
+the three was kept.
 
 Fix: the relative pivot threshold of the dnl bench is 1e-5 instead of
 ngspice's 1e-3, with the fixture's leak at 1 Tohm. On commit cb44e58 all
 thirty samples converge and give 0.349 to 0.595 LSB, mean 0.483 LSB, no
 missing code; the 26 that converged before give the same figures to four
 digits, and samples 18, 19, 23 and 27 give 0.474, 0.439, 0.364 and 0.422
-LSB, as with the 10 Gohm leak. The nominal runs at slow and fast (0.141
-and 0.237 LSB) and the planted fault at tt, slow and fast (1.21, 1.09 and
-1.22 LSB, 16 missing codes) are as before (signoff sim, single runs).
+LSB, as with the 10 Gohm leak. In single runs the nominal dnl at slow and
+fast gave 0.1414 and 0.2365 LSB, as before, and the planted fault
+interpolation_weights 1.21, 1.09 and 1.22 LSB with 16 missing codes at tt,
+slow and fast. The clean-clone run of e7d8bab gave the nominal and
+ten-sample figures of that of 3378259 to three digits (0.149, 0.141 and
+0.236 LSB; 0.422 to 0.587 LSB) and caught the three faults.
 
 3. Layout
 =========
