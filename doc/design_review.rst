@@ -139,17 +139,17 @@ and the run that covers it.
 |      |                                          |          | case runs 75 or 80 ns past PD falling and  |                                            |
 |      |                                          |          | its last three codes must agree. At ss the |                                            |
 |      |                                          |          | VBNH line settled too slowly, and its      |                                            |
-|      |                                          |          | diode now runs at 160 uA (doc/failures.rst |                                            |
-|      |                                          |          | 1.33).                                     |                                            |
+|      |                                          |          | diode now runs at 160 uA (lepfold design   |                                            |
+|      |                                          |          | failures, section 1.33).                   |                                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | 2    | Power-down current was 38.4 uA at the    | high     | Rebuilt as the cold wake (P1 to P4), then  | pd and pd_split benches at fast (README,   |
-|      | fast corner against 5 uA.                |          | three leakage attempts (doc/failures.rst   | sections 1 and 1.5), on the pending list.  |
-|      |                                          |          | 1.9, 1.25, 1.34) and a pull-down on each   |                                            |
-|      |                                          |          | hold node in power-down. Open: 17.8 uA at  |                                            |
-|      |                                          |          | fast with the hold nodes started at a      |                                            |
-|      |                                          |          | full-scale input, the worst case after a   |                                            |
-|      |                                          |          | long power-down. The encoder's kit cells   |                                            |
-|      |                                          |          | alone take 2.7 uA.                         |                                            |
+|      | fast corner against 5 uA.                |          | three leakage attempts (lepfold design     | sections 1 and 1.5), on the pending list.  |
+|      |                                          |          | failures, sections 1.9, 1.25, 1.34) and a  |                                            |
+|      |                                          |          | pull-down on each hold node in power-down. |                                            |
+|      |                                          |          | Open: 17.8 uA at fast with the hold nodes  |                                            |
+|      |                                          |          | started at a full-scale input, the worst   |                                            |
+|      |                                          |          | case after a long power-down. The          |                                            |
+|      |                                          |          | encoder's kit cells alone take 2.7 uA.     |                                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | 3    | The bootstrapped switch stopped boosting | high     | Fixed. A series device gated by PHIT opens | sample_hold bench, 27 track pulses of      |
 |      | at the slow corner after three cycles,   |          | the hold-off path during track, so it no   | full-scale and rail steps: worst boost     |
@@ -177,9 +177,9 @@ and the run that covers it.
 |      |                                          |          | switch. Open: the follower sinks, 45.8 mV  | follower sinks -45.8 mV (README, section   |
 |      |                                          |          | into triode. Half-density sinks gave -21.4 | 1.1); follower sinks on the pending list.  |
 |      |                                          |          | mV but double the load of VBNH, which sets |                                            |
-|      |                                          |          | the wake time at slow (doc/failures.rst    |                                            |
-|      |                                          |          | 1.30). The forward well bias of the plan   |                                            |
-|      |                                          |          | is the remaining lever.                    |                                            |
+|      |                                          |          | the wake time at slow (lepfold design      |                                            |
+|      |                                          |          | failures, section 1.30). The forward well  |                                            |
+|      |                                          |          | bias of the plan is the remaining lever.   |                                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | 6    | The ladder current-copy loop had no      | medium   | Fixed. The loop bench opens the fine       | loop bench, worst loop (README, section    |
 |      | stability bench.                         |          | comparator input loop, the ladder loop     | 1).                                        |
@@ -223,17 +223,17 @@ built yet.
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | Q3   | At 95 MHz every conversion is a step of  | high     | Built in part. The track pulse starts from | step bench at every latch input, both      |
 |      | up to the full range, and three nodes of |          | the gated clock, the preamplifier is a     | directions: 2.31 LSB at slow (commit       |
-|      | 0.8 ns leave 0.57 LSB at the strobe.     |          | 20/0.25 um pair on 70 uA, and the fine     | cd88154, doc/failures.rst 1.39), against   |
-|      |                                          |          | comparator input is regulated over the     | 0.1 LSB; on the pending list. Staircase    |
-|      |                                          |          | mirror's range. The 0.55 ns node budget is | with full-range jumps and edge levels:     |
-|      |                                          |          | not met at the slow corner. The model's    | function row (README, section 1). Model    |
-|      |                                          |          | end-of-track ramps are to come.            | ramps, to come.                            |
+|      | 0.8 ns leave 0.57 LSB at the strobe.     |          | 20/0.25 um pair on 70 uA, and the fine     | cd88154, lepfold design failures, section  |
+|      |                                          |          | comparator input is regulated over the     | 1.39), against 0.1 LSB; on the pending     |
+|      |                                          |          | mirror's range. The 0.55 ns node budget is | list. Staircase with full-range jumps and  |
+|      |                                          |          | not met at the slow corner. The model's    | edge levels: function row (README, section |
+|      |                                          |          | end-of-track ramps are to come.            | 1). Model ramps, to come.                  |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | Q4   | A 2 mV hold rule at a 0.6 ns track at ff | high     | In part. Followers at 0.63 mA, a quarter   | sample_hold bench at every corner: 2.18 mV |
 |      | needs about 32 % more follower gm than   |          | more gm at the same density, and a track   | at fast with the 10 um ramp resistor       |
-|      | the power table held.                    |          | pulse of 0.77 ns at ff (1.51 ns at ss).    | (doc/failures.rst 1.42), 5.6 mV with 0.6   |
-|      |                                          |          | I_T stays at 50 uA. 2.18 mV is left at ff, | ns; on the pending list. Power bench at tt |
-|      |                                          |          | against the 2 mV of the rule.              | (README, section 1).                       |
+|      | the power table held.                    |          | pulse of 0.77 ns at ff (1.51 ns at ss).    | (lepfold design failures, section 1.42),   |
+|      |                                          |          | I_T stays at 50 uA. 2.18 mV is left at ff, | 5.6 mV with 0.6 ns; on the pending list.   |
+|      |                                          |          | against the 2 mV of the rule.              | Power bench at tt (README, section 1).     |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | Q5   | Four-fold sinks halve sigma only in      | medium   | Built. 160/1 um sinks on 8/4.4 um rppd,    | dnl bench under ten and under thirty       |
 |      | theory (1.8 uA likelier than 1.3 uA), so |          | drawn side by side rather than common-     | mismatch samples (README, section 1.3);    |
@@ -242,7 +242,8 @@ built yet.
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | Q6   | At a quarter scale the full-scale        | high     | Built. Three ladder currents at VRP, none  | sample_hold bench at every corner: replica |
 |      | add-back counts (nine and six) cut both  |          | at VRN. Each replica is one slice of the   | followers 188 and 144 uA at tt, replicas   |
-|      | replica followers off.                   |          | signal path's four, behind four times its  | within 0.25 mV of the signal path (doc/    |
-|      |                                          |          | source resistance (doc/failures.rst 1.36). | failures.rst 1.36); loop bench, ladder     |
-|      |                                          |          |                                            | loop; power bench replica currents.        |
+|      | replica followers off.                   |          | signal path's four, behind four times its  | within 0.25 mV of the signal path (lepfold |
+|      |                                          |          | source resistance (lepfold design          | design failures, section 1.36); loop       |
+|      |                                          |          | failures, section 1.36).                   | bench, ladder loop; power bench replica    |
+|      |                                          |          |                                            | currents.                                  |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+

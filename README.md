@@ -99,10 +99,10 @@ stepped, and a tap error is the tap at the strobe less its settled value.
 
 The replicas hold within 0.37 mV of the signal path at every corner. A
 full-scale step settles within 2 mV of its held level at tt and slow, and
-leaves 2.18 mV at fast with the 0.77 ns track pulse (doc/failures.rst 1.37
+leaves 2.18 mV at fast with the 0.77 ns track pulse (lepfold design failures, sections 1.37
 and 1.42). The latch reset kicks the ladder taps through the coarse and
 range comparators, and they are still up to 6.5 mV off at the next strobe
-(doc/failures.rst 1.38). Both stand on the pending list.
+(lepfold design failures, section 1.38). Both stand on the pending list.
 
 The step bench applies full-scale steps of exactly 0.8 V in both directions
 through the whole analog converter and reads every latch input at the
@@ -141,7 +141,7 @@ The signal followers carry 676 µA each averaged over the sine, the VRP and
 VRN replicas 186 and 144 µA, and the add-back 79 µA. The bias generator is
 0.45 mA over its budget, because its VBPT, VBNS, VCP and VBP diodes were
 strengthened so that the lines settle after the wake boost
-(doc/failures.rst 1.41). On the cells of commit 1cc2cea the VBNS diode
+(lepfold design failures, section 1.41). On the cells of commit 1cc2cea the VBNS diode
 runs at twice that current for the four-fold folder sinks, and the power
 bench reads 13.682 mW at tt (`signoff sim signoff/lepfold.toml power
 --corner tt --samples 0`), 0.32 mW under the limit; the table above was
@@ -195,7 +195,7 @@ the dnl deck of commit 54eea06.
 Two things failed at first. At fast_rc_slow the fine comparator's input
 rises to 0.57 V with the high-ohmic reference, and the loop bench refused
 to open the loop above its fixed 0.55 V window. The bound now comes from
-the mirror cascode's headroom (doc/failures.rst 1.32). The comparator
+the mirror cascode's headroom (lepfold design failures, section 1.32). The comparator
 development deck's mirror stand-ins had fallen out of range with the
 mirror units of 1.27 (a gate at -0.41 V at slow), so no comparator flipped
 at ff. It now drives the fine comparator from ideal current sources.
@@ -308,7 +308,7 @@ The pd_split bench is the pd bench with a meter in each block's supply.
 The table below gives its figures at ff, 1.32 V, 110 °C
 (`signoff sim signoff/lepfold.toml pd_split --corner fast`) on commit
 6fe12fc, on the same commit with the cells of 0bcf1d3 before the third
-leakage attempt (doc/failures.rst 1.34), both with the hold nodes started
+leakage attempt (lepfold design failures, section 1.34), both with the hold nodes started
 at 0 V, and on commit f8d7f02, where each hold node is held at VSSA in
 power-down and the bench starts it at a full-scale input, the worst case
 after a long power-down.
@@ -416,7 +416,7 @@ commit gave SIGNOFF PASS in 720 s, with DRC 0, LVS match, dnl of 0.1434,
 Magic's netlist), and the fault quad_pair_crossed caught by LVS. Its dnl
 runs took 339, 366 and 331 s at tt, slow and fast (scripts/bench_times.py),
 against 677, 831 and 526 s in the clean-clone run of 8738a4a
-(doc/failures.rst 3.5).
+(lepfold design failures, section 3.5).
 
 ### 1.7 Encoder flow
 
@@ -526,7 +526,7 @@ ratio, which gives 7.9 mV, against the 4.85 mV that the dnl bench's
 bisection measured, so that share errs high. The share of a step left at
 the strobe grows with the distance of the step target from a path's
 crossing, so part of the delay spread, most at slow, is that effect rather
-than the paths themselves (doc/failures.rst 2.27).
+than the paths themselves (lepfold design failures, section 2.27).
 
 The planted fault interpolation_unit (tests/faults/interpolation_unit.patch)
 gives the own group of fine output 4f+3 two mirror units instead of one, so
@@ -535,7 +535,7 @@ of the project holding the code of commit 98695bc, the layout was remade,
 and `signoff sim signoff/lepfold.toml model --corner tt --samples 0` gave
 transition_error_lsb = 0.725 against 0.098 without it, so the
 model_agreement row fails. The step deck then took its operating point from
-the transient fallback (doc/failures.rst 2.28), and the run took 501
+the transient fallback (lepfold design failures, section 2.28), and the run took 501
 CPU-seconds. In the clean-clone run of commit a3a0ac3 the faults check of
 `signoff run` caught it, with the other two planted faults.
 
@@ -547,7 +547,7 @@ On commit 52492f0 it took 970 CPU-seconds. The codes are listed below.
 The model's samples are taken at the end of each track pulse less the
 aperture delay that the hold capacitors show (158.5 ps). 22 of the 32 codes
 differ, by up to 3 LSB, so the aim of 1 LSB is not met. At the end of the
-track pulse itself the difference is up to 5 LSB (doc/failures.rst 2.29).
+track pulse itself the difference is up to 5 LSB (lepfold design failures, section 2.29).
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -599,7 +599,7 @@ the settled code. At code 59 the codes read 58 about 41 ns after PD falls
 in every phase, 1 LSB below the settled 59, so no phase reaches 50 ns.
 Before the bias-line diodes were strengthened, the same sweep on commit
 3a7dcd2 gave 36.4 to 48.9 ns, with the codes 2 LSB off between 41 and 46
-ns (doc/failures.rst 1.41). The sweep was run at the slow corner only. At
+ns (lepfold design failures, section 1.41). The sweep was run at the slow corner only. At
 code 4, which the sweep does not hold, the wake bench's cases before and
 after an edge give the wake row's figure at slow (section 1).
 
