@@ -65,13 +65,11 @@ XCH15  cp15 cn15 ap15 an15 phil b15 nb15 vdda dnl_channel
 .control
 set num_threads=1
 
-* Under mismatch the solver declared the matrix singular in some samples
-* with ngspice's default relative pivot threshold of 1e-3 (at the low end of
-* a preamplifier load and at mirror nodes of the extracted core), so gmin
-* stepping, source stepping and the transient fallback all stopped: samples
-* 18, 19, 23 and 27 of seeds 1 to 30 at tt on commit 3378259. With 1e-5
-* all thirty converge, and the other 26 give the same figures to four
-* digits (lepfold design failures, section 2.35).
+* With ngspice's default relative pivot threshold (1e-3) the solver calls
+* the matrix singular in some mismatch samples, and gmin stepping, source
+* stepping and the transient fallback all stop there; with 1e-5 every one
+* of seeds 1 to 30 at tt finds its operating point (lepfold design
+* failures, section 2.35).
 option pivrel=1e-5
 
 * ----------------------------------------------------------------------------
@@ -84,12 +82,10 @@ option pivrel=1e-5
 * series sources then cancel what remains, so each latch sees only the
 * search value. One strobe a round, ten rounds from 20 mV down to 20 uV.
 *
-* The operating point at the midpoint itself failed in some mismatch samples
-* on the merged extraction of the core (12 and 15 of seeds 1 to 30 on commit
-* 3378259, with the default pivot threshold), so each one read here is the
-* last point of a dc sweep from the bottom. Where stepping fails, ngspice's
-* 10 us transient from zero gives the first point, as for the input sweep
-* below.
+* Each operating point read here is the last point of a dc sweep from the
+* bottom of the range, where the input sweep below starts too, because the
+* midpoint's own operating point has failed in some mismatch samples
+* (lepfold design failures, section 2.35).
 setplot const
 let points = vector(2)*0
 let source = vector(16)*0
@@ -99,7 +95,6 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter r.xch{$k}.rbp = 1e12
   alter r.xch{$k}.rbn = 1e12
 end
-optran 1 1 1 100n 10u 0
 dc VDIN -0.46 0 0.002
 let points[0] = length(v(vdda))
 if points[0] < 231
@@ -195,6 +190,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter r.xch{$k}.rbp = 1e12
   alter r.xch{$k}.rbn = 1e12
 end
+* ngspice's default operating-point settings again, after the bisection's
 optran 1 1 1 100n 10u 0
 let points[0] = 0
 dc VDIN -0.46 0.46 0.002

@@ -1547,13 +1547,15 @@ and two at the balanced one.
 
 Tried: a transient fallback with the supplies ramped over 1 us gave samples
 their first operating points, but the input sweep then started from a state
-with every preamplifier output equal (all 62 codes missing). A sweep that
-restarts from the top of the range where the bottom fails (op alone at VDIN
-= -0.46, 0 and 0.46 V found every sample at one end at least) was run on
-the thirty samples with the cells of commit 3378259: signoff voids a run
-with any ngspice error, so the failed first attempt voided the four, and in
-them the bisection after it found every latch offset at the 40 mV end of
-its search, so the state after a failed operating point is not clean. A
+with every preamplifier output equal (all 62 codes missing). With the
+default pivot threshold an op alone failed at the bottom of the range in
+samples 18 and 19, at the top in 24 and at the midpoint in 12 and 15, so
+every sample had an operating point at one end at least. A sweep that
+restarts from the top of the range where the bottom fails was run on the
+thirty samples with the cells of commit 3378259: signoff voids a run with
+any ngspice error, so the failed first attempt voided the four, and in them
+the bisection after it found every latch offset at the 40 mV end of its
+search, so the state after a failed operating point is not clean. A
 transient from zero without stepping gave the four samples their operating
 point in an op analysis but not as the first point of a dc sweep. None of
 the three was kept.
