@@ -19,7 +19,7 @@ help:
 	@echo "make staircase                     the whole converter at tt"
 	@echo "make signoff                       signoff run on $(CONFIG)"
 	@echo "make crossed                       shortest block benches at the crossed corners"
-	@echo "make slow-hot                      end codes and DC transitions at ss, 1.08 V, 110 C"
+	@echo "make slow-hot                      end codes, their wake and DC transitions at ss, 1.08 V, 110 C"
 	@echo "make mismatch-wide                 DC transitions at tt under thirty fixed-seed mismatch samples"
 	@echo "make flow                          encoder through the OpenROAD flow, slow and fast"
 	@echo "make layout-picture                PNG of the drawn core for doc/"
@@ -74,12 +74,13 @@ crossed: build
 	done; \
 	exit $$status
 
-# End codes of the whole converter held to the function row's limit, and the
-# DC transitions of the core, at the crossed corner that puts slow devices at
-# 110 C, outside CI
+# End codes of the whole converter held to the function row's limit, their
+# wake held to the wake row's, and the DC transitions of the core, at the
+# crossed corner that puts slow devices at 110 C, outside CI
 slow-hot: build
 	status=0; \
 	signoff sim $(CROSSED) staircase_ends --corner slow_hot --samples 0 || status=1; \
+	signoff sim $(CROSSED) wake_ends --corner slow_hot --samples 0 || status=1; \
 	signoff sim $(CROSSED) dnl --corner slow_hot --samples 0 || status=1; \
 	exit $$status
 

@@ -244,20 +244,6 @@ xsb   ls   s_vbns   rs   bbn vdda 0 vdda 0 line_buffer_n units=12 ratio=10
 vp_vbns s_vbns ls dc 0 ac 0
 ip_vbns 0  s_vbns dc 0 ac 0
 
-* VCN: eight folder cascodes
-xcd   ln   ln   kn   0    sg13_lv_nmos w=6u l=0.25u as=2p ad=2p ps=13u pd=13u
-xcr   kn   0    0    rppd w=2u l=55u
-icd   vdda ln   dc 40u
-xcrd  rn   rn   knr  0    sg13_lv_nmos w=6u l=0.25u as=2p ad=2p ps=13u pd=13u
-xcrr  knr  0    0    rppd w=2u l=55u
-icr   vdda rn   dc 40u
-vfx   fxn  0    dc 0.28
-xcl   tdr  ln   fxn  0    sg13_lv_nmos w=20u l=0.18u ng=2 m=8 as=4p ad=4p ps=24u pd=24u
-cnw2  ln   0    200f
-xcb   ln   s_vcn   rn   bbn vdda 0 vdda 0 line_buffer_n units=2 ratio=4
-vp_vcn s_vcn ln dc 0 ac 0
-ip_vcn 0  s_vcn dc 0 ac 0
-
 * Every analysis solves its own operating point. Gmin stepping took about
 * 10 s for each of them and source stepping under 2 s, so gmin stepping is
 * skipped.
@@ -304,7 +290,7 @@ echo "vbs_closed_v = $&v(vbs0)"
 * loops share bias lines and mirror sets, and with every probe driven at
 * once the mirror and VCP margins moved by up to 1 degree.
 
-set loops = ( comparator20 comparator120 mirror20 mirror120 ibias ladder ladder_boost vbpt vbp vcp vbnh vbns vcn )
+set loops = ( comparator20 comparator120 mirror20 mirror120 ibias ladder ladder_boost vbpt vbp vcp vbnh vbns )
 set worst = 1000
 foreach name $loops
   alter vp_$name acmag=1

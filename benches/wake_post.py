@@ -44,11 +44,14 @@ def code_centre(code):
 @dataclass(frozen=True)
 class Case:
     """One wake case: PD falls at fall with a DC input of vin volts, and a
-    case with a power_down wakes again after that much power-down."""
+    case with a power_down wakes again after that much power-down. A wake
+    counts only if the settled code lies within code_error LSB of the ideal
+    code, so a converter that settles anywhere gives no figure."""
     name: str
     vin: float
     fall: float
     power_down: float = 0.0
+    code_error: int = 1
 
     def __post_init__(self):
         cycles = self.power_down / PERIOD
@@ -88,6 +91,24 @@ CASES = [
     Case("hi_after", code_centre(59), AFTER, 40e-9),
     Case("hi_phase", code_centre(59), WORST_PHASE),
 ]
+
+# The end codes of the crossed corner slow_hot: the centres of codes 3 and 4,
+# with PD 2.1 ns after a rising edge, where the late settling of the bias
+# lines moves their codes most. Their settled codes lie 2 LSB low there, the
+# end-code error of the crossed row function_ends, so they count as settled
+# within 2 LSB of the ideal code.
+ENDS_PHASE = 7.55e-9 + 2.1e-9
+CASE_SETS = {
+    "full": CASES,
+    "ends": [Case("code3_phase", code_centre(3), ENDS_PHASE, code_error=2),
+             Case("code4_phase", code_centre(4), ENDS_PHASE, code_error=2)],
+}
+
+
+def cases_of(name):
+    if name not in CASE_SETS:
+        raise SystemExit(f"wake_post: no case set {name!r}, only {', '.join(CASE_SETS)}")
+    return CASE_SETS[name]
 
 
 class NoWake(Exception):
@@ -143,7 +164,7 @@ def wake_names(case):
     return [case.name] + [f"{case.name}_again"] * (len(case.falls) - 1)
 
 
-def wake_time(grid, codes, valid, vin, fall, end):
+def wake_time(grid, codes, valid, vin, fall, end, code_error=1):
     """Wake time in ns and settled code of one wake, or NoWake with the reason."""
     span = (grid > fall - PERIOD) & (grid <= end + 1e-12)
     if not np.any(valid[span] == 1):
@@ -153,7 +174,7 @@ def wake_time(grid, codes, valid, vin, fall, end):
         raise NoWake(f"not settled, last codes {list(last)}")
     settled = int(last[-1])
     expected = measure.ideal_code(vin)
-    if abs(settled - expected) > 1:
+    if abs(settled - expected) > code_error:
         raise NoWake(f"settles at code {settled}, not near {expected}")
     try:
         return measure.wake_ns(grid[span], codes[span], valid[span], fall, settled), settled
@@ -167,7 +188,7 @@ def case_wakes(place, case, vdd):
     wakes = {}
     for name, fall in zip(wake_names(case), case.falls):
         try:
-            wakes[name] = wake_time(grid, codes, valid, case.vin, fall, fall + case.awake)
+            wakes[name] = wake_time(grid, codes, valid, case.vin, fall, fall + case.awake, case.code_error)
         except NoWake as reason:
             wakes[name] = reason
     return wakes, (grid, valid)
@@ -194,17 +215,20 @@ def line_figures(place, case, grid, valid):
     return figures
 
 
-def main():
+def main(argv=()):
+    """Runs the case set named by the first argument, the full set without one."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    places = run_cases(folder, CASES, process_limit(len(CASES)))
+    cases = cases_of(argv[0] if argv else "full")
+
+    places = run_cases(folder, cases, process_limit(len(cases)))
     for place in places:
         if isinstance(place, SystemExit):
             raise place
 
     figures = {}
-    for case, place in zip(CASES, places):
+    for case, place in zip(cases, places):
         wakes, (grid, valid) = case_wakes(place, case, vdd)
         for name, result in wakes.items():
             if isinstance(result, NoWake):
@@ -221,4 +245,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

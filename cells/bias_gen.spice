@@ -151,15 +151,16 @@ CVBNS VBNS VSSA 200f
 * ----------------------------------------------------------------------------
 * VCN: folder cascodes, node held near 0.3 V
 * ----------------------------------------------------------------------------
-XCF  VCN  vbf  VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=4 as=2.7p ad=2.7p ps=17u pd=17u  ; 40 uA
-XCD  VCN  VCN  kc2  VSSA sg13_lv_nmos w=6u l=0.25u as=2p ad=2p ps=13u pd=13u         ; cascode density at 70 uA
-XCR  kc2  VSSA VSSA rppd w=2u l=55u                                                  ; 7 kohm, sets the node
+* The resistor under the diode sets the line's conductance to about 1/R.
+* With 40 uA on 7 kohm and a buffer during the boost, VCN was still 31 mV
+* low 35 ns after PD fell at ss, 1.08 V, 110 C, and the low end codes moved
+* by 2 LSB. At 160 uA on a quarter of the resistance, the same density and
+* drop, the diode alone brings the line up and holds it against the
+* cascodes' gate charge, so the line has no buffer.
+XCF  VCN  vbf  VDDA VDDA sg13_lv_pmos w=32u l=0.5u ng=16 as=11p ad=11p ps=68u pd=68u ; 160 uA
+XCD  VCN  VCN  kc2  VSSA sg13_lv_nmos w=24u l=0.25u ng=4 as=8.2p ad=8.2p ps=51u pd=51u ; cascode density at 70 uA
+XCR  kc2  VSSA VSSA rppd w=8u l=55u                                                  ; 1.75 kohm, sets the node
 XCPD VCN  PDA  VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.35p ps=2.7u pd=2.7u
-XCRF rc   vbf  VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=4 as=2.7p ad=2.7p ps=17u pd=17u
-XCRD rc   rc   kc3  VSSA sg13_lv_nmos w=6u l=0.25u as=2p ad=2p ps=13u pd=13u
-XCRR kc3  VSSA VSSA rppd w=2u l=55u
-XCRO rc   PDA  VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XCB  VCN  VCN  rc bbn bufon bufonb VDDA VSSA line_buffer_n units=2 ratio=4
 CVCN VCN VSSA 200f
 
 * ============================================================================

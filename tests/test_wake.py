@@ -126,6 +126,40 @@ def test_wake_time_without_a_figure_says_why(change, reason):
         wake_post.wake_time(grid, codes, valid, vin, 7.4e-9, 82.4e-9)
 
 
+def test_end_codes_settled_two_codes_low_count_only_where_the_case_allows():
+    grid, codes, valid = grid_record(code=1)
+    vin = wake_post.code_centre(3)
+    wake, settled = wake_post.wake_time(grid, codes, valid, vin, 9.65e-9, 82.4e-9, code_error=2)
+    assert (wake, settled) == (pytest.approx(35.35), 1)
+    with pytest.raises(NoWake, match="not near 3"):
+        wake_post.wake_time(grid, codes, valid, vin, 9.65e-9, 82.4e-9)
+    with pytest.raises(NoWake, match="not near 4"):
+        wake_post.wake_time(grid, codes, valid, wake_post.code_centre(4), 9.65e-9, 82.4e-9, code_error=2)
+
+
+def test_end_code_wake_counts_a_code_two_above_the_settled_one():
+    grid, codes, valid = grid_record(code=1)
+    codes[np.isclose(grid, 60e-9, rtol=0, atol=1e-12)] = 3
+    wake, _ = wake_post.wake_time(grid, codes, valid, wake_post.code_centre(3), 9.65e-9, 82.4e-9, code_error=2)
+    assert wake == pytest.approx(55.35)
+
+
+def test_end_case_set_holds_codes_3_and_4_at_2_1_ns_after_an_edge():
+    cases = wake_post.cases_of("ends")
+    assert [case.name for case in cases] == ["code3_phase", "code4_phase"]
+    assert [case.vin for case in cases] == [pytest.approx(-0.4 + 3.5 * 0.0125), pytest.approx(-0.4 + 4.5 * 0.0125)]
+    for case in cases:
+        assert pd_phase.phase_ns(case) == pytest.approx(2.1)
+        assert case.code_error == 2
+    assert all(case.code_error == 1 for case in wake_post.cases_of("full"))
+
+
+@pytest.mark.parametrize("name", ["nokit", "", "ENDS"])
+def test_unknown_case_set_fails(name):
+    with pytest.raises(SystemExit, match="no case set"):
+        wake_post.cases_of(name)
+
+
 # ----------------------------------------------------------------------------
 # Case files
 # ----------------------------------------------------------------------------
@@ -290,12 +324,12 @@ def test_equal_wakes_name_the_first(monkeypatch, tmp_path, capsys):
 # CI wake bench
 # ----------------------------------------------------------------------------
 
-def run_wake_bench(monkeypatch, tmp_path, capsys, delays):
+def run_wake_bench(monkeypatch, tmp_path, capsys, delays, argv=()):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("LEPFOLD_PROCESSES", "2")
     monkeypatch.setattr(wake_post, "run_cases", fake_runs(delays))
-    wake_post.main()
+    wake_post.main(argv)
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
@@ -314,3 +348,11 @@ def test_wake_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
 def test_wake_bench_fails_on_a_case_without_a_wake(monkeypatch, tmp_path, capsys):
     with pytest.raises(SystemExit, match="hi_before"):
         run_wake_bench(monkeypatch, tmp_path, capsys, lambda case: None if case.name == "hi_before" else 36e-9)
+
+
+def test_end_wake_bench_runs_the_end_cases_only(monkeypatch, tmp_path, capsys):
+    figures = run_wake_bench(monkeypatch, tmp_path, capsys,
+                             lambda case: 46e-9 if case.name == "code4_phase" else 36e-9, ["ends"])
+    assert [name for name in figures if name.startswith("wake_ns_")] == ["wake_ns_code3_phase", "wake_ns_code4_phase"]
+    assert float(figures["wake_ns"]) == pytest.approx(55 - 9.65 + 5)
+    assert figures["wake_worst_case"] == "1"

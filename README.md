@@ -652,8 +652,8 @@ whose input is missing fails with the file it needs:
 `signoff run` on every configuration in signoff/ (core.toml for the drawn
 fi_core, lepfold.toml for the converter), and prints the run times and the
 pending list. `make crossed` runs the shortest benches at the crossed
-corners, outside CI, `make slow-hot` the end codes of the whole converter
-and the dnl bench at ss, 1.08 V, 110 °C (section 1.2), `make mismatch-wide`
+corners, outside CI, `make slow-hot` the end codes of the whole converter,
+their wake and the dnl bench at ss, 1.08 V, 110 °C (section 1.2), `make mismatch-wide`
 the dnl bench at tt under thirty fixed-seed mismatch samples (section 1.3),
 and `make flow` takes the encoder through the
 OpenROAD flow into build/flow. `make model-sine` runs the whole converter on
@@ -691,6 +691,7 @@ results are used.
 | staircase.sp, staircase_steps.py, staircase_post.py | whole converter with the encoder RTL | four transients of 24 steps each: 64 code centres, 24 levels near code edges after jumps of over 0.4 V, both full-range jumps, eight overload levels each followed by an in-range level | code_error_max_lsb over every level, the worst level, edge_code_error_max_lsb, overload_recovery_error_max_lsb, beyond_full_scale_wrong | yes |
 | staircase_post.py ends | whole converter with the encoder RTL | four transients of 12 steps each: the centres of codes 1 to 12 and 51 to 62 alternating between the ends, each held for a second sample | code_error_max_lsb, held_code_error_max_lsb, jump_code_error_max_lsb | no, make slow-hot |
 | wake.sp, wake_post.py | whole converter with the encoder RTL | one transient a wake case, from the power-down steady state: codes 4 and 59 with PD 150 ps before and after a CLK edge, a second wake after 40 ns, and the worst phase of pd_phase | wake_ns, each case's wake, line_settle_ns of every bias line, tap errors | yes |
+| wake_post.py ends | whole converter with the encoder RTL | one transient a wake case, from the power-down steady state: codes 3 and 4 with PD 2.1 ns after a CLK edge, settled codes counted within 2 LSB of the ideal | wake_ns, each case's wake, line_settle_ns of every bias line, tap errors | no, make slow-hot |
 | power.sp | whole converter, encoder as kit cells | transient over one period of a full-scale sine at 200 MS/s | power_mw, each block's current, the follower and add-back currents | yes |
 | pd.sp | whole converter, encoder as kit cells | transient in power-down | idd_pd_ua and each pin's current | yes |
 | loop.sp | bias_gen, ref_ladder, fine comparator with the real mirror units at 20 and 120 uA, latch | ac with each loop opened on its own | phase_margin_deg and each loop's margin, unity gain and DC gain | yes |
