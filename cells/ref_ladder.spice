@@ -71,17 +71,13 @@ XPASS X   VBS  VDDA VSSA ref_source
 * pulled to VDDA. During BOOST a second tail of twice the first slews the
 * 3 pF of string and add-back gates. After the boost the first tail alone
 * brings VBS back: at 80 uA it was still 12 mV low 33 ns after PD fell at
-* ss, 1.08 V, 110 C, which moved the low end codes by a code. The mirror
-* sets the amplifier's systematic offset, which moves VBS and with it the
-* end codes, so it is sized to hold VBS within 1.2 mV of where the 80 uA
-* tail held it: at 4/2 um VBS rose 0.6 mV at ss, 1.08 V, 0 C and codes 4
-* and 59 settled a code outwards.
+* ss, 1.08 V, 110 C, which moved the low end codes by a code.
 XAT  at   VBP   VDDA VDDA sg13_lv_pmos w=64u l=1u ng=8 as=22p ad=22p ps=140u pd=140u  ; 160 uA tail from VBP
 XATB at   BBP   VDDA VDDA sg13_lv_pmos w=64u l=0.5u ng=8 as=22p ad=22p ps=140u pd=140u ; 320 uA during BOOST
 XA1  ad   SENSE at   at   sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=21u pd=21u       ; 1 mV offset sigma, light on X
 XA2  ao   VRP   at   at   sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=21u pd=21u
-XA3  ad   ad    VSSA VSSA sg13_lv_nmos w=6u l=2u as=2p ad=2p ps=13u pd=13u           ; holds VBS at its 80 uA level, see above
-XA4  VBS  ad    VSSA VSSA sg13_lv_nmos w=6u l=2u as=2p ad=2p ps=13u pd=13u
+XA3  ad   ad    VSSA VSSA sg13_lv_nmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XA4  VBS  ad    VSSA VSSA sg13_lv_nmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
 
 * power-down
 * VRP and the copy end fall to VSSA in power-down, which turns the pair on,
