@@ -130,7 +130,7 @@ T4     output    tap 4 of 16, coarse threshold −0.2 V               VRN + 1/4 
 T8     output    tap 8 of 16, coarse threshold 0 V                  VRN + 1/2 (VRP − VRN)
 T12    output    tap 12 of 16, coarse threshold +0.2 V              VRN + 3/4 (VRP − VRN)
 VBS    output    gate of the string and add-back current sources    one ladder current a unit, VDDA in power-down
-VBP    input     amplifier tail line                                80 µA tail, VDDA in power-down
+VBP    input     amplifier tail line                                160 µA tail, VDDA in power-down
 BBP    input     boost tail line                                    320 µA tail during the boost, VDDA otherwise
 PDA    input     power-down                                         high in power-down
 PDB    input     inverse of PDA                                     low in power-down
@@ -374,7 +374,10 @@ The wake bench starts every case from the power-down steady state, with
 every line at its off rail and every hold node discharged. It drops PD
 150 ps before and 150 ps after a rising edge of CLK, at DC inputs of codes 4
 and 59, wakes a second time after a 40 ns power-down, and holds the worst
-phase of the PD-phase sweep (1.875 ns after an edge, code 59). The wake time is
+phase of the PD-phase sweep (1.875 ns after an edge, code 59). At ss,
+1.08 V, 110 °C, a crossed corner outside CI, the wake_ends bench wakes the
+converter at codes 3 and 4, whose settled codes lie 2 LSB low there, with
+PD 2.1 ns after a rising edge, held to the same 50 ns. The wake time is
 the time from PD falling until VALID is high and every later code lies
 within 1 LSB of the settled code. Its figures are given in section 6.
 
@@ -383,15 +386,15 @@ within 1 LSB of the settled code. Its figures are given in section 6.
 
 The power at 200 MS/s and the power-down current are listed below. Both
 come from the extracted core with the other blocks as schematics and the
-encoder as kit-cell transistors. Both figures come from the clean-clone
-run of commit 3378259; the power deck takes its operating point from a
-held-source transient.
+encoder as kit-cell transistors. Both figures come from ``signoff run``
+on signoff/lepfold.toml at commit 95ef7e3, in a copy of the tree; the
+power deck takes its operating point from a held-source transient.
 
 =================================== ========= ========= ====== ===========
 Figure                              Limit     Corner    Value  Status
 =================================== ========= ========= ====== ===========
-Power at 200 MS/s (power_mw)        14 mW     tt        13.68  met
-Power-down current (idd_pd_ua)      5 µA      fast      16.92  not met
+Power at 200 MS/s (power_mw)        14 mW     tt        13.81  met
+Power-down current (idd_pd_ua)      5 µA      fast      16.91  not met
 =================================== ========= ========= ====== ===========
 
 The power-down current is not met after three recorded attempts, and the
@@ -404,11 +407,12 @@ breaks it down by block.
 6.1 Main figures
 ----------------
 
-The figures below come from the clean-clone run of commit 3378259
-(``.ci/run``, which calls ``signoff run`` on signoff/core.toml and
-signoff/lepfold.toml), whose cells are those of commit 1cc2cea with the
-four-fold folder sinks and the 20/0.25 µm preamplifier pair (lepfold design
-failures, section 1.46).
+The figures below come from ``signoff run`` on signoff/core.toml and
+signoff/lepfold.toml at commit 95ef7e3, in a copy of the tree, whose cells
+are those of commit 1cc2cea with the four-fold folder sinks and the
+20/0.25 µm preamplifier pair (lepfold design failures, section 1.46), and
+the VCN diode and ladder amplifier tail at 160 µA (section 1.47 of the
+same).
 "Extracted" means fi_core simulated from its drawn layout through the
 project's own extraction (capacitance only, fingers merged) with the other
 blocks as hand-written netlists, which carry junction areas and estimated
@@ -417,20 +421,20 @@ wire loads. "Schematic" means every block from its netlist.
 =============================================== ========== ========== ========== ========== =========== ===============
 Figure                                          Limit      tt         slow       fast       Source      Status
 =============================================== ========== ========== ========== ========== =========== ===============
-dnl_max_lsb, core with comparators (core.toml)  0.7 LSB    0.149      0.141      0.236      extracted   met
-dnl_max_lsb, converter (lepfold.toml)           0.7 LSB    0.149      0.141      0.236      extracted   met
-dnl_max_lsb, 10 mismatch samples at tt          0.7 LSB    0.587      \-         \-         extracted   met on the ten seeds of CI, and on seeds 1 to 30 (0.595)
+dnl_max_lsb, core with comparators (core.toml)  0.7 LSB    0.156      0.145      0.264      extracted   met
+dnl_max_lsb, converter (lepfold.toml)           0.7 LSB    0.156      0.145      0.264      extracted   met
+dnl_max_lsb, 10 mismatch samples at tt          0.7 LSB    0.617      \-         \-         extracted   met on the ten seeds of CI, and on seeds 1 to 30 (0.666)
 missing_codes                                   0          0          0          0          extracted   met
 code_error_max_lsb, staircase                   1 LSB      1          1          1          extracted   met at tt, slow and fast; not met at ss, 1.08 V, 110 °C (2 LSB)
-wake_ns                                         50 ns      42.3       42.6       42.6       extracted   met
-phase_margin_deg, worst loop                    45°        48.97      54.56      49.06      schematic   met
+wake_ns                                         50 ns      37.6       47.6       40.57      extracted   met
+phase_margin_deg, worst loop                    45°        48.47      54.11      48.68      schematic   met
 encoder bench failures, reset test unknowns     0, 0       0, 0       \-         \-         RTL         met
 =============================================== ========== ========== ========== ========== =========== ===============
 
-The ten mismatch samples give 0.422 to 0.587 LSB with no missing code. On
+The ten mismatch samples give 0.381 to 0.617 LSB with no missing code. On
 seeds 1 to 30 (``make mismatch-wide``, outside CI) the thirty samples give
-0.349 to 0.595 LSB, mean 0.483 LSB, with no missing code on commit
-cb44e58. The staircase reads within 1 LSB at tt,
+0.339 to 0.666 LSB, mean 0.501 LSB, with no missing code on commit
+95ef7e3. The staircase reads within 1 LSB at tt,
 slow and fast, after the overload levels beyond the rails too. At ss,
 1.08 V and 110 °C, a crossed corner outside CI, the centres of codes 1 to
 12 and 51 to 62 read up to 2 LSB off, held and right after jumps of 0.48 V
@@ -451,8 +455,10 @@ the model's 63 transition levels with those of the transistors at tt. The
 figures below come from ``signoff sim signoff/lepfold.toml model --corner C
 --samples 0`` on commit 685cdb5, and the ENOB is the worst of ten
 fixed-seed mismatch draws. In the clean-clone run of 3378259, on the cells
-of commit 1cc2cea, the worst draw gives 4.95 bit at tt and 4.80 bit at
-fast, and the bench stops at slow on the step deck's strobes.
+of commit 1cc2cea, the worst draw gave 4.95 bit at tt and 4.80 bit at
+fast; in the run of commit 95ef7e3 of section 6.1 it gives 4.94 bit at tt
+and 4.87 bit at fast, and the bench stops at slow on the step deck's
+strobes.
 
 =============================================== ========== ========== ========== ========== =========== ===================
 Figure                                          Limit      tt         slow       fast       Source      Status

@@ -95,13 +95,15 @@ with its status on the current circuit.
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | #    | Failing case                             | Severity | Fix or status                              | Covered by                                 |
 +======+==========================================+==========+============================================+============================================+
-| P1   | A boost diode at the tails' density adds | high     | Built. PD falling starts an rppd-MIM one-  | wake bench, every case from the power-down |
-|      | gate area with its current. VBPT with a  |          | shot of about 13 ns at tt. During it each  | steady state (README, section 1).          |
-|      | 1 mA boost diode is 31 pF and is still   |          | heavy line (VBPT, VBP, VCP, VBNH, VBNS,    |                                            |
-|      | 0.145 V short after 10 ns at ss, 1.08 V, |          | VCN) is driven by a one-stage buffer that  |                                            |
+| P1   | A boost diode at the tails' density adds | high     | Built. PD falling starts an rppd-MIM       | wake bench, every case from the power-down |
+|      | gate area with its current. VBPT with a  |          | one-shot of about 13 ns at tt. During it   | steady state (README, section 1).          |
+|      | 1 mA boost diode is 31 pF and is still   |          | each heavy line (VBPT, VBP, VCP, VBNH,     |                                            |
+|      | 0.145 V short after 10 ns at ss, 1.08 V, |          | VBNS) is driven by a one-stage buffer that |                                            |
 |      | 0 C.                                     |          | follows a small replica diode at the       |                                            |
 |      |                                          |          | line's own density, and the main diodes    |                                            |
-|      |                                          |          | hold the lines afterwards.                 |                                            |
+|      |                                          |          | hold the lines afterwards. The light line  |                                            |
+|      |                                          |          | VCN has no buffer, and its diode carries   |                                            |
+|      |                                          |          | 160 uA.                                    |                                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | P2   | A boost counter clocked from CLK in      | high     | Built. The boost is timed by the one-shot, | pd bench at fast with CLK running, VDDD    |
 |      | power-down toggles about 15 fF at 200    |          | and nothing moves with CLK behind the gate | share printed (README, section 1).         |
@@ -112,10 +114,10 @@ with its status on the current circuit.
 |      | VALID could rise early.                  |          | reset, and the widest clock drivers have   |                                            |
 |      |                                          |          | 0.18 um channels.                          |                                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
-| P4   | A boost diode fed from IBIAS on VBS      | medium   | Built. VBS stays under the ladder loop     | loop bench: ladder loop 65.4, 67.7 and     |
-|      | leaves the string current off by the     |          | with no diode from IBIAS. The ladder       | 66.3 degrees at tt, slow and fast with its |
-|      | sheet-resistance spread, 0.3 LSB at the  |          | amplifier runs a 320 uA boost tail during  | normal tail, 59.3, 63.7 and 59.3 boosted   |
-|      | ends for 1 %.                            |          | the boost and 80 uA after it.              | (development run of commit 0698adb); wake  |
+| P4   | A boost diode fed from IBIAS on VBS      | medium   | Built. VBS stays under the ladder loop     | loop bench: ladder loop 52.2, 56.5 and     |
+|      | leaves the string current off by the     |          | with no diode from IBIAS. The ladder       | 52.8 degrees at tt, slow and fast with its |
+|      | sheet-resistance spread, 0.3 LSB at the  |          | amplifier runs a 320 uA boost tail during  | normal tail, 48.5, 54.1 and 48.7 boosted   |
+|      | ends for 1 %.                            |          | the boost and 160 uA after it.             | (signoff run of commit 95ef7e3); wake      |
 |      |                                          |          |                                            | bench tap error when VALID rises.          |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 
@@ -124,7 +126,8 @@ with its status on the current circuit.
 
 The first whole converter was reviewed by running it as a new user would.
 The table below keeps its eight findings with the change that answers each
-and the run that covers it.
+and the run that covers it; row 9 is a later finding at the crossed corner
+slow_hot.
 
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | #    | Failing case                             | Severity | Fix or status                              | Covered by                                 |
@@ -193,6 +196,10 @@ and the run that covers it.
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | 8    | The dnl, folders and op_slow benches     | low      | Fixed. The three decks include             | the three benches.                         |
 |      | repeated one fixture.                    |          | benches/core_fixture.spice.                |                                            |
++------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| 9    | Codes 3 and 4 woke in 55.35 ns at ss,    | medium   | Fixed: VCN diode and ladder amplifier tail | wake_ends row (README, section 1.2).       |
+|      | 1.08 V, 110 C.                           |          | at 160 uA; 45.35 ns (lepfold design        |                                            |
+|      |                                          |          | failures, section 1.47).                   |                                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 
 5. Review of the settling, matching and leakage change

@@ -1087,6 +1087,99 @@ fine comparator 0 in the DC fixture (decks outside the benches), and the
 op_slow bench ran on the schematic core. The function_ends row at slow_hot still reads 2 LSB; its first
 sample after a jump now reads 2 LSB as well.
 
+1.47 Wake of the low end codes at ss, 1.08 V, 110 C
+---------------------------------------------------
+Cause: the row wake_ends of the crossed configuration (wake bench at
+slow_hot, DC inputs at the centres of codes 3 and 4, PD falling 2.1 ns
+after a rising CLK edge; `signoff sim signoff/crossed/crossed.toml
+wake_ends --corner slow_hot --samples 0`, cells of commit 1bec624) read
+55.35 ns for both codes. After VALID rose, code 3 read 0, 0, 2, 3, 2, 2
+and settled at 1, and code 4 read 0, 0, 3, 4, 3, 3 and settled at 2, so a
+code 2 LSB above the settled one came out 50 ns after PD fell. The low end
+codes settle 2 LSB low at this corner (1.44), and read while the bias
+lines still move they lie up to 2 LSB higher. The same decks with more
+nodes saved showed, 35 ns after PD fell, VCN 31 mV low, VBS 9 mV low and
+VBNS 10 mV high, with the boost over at 19.7 ns. The VCN diode ran at
+40 uA on 7 kohm, so the line's conductance was about 1/R (0.14 mS), and
+after each push from the cascode gates it came back with about 5 ns; VBS
+came back on the ladder amplifier's 80 uA tail.
+
+Tried, on copies of the case decks with the cells edited (decks outside
+the benches). Wake in ns at slow_hot, PD 2.1 ns after an edge, and for
+code 3 at slow (ss, 1.08 V, 0 C), where the cells of 1bec624 gave 50.35:
+
+==========================================================  ======  ======  ===========
+Trial                                                       code 3  code 4  code 3 slow
+==========================================================  ======  ======  ===========
+cells of 1bec624                                            55.35   55.35   50.35
+VCN buffer of 8 units instead of 2                          55.35           50.35
+VCN diode 80 uA on half the resistance, 8-unit buffer       55.35           45.35
+VCN diode 160 uA on 1.75 kohm, buffer kept (A)              35.35   55.35   45.35
+boost one-shot 1.25 times longer (75 um ramp resistor)      35.35
+A and the longer boost                                      35.35   60.35
+A and a ladder amplifier tail of 120 uA                             45.35
+A and a ladder amplifier tail of 160 uA (B)                 35.35   45.35
+B without the VCN buffer and its replica (fix)              35.35   45.35   40.35
+fix with a 6/2 um ladder mirror instead of 4/2 um (D)       35.35   40.35   40.35
+fix with an 8/2 um ladder mirror                            none    45.35
+==========================================================  ======  ======  ===========
+
+"None": code 3 still stepped between 1 and 2 at the end of the case, so
+the bench would give no settled code. B and D met the row and were run on
+every row of signoff/lepfold.toml (`signoff run` in copies of the tree):
+
+=============================================  ===================  ===================  ===================
+Row, figure                                    B                    D                    fix
+=============================================  ===================  ===================  ===================
+dnl at tt, slow, fast, LSB                     0.156/0.145/0.264    0.146/0.140/0.227    0.156/0.145/0.264
+dnl, ten samples at tt, LSB                    0.429 to 0.596       0.393 to 0.543 (1)   0.381 to 0.617
+dnl, thirty samples at tt, LSB                 not run              0.361 to 0.652 (2)   0.339 to 0.666
+missing codes, every sample and corner         0                    0                    0
+function at tt, slow, fast, LSB                1/1/1                1/1/1                1/1/1
+wake at tt, slow, fast, ns                     37.6/47.6/40.57      37.6/42.6/37.6       37.6/47.6/40.57
+wake_ends at slow_hot, ns                      45.35                40.35                45.35
+power at tt, mW                                13.865               13.812               13.815
+pd_current at fast, uA                         16.98                16.98                16.91
+loop at tt, slow, fast, deg                    48.47/54.11/48.68    47.25/52.98/46.92    48.47/54.11/48.68
+model_agreement at tt, LSB                     0.085                0.086                0.085
+ENOB at tt, fast, bit                          4.95/4.87            4.95/4.77            4.94/4.87
+function_ends at slow_hot, LSB                 not run              2                    2
+dnl at slow_hot, INL at slow_hot, LSB          not run              0.300, 1.571         0.320, 1.921
+=============================================  ===================  ===================  ===================
+
+(1) Sample 5 found no operating point. (2) 25 of the thirty: sample 5 had
+no operating point, and the run was stopped before samples 27 to 30 ended. The
+encoder and flow rows read the same in the three runs (0 failures, no
+violations). The runs of B and D were made at commits 95ef7e3 and 28fb150
+with the cells changed as described (B with the VCN buffer, replica and
+loop-bench loop of commit 1bec624 kept); the fix's is the run of commit 95ef7e3
+that README section 1 quotes. Removing the VCN buffer and replica removes
+devices from the netlist, and each mismatch seed then draws other values:
+B, which keeps them, gave the ten seeds of CI within about 0.01 LSB of
+their figures on the cells of commit 1cc2cea, while the fix's differ by up
+to 0.24 LSB seed by seed.
+
+B was dropped for the fix, which does the same without the VCN buffer and
+its 40 uA replica. D was dropped because code 4 at slow_hot with PD
+0.35 ns after an edge woke in 52.1 ns (codes 0, 1, 4, 3, 3, 2, settled at
+2): its mirror held VBS 1.2 mV lower, and the early codes rose a code.
+
+Fix (commit 95ef7e3, with 91e5a0c reverting D): the VCN diode runs at
+160 uA on 1.75 kohm, the same density and drop, so the line's conductance
+is four times higher, and the line has no buffer or replica; the ladder
+amplifier's tail is 160 uA. The loop bench loses the VCN buffer loop. On
+the same decks the fix gives 36.35 to 39.1 ns for code 3 and 43.1 to
+47.1 ns for code 4 at slow_hot with PD at 0.35, 1.1, 3.35 and 4.35 ns
+after an edge, and 39.1 to 48.1 ns for code 3 at slow with PD at 0.35,
+1.6, 2.1, 3.35 and 4.35 ns. For code 4 at slow_hot the first codes after
+VALID still read 0, 2 LSB below the settled code, while the folders carry
+no signal yet, and that sets its wake now. The tail raises VBS by 0.6 mV
+at slow and 1.6 mV at slow_hot, so codes 4 and 59 of the CI wake bench
+settle a code outwards at slow, and their early codes lie 2 LSB from the
+settled ones: the wake row reads 47.6 ns at slow, against 42.6 ns. At
+slow_hot the dnl bench gives an INL of 1.921 LSB against 1.702, and the
+row function_ends still reads 2 LSB.
+
 2. Benches and tools
 ====================
 

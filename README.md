@@ -28,13 +28,13 @@ their runs and the power-down behaviour.
 
 ## 1. Results
 
-The table below holds the figures of the clean-clone run of commit
-3378259 (`.ci/run` with an empty HOME, 44 minutes, with `signoff run` on
-signoff/core.toml and signoff/lepfold.toml: SIGNOFF PASS for core.toml and
-SIGNOFF OPEN for lepfold.toml, every failing row pending). Its cells are
-those of commit 1cc2cea, with the four-fold folder sinks and the
-20/0.25 µm preamplifier pair (lepfold design failures, section 1.46).
-fi_core is simulated from
+The table below holds the figures of `signoff run` on signoff/core.toml
+and signoff/lepfold.toml at commit 95ef7e3, in a copy of the tree with its
+build (SIGNOFF PASS for core.toml and SIGNOFF OPEN for lepfold.toml, every
+failing row pending). Its cells are those of commit 1cc2cea, with the
+four-fold folder sinks and the 20/0.25 µm preamplifier pair (lepfold
+design failures, section 1.46), and the VCN diode and ladder amplifier
+tail of commit 95ef7e3 (section 1.47 of the same). fi_core is simulated from
 its drawn layout in every bench that holds it, through the project's own
 extraction (capacitance only, fingers merged, build/pex/fi_core.spice),
 marked "extracted"; the other blocks are the hand-written netlists with
@@ -44,31 +44,33 @@ power-down benches.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| core dnl (core.toml) | ≤ 0.7 LSB | 0.149 | 0.141 | 0.236 | extracted | met, with DRC 0, LVS match and the layout fault caught |
-| dnl, dnl_max_lsb | ≤ 0.7 LSB | 0.149 | 0.141 | 0.236 | extracted | met |
-| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.422 to 0.587 | | | extracted | met on the ten seeds of CI, and on seeds 1 to 30 outside CI (0.349 to 0.595, section 1.3) |
+| core dnl (core.toml) | ≤ 0.7 LSB | 0.156 | 0.145 | 0.264 | extracted | met, with DRC 0, LVS match and the layout fault caught |
+| dnl, dnl_max_lsb | ≤ 0.7 LSB | 0.156 | 0.145 | 0.264 | extracted | met |
+| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.381 to 0.617 | | | extracted | met on the ten seeds of CI, and on seeds 1 to 30 outside CI (0.339 to 0.666, section 1.3) |
 | missing_codes | 0 | 0 | 0 | 0 | extracted | met, and none in the ten samples |
 | function_typical, function | ≤ 1 LSB | 1 | 1 | 1 | extracted | met at tt, slow and fast; not met at ss, 1.08 V, 110 °C (2 LSB, section 1.2) |
-| wake, wake_ns | ≤ 50 ns | 42.3 | 42.6 | 42.6 | extracted | met |
-| power, power_mw | ≤ 14 mW | 13.682 | | | extracted | met |
-| pd_current, idd_pd_ua | ≤ 5 µA | | | 16.92 | extracted | open, three attempts |
-| loop_stability, phase_margin_deg | ≥ 45° | 48.97 | 54.56 | 49.06 | schematic | met |
+| wake, wake_ns | ≤ 50 ns | 37.6 | 47.6 | 40.57 | extracted | met |
+| power, power_mw | ≤ 14 mW | 13.815 | | | extracted | met |
+| pd_current, idd_pd_ua | ≤ 5 µA | | | 16.91 | extracted | open, three attempts |
+| loop_stability, phase_margin_deg | ≥ 45° | 48.47 | 54.11 | 48.68 | schematic | met |
 | encoder_bench / encoder_reset | 0 / 0 | 0 / 0 | | | RTL | met |
-| enob, enob_95mhz_bits (worst of ten mismatch draws) | ≥ 5.2 bit | 4.95 | none | 4.80 | model | open |
-| model_agreement, transition_error_lsb | ≤ 0.25 LSB | 0.086 | | | model against extracted | met |
+| enob, enob_95mhz_bits (worst of ten mismatch draws) | ≥ 5.2 bit | 4.94 | none | 4.87 | model | open |
+| model_agreement, transition_error_lsb | ≤ 0.25 LSB | 0.085 | | | model against extracted | met |
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.887, 0.121 | | | routed kit cells | met, worst of slow and fast (section 1.7) |
 
 The staircase reads 1 LSB at tt, slow and fast, after the overload levels
 too (overload_recovery_error_max_lsb 1 at tt, slow and fast); the bench
 prints the worst level only. In the dnl bench under mismatch all ten
 samples give a figure with no missing code. Seeds 1 to 30 (`make
-mismatch-wide`, section 1.3) give 0.349 to 0.595 LSB with no missing code
-on commit cb44e58. The
+mismatch-wide`, section 1.3) give 0.339 to 0.666 LSB with no missing code
+on commit 95ef7e3. The
 model bench stops at slow on the step deck's strobes with the shorter
 track pulse ("the step at strobe 31 is held for too few strobes"), so the
 ENOB row has no figure there. The wake cases
-give 35.6 to 42.6 ns at every corner, the worst phase of section 1.9
-included. The rows not met are on the pending list (signoff/pending) with
+give 35.6 to 47.6 ns at every corner, the worst phase of section 1.9
+included. At ss, 1.08 V, 110 °C the row wake_ends of the crossed
+configuration gives 35.35 and 45.35 ns at codes 3 and 4 (section 1.2).
+The rows not met are on the pending list (signoff/pending) with
 their reasons, and CI prints that list.
 
 ### 1.1 Development benches
@@ -143,17 +145,21 @@ VRN replicas 186 and 144 µA, and the add-back 79 µA. The bias generator is
 strengthened so that the lines settle after the wake boost
 (lepfold design failures, section 1.41). On the cells of commit 1cc2cea the VBNS diode
 runs at twice that current for the four-fold folder sinks, and the power
-bench reads 13.682 mW at tt (`signoff sim signoff/lepfold.toml power
---corner tt --samples 0`), 0.32 mW under the limit; the table above was
-not remade.
+bench read 13.682 mW at tt (`signoff sim signoff/lepfold.toml power
+--corner tt --samples 0`). On commit 95ef7e3 the VCN diode and the ladder
+amplifier's tail carry 160 µA each, and the VCN replica is gone (lepfold
+design failures, section 1.47), so the power bench reads 13.815 mW at tt,
+0.19 mW under the limit; the table above was not remade.
 
 The loop bench opens every feedback loop with a Tian probe. The table below
 gives the worst loop and the fine comparator input at both ends of the
-mirror's range with the real mirror output units (commit e403543).
+mirror's range with the real mirror output units. The worst loop comes
+from the signoff run of commit 95ef7e3 (section 1), the other rows from
+commit e403543.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| phase_margin_deg, worst loop (ladder with its boost tail) | 48.97 | 54.56 | 49.06 |
+| phase_margin_deg, worst loop (ladder with its boost tail) | 48.47 | 54.11 | 48.68 |
 | comparator input loop at 20 uA, margin, DC gain | 86.3°, 24.6 dB | 85.8°, 25.8 dB | 85.8°, 22.4 dB |
 | comparator input loop at 120 uA, margin, DC gain | 55.9°, 38.1 dB | 61.1°, 22.5 dB | 60.3°, 33.9 dB |
 | IBIAS diode loop through its transmission gate | 90.6° | 82.3° | 91.7° |
@@ -215,24 +221,28 @@ The corner slow_hot, ss at 1.08 V and 110 °C with slow passives, holds the
 converter's end codes, because no locked corner puts slow devices at
 110 °C, where the folders' end cells have the widest linear range. `make
 slow-hot` runs the staircase_ends bench there, held to the limit of the
-function row by the row function_ends of the crossed configuration, and the
-dnl bench. The staircase_ends bench applies the centres of codes 1 to 12
-and 51 to 62, alternating between the ends, so every level follows a jump
-of 0.48 V or more, and holds each level for a second sample. Its figures
-and the dnl bench's on the cells of commit 1cc2cea (`signoff sim
-signoff/crossed/crossed.toml BENCH --corner slow_hot --samples 0`, the
-benches of `make slow-hot`, which exits 1 while the row is missed) are
-listed below with the step bench's on the cells of commit a2f31b7 and the
-sample_hold bench's on the cells of commit 5658ddc, whose sample-and-hold,
-ladder and coarse comparators are the same.
+function row by the row function_ends of the crossed configuration, the
+wake_ends bench, held to the wake row's 50 ns by the row wake_ends, and
+the dnl bench. The staircase_ends bench applies the centres of codes 1 to
+12 and 51 to 62, alternating between the ends, so every level follows a
+jump of 0.48 V or more, and holds each level for a second sample. The
+wake_ends bench wakes the converter at the centres of codes 3 and 4, whose
+settled codes lie 2 LSB low here, with PD falling 2.1 ns after a rising
+CLK edge. The figures of the three on the cells of commit 95ef7e3
+(`signoff sim signoff/crossed/crossed.toml BENCH --corner slow_hot
+--samples 0`, the benches of `make slow-hot`, which exits 1 while a row is
+missed) are listed below with the step bench's on the cells of commit
+a2f31b7 and the sample_hold bench's on the cells of commit 5658ddc, whose
+sample-and-hold and coarse comparators are the same.
 
 | Bench | Figure | slow_hot | Netlist |
 |---|---|---|---|
 | staircase_ends | code_error_max_lsb, row function_ends (limit 1 LSB) | 2, not met | extracted |
 | staircase_ends | held_code_error_max_lsb, second sample of each level | 2 | extracted |
 | staircase_ends | jump_code_error_max_lsb, first sample after a jump | 2 | extracted |
-| dnl | dnl_max_lsb, missing_codes | 0.307, 0 | extracted |
-| dnl | inl_max_lsb | 1.702 | extracted |
+| wake_ends | wake_ns, row wake_ends (limit 50 ns), codes 3 and 4 | 35.35 and 45.35, met | extracted |
+| dnl | dnl_max_lsb, missing_codes | 0.320, 0 | extracted |
+| dnl | inl_max_lsb | 1.921 | extracted |
 | step | step_residual_max_lsb, cells of a2f31b7 (3.51 at slow) | 5.34 | extracted |
 | sample_hold | held level against the replica, largest (cells of 5658ddc) | 0.13 mV | schematic |
 | sample_hold | step error on the hold node, largest (cells of 5658ddc) | 0.61 mV | schematic |
@@ -243,6 +253,12 @@ end cells lack a neighbour (transitions 1 to 12 lay 1.38 to 1.70 LSB above
 their ideal levels at commit 04f731f). The first sample after a jump reads
 up to 2 LSB off as well. The row stands on the pending list, and the
 trials on the end cells are in lepfold design failures, section 1.44.
+
+In the wake_ends bench, code 4 reads 0 for the first two codes after VALID
+rises, while the folders carry no signal yet, 2 LSB below its settled code
+of 2, and that sets its wake. With PD falling 0.35, 1.1, 3.35 and 4.35 ns
+after the edge, copies of the case decks gave 36.35 to 39.1 ns at code 3
+and 43.1 to 47.1 ns at code 4 (lepfold design failures, section 1.47).
 
 ### 1.3 Offsets under mismatch
 
@@ -275,24 +291,29 @@ The dnl bench under mismatch at tt runs ten fixed-seed samples in CI (rows
 dnl_mismatch and missing_codes_mismatch, seeds 1 to 10) and thirty by
 `make mismatch-wide` (rows dnl_mismatch_wide and
 missing_codes_mismatch_wide of the crossed configuration, seeds 1 to 30,
-the ten of CI among them). On commit cb44e58 (`signoff sim
+the ten of CI among them). On commit 95ef7e3 (`signoff sim
 signoff/crossed/crossed.toml dnl --corner tt`, extracted core) the thirty
-samples give 0.349 to 0.595 LSB, mean 0.483 LSB, with no missing code
+samples give 0.339 to 0.666 LSB, mean 0.501 LSB, with no missing code
 (table below), so both rows are met. The dnl bench needs a relative pivot
-threshold of 1e-5 for samples 18, 19, 23 and 27 to find an operating point
-(lepfold design failures, section 2.35).
+threshold of 1e-5 for some samples to find an operating point (lepfold
+design failures, section 2.35). Commit 95ef7e3 removed the VCN buffer and
+replica from bias_gen, and with those devices gone each seed draws other
+values: the same cells with the buffer kept gave the ten seeds of CI
+within about 0.01 LSB of their figures on the cells of commit 1cc2cea,
+which gave 0.349 to 0.595 LSB, mean 0.483 LSB, over the thirty (lepfold
+design failures, section 1.47).
 
 | Samples | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dnl_max_lsb | 0.54 | 0.51 | 0.57 | 0.59 | 0.55 | 0.45 | 0.45 | 0.42 | 0.54 | 0.59 |
+| dnl_max_lsb | 0.50 | 0.49 | 0.51 | 0.42 | 0.62 | 0.51 | 0.51 | 0.47 | 0.38 | 0.56 |
 
 | Samples | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dnl_max_lsb | 0.55 | 0.47 | 0.39 | 0.55 | 0.49 | 0.35 | 0.60 | 0.47 | 0.44 | 0.47 |
+| dnl_max_lsb | 0.42 | 0.45 | 0.54 | 0.43 | 0.47 | 0.59 | 0.37 | 0.54 | 0.67 | 0.55 |
 
 | Samples | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dnl_max_lsb | 0.36 | 0.49 | 0.36 | 0.54 | 0.46 | 0.40 | 0.42 | 0.52 | 0.46 | 0.49 |
+| dnl_max_lsb | 0.40 | 0.43 | 0.58 | 0.59 | 0.60 | 0.51 | 0.53 | 0.57 | 0.34 | 0.49 |
 
 ### 1.4 Device chart
 
