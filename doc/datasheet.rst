@@ -426,7 +426,7 @@ dnl_max_lsb, converter (lepfold.toml)           0.7 LSB    0.156      0.145     
 dnl_max_lsb, 10 mismatch samples at tt          0.7 LSB    0.617      \-         \-         extracted   met on the ten seeds of CI, and on seeds 1 to 30 (0.666)
 missing_codes                                   0          0          0          0          extracted   met
 code_error_max_lsb, staircase                   1 LSB      1          1          1          extracted   met at tt, slow and fast; not met at ss, 1.08 V, 110 °C (2 LSB)
-wake_ns                                         50 ns      37.6       47.6       40.57      extracted   met
+wake_ns                                         50 ns      37.6       47.6       40.57      extracted   met at tt, slow and fast; met at ss, 1.08 V, 110 °C (45.35 ns, row wake_ends)
 phase_margin_deg, worst loop                    45°        48.47      54.11      48.68      schematic   met
 encoder bench failures, reset test unknowns     0, 0       0, 0       \-         \-         RTL         met
 =============================================== ========== ========== ========== ========== =========== ===============
@@ -439,8 +439,8 @@ slow and fast, after the overload levels beyond the rails too. At ss,
 1.08 V and 110 °C, a crossed corner outside CI, the centres of codes 1 to
 12 and 51 to 62 read up to 2 LSB off, held and right after jumps of 0.48 V
 or more, against the 1 LSB of the function row (lepfold design failures,
-sections 1.44 and 1.46). The wake figures include the worst PD phase of the sweep at slow
-(section 4.2).
+sections 1.44 and 1.46). The wake figures include the worst PD phase of
+the sweep at slow, which holds code 59 (section 4.2).
 
 6.2 Dynamic performance
 -----------------------

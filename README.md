@@ -49,7 +49,7 @@ power-down benches.
 | dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.381 to 0.617 | | | extracted | met on the ten seeds of CI, and on seeds 1 to 30 outside CI (0.339 to 0.666, section 1.3) |
 | missing_codes | 0 | 0 | 0 | 0 | extracted | met, and none in the ten samples |
 | function_typical, function | ≤ 1 LSB | 1 | 1 | 1 | extracted | met at tt, slow and fast; not met at ss, 1.08 V, 110 °C (2 LSB, section 1.2) |
-| wake, wake_ns | ≤ 50 ns | 37.6 | 47.6 | 40.57 | extracted | met |
+| wake, wake_ns | ≤ 50 ns | 37.6 | 47.6 | 40.57 | extracted | met at tt, slow and fast; met at ss, 1.08 V, 110 °C (45.35 ns, row wake_ends, section 1.2) |
 | power, power_mw | ≤ 14 mW | 13.815 | | | extracted | met |
 | pd_current, idd_pd_ua | ≤ 5 µA | | | 16.91 | extracted | open, three attempts |
 | loop_stability, phase_margin_deg | ≥ 45° | 48.47 | 54.11 | 48.68 | schematic | met |
@@ -63,15 +63,12 @@ too (overload_recovery_error_max_lsb 1 at tt, slow and fast); the bench
 prints the worst level only. In the dnl bench under mismatch all ten
 samples give a figure with no missing code. Seeds 1 to 30 (`make
 mismatch-wide`, section 1.3) give 0.339 to 0.666 LSB with no missing code
-on commit 95ef7e3. The
-model bench stops at slow on the step deck's strobes with the shorter
-track pulse ("the step at strobe 31 is held for too few strobes"), so the
-ENOB row has no figure there. The wake cases
-give 35.6 to 47.6 ns at every corner, the worst phase of section 1.9
-included. At ss, 1.08 V, 110 °C the row wake_ends of the crossed
-configuration gives 35.35 and 45.35 ns at codes 3 and 4 (section 1.2).
-The rows not met are on the pending list (signoff/pending) with
-their reasons, and CI prints that list.
+on commit 95ef7e3. The model bench stops at slow on the step deck's
+strobes with the shorter track pulse ("the step at strobe 31 is held for
+too few strobes"), so the ENOB row has no figure there. The wake cases
+give 35.6 to 47.6 ns at tt, slow and fast, the worst phase of section 1.9,
+found at code 59, included. The rows not met are on the pending list
+(signoff/pending) with their reasons, and CI prints that list.
 
 ### 1.1 Development benches
 
