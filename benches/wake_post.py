@@ -92,16 +92,18 @@ CASES = [
     Case("hi_phase", code_centre(59), WORST_PHASE),
 ]
 
-# The end codes of the crossed corner slow_hot: the centres of codes 3 and 4,
+# The end codes of the crossed corner slow_hot: the centres of codes 3 and 4
 # with PD 2.1 ns after a rising edge, where the late settling of the bias
-# lines moves their codes most. Their settled codes lie 2 LSB low there, the
-# end-code error of the crossed row function_ends, so they count as settled
-# within 2 LSB of the ideal code.
-ENDS_PHASE = 7.55e-9 + 2.1e-9
+# lines moved their codes most, and code 4 with PD 0.35 ns after the edge,
+# the latest of five phases over a cycle on the present cells. Their settled
+# codes lie 2 LSB low there, the end-code error of the crossed row
+# function_ends, so they count as settled within 2 LSB of the ideal code.
+ENDS_EDGE = CLOCK_EDGE + PERIOD
 CASE_SETS = {
     "full": CASES,
-    "ends": [Case("code3_phase", code_centre(3), ENDS_PHASE, code_error=2),
-             Case("code4_phase", code_centre(4), ENDS_PHASE, code_error=2)],
+    "ends": [Case("code3_phase", code_centre(3), ENDS_EDGE + 2.1e-9, code_error=2),
+             Case("code4_phase", code_centre(4), ENDS_EDGE + 2.1e-9, code_error=2),
+             Case("code4_early", code_centre(4), ENDS_EDGE + 0.35e-9, code_error=2)],
 }
 
 

@@ -377,7 +377,8 @@ and 59, wakes a second time after a 40 ns power-down, and holds the worst
 phase of the PD-phase sweep (1.875 ns after an edge, code 59). At ss,
 1.08 V, 110 °C, a crossed corner outside CI, the wake_ends bench wakes the
 converter at codes 3 and 4, whose settled codes lie 2 LSB low there, with
-PD 2.1 ns after a rising edge, held to the same 50 ns. The wake time is
+PD 2.1 ns after a rising edge, and at code 4 with PD 0.35 ns after it, held
+to the same 50 ns. The wake time is
 the time from PD falling until VALID is high and every later code lies
 within 1 LSB of the settled code. Its figures are given in section 6.
 
@@ -426,7 +427,7 @@ dnl_max_lsb, converter (lepfold.toml)           0.7 LSB    0.156      0.145     
 dnl_max_lsb, 10 mismatch samples at tt          0.7 LSB    0.617      \-         \-         extracted   met on the ten seeds of CI, and on seeds 1 to 30 (0.666)
 missing_codes                                   0          0          0          0          extracted   met
 code_error_max_lsb, staircase                   1 LSB      1          1          1          extracted   met at tt, slow and fast; not met at ss, 1.08 V, 110 °C (2 LSB)
-wake_ns                                         50 ns      37.6       47.6       40.57      extracted   met at tt, slow and fast; met at ss, 1.08 V, 110 °C (45.35 ns, row wake_ends)
+wake_ns                                         50 ns      37.6       47.6       40.57      extracted   met at tt, slow and fast; met at ss, 1.08 V, 110 °C (47.1 ns, row wake_ends)
 phase_margin_deg, worst loop                    45°        48.47      54.11      48.68      schematic   met
 encoder bench failures, reset test unknowns     0, 0       0, 0       \-         \-         RTL         met
 =============================================== ========== ========== ========== ========== =========== ===============

@@ -198,8 +198,8 @@ slow_hot.
 |      | repeated one fixture.                    |          | benches/core_fixture.spice.                |                                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 | 9    | Codes 3 and 4 woke in 55.35 ns at ss,    | medium   | Fixed: VCN diode and ladder amplifier tail | wake_ends row (README, section 1.2).       |
-|      | 1.08 V, 110 C.                           |          | at 160 uA; 45.35 ns (lepfold design        |                                            |
-|      |                                          |          | failures, section 1.47).                   |                                            |
+|      | 1.08 V, 110 C.                           |          | at 160 uA; 47.1 ns at worst (lepfold       |                                            |
+|      |                                          |          | design failures, section 1.47).            |                                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 
 5. Review of the settling, matching and leakage change

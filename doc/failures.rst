@@ -1173,7 +1173,8 @@ the same decks the fix gives 36.35 to 39.1 ns for code 3 and 43.1 to
 after an edge, and 39.1 to 48.1 ns for code 3 at slow with PD at 0.35,
 1.6, 2.1, 3.35 and 4.35 ns. For code 4 at slow_hot the first codes after
 VALID still read 0, 2 LSB below the settled code, while the folders carry
-no signal yet, and that sets its wake now. The tail raises VBS by 0.6 mV
+no signal yet, and that sets its wake now. The bench holds code 4 with PD
+0.35 ns after an edge as a third case, and the row reads 47.1 ns. The tail raises VBS by 0.6 mV
 at slow and 1.6 mV at slow_hot, so codes 4 and 59 of the CI wake bench
 settle a code outwards at slow, and their early codes lie 2 LSB from the
 settled ones: the wake row reads 47.6 ns at slow, against 42.6 ns. At

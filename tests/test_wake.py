@@ -144,13 +144,13 @@ def test_end_code_wake_counts_a_code_two_above_the_settled_one():
     assert wake == pytest.approx(55.35)
 
 
-def test_end_case_set_holds_codes_3_and_4_at_2_1_ns_after_an_edge():
+def test_end_case_set_holds_codes_3_and_4_at_their_phases():
     cases = wake_post.cases_of("ends")
-    assert [case.name for case in cases] == ["code3_phase", "code4_phase"]
-    assert [case.vin for case in cases] == [pytest.approx(-0.4 + 3.5 * 0.0125), pytest.approx(-0.4 + 4.5 * 0.0125)]
-    for case in cases:
-        assert pd_phase.phase_ns(case) == pytest.approx(2.1)
-        assert case.code_error == 2
+    assert [case.name for case in cases] == ["code3_phase", "code4_phase", "code4_early"]
+    assert [case.vin for case in cases] == [pytest.approx(-0.4 + 3.5 * 0.0125), pytest.approx(-0.4 + 4.5 * 0.0125),
+                                            pytest.approx(-0.4 + 4.5 * 0.0125)]
+    assert [pd_phase.phase_ns(case) for case in cases] == [pytest.approx(2.1), pytest.approx(2.1), pytest.approx(0.35)]
+    assert all(case.code_error == 2 for case in cases)
     assert all(case.code_error == 1 for case in wake_post.cases_of("full"))
 
 
@@ -353,6 +353,7 @@ def test_wake_bench_fails_on_a_case_without_a_wake(monkeypatch, tmp_path, capsys
 def test_end_wake_bench_runs_the_end_cases_only(monkeypatch, tmp_path, capsys):
     figures = run_wake_bench(monkeypatch, tmp_path, capsys,
                              lambda case: 46e-9 if case.name == "code4_phase" else 36e-9, ["ends"])
-    assert [name for name in figures if name.startswith("wake_ns_")] == ["wake_ns_code3_phase", "wake_ns_code4_phase"]
+    assert [name for name in figures if name.startswith("wake_ns_")] == ["wake_ns_code3_phase", "wake_ns_code4_phase",
+                                                                          "wake_ns_code4_early"]
     assert float(figures["wake_ns"]) == pytest.approx(55 - 9.65 + 5)
     assert figures["wake_worst_case"] == "1"

@@ -49,7 +49,7 @@ power-down benches.
 | dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.381 to 0.617 | | | extracted | met on the ten seeds of CI, and on seeds 1 to 30 outside CI (0.339 to 0.666, section 1.3) |
 | missing_codes | 0 | 0 | 0 | 0 | extracted | met, and none in the ten samples |
 | function_typical, function | ≤ 1 LSB | 1 | 1 | 1 | extracted | met at tt, slow and fast; not met at ss, 1.08 V, 110 °C (2 LSB, section 1.2) |
-| wake, wake_ns | ≤ 50 ns | 37.6 | 47.6 | 40.57 | extracted | met at tt, slow and fast; met at ss, 1.08 V, 110 °C (45.35 ns, row wake_ends, section 1.2) |
+| wake, wake_ns | ≤ 50 ns | 37.6 | 47.6 | 40.57 | extracted | met at tt, slow and fast; met at ss, 1.08 V, 110 °C (47.1 ns, row wake_ends, section 1.2) |
 | power, power_mw | ≤ 14 mW | 13.815 | | | extracted | met |
 | pd_current, idd_pd_ua | ≤ 5 µA | | | 16.91 | extracted | open, three attempts |
 | loop_stability, phase_margin_deg | ≥ 45° | 48.47 | 54.11 | 48.68 | schematic | met |
@@ -225,7 +225,7 @@ the dnl bench. The staircase_ends bench applies the centres of codes 1 to
 jump of 0.48 V or more, and holds each level for a second sample. The
 wake_ends bench wakes the converter at the centres of codes 3 and 4, whose
 settled codes lie 2 LSB low here, with PD falling 2.1 ns after a rising
-CLK edge. The figures of the three on the cells of commit 95ef7e3
+CLK edge, and at code 4 with PD 0.35 ns after the edge. The figures of the three on the cells of commit 95ef7e3
 (`signoff sim signoff/crossed/crossed.toml BENCH --corner slow_hot
 --samples 0`, the benches of `make slow-hot`, which exits 1 while a row is
 missed) are listed below with the step bench's on the cells of commit
@@ -237,7 +237,7 @@ sample-and-hold and coarse comparators are the same.
 | staircase_ends | code_error_max_lsb, row function_ends (limit 1 LSB) | 2, not met | extracted |
 | staircase_ends | held_code_error_max_lsb, second sample of each level | 2 | extracted |
 | staircase_ends | jump_code_error_max_lsb, first sample after a jump | 2 | extracted |
-| wake_ends | wake_ns, row wake_ends (limit 50 ns), codes 3 and 4 | 35.35 and 45.35, met | extracted |
+| wake_ends | wake_ns, row wake_ends (limit 50 ns), codes 3 and 4 at 2.1 ns, code 4 at 0.35 ns | 35.35, 45.35 and 47.1, met | extracted |
 | dnl | dnl_max_lsb, missing_codes | 0.320, 0 | extracted |
 | dnl | inl_max_lsb | 1.921 | extracted |
 | step | step_residual_max_lsb, cells of a2f31b7 (3.51 at slow) | 5.34 | extracted |
@@ -255,7 +255,9 @@ In the wake_ends bench, code 4 reads 0 for the first two codes after VALID
 rises, while the folders carry no signal yet, 2 LSB below its settled code
 of 2, and that sets its wake. With PD falling 0.35, 1.1, 3.35 and 4.35 ns
 after the edge, copies of the case decks gave 36.35 to 39.1 ns at code 3
-and 43.1 to 47.1 ns at code 4 (lepfold design failures, section 1.47).
+and 43.1 to 47.1 ns at code 4, the latest at 0.35 ns, which the bench
+holds (lepfold design failures, section 1.47); that case was added to the
+bench after commit b0c8c9c and run on the same cells.
 
 ### 1.3 Offsets under mismatch
 
@@ -709,7 +711,7 @@ results are used.
 | staircase.sp, staircase_steps.py, staircase_post.py | whole converter with the encoder RTL | four transients of 24 steps each: 64 code centres, 24 levels near code edges after jumps of over 0.4 V, both full-range jumps, eight overload levels each followed by an in-range level | code_error_max_lsb over every level, the worst level, edge_code_error_max_lsb, overload_recovery_error_max_lsb, beyond_full_scale_wrong | yes |
 | staircase_post.py ends | whole converter with the encoder RTL | four transients of 12 steps each: the centres of codes 1 to 12 and 51 to 62 alternating between the ends, each held for a second sample | code_error_max_lsb, held_code_error_max_lsb, jump_code_error_max_lsb | no, make slow-hot |
 | wake.sp, wake_post.py | whole converter with the encoder RTL | one transient a wake case, from the power-down steady state: codes 4 and 59 with PD 150 ps before and after a CLK edge, a second wake after 40 ns, and the worst phase of pd_phase | wake_ns, each case's wake, line_settle_ns of every bias line, tap errors | yes |
-| wake_post.py ends | whole converter with the encoder RTL | one transient a wake case, from the power-down steady state: codes 3 and 4 with PD 2.1 ns after a CLK edge, settled codes counted within 2 LSB of the ideal | wake_ns, each case's wake, line_settle_ns of every bias line, tap errors | no, make slow-hot |
+| wake_post.py ends | whole converter with the encoder RTL | one transient a wake case, from the power-down steady state: codes 3 and 4 with PD 2.1 ns after a CLK edge and code 4 with PD 0.35 ns after it, settled codes counted within 2 LSB of the ideal | wake_ns, each case's wake, line_settle_ns of every bias line, tap errors | no, make slow-hot |
 | power.sp | whole converter, encoder as kit cells | transient over one period of a full-scale sine at 200 MS/s | power_mw, each block's current, the follower and add-back currents | yes |
 | pd.sp | whole converter, encoder as kit cells | transient in power-down | idd_pd_ua and each pin's current | yes |
 | loop.sp | bias_gen, ref_ladder, fine comparator with the real mirror units at 20 and 120 uA, latch | ac with each loop opened on its own | phase_margin_deg and each loop's margin, unity gain and DC gain | yes |
