@@ -14,8 +14,8 @@ LSB = 0.0125
 LOW_END = -0.4
 CODES = 64
 
-# The steps are split over runs of 24 that go side by side, each with its own
-# warm-up, so one corner takes about a quarter of the wall time.
+# The steps are split over runs of 25 or 26 that go side by side, each with its
+# own warm-up, so one corner takes about a quarter of the wall time.
 PARTS = 4
 
 # Overload levels, each placed before an in-range level of the other sign
@@ -33,6 +33,13 @@ EDGE_LEVELS = 24
 END_CODES = 8
 END_LEVELS = 4
 JUMP = 0.4
+
+# DC levels inside full scale within a code of each end, +374.0 mV (top of
+# code 61) and -374.0 mV (bottom of code 2), where a gain error of the core
+# first shows as 2 LSB. Each is held for three samples and follows the edge
+# level of the other end, a jump of about 0.76 V.
+NEAR_END_LEVELS = ((61, 0.92), (2, 0.08))
+NEAR_END_HOLD = 3
 
 # The input changes 1.4 ns before a clock edge, after the track pulse of the
 # slow corner (about 2.9 ns after the edge) has ended, so no sample sees two levels.
@@ -97,6 +104,13 @@ def steps():
     for row in sorted(after, reverse=True):
         code, fraction = after[row]
         rows.insert(row + 1, (level_in_code(code, fraction), code, "edge"))
+
+    # Near-end holds, each straight after the edge level of the other end
+    for code, fraction in NEAR_END_LEVELS:
+        other = 0 if code >= CODES // 2 else CODES - 1
+        row = next(row for row, (_, got, kind) in enumerate(rows) if kind == "edge" and got == other)
+        for _ in range(NEAR_END_HOLD):
+            rows.insert(row + 1, (level_in_code(code, fraction), code, "near_end"))
 
     # Overloads, spread evenly, each before a centre of the other sign
     for number, level in enumerate(OVERLOADS):

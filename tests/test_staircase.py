@@ -30,9 +30,14 @@ def share(level, code):
     return (level + 0.4) / LSB - code
 
 
+def near_end_rows():
+    return [index for index, (level, _) in enumerate(TABLE)
+            if in_range(level) and abs(level) == pytest.approx(0.374)]
+
+
 def edge_rows():
     return [index for index, (level, code) in enumerate(TABLE)
-            if in_range(level) and abs(share(level, code) - 0.5) > 0.25]
+            if in_range(level) and abs(share(level, code) - 0.5) > 0.25 and index not in near_end_rows()]
 
 
 # ----------------------------------------------------------------------------
@@ -45,7 +50,8 @@ def test_counts():
     assert sorted(centres) == list(range(64))
     assert len(edge_rows()) == 24
     assert sorted(overloads, key=str) == sorted([0.45, -0.45, 0.52, -0.52, 0.6, -0.6, "rail+", "rail-"], key=str)
-    assert len(TABLE) == 96
+    assert len(near_end_rows()) == 6
+    assert len(TABLE) == 102
 
 
 def test_table_is_fixed():
@@ -97,11 +103,20 @@ def test_expected_codes_follow_the_ideal_transfer():
             assert code == (63 if volts(level) > 0 else 0)
 
 
-def test_runs_hold_21_to_24_steps_and_cover_the_table():
+def test_near_end_levels_are_held_three_samples_after_a_jump_across_the_range():
+    rows = near_end_rows()
+    starts = [index for index in rows if index - 1 not in rows]
+    assert sorted(TABLE[index] for index in starts) == [(pytest.approx(-0.374), 2), (pytest.approx(0.374), 61)]
+    for index in starts:
+        assert TABLE[index:index + 3] == [TABLE[index]] * 3
+        assert abs(volts(TABLE[index][0]) - volts(TABLE[index - 1][0])) > 0.75
+
+
+def test_runs_hold_21_to_26_steps_and_cover_the_table():
     parts = staircase_steps.parts()
     assert parts[0][0] == 0 and parts[-1][1] == len(TABLE)
     assert all(first == last for (_, last), (first, _) in zip(parts[:-1], parts[1:]))
-    assert all(21 <= last - first <= 24 for first, last in parts)
+    assert all(21 <= last - first <= 26 for first, last in parts)
 
 
 def test_run_stops_after_its_last_code():
@@ -127,7 +142,7 @@ def expected_codes():
 def test_clean_run_has_no_error():
     result = staircase_post.figures(TABLE, expected_codes(), 1.2)
     assert result["code_error_max_lsb"] == 0
-    assert result["code_levels_scored"] == 96
+    assert result["code_levels_scored"] == 102
     assert result["beyond_full_scale_wrong"] == 0
     assert result["overload_recovery_error_max_lsb"] == 0
 
@@ -309,9 +324,15 @@ def test_end_table_worst_in_both_orders(order):
     assert result["code_error_worst_step"] == 5
 
 
-def test_full_table_has_no_held_figure():
-    result = staircase_post.figures(TABLE, expected_codes(), 1.2)
-    assert "held_code_error_max_lsb" not in result
+def test_full_table_holds_the_near_end_levels_only():
+    held = [index for index in range(1, len(TABLE)) if TABLE[index][0] == TABLE[index - 1][0]]
+    assert held == [index for index in near_end_rows() if index - 1 in near_end_rows()]
+    got = expected_codes()
+    got[held[0]] += 2
+    result = staircase_post.figures(TABLE, got, 1.2)
+    assert result["held_code_error_max_lsb"] == 2
+    assert result["jump_code_error_max_lsb"] == 0
+    assert result["code_error_worst_step"] == held[0]
 
 
 def test_unknown_table_fails():

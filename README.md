@@ -708,7 +708,7 @@ results are used.
 | Bench | Device under test | Analysis | Printed figures | In CI |
 |---|---|---|---|---|
 | dnl.sp, dnl_post.py | fi_core, fine comparators, latches (DC fixture) | latch offsets by bisection in one transient, dc sweep of the input | latch offsets, dnl_max_lsb, inl_max_lsb, missing_codes | yes, both configurations, mismatch at tt |
-| staircase.sp, staircase_steps.py, staircase_post.py | whole converter with the encoder RTL | four transients of 24 steps each: 64 code centres, 24 levels near code edges after jumps of over 0.4 V, both full-range jumps, eight overload levels each followed by an in-range level | code_error_max_lsb over every level, the worst level, edge_code_error_max_lsb, overload_recovery_error_max_lsb, beyond_full_scale_wrong | yes |
+| staircase.sp, staircase_steps.py, staircase_post.py | whole converter with the encoder RTL | four transients of 25 or 26 steps each: 64 code centres, 24 levels near code edges after jumps of over 0.4 V, both full-range jumps, +374.0 and −374.0 mV (codes 61 and 2) each held for three samples after a jump of about 0.76 V, eight overload levels each followed by an in-range level | code_error_max_lsb over every level, the worst level, edge_code_error_max_lsb, overload_recovery_error_max_lsb, held_code_error_max_lsb, jump_code_error_max_lsb, beyond_full_scale_wrong | yes |
 | staircase_post.py ends | whole converter with the encoder RTL | four transients of 12 steps each: the centres of codes 1 to 12 and 51 to 62 alternating between the ends, each held for a second sample | code_error_max_lsb, held_code_error_max_lsb, jump_code_error_max_lsb | no, make slow-hot |
 | wake.sp, wake_post.py | whole converter with the encoder RTL | one transient a wake case, from the power-down steady state: codes 4 and 59 with PD 150 ps before and after a CLK edge, a second wake after 40 ns, and the worst phase of pd_phase | wake_ns, each case's wake, line_settle_ns of every bias line, tap errors | yes |
 | wake_post.py ends | whole converter with the encoder RTL | one transient a wake case, from the power-down steady state: codes 3 and 4 with PD 2.1 ns after a CLK edge and code 4 with PD 0.35 ns after it, settled codes counted within 2 LSB of the ideal | wake_ns, each case's wake, line_settle_ns of every bias line, tap errors | no, make slow-hot |
