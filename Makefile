@@ -20,7 +20,7 @@ help:
 	@echo "make signoff                       signoff run on $(CONFIG)"
 	@echo "make crossed                       shortest block benches at the crossed corners"
 	@echo "make slow-hot                      end codes, their wake and DC transitions at ss, 1.08 V, 110 C"
-	@echo "make mismatch-wide                 DC transitions at tt under thirty fixed-seed mismatch samples"
+	@echo "make mismatch-wide                 DC transitions at tt under sixty fixed-seed mismatch samples"
 	@echo "make flow                          encoder through the OpenROAD flow, slow and fast"
 	@echo "make layout-picture                PNG of the drawn core for doc/"
 	@echo "make plots RUN=DIR PLOTS=dnl,wake  datasheet curves from a signoff run's spec folder"
@@ -84,8 +84,8 @@ slow-hot: build
 	signoff sim $(CROSSED) dnl --corner slow_hot --samples 0 || status=1; \
 	exit $$status
 
-# DC transitions of the core at tt under thirty fixed-seed mismatch samples
-# (seeds 1 to 30, the ten of the locked rows among them), held to the limits
+# DC transitions of the core at tt under sixty fixed-seed mismatch samples
+# (seeds 1 to 60, the ten of the locked rows among them), held to the limits
 # of the dnl and missing-codes rows by the rows dnl_mismatch_wide and
 # missing_codes_mismatch_wide of the crossed configuration, outside CI
 mismatch-wide: build
