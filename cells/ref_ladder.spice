@@ -69,7 +69,11 @@ XPASS X   VBS  VDDA VSSA ref_source
 * amplifier: PMOS pair, NMOS mirror, output on VBS
 * In power-down VBP and BBP sit at VDDA, so both tails are off, and VBS is
 * pulled to VDDA. During BOOST a second tail of four times the first
-* slews the 3 pF of string and add-back gates.
+* slews the 3 pF of string and add-back gates. The mirror diode's Vgs sits
+* below VBS at fast with this tail, which holds X about 3.8 mV above VRP
+* and widens the codes there by about 1.2 %; a 160 uA tail brought VBS back
+* sooner after the boost but took that away, and the end codes at fast read
+* 2 LSB off.
 XAT  at   VBP   VDDA VDDA sg13_lv_pmos w=32u l=1u ng=4 as=11p ad=11p ps=70u pd=70u   ; 80 uA tail from VBP
 XATB at   BBP   VDDA VDDA sg13_lv_pmos w=64u l=0.5u ng=8 as=22p ad=22p ps=140u pd=140u ; 320 uA during BOOST
 XA1  ad   SENSE at   at   sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=21u pd=21u       ; 1 mV offset sigma, light on X

@@ -130,7 +130,7 @@ T4     output    tap 4 of 16, coarse threshold −0.2 V               VRN + 1/4 
 T8     output    tap 8 of 16, coarse threshold 0 V                  VRN + 1/2 (VRP − VRN)
 T12    output    tap 12 of 16, coarse threshold +0.2 V              VRN + 3/4 (VRP − VRN)
 VBS    output    gate of the string and add-back current sources    one ladder current a unit, VDDA in power-down
-VBP    input     amplifier tail line                                160 µA tail, VDDA in power-down
+VBP    input     amplifier tail line                                80 µA tail, VDDA in power-down
 BBP    input     boost tail line                                    320 µA tail during the boost, VDDA otherwise
 PDA    input     power-down                                         high in power-down
 PDB    input     inverse of PDA                                     low in power-down
@@ -388,14 +388,14 @@ within 1 LSB of the settled code. Its figures are given in section 6.
 The power at 200 MS/s and the power-down current are listed below. Both
 come from the extracted core with the other blocks as schematics and the
 encoder as kit-cell transistors. Both figures come from ``signoff run``
-on signoff/lepfold.toml at commit 95ef7e3, in a copy of the tree; the
+on signoff/lepfold.toml at commit 13b534d, in a copy of the tree; the
 power deck takes its operating point from a held-source transient.
 
 =================================== ========= ========= ====== ===========
 Figure                              Limit     Corner    Value  Status
 =================================== ========= ========= ====== ===========
-Power at 200 MS/s (power_mw)        14 mW     tt        13.81  met
-Power-down current (idd_pd_ua)      5 µA      fast      16.91  not met
+Power at 200 MS/s (power_mw)        14 mW     tt        13.78  met
+Power-down current (idd_pd_ua)      5 µA      fast      16.87  not met
 =================================== ========= ========= ====== ===========
 
 The power-down current is not met after three recorded attempts, and the
@@ -409,11 +409,11 @@ breaks it down by block.
 ----------------
 
 The figures below come from ``signoff run`` on signoff/core.toml and
-signoff/lepfold.toml at commit 95ef7e3, in a copy of the tree, whose cells
+signoff/lepfold.toml at commit 13b534d, in a copy of the tree, whose cells
 are those of commit 1cc2cea with the four-fold folder sinks and the
-20/0.25 µm preamplifier pair (lepfold design failures, section 1.46), and
-the VCN diode and ladder amplifier tail at 160 µA (section 1.47 of the
-same).
+20/0.25 µm preamplifier pair (lepfold design failures, section 1.46), the
+VCN diode at 160 µA (section 1.47 of the same) and the ladder amplifier
+with its 80 µA tail (section 1.48 of the same).
 "Extracted" means fi_core simulated from its drawn layout through the
 project's own extraction (capacitance only, fingers merged) with the other
 blocks as hand-written netlists, which carry junction areas and estimated
@@ -422,21 +422,23 @@ wire loads. "Schematic" means every block from its netlist.
 =============================================== ========== ========== ========== ========== =========== ===============
 Figure                                          Limit      tt         slow       fast       Source      Status
 =============================================== ========== ========== ========== ========== =========== ===============
-dnl_max_lsb, core with comparators (core.toml)  0.7 LSB    0.156      0.145      0.264      extracted   met
-dnl_max_lsb, converter (lepfold.toml)           0.7 LSB    0.156      0.145      0.264      extracted   met
-dnl_max_lsb, 10 mismatch samples at tt          0.7 LSB    0.617      \-         \-         extracted   met on the ten seeds of CI, and on seeds 1 to 30 (0.666)
+dnl_max_lsb, core with comparators (core.toml)  0.7 LSB    0.149      0.142      0.237      extracted   met
+dnl_max_lsb, converter (lepfold.toml)           0.7 LSB    0.149      0.142      0.237      extracted   met
+dnl_max_lsb, 10 mismatch samples at tt          0.7 LSB    0.610      \-         \-         extracted   met on the ten seeds of CI; seeds 1 to 60 not run on these cells
 missing_codes                                   0          0          0          0          extracted   met
-code_error_max_lsb, staircase                   1 LSB      1          1          1          extracted   met at tt, slow and fast; not met at ss, 1.08 V, 110 °C (2 LSB)
-wake_ns                                         50 ns      37.6       47.6       40.57      extracted   met at tt, slow and fast; met at ss, 1.08 V, 110 °C (47.1 ns, row wake_ends)
-phase_margin_deg, worst loop                    45°        48.47      54.11      48.68      schematic   met
+code_error_max_lsb, staircase                   1 LSB      1          1          1          extracted   met at tt, slow and fast at the levels applied; not met at ss, 1.08 V, 110 °C (2 LSB)
+wake_ns                                         50 ns      42.3       42.6       42.6       extracted   met at tt, slow and fast; not met at ss, 1.08 V, 110 °C (57.1 ns, row wake_ends)
+phase_margin_deg, worst loop                    45°        48.97      54.56      49.06      schematic   met
 encoder bench failures, reset test unknowns     0, 0       0, 0       \-         \-         RTL         met
 =============================================== ========== ========== ========== ========== =========== ===============
 
-The ten mismatch samples give 0.381 to 0.617 LSB with no missing code. On
-seeds 1 to 30 (``make mismatch-wide``, outside CI) the thirty samples give
-0.339 to 0.666 LSB, mean 0.501 LSB, with no missing code on commit
-95ef7e3. The staircase reads within 1 LSB at tt,
-slow and fast, after the overload levels beyond the rails too. At ss,
+The ten mismatch samples give 0.389 to 0.610 LSB with no missing code. The sixty
+of ``make mismatch-wide`` (outside CI) were not run on these cells; on
+commit 95ef7e3 seeds 1 to 30 gave 0.339 to 0.666 LSB, mean 0.501 LSB, with
+no missing code. The staircase reads within 1 LSB at tt, slow and fast at
+the levels it applies: the code centres, levels near code edges,
++374.0 and −374.0 mV held for three samples next to both ends, and the
+levels after the overloads beyond the rails. At ss,
 1.08 V and 110 °C, a crossed corner outside CI, the centres of codes 1 to
 12 and 51 to 62 read up to 2 LSB off, held and right after jumps of 0.48 V
 or more, against the 1 LSB of the function row (lepfold design failures,
@@ -457,8 +459,8 @@ figures below come from ``signoff sim signoff/lepfold.toml model --corner C
 --samples 0`` on commit 685cdb5, and the ENOB is the worst of ten
 fixed-seed mismatch draws. In the clean-clone run of 3378259, on the cells
 of commit 1cc2cea, the worst draw gave 4.95 bit at tt and 4.80 bit at
-fast; in the run of commit 95ef7e3 of section 6.1 it gives 4.94 bit at tt
-and 4.87 bit at fast, and the bench stops at slow on the step deck's
+fast; in the run of commit 13b534d of section 6.1 it gives 4.94 (95ef7e3) bit at tt
+and 4.80 bit at fast, and the bench stops at slow on the step deck's
 strobes.
 
 =============================================== ========== ========== ========== ========== =========== ===================

@@ -197,9 +197,14 @@ slow_hot.
 | 8    | The dnl, folders and op_slow benches     | low      | Fixed. The three decks include             | the three benches.                         |
 |      | repeated one fixture.                    |          | benches/core_fixture.spice.                |                                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
-| 9    | Codes 3 and 4 woke in 55.35 ns at ss,    | medium   | Fixed: VCN diode and ladder amplifier tail | wake_ends row (README, section 1.2).       |
-|      | 1.08 V, 110 C.                           |          | at 160 uA; 47.1 ns at worst (lepfold       |                                            |
-|      |                                          |          | design failures, section 1.47).            |                                            |
+| 9    | Codes 3 and 4 woke in 55.35 ns at ss,    | medium   | Open: a 160 uA ladder amplifier tail met   | wake_ends row (README, section 1.2);       |
+|      | 1.08 V, 110 C.                           |          | it (47.1 ns) but put the end codes at fast | pending list.                              |
+|      |                                          |          | 2 LSB off; back at 80 uA, 57.1 ns (lepfold |                                            |
+|      |                                          |          | design failures, sections 1.47, 1.48).     |                                            |
++------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
+| 10   | With the 160 uA tail, +374.0 and -374.0  | high     | Fixed: tail back at 80 uA; a shorter       | staircase held levels (README, section 1). |
+|      | mV read 63 and 0 at fast.                |          | ladder copy left jumps 2 LSB off at slow   |                                            |
+|      |                                          |          | (lepfold design failures, section 1.48).   |                                            |
 +------+------------------------------------------+----------+--------------------------------------------+--------------------------------------------+
 
 5. Review of the settling, matching and leakage change

@@ -1181,6 +1181,92 @@ settled ones: the wake row reads 47.6 ns at slow, against 42.6 ns. At
 slow_hot the dnl bench gives an INL of 1.921 LSB against 1.702, and the
 row function_ends still reads 2 LSB.
 
+The 160 uA tail left the end codes at fast 2 LSB off, and it went back to
+80 uA (1.48).
+
+1.48 End codes at fast after the ladder amplifier's tail went to 160 uA
+-----------------------------------------------------------------------
+Cause: the staircase now holds +374.0 and -374.0 mV (the top of code 61
+and the bottom of code 2) for three samples each, after a jump of about
+0.76 V. On the cells of commit 761bacd it read 63, 63, 63 and 1, 0, 0 there
+at fast, 2 LSB against 1 (`signoff sim signoff/lepfold.toml staircase
+--corner fast --samples 0`, in a copy of the tree). The end transitions lie
+inwards because the codes are narrow (table below, dnl bench without
+mismatch, the crossed configuration for slow_hot). Part of it is the
+ladder amplifier's offset. In an op of the dnl fixture (decks outside the
+benches), the copy's end X sat 3.4, 6.9 and 7.1 mV below VRP at tt, slow
+and slow_hot and 0.46 mV above it at fast, of a span of about 0.32 V at
+the ladder: the amplifier's NMOS mirror diode runs at a Vgs that differs
+from VBS, the Vds of its output device, by an amount that changes with the
+corner and the tail current. With the 80 uA tail of commit 1bec624, X sat
+3.8 mV above VRP at fast, 1.2 % more string current, which had kept the
+row at fast. The same ops, X - VRP in mV:
+
+====================================  ======  ======  ========  ======
+Amplifier                             tt      slow    slow_hot  fast
+====================================  ======  ======  ========  ======
+tail 80 uA, 4/2 um mirror (1bec624)   -1.75   -6.14   -5.73     +3.79
+tail 160 uA, 4/2 um mirror (761bacd)  -3.41   -6.95   -7.11     +0.46
+tail 160 uA, 8/2 um mirror            +1.17   -4.80   -2.99     +8.57
+tail 160 uA, 16/2 um mirror           +6.67   -2.00   +1.71     +17.6
+====================================  ======  ======  ========  ======
+
+A wider mirror moves the offset by a different amount at each corner, and
+the 8/2 um mirror had left code 3 at slow_hot without a settled code
+(1.47). A shorter copy of the ladder raises the pass unit's current, and
+with it the strings' and the add-back's, by a ratio of resistors that is
+the same at every corner. Tried, with the 160 uA tail:
+
+- A: the copy's last segment with one whole and three half units, 62.5
+  units against 64 (2.4 % more current). The staircase read 1 LSB at fast
+  (2, 1, 1 and 62, 62, 62 at the held levels) and wake_ends 45.35, 45.35
+  and 47.1 ns at slow_hot, settled codes 2, 3 and 3 (1 LSB low instead of
+  2). `signoff run signoff/lepfold.toml` on A, with the VCN buffer and
+  replica of commit 1bec624 also back in bias_gen (a trial on the DNL
+  draws, stopped in its fault runs): dnl 0.158/0.119/0.212 LSB, ten
+  mismatch samples 0.403 to 0.608 LSB, no missing code, staircase 2/2/1
+  LSB at tt/slow/fast, wake 37.6/47.3/40.57 ns, power 13.865 mW,
+  power-down current 16.98 uA, loop 49.02/54.74/49.06 degrees, model
+  agreement 0.086 LSB, ENOB 4.93 and 4.73 bit at tt and fast.
+- B: three whole units and one half unit, 63.5 units (0.8 %). Staircase
+  1/2/1 LSB at tt/slow/fast (fast: 1, 1, 1 and 62, 62, 62 at the held
+  levels). Run on the staircase only: it missed the function row at slow.
+
+Every miss at tt and slow was the first sample after a jump, which lags
+towards the level before: at slow with B, -276.9 mV (code 9) read 11
+after +356.3 mV, code 9's centre read 11 after +0.6 V, and -389.4 mV
+(code 0) read 2 after +393.8 mV; with A, code 57 read 55 after a jump of
+0.65 V up at tt. The held samples read within 1 LSB. The narrow codes had
+hidden part of that lag, which stands on the pending list
+(step_settling), so any widening large enough for fast breaks slow.
+
+====================================  ===========================  ===========================
+Figure, tt / slow / fast / slow_hot    copy of 64 units (761bacd)   62.5 units (A)
+====================================  ===========================  ===========================
+mean code width, LSB                  0.984/0.973/0.970/0.938      1.009/0.998/0.998/0.967
+transitions 1 and 63 inwards, LSB     0.51/0.83/0.94/1.92          -0.27/0.06/0.07/1.02
+inl_max_lsb                           0.509/0.834/0.940/1.921      0.454/0.190/0.237/1.089
+dnl_max_lsb                           0.156/0.145/0.264/0.320      0.158/0.119/0.212/0.269
+====================================  ===========================  ===========================
+
+Fix (commit 13b534d): the ladder amplifier's tail is back at 80 uA, the
+amplifier of commit 1bec624, which widens the codes by about 1.2 % at fast
+and by 0.25 % at slow. The function row counts for more than the wake of
+the low end codes at ss, 1.08 V, 110 C, which is missed again. On the
+cells of that commit (`signoff run signoff/lepfold.toml` in a copy of the
+tree, and `signoff sim signoff/crossed/crossed.toml BENCH --corner
+slow_hot --samples 0`): the staircase reads 1 LSB at tt, slow and fast,
+with 2, 1, 1 and 61, 62, 62 at the held levels at tt, 3, 1, 1 and 61, 62,
+62 at slow and 1, 1, 1 and 62, 62, 62 at fast; dnl 0.149/0.142/0.237 LSB
+(INL 0.305/0.734/0.481 LSB); wake_ends 35.35, 55.35 and 57.1 ns, settled
+codes 1, 2 and 2; at slow_hot dnl 0.308 LSB with INL 1.709 LSB; wake
+42.3/42.6/42.6 ns, power 13.787 mW, power-down current 16.87 uA, loop
+48.97/54.56/49.06 degrees, ENOB 4.80 bit at fast. The model bench at tt
+did not finish within its 60-minute limit in that run, on a machine
+loaded with other runs, so model_agreement and ENOB at tt were not
+measured on these cells. The 63.5-unit trial (B) was run on the staircase
+alone, not on every row.
+
 2. Benches and tools
 ====================
 

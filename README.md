@@ -29,12 +29,12 @@ their runs and the power-down behaviour.
 ## 1. Results
 
 The table below holds the figures of `signoff run` on signoff/core.toml
-and signoff/lepfold.toml at commit 95ef7e3, in a copy of the tree with its
-build (SIGNOFF PASS for core.toml and SIGNOFF OPEN for lepfold.toml, every
-failing row pending). Its cells are those of commit 1cc2cea, with the
+and signoff/lepfold.toml at commit 13b534d, in a copy of the tree with its
+build (SIGNOFF PASS for core.toml; lepfold.toml ended SIGNOFF FAIL only because the model bench at tt did not finish within its 60-minute limit on a machine loaded with other runs, so model_agreement and ENOB at tt have no figure from it and keep those of commit 95ef7e3, marked below; every other failing row is pending). Its cells are those of commit 1cc2cea, with the
 four-fold folder sinks and the 20/0.25 µm preamplifier pair (lepfold
-design failures, section 1.46), and the VCN diode and ladder amplifier
-tail of commit 95ef7e3 (section 1.47 of the same). fi_core is simulated from
+design failures, section 1.46), the VCN diode of commit 95ef7e3 (section
+1.47 of the same) and the ladder amplifier of commit 1bec624, with its
+80 µA tail (section 1.48 of the same). fi_core is simulated from
 its drawn layout in every bench that holds it, through the project's own
 extraction (capacitance only, fingers merged, build/pex/fi_core.spice),
 marked "extracted"; the other blocks are the hand-written netlists with
@@ -44,29 +44,31 @@ power-down benches.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| core dnl (core.toml) | ≤ 0.7 LSB | 0.156 | 0.145 | 0.264 | extracted | met, with DRC 0, LVS match and the layout fault caught |
-| dnl, dnl_max_lsb | ≤ 0.7 LSB | 0.156 | 0.145 | 0.264 | extracted | met |
-| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.381 to 0.617 | | | extracted | met on the ten seeds of CI, and on seeds 1 to 30 outside CI (0.339 to 0.666, section 1.3) |
+| core dnl (core.toml) | ≤ 0.7 LSB | 0.149 | 0.142 | 0.237 | extracted | met, with DRC, LVS and the layout fault passed |
+| dnl, dnl_max_lsb | ≤ 0.7 LSB | 0.149 | 0.142 | 0.237 | extracted | met |
+| dnl_mismatch (10 samples at tt) | ≤ 0.7 LSB | 0.389 to 0.610 | | | extracted | met on the ten seeds of CI; seeds 1 to 60 not run on these cells (section 1.3) |
 | missing_codes | 0 | 0 | 0 | 0 | extracted | met, and none in the ten samples |
-| function_typical, function | ≤ 1 LSB | 1 | 1 | 1 | extracted | met at tt, slow and fast; not met at ss, 1.08 V, 110 °C (2 LSB, section 1.2) |
-| wake, wake_ns | ≤ 50 ns | 37.6 | 47.6 | 40.57 | extracted | met at tt, slow and fast; met at ss, 1.08 V, 110 °C (47.1 ns, row wake_ends, section 1.2) |
-| power, power_mw | ≤ 14 mW | 13.815 | | | extracted | met |
-| pd_current, idd_pd_ua | ≤ 5 µA | | | 16.91 | extracted | open, three attempts |
-| loop_stability, phase_margin_deg | ≥ 45° | 48.47 | 54.11 | 48.68 | schematic | met |
+| function_typical, function | ≤ 1 LSB | 1 | 1 | 1 | extracted | met at tt, slow and fast at the levels the staircase applies; not met at ss, 1.08 V, 110 °C (2 LSB, section 1.2) |
+| wake, wake_ns | ≤ 50 ns | 42.3 | 42.6 | 42.6 | extracted | met at tt, slow and fast; not met at ss, 1.08 V, 110 °C (57.1 ns, row wake_ends, section 1.2) |
+| power, power_mw | ≤ 14 mW | 13.787 | | | extracted | met |
+| pd_current, idd_pd_ua | ≤ 5 µA | | | 16.87 | extracted | open, three attempts |
+| loop_stability, phase_margin_deg | ≥ 45° | 48.97 | 54.56 | 49.06 | schematic | met |
 | encoder_bench / encoder_reset | 0 / 0 | 0 / 0 | | | RTL | met |
-| enob, enob_95mhz_bits (worst of ten mismatch draws) | ≥ 5.2 bit | 4.94 | none | 4.87 | model | open |
-| model_agreement, transition_error_lsb | ≤ 0.25 LSB | 0.085 | | | model against extracted | met |
+| enob, enob_95mhz_bits (worst of ten mismatch draws) | ≥ 5.2 bit | 4.94 (95ef7e3) | none | 4.80 | model | open |
+| model_agreement, transition_error_lsb | ≤ 0.25 LSB | 0.085 (95ef7e3) | | | model against extracted | met |
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.887, 0.121 | | | routed kit cells | met, worst of slow and fast (section 1.7) |
 
-The staircase reads 1 LSB at tt, slow and fast, after the overload levels
-too (overload_recovery_error_max_lsb 1 at tt, slow and fast); the bench
-prints the worst level only. In the dnl bench under mismatch all ten
-samples give a figure with no missing code. Seeds 1 to 30 (`make
-mismatch-wide`, section 1.3) give 0.339 to 0.666 LSB with no missing code
-on commit 95ef7e3. The model bench stops at slow on the step deck's
+The staircase reads within 1 LSB at tt, slow and fast at every level it
+applies: 64 code centres, 24 levels near code edges, +374.0 and −374.0 mV
+held for three samples (2, 1, 1 and 61, 62, 62 at tt; 3, 1, 1 and 61, 62,
+62 at slow; 1, 1, 1 and 62, 62, 62 at fast) and the levels after each
+overload (overload_recovery_error_max_lsb 1 at tt, slow and fast); the
+bench prints the worst level only. In the dnl bench under mismatch all ten
+samples give a figure with no missing code; the sixty of `make
+mismatch-wide` were not run on these cells (section 1.3). The model bench stops at slow on the step deck's
 strobes with the shorter track pulse ("the step at strobe 31 is held for
 too few strobes"), so the ENOB row has no figure there. The wake cases
-give 35.6 to 47.6 ns at tt, slow and fast, the worst phase of section 1.9,
+give up to 42.6 ns at tt, slow and fast, the worst phase of section 1.9,
 found at code 59, included. The rows not met are on the pending list
 (signoff/pending) with their reasons, and CI prints that list.
 
@@ -143,20 +145,20 @@ strengthened so that the lines settle after the wake boost
 (lepfold design failures, section 1.41). On the cells of commit 1cc2cea the VBNS diode
 runs at twice that current for the four-fold folder sinks, and the power
 bench read 13.682 mW at tt (`signoff sim signoff/lepfold.toml power
---corner tt --samples 0`). On commit 95ef7e3 the VCN diode and the ladder
-amplifier's tail carry 160 µA each, and the VCN replica is gone (lepfold
-design failures, section 1.47), so the power bench reads 13.815 mW at tt,
-0.19 mW under the limit; the table above was not remade.
+--corner tt --samples 0`). Commit 95ef7e3 put the VCN diode at 160 µA
+and removed the VCN replica (lepfold design failures, section 1.47), and
+on commit 13b534d, whose ladder amplifier tail is 80 µA, the power bench reads
+13.787 mW at tt; the table above was not remade.
 
 The loop bench opens every feedback loop with a Tian probe. The table below
 gives the worst loop and the fine comparator input at both ends of the
 mirror's range with the real mirror output units. The worst loop comes
-from the signoff run of commit 95ef7e3 (section 1), the other rows from
+from the signoff run of commit 13b534d (section 1), the other rows from
 commit e403543.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| phase_margin_deg, worst loop (ladder with its boost tail) | 48.47 | 54.11 | 48.68 |
+| phase_margin_deg, worst loop (ladder with its boost tail) | 48.97 | 54.56 | 49.06 |
 | comparator input loop at 20 uA, margin, DC gain | 86.3°, 24.6 dB | 85.8°, 25.8 dB | 85.8°, 22.4 dB |
 | comparator input loop at 120 uA, margin, DC gain | 55.9°, 38.1 dB | 61.1°, 22.5 dB | 60.3°, 33.9 dB |
 | IBIAS diode loop through its transmission gate | 90.6° | 82.3° | 91.7° |
@@ -225,21 +227,24 @@ the dnl bench. The staircase_ends bench applies the centres of codes 1 to
 jump of 0.48 V or more, and holds each level for a second sample. The
 wake_ends bench wakes the converter at the centres of codes 3 and 4, whose
 settled codes lie 2 LSB low here, with PD falling 2.1 ns after a rising
-CLK edge, and at code 4 with PD 0.35 ns after the edge. The figures of the three on the cells of commit 95ef7e3
-(`signoff sim signoff/crossed/crossed.toml BENCH --corner slow_hot
---samples 0`, the benches of `make slow-hot`, which exits 1 while a row is
-missed) are listed below with the step bench's on the cells of commit
-a2f31b7 and the sample_hold bench's on the cells of commit 5658ddc, whose
-sample-and-hold and coarse comparators are the same.
+CLK edge, and at code 4 with PD 0.35 ns after the edge. The figures of
+wake_ends and dnl come from the cells of commit 13b534d, those of
+staircase_ends from the cells of commit 95ef7e3, which differ from them in
+the ladder amplifier's tail alone (`signoff sim
+signoff/crossed/crossed.toml BENCH --corner slow_hot --samples 0`, the
+benches of `make slow-hot`, which exits 1 while a row is missed). They are
+listed below with the step bench's on the cells of commit a2f31b7 and the
+sample_hold bench's on the cells of commit 5658ddc, whose sample-and-hold
+and coarse comparators are the same.
 
 | Bench | Figure | slow_hot | Netlist |
 |---|---|---|---|
-| staircase_ends | code_error_max_lsb, row function_ends (limit 1 LSB) | 2, not met | extracted |
-| staircase_ends | held_code_error_max_lsb, second sample of each level | 2 | extracted |
-| staircase_ends | jump_code_error_max_lsb, first sample after a jump | 2 | extracted |
-| wake_ends | wake_ns, row wake_ends (limit 50 ns), codes 3 and 4 at 2.1 ns, code 4 at 0.35 ns | 35.35, 45.35 and 47.1, met | extracted |
-| dnl | dnl_max_lsb, missing_codes | 0.320, 0 | extracted |
-| dnl | inl_max_lsb | 1.921 | extracted |
+| staircase_ends | code_error_max_lsb, row function_ends (limit 1 LSB), cells of 95ef7e3 | 2, not met | extracted |
+| staircase_ends | held_code_error_max_lsb, second sample of each level, cells of 95ef7e3 | 2 | extracted |
+| staircase_ends | jump_code_error_max_lsb, first sample after a jump, cells of 95ef7e3 | 2 | extracted |
+| wake_ends | wake_ns, row wake_ends (limit 50 ns), codes 3 and 4 at 2.1 ns, code 4 at 0.35 ns | 35.35, 55.35 and 57.1, not met | extracted |
+| dnl | dnl_max_lsb, missing_codes | 0.308, 0 | extracted |
+| dnl | inl_max_lsb | 1.709 | extracted |
 | step | step_residual_max_lsb, cells of a2f31b7 (3.51 at slow) | 5.34 | extracted |
 | sample_hold | held level against the replica, largest (cells of 5658ddc) | 0.13 mV | schematic |
 | sample_hold | step error on the hold node, largest (cells of 5658ddc) | 0.61 mV | schematic |
@@ -251,13 +256,13 @@ their ideal levels at commit 04f731f). The first sample after a jump reads
 up to 2 LSB off as well. The row stands on the pending list, and the
 trials on the end cells are in lepfold design failures, section 1.44.
 
-In the wake_ends bench, code 4 reads 0 for the first two codes after VALID
-rises, while the folders carry no signal yet, 2 LSB below its settled code
-of 2, and that sets its wake. With PD falling 0.35, 1.1, 3.35 and 4.35 ns
-after the edge, copies of the case decks gave 36.35 to 39.1 ns at code 3
-and 43.1 to 47.1 ns at code 4, the latest at 0.35 ns, which the bench
-holds (lepfold design failures, section 1.47); that case was added to the
-bench after commit b0c8c9c and run on the same cells.
+In the wake_ends bench, codes 3 and 4 settle at 1 and 2. Code 4 reads
+codes 2 LSB from its settled code until 55.35 ns after PD falls (57.1 ns
+with PD 0.35 ns after the edge), because VBS comes back from the boost on
+the ladder amplifier's 80 µA tail. A 160 µA tail met the row (47.1 ns) but
+left the end codes at fast 2 LSB off, and the function row counts for
+more, so the row wake_ends stands on the pending list (lepfold design
+failures, sections 1.47 and 1.48).
 
 ### 1.3 Offsets under mismatch
 
@@ -287,13 +292,19 @@ in DNL. The latch's own offset, found by the dnl bench's bisection, comes
 on top.
 
 The dnl bench under mismatch at tt runs ten fixed-seed samples in CI (rows
-dnl_mismatch and missing_codes_mismatch, seeds 1 to 10) and thirty by
+dnl_mismatch and missing_codes_mismatch, seeds 1 to 10) and sixty by
 `make mismatch-wide` (rows dnl_mismatch_wide and
-missing_codes_mismatch_wide of the crossed configuration, seeds 1 to 30,
-the ten of CI among them). On commit 95ef7e3 (`signoff sim
-signoff/crossed/crossed.toml dnl --corner tt`, extracted core) the thirty
-samples give 0.339 to 0.666 LSB, mean 0.501 LSB, with no missing code
-(table below), so both rows are met. The dnl bench needs a relative pivot
+missing_codes_mismatch_wide of the crossed configuration, seeds 1 to 60,
+the ten of CI among them). The sixty have not been run on the present
+cells, so both rows stand on the pending list. On commit 95ef7e3
+(`signoff sim signoff/crossed/crossed.toml dnl --corner tt`, extracted
+core, then thirty samples) seeds 1 to 30 gave 0.339 to 0.666 LSB, mean
+0.501 LSB, with no missing code (table below). Seeds 31 to 36 on the cells
+of commit 761bacd, run from that bench's sample deck with only the seed
+changed (decks outside signoff), gave 0.558, 0.478, 0.604, 0.362, 0.494
+and 0.387 LSB with no missing code; seeds 37 to 60 did not finish. The
+present cells have the same devices, and differ from those of both commits
+in the ladder amplifier's tail alone. The dnl bench needs a relative pivot
 threshold of 1e-5 for some samples to find an operating point (lepfold
 design failures, section 2.35). Commit 95ef7e3 removed the VCN buffer and
 replica from bias_gen, and with those devices gone each seed draws other
